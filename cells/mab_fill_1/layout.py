@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# layout.py   mab_fill_1, filler of 1 site
+# ----------------------------------------------------------------------------
+
+from mabrik.devices import body_labels, frame
+
+
+def build(t):
+    cell = frame(t, "mab_fill_1", 1)
+    body_labels(t, cell)
+    return cell

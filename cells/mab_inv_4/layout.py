@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# layout.py   mab_inv_4, two-finger inverter
+# ----------------------------------------------------------------------------
+
+from mabrik import layers as L
+from mabrik.devices import (body_labels, fingers, frame, gate_contact, gate_contact_y,
+                            half, licon_column, npc_band, pin_span, sites_for)
+
+FINGERS = 2
+
+
+def build(t):
+    sites = sites_for(t, FINGERS)
+    cell = frame(t, "mab_inv_4", sites)
+    body_labels(t, cell)
+    rules = t.rules
+    r = half(rules.licon_size)
+    li_end = rules.li1_licon_end
+    li_rail = half(t.rails.li1_width)
+    height = t.row.height
+
+    # diffusion
+    n_bottom, n_top = t.devices.diff_bottom, t.ndiff_top
+    p_bottom, p_top = t.pdiff_bottom, t.devices.diff_top
+    contacts, gates = fingers(t, cell, FINGERS, n_bottom, n_top)
+    fingers(t, cell, FINGERS, p_bottom, p_top)
+
+    # gates and the strap in the gate band
+    gate = half(t.devices.length)
+    for x in gates:
+        cell.add(L.POLY, x - gate, n_bottom - rules.poly_endcap, x + gate, p_top + rules.poly_endcap)
+    y_gate = gate_contact_y(t)
+    pad = gate_contact(t, cell, contacts[0], y_gate)
+    cell.add(L.POLY, pad[0], pad[1], gates[-1] + gate, pad[3])
+    npc_band(t, cell)
+
+    # input pin over the gate contact, on track 0
+    track = t.track_x(0)
+    pin_right = max(track + half(rules.li1_width), contacts[0] + r)
+    pin_left = 2 * track - pin_right
+    pin_bottom, pin_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
+    cell.add(L.LI1, pin_left, pin_bottom, pin_right, pin_top)
+    cell.add(L.LI1_PIN, pin_left, pin_bottom, pin_right, pin_top)
+    cell.label("A", L.LI1_LABEL, track, pin_y(t, pin_bottom, pin_top))
+
+    # sources to the rails; the first column stops short of the input pin
+    stop = rules.li1_spacing + li_end
+    for i, x in enumerate(contacts[::2]):
+        n_limit = pin_bottom - stop if i == 0 else n_top - rules.licon_diff_end
+        p_limit = pin_top + stop if i == 0 else p_bottom + rules.licon_diff_end
+        low, high = licon_column(t, cell, x, n_bottom + rules.licon_diff_end, n_limit)
+        cell.add(L.LI1, x - r, -li_rail, x + r, high + li_end)
+        low, high = licon_column(t, cell, x, p_limit, p_top - rules.licon_diff_end)
+        cell.add(L.LI1, x - r, low - li_end, x + r, height + li_rail)
+
+    # drains joined through the gate band
+    clear = li_rail + rules.li1_spacing + li_end
+    for x in contacts[1::2]:
+        low, _ = licon_column(t, cell, x, max(n_bottom + rules.licon_diff_end, clear),
+                              n_top - rules.licon_diff_end)
+        _, high = licon_column(t, cell, x, p_bottom + rules.licon_diff_end,
+                               min(p_top - rules.licon_diff_end, height - clear))
+        cell.add(L.LI1, x - r, low - li_end, x + r, high + li_end)
+        cell.add(L.LI1_PIN, x - r, low - li_end, x + r, high + li_end)
+        cell.label("Y", L.LI1_LABEL, x, pin_y(t, low, high))
+    return cell
+
+
+def pin_y(t, bottom, top):
+    """A free track inside the pin, for its label."""
+    r = half(t.rules.mcon_size)
+    inside = [y for y in t.free_track_ys if bottom <= y - r and y + r <= top]
+    return inside[len(inside) // 2]

@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# devices.py   template frame, finger stacks, contacts and taps
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from mabrik import layers as L
+from mabrik.geometry import Cell
+from mabrik.template import Template
+
+
+def half(value: int) -> int:
+    if value % 2:
+        raise ValueError(f"{value} nm has no half on the nanometre grid")
+    return value // 2
+
+
+# ---- frame: boundary, rails, wells, implants ------------------------------
+
+def frame(t: Template, name: str, sites: int, *, implants: bool = True,
+          lvtn: bool = True) -> Cell:
+    width = sites * t.site.width
+    height = t.row.height
+    cell = Cell(name, boundary=(0, 0, width, height))
+    cell.add(L.STDCELL, 0, 0, width, height)
+    cell.add(L.BOUNDARY, 0, 0, width, height)
+
+    # rails
+    rail = half(t.rails.width)
+    li_rail = half(t.rails.li1_width)
+    mcon = half(t.rules.mcon_size)
+    for y, net in ((0, "VGND"), (height, "VPWR")):
+        cell.add(L.MET1, 0, y - rail, width, y + rail)
+        cell.add(L.LI1, 0, y - li_rail, width, y + li_rail)
+        for j in range(sites):
+            x = t.track_x(j)
+            cell.add(L.MCON, x - mcon, y - mcon, x + mcon, y + mcon)
+        cell.add(L.MET1_PIN, 0, y - rail, width, y + rail)
+        cell.label(net, L.MET1_LABEL, t.track_x(0), y)
+
+    # nwell, implants, threshold
+    overhang = t.wells.nwell_overhang
+    cell.add(L.NWELL, -overhang, t.wells.nwell_bottom, width + overhang, height + overhang)
+    if implants:
+        band = t.wells.implant_overhang
+        cell.add(L.NSDM, 0, -band, width, t.wells.implant_boundary)
+        cell.add(L.PSDM, 0, t.wells.implant_boundary, width, height + band)
+    if lvtn:
+        cell.add(L.LVTN, 0, 0, width, t.wells.lvtn_top)
+    return cell
+
+
+def body_labels(t: Template, cell: Cell) -> None:
+    """Labels the well (VPB) and the substrate (VNB) of a cell with no taps."""
+    x = t.track_x(0)
+    mcon = half(t.rules.mcon_size)
+    cell.add(L.NWELL_PIN, x - mcon, t.row.height - mcon, x + mcon, t.row.height + mcon)
+    cell.label("VPB", L.NWELL_LABEL, x, t.row.height)
+    cell.add(L.PWELL_PIN, x - mcon, -mcon, x + mcon, mcon)
+    cell.label("VNB", L.PWELL_LABEL, x, 0)
+
+
+# ---- contacts --------------------------------------------------------------
+
+def licon_column(t: Template, cell: Cell, x: int, bottom: int, top: int) -> tuple[int, int]:
+    """Stacks licons at minimum pitch, centred in [bottom, top]; returns their extent."""
+    size, space = t.rules.licon_size, t.rules.licon_spacing
+    count = (top - bottom + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no room for a licon between {bottom} and {top} at x={x}")
+    span = count * size + (count - 1) * space
+    start = bottom + (top - bottom - span) // 2
+    start -= start % 5
+    r = half(size)
+    for i in range(count):
+        y = start + i * (size + space)
+        cell.add(L.LICON, x - r, y, x + r, y + size)
+    return start, start + span
+
+
+def gate_contact(t: Template, cell: Cell, x: int, y: int) -> tuple[int, int, int, int]:
+    """Poly pad, licon and npc for a gate contact centred at (x, y); returns the pad."""
+    r = half(t.rules.licon_size)
+    cell.add(L.LICON, x - r, y - r, x + r, y + r)
+    side = r + t.rules.licon_poly_enclosure
+    end = r + t.rules.licon_poly_end
+    pad = (x - side, y - end, x + side, y + end)
+    cell.add(L.POLY, *pad)
+    npc = r + t.rules.npc_enclosure
+    cell.add(L.NPC, x - npc, y - npc, x + npc, y + npc)
+    return pad
+
+
+# ---- finger stacks ---------------------------------------------------------
+
+def contacted_pitch(t: Template) -> int:
+    """Centre of a diffusion contact to the centre of the next gate."""
+    r = t.rules
+    return half(r.licon_size) + r.licon_gate_spacing + half(t.devices.length)
+
+
+def first_contact_x(t: Template) -> int:
+    return t.devices.diff_margin + t.rules.licon_diff_enclosure + half(t.rules.licon_size)
+
+
+def fingers(t: Template, cell: Cell, fingers: int, bottom: int, top: int,
+            x0: int | None = None) -> tuple[list[int], list[int]]:
+    """Diffusion for a row of contacted fingers; returns contact and gate x centres."""
+    step = contacted_pitch(t)
+    x0 = first_contact_x(t) if x0 is None else x0
+    contacts = [x0 + 2 * step * i for i in range(fingers + 1)]
+    gates = [x0 + step * (2 * i + 1) for i in range(fingers)]
+    edge = half(t.rules.licon_size) + t.rules.licon_diff_enclosure
+    cell.add(L.DIFF, contacts[0] - edge, bottom, contacts[-1] + edge, top)
+    return contacts, gates
+
+
+def sites_for(t: Template, fingers: int) -> int:
+    step = contacted_pitch(t)
+    width = 2 * first_contact_x(t) + 2 * step * fingers
+    return -(-width // t.site.width)
+
+
+# ---- taps ------------------------------------------------------------------
+
+def tap_height(t: Template) -> int:
+    """Tap one licon wide: licon.7 end enclosure, grown to the tap area rule."""
+    size = t.rules.licon_size
+    height = max(2 * t.rules.tap_licon_enclosure + size, -(-t.rules.tap_min_area // size))
+    return -(-height // 10) * 10
+
+
+def tap_diffusion(t: Template, cell: Cell, x: int, bottom: int) -> tuple[int, int]:
+    """A tap with one centred licon; returns its y extent."""
+    r = half(t.rules.licon_size)
+    top = bottom + tap_height(t)
+    middle = half(bottom + top)
+    cell.add(L.TAP, x - r, bottom, x + r, top)
+    cell.add(L.LICON, x - r, middle - r, x + r, middle + r)
+    return bottom, top
+
+
+# ---- gate contact band -----------------------------------------------------
+
+def gate_contact_y(t: Template) -> int:
+    return t.gate_contact_y
+
+
+def npc_band(t: Template, cell: Cell) -> None:
+    """npc runs the full width at the gate band, so neighbours' bands merge."""
+    y = gate_contact_y(t)
+    r = half(t.rules.licon_size) + t.rules.npc_enclosure
+    left, _, right, _ = cell.boundary
+    cell.add(L.NPC, left, y - r, right, y + r)
+
+
+def pin_span(t: Template, y: int, low: int, high: int) -> tuple[int, int]:
+    """li1 extent that holds [low, high] and a via point on the nearest free track."""
+    tracks = sorted(t.free_track_ys, key=lambda track: abs(track - y))
+    track = tracks[0]
+    r = half(t.rules.mcon_size)
+    return min(low, track - r), max(high, track + r)

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# geometry.py   layers, shapes, cells and instances in nanometres
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+ORIENTATIONS = ("R0", "MX", "MY", "R180")
+
+
+# ---- layers ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds_layer: int
+    gds_datatype: int
+    purpose: str = "drawing"
+
+    @property
+    def key(self) -> tuple[int, int]:
+        return (self.gds_layer, self.gds_datatype)
+
+
+# ---- shapes ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Rect:
+    layer: Layer
+    left: int
+    bottom: int
+    right: int
+    top: int
+
+    def __post_init__(self):
+        for value in (self.left, self.bottom, self.right, self.top):
+            if not isinstance(value, int):
+                raise TypeError(f"coordinate {value!r} on {self.layer.name} is not an integer")
+        if self.right <= self.left or self.top <= self.bottom:
+            raise ValueError(f"empty rectangle on {self.layer.name}: "
+                             f"({self.left}, {self.bottom}, {self.right}, {self.top})")
+
+    @property
+    def width(self) -> int:
+        return self.right - self.left
+
+    @property
+    def height(self) -> int:
+        return self.top - self.bottom
+
+    @property
+    def box(self) -> tuple[int, int, int, int]:
+        return (self.left, self.bottom, self.right, self.top)
+
+    def moved(self, orientation: str, x: int, y: int) -> "Rect":
+        (x0, y0), (x1, y1) = (transform_point(orientation, self.left, self.bottom),
+                              transform_point(orientation, self.right, self.top))
+        return Rect(self.layer, min(x0, x1) + x, min(y0, y1) + y,
+                    max(x0, x1) + x, max(y0, y1) + y)
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: Layer
+    x: int
+    y: int
+
+    def moved(self, orientation: str, x: int, y: int) -> "Label":
+        px, py = transform_point(orientation, self.x, self.y)
+        return Label(self.text, self.layer, px + x, py + y)
+
+
+def transform_point(orientation: str, x: int, y: int) -> tuple[int, int]:
+    if orientation == "R0":
+        return (x, y)
+    if orientation == "MX":
+        return (x, -y)
+    if orientation == "MY":
+        return (-x, y)
+    if orientation == "R180":
+        return (-x, -y)
+    raise ValueError(f"unknown orientation {orientation!r}")
+
+
+# ---- cells -----------------------------------------------------------------
+
+@dataclass
+class Instance:
+    cell: "Cell"
+    x: int = 0
+    y: int = 0
+    orientation: str = "R0"
+
+    def __post_init__(self):
+        if self.orientation not in ORIENTATIONS:
+            raise ValueError(f"unknown orientation {self.orientation!r}")
+
+
+@dataclass
+class Cell:
+    name: str
+    rects: list[Rect] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
+    instances: list[Instance] = field(default_factory=list)
+    boundary: tuple[int, int, int, int] | None = None
+
+    def add(self, layer: Layer, left: int, bottom: int, right: int, top: int) -> Rect:
+        rect = Rect(layer, left, bottom, right, top)
+        self.rects.append(rect)
+        return rect
+
+    def label(self, text: str, layer: Layer, x: int, y: int) -> Label:
+        label = Label(text, layer, x, y)
+        self.labels.append(label)
+        return label
+
+    def place(self, cell: "Cell", x: int = 0, y: int = 0, orientation: str = "R0") -> Instance:
+        instance = Instance(cell, x, y, orientation)
+        self.instances.append(instance)
+        return instance
+
+    def flat(self) -> tuple[list[Rect], list[Label]]:
+        rects = list(self.rects)
+        labels = list(self.labels)
+        for instance in self.instances:
+            child_rects, child_labels = instance.cell.flat()
+            rects += [r.moved(instance.orientation, instance.x, instance.y) for r in child_rects]
+            labels += [t.moved(instance.orientation, instance.x, instance.y) for t in child_labels]
+        return rects, labels
+
+    def bbox(self) -> tuple[int, int, int, int]:
+        rects, labels = self.flat()
+        if not rects and not labels:
+            raise ValueError(f"cell {self.name} is empty")
+        xs = [r.left for r in rects] + [r.right for r in rects] + [t.x for t in labels]
+        ys = [r.bottom for r in rects] + [r.top for r in rects] + [t.y for t in labels]
+        return (min(xs), min(ys), max(xs), max(ys))
+
+    def shapes_on(self, layer: Layer) -> list[Rect]:
+        return [r for r in self.flat()[0] if r.layer == layer]
+
+    def subcells(self) -> list["Cell"]:
+        found: dict[str, Cell] = {}
+        for instance in self.instances:
+            for sub in instance.cell.subcells() + [instance.cell]:
+                found.setdefault(sub.name, sub)
+        return list(found.values())
