@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, check and refresh the views of the library
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+BUILD   := build
+CONFIG  := signoff/mabrik.toml
+
+.PHONY: all views check test signoff study clean
+
+# ---- views -----------------------------------------------------------------
+
+all: $(BUILD)/.installed
+	@start=$$(date +%s); $(PYTHON) -m mabrik build --out $(BUILD) && \
+	  echo "phase views $$(( $$(date +%s) - start )) s"
+
+$(BUILD)/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p $(BUILD) && touch $@
+
+# Committed views are refreshed by hand after a change, so that sign-off can
+# compare them with the ones just built.
+views: all
+	cp $(BUILD)/lef/*.lef views/lef/
+
+# ---- checks ----------------------------------------------------------------
+
+check: all test signoff
+
+test: $(BUILD)/.installed
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && \
+	  echo "phase unit-tests $$(( $$(date +%s) - start )) s"
+
+signoff: all
+	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) && \
+	  echo "phase signoff $$(( $$(date +%s) - start )) s"
+
+study: $(BUILD)/.installed
+	$(PYTHON) benches/boundary_study.py --out $(BUILD)/study
+
+clean:
+	rm -rf $(BUILD)

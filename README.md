@@ -1,0 +1,54 @@
+# Mabrik
+
+Mabrik is a QA kit for standard-cell libraries, delivered with a SKY130 library of handshake cells for two-phase transition signalling. The cells sit on a tall template of 5.44 um rows (16 tracks of 0.34 um) with the site `unitmab` of 0.46 um, use `sky130_fd_pr__pfet_01v8` pull-ups and `sky130_fd_pr__nfet_01v8_lvt` pull-downs, and are sized for speed after extraction.
+
+Every view is generated from two hand-written sources for each cell, a CDL netlist and a Python layout source, by the project's own geometry core and writers. The template's numbers live in one rule file, `tech/template.toml`.
+
+## 1. Set-up
+
+The library is built and checked with exactly two commands, run from the project's root:
+
+    make          # installs the package (pip install -e .) once, then builds GDS and LEF of every cell
+    make check    # runs the unit tests, then signoff run signoff/mabrik.toml
+
+`make check` is the project's test command, and `.ci/run` calls it on a clean clone.
+
+## 2. Tools
+
+The project needs the tools below on the PATH, with `PDK_ROOT` pointing at the process kits.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with pip | the package `mabrik`, its unit tests (pytest) and the read-back libraries gdstk and klayout |
+| `signoff` | the project's sign-off: DRC, LVS, LEF, abutment, extraction and the specification's rows |
+| ngspice | the template study and the project's own benches |
+| sky130A in `$PDK_ROOT` | device models, DRC and LVS rules |
+
+Sign-off is the command `signoff run signoff/mabrik.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off.
+
+## 3. Layout of the repository
+
+The table below gives the role of each folder.
+
+| Folder | Contents |
+|---|---|
+| `mabrik/` | geometry core, template loader, device generators, GDS and LEF writers, command line |
+| `tech/` | `template.toml`, the rule file of the template |
+| `cells/<cell>/` | `<cell>.cdl` and `layout.py` |
+| `views/lef/` | committed LEF, compared with the rebuilt LEF by sign-off |
+| `benches/` | ngspice benches and studies |
+| `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
+| `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
+| `doc/` | template, design review and budget documents |
+
+After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed.
+
+## 4. Cells
+
+The cells built so far are listed below.
+
+| Cell | Function | Sites |
+|---|---|---|
+| mab_inv_4 | Y = !A | 3 |
+| mab_tap_1 | ntap to VPWR, ptap to VGND | 1 |
+| mab_fill_1, _2, _4, _8 | rails, wells and implants | 1, 2, 4, 8 |
