@@ -70,9 +70,9 @@ def deck(points: list[tuple[int, float, float]], t) -> str:
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/study")
-    parser.add_argument("--first", type=float, default=1.30, help="lowest nwell edge, um")
-    parser.add_argument("--last", type=float, default=2.60, help="highest nwell edge, um")
-    parser.add_argument("--step", type=float, default=0.05)
+    parser.add_argument("--first", type=float, default=1.50, help="lowest nwell edge, um")
+    parser.add_argument("--last", type=float, default=1.80, help="highest nwell edge, um")
+    parser.add_argument("--step", type=float, default=0.025)
     args = parser.parse_args()
     t = template.load()
 
