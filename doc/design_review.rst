@@ -1,0 +1,97 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings against the plan and what covers them
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the test or run that covers it, or the step that will build that test where it does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A counter stage fed through an inverter sees 1 and 0 during reset and keeps its power-up state, so its output stays x in Icarus and toggles on the wrong events in ngspice.
+     - high
+     - Every stage whose inputs disagree during reset is a mab_c2r_2, and the testbench checks that every output is 0 after reset.
+     - Icarus reset and event checks and the extracted counter run from reset (block and testbench steps, not built yet).
+   * - R2
+     - The rule that implants meet with equal extents fails at every tap junction of a clean library, so the own-command faults would fail on the clean copy.
+     - high
+     - Rails and nwell meet with equal extents, implants are judged by legality along the junction, lvtn by a gap of 0 or at least 0.38 um, and the profile declares the tap's patches.
+     - Unit test of QA abutment on arrays with mab_tap_1 in every flip, and the fault nwell_notch (QA abutment step, not built yet).
+   * - R3
+     - Nwell flush with the cell sides cannot enclose the ntap of a one-site tap by 0.18 um, so diff/tap.10 fails at every row end.
+     - high
+     - Nwell extends 0.19 um beyond both side edges.
+     - signoff ``drc`` and ``abutment`` on mab_tap_1 and every row cell, run in CI and passing.
+   * - R4
+     - The in-row tap pitch of 29.9 um used as OpenROAD's tap distance puts the first tap of an edge row 29.9 um in, beyond latch-up reach.
+     - high
+     - The rule file states a flow tap distance of 14 um apart from the in-row pitch, and the QA wells check runs on the placed rows.
+     - Unit test of both tap distances against a hand calculation (in CI); signoff ``routed`` and QA wells on the block's DEF (block and QA wells steps, not built yet).
+   * - R5
+     - mab_c2r_2 had no R to Q arc and its A and B arcs left R free, so an arc was missing and one ``when`` allowed R = 1.
+     - medium
+     - R to Q is a falling negative-unate arc, and every A and B arc carries !R.
+     - signoff ``liberty`` and ``arcs`` on mab_c2r_2 (characterisation and sequencing steps, not built yet).
+   * - R6
+     - The Magic writer had no type for poly or tap diffusion, so gates lost their poly and tap surround became diff.
+     - high
+     - Every drawn layer has a Magic type, and tap diffusion maps to the substrate types.
+     - Unit test of the Magic round trip on mab_inv_4, mab_tap_1 and mab_c2_2 (Magic view step, not built yet).
+   * - R7
+     - A vertical pin moved by half a track in y still covers an on-track via point, so the half-track patch was not caught.
+     - medium
+     - The patch moves the pin 0.23 um in x, and pin access also flags a pin whose centre line is off its track.
+     - Fault pin_half_track (QA pin-access step, not built yet).
+   * - R8
+     - The budget left out the Magic-view sign-off run and the extracted counter run, so its sum passed 60 min.
+     - high
+     - The Magic view is proven by a unit test, the extracted counter takes 36 events, and the budget is replaced by measured phase times.
+     - Phase times printed by ``.ci/run`` and recorded in the budget document (in CI).
+   * - R9
+     - Characterisation of the own cells came to about 15 min on 2 workers, beyond its 12 min.
+     - medium
+     - KLU, decks of about 49 instances packed by size, and the kit cross-check at one grid point.
+     - Characterisation phase time printed by ``.ci/run`` (characterisation step, not built yet).
+   * - R10
+     - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
+     - medium
+     - Keepers are long-channel (L up to 1 um) or stacked, stated in the rule file, and sized at ss with 30 mismatch samples.
+     - Spec rows c2_state_errors and c2_2_input_ratio with 30 samples (C-element and drive100 steps, not built yet). The rule file already bounds keepers to L of 1 um and stacks of two.
+   * - R11
+     - A 50 ns hold cannot show leakage, because an unkept node droops only 5 mV in that time.
+     - medium
+     - The hold lasts 100 us, and a planted keeper-removed fault must fail the droop row.
+     - Fault keeper_removed against spec c2_hold_droop (C-element step, not built yet).
+
+2. Second reading
+=================
+
+A second reading of the plan and the specification raised the cases below. Each was checked against the plan as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Liberty is made from the extracted netlist and Verilog from Liberty, so no view holds the intended function. A mab_c2p_2 drawn with A and P swapped in both CDL and layout passes LVS, and signoff ``logic`` then compares the netlist with a model of itself. The fault c2p_swap would escape the same way.
+     - high
+     - Each cell gets a hand-written function or statetable, taken from the cell table of the plan, as an input of the Liberty writer. It is never derived from the CDL, the layout or a simulation, and the fault patches never touch it.
+     - Not built yet, and listed as ``brief:view:function`` in the pending list. The Liberty writer of the characterisation step must read it, and the fault c2p_swap of the sequencing step must then fail signoff ``logic``.
