@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# test_lef.py   LEF macros and site parsed back against the layout
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from mabrik import cells, lef, template
+from mabrik import layers as L
+
+RULES = template.load()
+
+PIN_LAYER = {L.LI1_LABEL:   (L.LI1,       "li1"),
+             L.MET1_LABEL:  (L.MET1,      "met1"),
+             L.NWELL_LABEL: (L.NWELL_PIN, "nwell"),
+             L.PWELL_LABEL: (L.PWELL_PIN, "pwell")}
+
+
+# ---- parser ----------------------------------------------------------------
+
+def nm(text: str) -> int:
+    return round(float(text) * 1000)
+
+
+def parse(text: str) -> dict:
+    macro = {"pins": {}, "obs": {}}
+    pin = rects = shapes = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        key = words[0]
+        if key in ("MACRO", "SITE") and "name" not in macro:
+            macro["name"] = words[1]
+        elif key == "CLASS":
+            macro["class"] = " ".join(words[1:])
+        elif key == "SYMMETRY":
+            macro["symmetry"] = " ".join(words[1:])
+        elif key == "SIZE":
+            assert words[2] == "BY"
+            macro["size"] = (nm(words[1]), nm(words[3]))
+        elif key == "PIN":
+            pin = macro["pins"][words[1]] = {"rects": {}}
+            rects = pin["rects"]
+        elif key == "OBS":
+            pin, rects = None, macro["obs"]
+        elif key == "LAYER":
+            shapes = rects.setdefault(words[1], [])
+        elif key == "RECT":
+            shapes.append(tuple(nm(word) for word in words[1:5]))
+        elif key in ("DIRECTION", "USE", "SHAPE"):
+            pin[key] = words[1]
+        elif key.startswith("ANTENNA"):
+            pin[key] = float(words[1])
+    return macro
+
+
+def pin_shapes(cell) -> dict:
+    rects, labels = cell.flat()
+    pins = {}
+    for label in labels:
+        if label.layer not in PIN_LAYER:
+            continue
+        layer, name = PIN_LAYER[label.layer]
+        under = {r.box for r in rects if r.layer == layer
+                 and r.left <= label.x <= r.right and r.bottom <= label.y <= r.top}
+        assert under, f"label {label.text} lies on no {layer.name} shape"
+        pins.setdefault(label.text, {}).setdefault(name, set()).update(under)
+    return pins
+
+
+@pytest.fixture(scope="module", params=cells.names())
+def built(request):
+    cell = cells.build(request.param, RULES)
+    return cell, parse(lef.macro(cell, RULES))
+
+
+# ---- every macro -----------------------------------------------------------
+
+def test_size_is_boundary(built):
+    cell, macro = built
+    x0, y0, x1, y1 = cell.boundary
+    assert macro["name"] == cell.name
+    assert macro["size"] == (x1 - x0, y1 - y0)
+
+
+def test_pins_are_shapes_under_labels(built):
+    cell, macro = built
+    expected = pin_shapes(cell)
+    assert set(macro["pins"]) == set(expected)
+    for name, layers in expected.items():
+        found = {layer: set(boxes) for layer, boxes in macro["pins"][name]["rects"].items()}
+        assert found == layers, name
+
+
+def test_rails(built):
+    cell, macro = built
+    x0, _, x1, y1 = cell.boundary
+    rail = RULES.rails.width // 2
+    for name, use, y in (("VPWR", "POWER", y1), ("VGND", "GROUND", 0)):
+        pin = macro["pins"][name]
+        assert (pin["USE"], pin["SHAPE"], pin["DIRECTION"]) == (use, "ABUTMENT", "INOUT")
+        assert pin["rects"] == {"met1": [(x0, y - rail, x1, y + rail)]}
+
+
+def test_obstructions(built):
+    cell, macro = built
+    rects, _ = cell.flat()
+    pins = pin_shapes(cell)
+    for layer, name in ((L.LI1, "li1"), (L.MET1, "met1")):
+        taken = set().union(*(layers.get(name, set()) for layers in pins.values()))
+        rest = {r.box for r in rects if r.layer == layer} - taken
+        assert set(macro["obs"].get(name, [])) == rest, name
+
+
+@pytest.mark.parametrize("name, kind", [
+    ("mab_tap_1",  "CORE WELLTAP"),
+    ("mab_fill_1", "CORE SPACER"),
+    ("mab_fill_2", "CORE SPACER"),
+    ("mab_fill_4", "CORE SPACER"),
+    ("mab_fill_8", "CORE SPACER"),
+    ("mab_inv_4",  "CORE"),
+])
+def test_class(name, kind):
+    assert parse(lef.macro(cells.build(name, RULES), RULES))["class"] == kind
+
+
+# ---- mab_inv_4 -------------------------------------------------------------
+
+def test_inverter_pins():
+    pins = parse(lef.macro(cells.build("mab_inv_4", RULES), RULES))["pins"]
+    assert (pins["A"]["DIRECTION"], pins["A"]["USE"]) == ("INPUT", "SIGNAL")
+    assert (pins["Y"]["DIRECTION"], pins["Y"]["USE"]) == ("OUTPUT", "SIGNAL")
+    assert pins["VPB"]["USE"] == "POWER" and pins["VNB"]["USE"] == "GROUND"
+
+
+def test_inverter_antenna():
+    pins = parse(lef.macro(cells.build("mab_inv_4", RULES), RULES))["pins"]
+    assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx(2 * (1.005 + 3.365) * 0.15)
+    assert pins["Y"]["ANTENNADIFFAREA"] == pytest.approx(0.28 * (1.005 + 3.365))
+    assert "ANTENNADIFFAREA" not in pins["A"]
+    assert "ANTENNAGATEAREA" not in pins["Y"]
+
+
+# ---- site ------------------------------------------------------------------
+
+def test_site():
+    site = parse(lef.site(RULES))
+    assert site["name"] == "unitmab"
+    assert site["size"] == (460, 5440)
+    assert site["class"] == "CORE"
+    assert site["symmetry"] == "X Y"
+    assert "SIZE 0.460 BY 5.440 ;" in lef.site(RULES)

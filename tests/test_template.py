@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# test_template.py   template loader, derived tap pitch and bad files
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from mabrik import cells, template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "template"
+
+BAD = {
+    "garbled_value.toml":     r"row\.height: expected a length in um, got 'tall'",
+    "off_grid.toml":          r"site\.width: 0\.461 um is off the 5 nm manufacturing grid by 1 nm",
+    "row_height_off.toml":    r"row\.height 5445 nm is not 16 tracks of 340 nm",
+    "missing_key.toml":       r"wells\.lvtn_top: missing",
+    "syntax_error.toml":      r"line 62",
+    "tap_distance_past.toml": r"flow tap distance leaves row starts beyond latch-up reach",
+    "no_such_file.toml":      r"cannot read template .*no_such_file\.toml",
+}
+
+
+def variant(tmp_path, old: str, new: str) -> Path:
+    text = template.DEFAULT.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ---- real template ---------------------------------------------------------
+
+def test_real_template_loads():
+    rules = template.load()
+    assert rules.row.height == 5440
+    assert rules.row.tracks * rules.row.track_pitch == 16 * 340
+    assert (rules.site.name, rules.site.width, rules.site.height) == ("unitmab", 460, 5440)
+    assert rules.grid.manufacturing == 5
+
+
+def test_tap_pitch():
+    rules = template.load()
+    assert rules.taps.latchup_reach == 15000
+    assert rules.tap_contact_width == 170
+    assert rules.tap_pitch_sites == 65
+    assert rules.tap_pitch == 29900
+
+
+def test_flow_tap_distance_within_reach():
+    rules = template.load()
+    assert rules.taps.flow_tap_distance == 14000
+    assert 14000 + 170 <= 15000
+
+
+@pytest.mark.parametrize("reach, sites", [("15.095", 66), ("15.090", 65), ("15.1", 66)])
+def test_tap_pitch_boundary(tmp_path, reach, sites):
+    path = variant(tmp_path, "latchup_reach     = 15.0 ", f"latchup_reach     = {reach} ")
+    rules = template.load(path)
+    assert rules.tap_pitch_sites == sites
+    assert rules.tap_pitch == sites * 460
+
+
+def test_flow_tap_distance_at_reach(tmp_path):
+    path = variant(tmp_path, "flow_tap_distance = 14.0 ", "flow_tap_distance = 14.830 ")
+    assert template.load(path).taps.flow_tap_distance == 14830
+
+
+# ---- bad templates ---------------------------------------------------------
+
+def test_cases_are_present():
+    assert {p.name for p in CASES.glob("*.toml")} == set(BAD) - {"no_such_file.toml"}
+
+
+@pytest.mark.parametrize("name", BAD)
+def test_bad_template_fails(name):
+    with pytest.raises(template.TemplateError, match=BAD[name]):
+        template.load(CASES / name)
+
+
+@pytest.mark.parametrize("name", BAD)
+def test_build_refuses_bad_template(name, tmp_path):
+    out = tmp_path / "out"
+    result = subprocess.run(
+        [sys.executable, "-m", "mabrik", "build", "--template", str(CASES / name),
+         "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2
+    assert "mabrik:" in result.stderr
+    assert name in result.stderr
+    assert not out.exists()
+
+
+def test_build_writes_views(tmp_path):
+    out = tmp_path / "out"
+    result = subprocess.run(
+        [sys.executable, "-m", "mabrik", "build", "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    names = cells.names()
+    assert sorted(p.stem for p in (out / "gds").glob("*.gds")) == names
+    assert sorted(p.stem for p in (out / "lef").glob("*.lef")) == sorted(names + ["unitmab"])
