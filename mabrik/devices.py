@@ -142,13 +142,9 @@ def tap_diffusion(t: Template, cell: Cell, x: int, bottom: int) -> tuple[int, in
 
 # ---- gate contact band -----------------------------------------------------
 
-def gate_contact_y(t: Template) -> int:
-    return t.gate_contact_y
-
-
 def npc_band(t: Template, cell: Cell) -> None:
     """npc runs the full width at the gate band, so neighbours' bands merge."""
-    y = gate_contact_y(t)
+    y = t.gate_contact_y
     r = half(t.rules.licon_size) + t.rules.npc_enclosure
     left, _, right, _ = cell.boundary
     cell.add(L.NPC, left, y - r, right, y + r)

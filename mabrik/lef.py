@@ -140,10 +140,9 @@ def macro(cell: Cell, t: Template) -> str:
             if rect not in pins.setdefault(label.text, []):
                 pins[label.text].append(rect)
 
-    pin_shapes = {id(r) for shapes in pins.values() for r in shapes}
-    obstructions = [r for r in rects if r.layer in (L.LI1, L.MET1) and id(r) not in pin_shapes]
-    pin_boxes = {r.box for shapes in pins.values() for r in shapes}
-    obstructions = [r for r in obstructions if r.box not in pin_boxes]
+    pin_shapes = {(r.layer, r.box) for shapes in pins.values() for r in shapes}
+    obstructions = [r for r in rects if r.layer in (L.LI1, L.MET1)
+                    and (r.layer, r.box) not in pin_shapes]
 
     lines = [HEADER, f"MACRO {cell.name}",
              f"  CLASS {cell_class(cell.name)} ;",

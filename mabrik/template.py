@@ -60,7 +60,6 @@ class Template:
     def __init__(self, sections: dict[str, dict], path: Path):
         self.path = path
         self.sections = {name: Section(name, values) for name, values in sections.items()}
-        self.extra = {name: values for name, values in sections.items() if name not in SCHEMA}
 
     def __getattr__(self, name):
         sections = self.__dict__.get("sections", {})

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from mabrik import layers as L
-from mabrik.devices import (body_labels, fingers, frame, gate_contact, gate_contact_y,
-                            half, licon_column, npc_band, pin_span, sites_for)
+from mabrik.devices import (body_labels, fingers, frame, gate_contact, half, licon_column,
+                            npc_band, pin_span, sites_for)
 
 FINGERS = 2
 
@@ -29,7 +29,7 @@ def build(t):
     gate = half(t.devices.length)
     for x in gates:
         cell.add(L.POLY, x - gate, n_bottom - rules.poly_endcap, x + gate, p_top + rules.poly_endcap)
-    y_gate = gate_contact_y(t)
+    y_gate = t.gate_contact_y
     pad = gate_contact(t, cell, contacts[0], y_gate)
     cell.add(L.POLY, pad[0], pad[1], gates[-1] + gate, pad[3])
     npc_band(t, cell)
