@@ -70,7 +70,7 @@ def licon_column(t: Template, cell: Cell, x: int, bottom: int, top: int) -> tupl
         raise ValueError(f"no room for a licon between {bottom} and {top} at x={x}")
     span = count * size + (count - 1) * space
     start = bottom + (top - bottom - span) // 2
-    start -= start % 5
+    start -= start % t.grid.manufacturing
     r = half(size)
     for i in range(count):
         y = start + i * (size + space)
@@ -127,7 +127,8 @@ def tap_height(t: Template) -> int:
     """Tap one licon wide: licon.7 end enclosure, grown to the tap area rule."""
     size = t.rules.licon_size
     height = max(2 * t.rules.tap_licon_enclosure + size, -(-t.rules.tap_min_area // size))
-    return -(-height // 10) * 10
+    step = 2 * t.grid.manufacturing  # keeps the centred licon on the grid
+    return -(-height // step) * step
 
 
 def tap_diffusion(t: Template, cell: Cell, x: int, bottom: int) -> tuple[int, int]:
