@@ -37,7 +37,7 @@ signoff: all
 	  echo "phase signoff $$(( $$(date +%s) - start )) s"
 
 study: $(BUILD)/.installed
-	$(PYTHON) benches/boundary_study.py --out $(BUILD)/study
+	$(PYTHON) -m mabrik study --out $(BUILD)/study
 
 clean:
 	rm -rf $(BUILD)

@@ -62,4 +62,4 @@ counter testbench and extracted run        3             estimate
 total                                      54
 =========================================  ============  ============
 
-A phase that passes its budget in a measured run must be brought back under it, or the budget must be rebalanced within the same total, before more cells are added.
+A phase that exceeds its budget in a measured run must be brought back under it, or the budget must be rebalanced within the same total, before more cells are added.

@@ -58,7 +58,7 @@ The nwell lower edge fixes the split of the row between nfet and pfet width, bec
 
 .. code-block:: sh
 
-   make study        # python3 benches/boundary_study.py --out build/study
+   make study        # python3 -m mabrik study --out build/study
 
 It printed the following delays.
 
@@ -75,7 +75,19 @@ nwell (um)    Wn (um)   Wp (um)   rise (ps)  fall (ps)  rise/fall
 1.800         1.145     3.225     131.4      114.9      1.144
 ============  ========  ========  =========  =========  =========
 
-Rise and fall cross at 1.660 um, found by linear interpolation and rounded down to the grid. That edge is frozen in the rule file. Both delays near the balance are close to 127 ps, against 243 ps rise and 131 ps fall in the kit's Liberty for sky130_fd_sc_hd__inv_4 at the same point. Extraction and the comparison on extracted netlists of both cells come with the bench ``drive100``.
+Rise and fall cross at 1.660 um, found by linear interpolation and rounded down to the grid. That edge is frozen in the rule file.
+
+The study's stimulus and measurement were compared with two other simulations by ``study.cross_check``, which the unit tests run in CI. Both cells were extracted by ``signoff extract`` and driven exactly as in the study. The results are listed below.
+
+===========================================  =========  =========  ==========================
+Netlist                                      rise (ps)  fall (ps)  Second source
+===========================================  =========  =========  ==========================
+study inverter at the 1.660 um edge          127.4      127.7
+mab_inv_4, extracted                         127.7      128.0      the study, within 10 %
+sky130_fd_sc_hd__inv_4, extracted            245.8      126.2      kit Liberty: 243.3, 130.9
+===========================================  =========  =========  ==========================
+
+The kit cell's unequal edges land on the right sides of its Liberty table within 4 percent, so a swapped edge or a factor of 2 in the bench would be caught. The delay ratio of the specification is judged by the bench ``drive100``, which is not built yet.
 
 Note that the full-height fingers give mab_inv_4 8.74 um of gate width, against 6.6 um in sky130_fd_sc_hd__inv_4. Its input capacitance may therefore exceed the specification's limit of 1.25 times the kit cell's. The sizing study can then trim both devices by the same share, which keeps the ratio of their widths.
 

@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from mabrik import cells, gds, lef, template
+from mabrik import cells, gds, lef, study, template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,6 +33,18 @@ def build(args) -> int:
     return 0
 
 
+def boundary(args) -> int:
+    try:
+        rules = template.load(args.template)
+        rows, edge = study.run(rules, Path(args.out), *(round(v * 1000) for v in
+                                                       (args.first, args.last, args.step)))
+    except (template.TemplateError, study.StudyError) as error:
+        print(f"mabrik: {error}", file=sys.stderr)
+        return 2
+    print(study.report(rows, edge))
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="mabrik")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -41,6 +53,14 @@ def main(argv=None) -> int:
     command.add_argument("--template", default=str(template.DEFAULT))
     command.add_argument("--out", default=str(ROOT / "build"))
     command.set_defaults(run=build)
+    command = commands.add_parser("study", help="sweep the nwell edge of mab_inv_4 at 100 fF")
+    command.add_argument("--template", default=str(template.DEFAULT))
+    command.add_argument("--out", default=str(ROOT / "build" / "study"))
+    command.add_argument("--first", type=float, default=1.50, help="lowest nwell edge, um")
+    command.add_argument("--last", type=float, default=1.80, help="highest nwell edge, um")
+    command.add_argument("--step", type=float, default=0.025, help="um")
+    command.set_defaults(run=boundary)
+
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -1,0 +1,3 @@
+library (broken) {
+    cell ("open_inv") {
+        pin ("Y") {
