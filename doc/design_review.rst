@@ -9,7 +9,7 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before any design work by working concrete cases through it. Each finding below was fixed in the plan. The last column names the test or run that covers it, or the step that will build that test where it does not exist yet.
+The findings below are those of the design review of the architecture (section 1), in which concrete cases were worked through the plan before any design work. The plan was fixed for each of them. The last column names the test or run that covers it, or the step that will build that test where it does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The plan was reviewed before any design work by working concrete cases through i
 2. Second reading
 =================
 
-A second reading of the plan and the specification raised the cases below. Each was checked against the plan as it stands.
+A second reading of the plan and the specification raised the case below. It was checked against the plan as it stands, and it holds.
 
 .. list-table::
    :header-rows: 1

@@ -36,12 +36,11 @@ The table below gives the role of each folder.
 | `tech/` | `template.toml`, the rule file of the template |
 | `cells/<cell>/` | `<cell>.cdl` and `layout.py` |
 | `views/lef/` | committed LEF, compared with the rebuilt LEF by sign-off |
-| `benches/` | ngspice benches and studies |
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
 | `doc/` | template, design review and budget documents |
 
-After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed.
+After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. `make study` runs the ngspice study that placed the nwell edge of the template, described in `doc/template.rst`.
 
 ## 4. Cells
 
