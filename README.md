@@ -40,7 +40,7 @@ The table below gives the role of each folder.
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
 | `doc/` | template, design review and budget documents |
 
-After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. `make study` runs the ngspice study that placed the nwell edge of the template, described in `doc/template.rst`.
+After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. `make study` runs the ngspice study that placed the nwell edge, described in The unitmab template (section 3, Boundary study).
 
 ## 4. Cells
 
