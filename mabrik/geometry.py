@@ -35,7 +35,7 @@ class Rect:
 
     def __post_init__(self):
         for value in (self.left, self.bottom, self.right, self.top):
-            if not isinstance(value, int):
+            if not isinstance(value, int) or isinstance(value, bool):
                 raise TypeError(f"coordinate {value!r} on {self.layer.name} is not an integer")
         if self.right <= self.left or self.top <= self.bottom:
             raise ValueError(f"empty rectangle on {self.layer.name}: "
@@ -66,6 +66,11 @@ class Label:
     layer: Layer
     x: int
     y: int
+
+    def __post_init__(self):
+        for value in (self.x, self.y):
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise TypeError(f"label {self.text} at {value!r} is not on the nanometre grid")
 
     def moved(self, orientation: str, x: int, y: int) -> "Label":
         px, py = transform_point(orientation, self.x, self.y)

@@ -5,7 +5,7 @@
 import pytest
 
 from mabrik import layers as L
-from mabrik.geometry import Cell, Instance, Rect, transform_point
+from mabrik.geometry import Cell, Instance, Label, Rect, transform_point
 
 CORNERS = {
     "R0":   (1100, 2200, 1400, 2300),
@@ -72,3 +72,10 @@ def test_bbox_with_instance():
 def test_bbox_of_empty_cell_fails():
     with pytest.raises(ValueError, match="empty"):
         Cell("void").bbox()
+
+
+def test_boolean_and_fractional_coordinates_fail():
+    with pytest.raises(TypeError):
+        Rect(L.MET1, True, 0, 100, 100)
+    with pytest.raises(TypeError):
+        Label("A", L.LI1_LABEL, 10.5, 0)
