@@ -23,7 +23,7 @@ def measures(pairs):
 # ---- ngspice output --------------------------------------------------------
 
 def test_sweep_log_parses():
-    results = study.delays((CASES / "study" / "sweep_13_points.log").read_text(), 13)
+    results = study.delays((CASES / "study" / "sweep_13_points.out").read_text(), 13)
     assert results[0] == pytest.approx((123.2922, 146.4326))
     assert len(results) == 13
 
