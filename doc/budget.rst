@@ -9,18 +9,18 @@ CI budget
 1. Measured run
 ===============
 
-CI must end within 60 minutes on a machine with 2 cores. The times below were printed by ``.ci/run`` on a clean clone of commit e1ba013 with an empty HOME, on this 8-core machine restricted to two cores with ``taskset -c 0,1``. They replace the first estimate of the plan.
+CI must end within 60 minutes on a machine with 2 cores. The times below were printed by ``.ci/run`` on a clean clone of commit c42130a with an empty HOME, on this 8-core machine restricted to two cores with ``taskset -c 0,1``. They replace the first estimate of the plan.
 
 The phases of ``.ci/run`` took the following times.
 
 =================  ============  =============================================
 Phase              Time (s)      Contents
 =================  ============  =============================================
-install            14            apt (make), pip (the package, pytest, gdstk)
-views              0             GDS and LEF of 6 cells
-unit tests         3             91 tests
-signoff            16            ``signoff run signoff/mabrik.toml``, whole
-total              33
+install            12            apt (make), pip (the package, pytest, gdstk)
+views              1             GDS and LEF of 6 cells
+unit tests         13            116 tests, two ngspice runs and one extraction among them
+signoff            15            ``signoff run signoff/mabrik.toml``, whole
+total              41
 =================  ============  =============================================
 
 Sign-off runs its checks side by side, so the phase takes about as long as its slowest check. Each check took the time below in the same run.
@@ -33,12 +33,12 @@ drc            12        passed, 6 cells
 lvs            6         passed, 6 cells
 pex            6         passed, 6 cells
 lef            6         passed, 6 cells
-original       4         passed, 1 cell with devices
+original       5         passed, 1 cell with devices
 rebuilt        0         passed, 7 LEF files
 lock           0         passed
-logic          0         open, no Liberty or Verilog yet
-arcs           0         open, no Liberty yet
-liberty        0         open, no Liberty yet
+logic          1         open, no Liberty or Verilog yet
+arcs           1         open, no Liberty yet
+liberty        1         open, no Liberty yet
 spec           0         open, no bench yet
 routed         0         open, no block yet
 =============  ========  ===================================================
