@@ -89,21 +89,14 @@ def antenna(cell: Cell, pin_boxes: list[tuple]) -> tuple[int, int]:
 
     poly = connected([c for c in licons if any(overlaps(c, p) for p in boxes[L.POLY])],
                      boxes[L.POLY])
-    gates = []
-    for p in poly:
-        for d in boxes[L.DIFF]:
-            inner = intersection(p, d)
-            if inner:
-                gates.append(inner)
-    gate_area = area(set(gates))
+    gates = [(p, g) for p in boxes[L.POLY] for d in boxes[L.DIFF] if (g := intersection(p, d))]
+    gate_area = area({g for p, g in gates if p in poly})
 
     # diffusion split at every gate, keeping the pieces under a pin's licon
-    all_gates = [g for p in boxes[L.POLY] for d in boxes[L.DIFF]
-                 if (g := intersection(p, d))]
     pieces = []
     for d in boxes[L.DIFF]:
         parts = [d]
-        for g in all_gates:
+        for _, g in gates:
             parts = [q for part in parts for q in subtract(part, g)]
         pieces += parts
     reached = [q for q in pieces if any(overlaps(q, c) for c in licons)]
