@@ -31,8 +31,7 @@ def sweep(t: Template, first: int, last: int, step: int) -> list[tuple[int, int,
         raise StudyError(f"empty sweep from {first} to {last} by {step} nm")
     points = []
     for nwell in range(first, last + 1, step):
-        wn = nwell + t.rules.nwell_pdiff_enclosure - t.devices.gate_gap - t.devices.diff_bottom
-        wp = t.devices.diff_top - nwell - t.rules.nwell_pdiff_enclosure
+        wn, wp = t.widths_at(nwell)
         if min(wn, wp) < t.devices.min_width:
             raise StudyError(f"nwell edge {nwell} nm leaves a device under the least width")
         points.append((nwell, wn, wp))

@@ -81,13 +81,19 @@ class Template:
         """Centre of the gate contact band, as close to ndiff as licon.14 allows."""
         return self.ndiff_top + self.rules.poly_licon_diff_spacing + self.rules.licon_size // 2
 
+    def widths_at(self, nwell_bottom: int) -> tuple[int, int]:
+        """nfet and pfet width of a full-height finger for a given nwell edge."""
+        pdiff_bottom = nwell_bottom + self.rules.nwell_pdiff_enclosure
+        ndiff_top = pdiff_bottom - self.devices.gate_gap
+        return ndiff_top - self.devices.diff_bottom, self.devices.diff_top - pdiff_bottom
+
     @property
     def nfet_width(self) -> int:
-        return self.ndiff_top - self.devices.diff_bottom
+        return self.widths_at(self.wells.nwell_bottom)[0]
 
     @property
     def pfet_width(self) -> int:
-        return self.devices.diff_top - self.pdiff_bottom
+        return self.widths_at(self.wells.nwell_bottom)[1]
 
     def track_y(self, k: int) -> int:
         return self.row.track_offset + k * self.row.track_pitch
