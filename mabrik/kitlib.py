@@ -77,7 +77,10 @@ def table(path: str | Path, cell: str, pin: str, kind: str) -> Table:
         raise LibertyError(f"cannot read {path}: {error.strerror}") from None
     where = f"{path.name}:{cell}/{pin}/{kind}"
     pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
-    template = re.search(re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', pin_body).group(1)
+    named = re.search(re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', pin_body)
+    if named is None:
+        raise LibertyError(f"no {kind} in {where}")
+    template = named.group(1)
     variables = group(text, "lu_table_template", template, path.name)
     order = re.findall(r'variable_[12]\s*:\s*"?(\w+)"?', variables)
     if order != ["input_net_transition", "total_output_net_capacitance"]:

@@ -129,6 +129,11 @@ def test_bad_tables_fail(cell, message):
         kitlib.table(CASES / "liberty" / "small.lib", cell, "Y", "cell_rise")
 
 
+def test_missing_table_kind_fails():
+    with pytest.raises(kitlib.LibertyError, match="no cell_fall"):
+        kitlib.table(CASES / "liberty" / "small.lib", "garbled_inv", "Y", "cell_fall")
+
+
 def test_unclosed_and_missing_files_fail():
     with pytest.raises(kitlib.LibertyError, match="not closed"):
         kitlib.table(CASES / "liberty" / "unclosed.lib", "open_inv", "Y", "cell_rise")
