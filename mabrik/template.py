@@ -280,4 +280,27 @@ def consistency(t: Template) -> list[str]:
     need(t.taps.flow_tap_distance + t.tap_contact_width <= t.taps.latchup_reach,
          "flow tap distance leaves row starts beyond latch-up reach")
     need(t.tap_pitch_sites >= 1, "latch-up reach shorter than one site")
+
+    # keepers
+    for cell, keeper in t.keepers.values.items():
+        if not isinstance(keeper, dict):
+            continue
+        missing = sorted(set(KEEPER_KEYS) - set(keeper))
+        unknown = sorted(set(keeper) - set(KEEPER_KEYS))
+        need(not missing, f"keepers.{cell}: missing {', '.join(missing)}")
+        need(not unknown, f"keepers.{cell}: unknown key {', '.join(unknown)}")
+        for key in KEEPER_KEYS:
+            value = keeper.get(key)
+            if not isinstance(value, int):
+                continue
+            if key.endswith("_length"):
+                need(devices.length <= value <= t.keepers.max_length,
+                     f"keepers.{cell}.{key} {value} nm lies outside {devices.length} to "
+                     f"{t.keepers.max_length} nm")
+            else:
+                need(value >= devices.min_width,
+                     f"keepers.{cell}.{key} {value} nm is below devices.min_width")
     return problems
+
+
+KEEPER_KEYS = ("nfet_width", "nfet_length", "pfet_width", "pfet_length")

@@ -20,6 +20,7 @@ BAD = {
     "missing_key.toml":       r"wells\.lvtn_top: missing",
     "syntax_error.toml":      r"line 62",
     "tap_distance_past.toml": r"flow tap distance leaves row starts beyond latch-up reach",
+    "keeper_past_length.toml": r"keepers\.mab_c2_2\.nfet_length 1005 nm lies outside 150 to 1000 nm",
     "no_such_file.toml":      r"cannot read template .*no_such_file\.toml",
 }
 
@@ -67,6 +68,21 @@ def test_tap_pitch_boundary(tmp_path, reach, sites):
 def test_flow_tap_distance_at_reach(tmp_path):
     path = variant(tmp_path, "flow_tap_distance = 14.0 ", "flow_tap_distance = 14.830 ")
     assert template.load(path).taps.flow_tap_distance == 14830
+
+
+def test_keeper_at_longest_gate():
+    keeper = template.load().keepers.mab_c2_2
+    assert keeper["nfet_length"] == keeper["pfet_length"] == 1000
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("pfet_width  = 0.42", "pfet_width  = 0.415", r"pfet_width 415 nm is below devices\.min_width"),
+    ("pfet_width  = 0.42\n", "", r"keepers\.mab_c2_2: missing pfet_width"),
+    ("pfet_width  = 0.42", "pfet_width  = 0.42\nstack = 0.5", r"unknown key stack"),
+])
+def test_bad_keeper(tmp_path, old, new, message):
+    with pytest.raises(template.TemplateError, match=message):
+        template.load(variant(tmp_path, old, new))
 
 
 # ---- bad templates ---------------------------------------------------------
