@@ -157,3 +157,20 @@ def pin_span(t: Template, y: int, low: int, high: int) -> tuple[int, int]:
     track = tracks[0]
     r = half(t.rules.mcon_size)
     return min(low, track - r), max(high, track + r)
+
+
+# ---- pins on tracks --------------------------------------------------------
+
+def track_span(t: Template, track: int, x: int) -> tuple[int, int]:
+    """li1 extent centred on a vertical track that covers a licon centred at x."""
+    reach = max(half(t.rules.li1_width), abs(x - track) + half(t.rules.licon_size))
+    return track - reach, track + reach
+
+
+def label_y(t: Template, bottom: int, top: int) -> int:
+    """The middle free track inside [bottom, top] that leaves room for a via."""
+    r = half(t.rules.mcon_size)
+    inside = [y for y in t.free_track_ys if bottom <= y - r and y + r <= top]
+    if not inside:
+        raise ValueError(f"no free track with room for a via between {bottom} and {top}")
+    return inside[len(inside) // 2]
