@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# layout.py   mab_buf_8, two-stage buffer
+# ----------------------------------------------------------------------------
+
+from mabrik import layers as L
+from mabrik.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
+                            gate_contact, half, label_y, licon_column, npc_band, pin_span,
+                            track_span)
+
+FIRST  = 1
+SECOND = 4
+
+
+def build(t):
+    rules = t.rules
+    r = half(rules.licon_size)
+    li_end = rules.li1_licon_end
+    li_rail = half(t.rails.li1_width)
+    height = t.row.height
+    step = contacted_pitch(t)
+    edge = r + rules.licon_diff_enclosure
+
+    # Each stage has its own diffusion, because a shared source would leave the
+    # single input finger no end column for its gate contact. The second stage
+    # moves right until its last drain lies on a vertical track, for the X pin.
+    first = first_contact_x(t)
+    second = first + 2 * step * FIRST + 2 * edge + rules.diff_spacing
+    last_drain = second + 2 * step * (SECOND - 1)
+    second += -(last_drain - t.grid.vertical_track_offset) % t.grid.vertical_track_pitch
+    right = second + 2 * step * SECOND + first
+    sites = -(-right // t.site.width)
+    cell = frame(t, "mab_buf_8", sites)
+    body_labels(t, cell)
+
+    # diffusion
+    n_bottom, n_top = t.devices.diff_bottom, t.ndiff_top
+    p_bottom, p_top = t.pdiff_bottom, t.devices.diff_top
+    stages = []
+    for count, x0 in ((FIRST, first), (SECOND, second)):
+        contacts, gates = fingers(t, cell, count, n_bottom, n_top, x0)
+        fingers(t, cell, count, p_bottom, p_top, x0)
+        stages.append((contacts, gates))
+    (inputs, _), (outputs, _) = stages
+
+    # gates, each stage strapped from a contact on its first column
+    gate = half(t.devices.length)
+    y_gate = t.gate_contact_y
+    for contacts, gates in stages:
+        for x in gates:
+            cell.add(L.POLY, x - gate, n_bottom - rules.poly_endcap,
+                     x + gate, p_top + rules.poly_endcap)
+        pad = gate_contact(t, cell, contacts[0], y_gate)
+        cell.add(L.POLY, pad[0], pad[1], gates[-1] + gate, pad[3])
+    npc_band(t, cell)
+
+    # input pin over the first gate contact, on track 0
+    track = t.track_x(0)
+    pin_left, pin_right = track_span(t, track, inputs[0])
+    pin_bottom, pin_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
+    cell.add(L.LI1, pin_left, pin_bottom, pin_right, pin_top)
+    cell.add(L.LI1_PIN, pin_left, pin_bottom, pin_right, pin_top)
+    cell.label("A", L.LI1_LABEL, track, label_y(t, pin_bottom, pin_top))
+
+    # sources to the rails; the column under the input pin stops short of it
+    stop = rules.li1_spacing + li_end
+    for x in [inputs[0]] + outputs[::2]:
+        pinned = x == inputs[0]
+        n_limit = pin_bottom - stop if pinned else n_top - rules.licon_diff_end
+        p_limit = pin_top + stop if pinned else p_bottom + rules.licon_diff_end
+        _, high = licon_column(t, cell, x, n_bottom + rules.licon_diff_end, n_limit)
+        cell.add(L.LI1, x - r, -li_rail, x + r, high + li_end)
+        low, _ = licon_column(t, cell, x, p_limit, p_top - rules.licon_diff_end)
+        cell.add(L.LI1, x - r, low - li_end, x + r, height + li_rail)
+
+    # drains, each column joining its nfet and pfet through the gate band
+    clear = li_rail + rules.li1_spacing + li_end
+    columns = {}
+    for x in inputs[1::2] + outputs[1::2]:
+        low, _ = licon_column(t, cell, x, max(n_bottom + rules.licon_diff_end, clear),
+                              n_top - rules.licon_diff_end)
+        _, high = licon_column(t, cell, x, p_bottom + rules.licon_diff_end,
+                               min(p_top - rules.licon_diff_end, height - clear))
+        columns[x] = (low - li_end, high + li_end)
+        cell.add(L.LI1, x - r, low - li_end, x + r, high + li_end)
+
+    # The bars lie in the gate band between the split source columns, exactly
+    # one licon tall, so those columns keep their full set of contacts.
+    bar_bottom, bar_top = y_gate - r, y_gate + r
+    cell.add(L.LI1, inputs[1] - r, bar_bottom, outputs[0] + r + li_end, bar_top)
+    cell.add(L.LI1, outputs[1] - r, bar_bottom, outputs[-2] + r, bar_top)
+
+    # output pin on the last drain
+    x = outputs[-2]
+    low, high = columns[x]
+    cell.add(L.LI1_PIN, x - r, low, x + r, high)
+    cell.label("X", L.LI1_LABEL, x, label_y(t, low, high))
+    return cell
