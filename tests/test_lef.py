@@ -119,6 +119,8 @@ def test_obstructions(built):
     ("mab_fill_4", "CORE SPACER"),
     ("mab_fill_8", "CORE SPACER"),
     ("mab_inv_4",  "CORE"),
+    ("mab_buf_8",  "CORE"),
+    ("mab_tie_1",  "CORE"),
 ])
 def test_class(name, kind):
     assert parse(lef.macro(cells.build(name, RULES), RULES))["class"] == kind
@@ -139,6 +141,41 @@ def test_inverter_antenna():
     assert pins["Y"]["ANTENNADIFFAREA"] == pytest.approx(0.28 * (1.005 + 3.365))
     assert "ANTENNADIFFAREA" not in pins["A"]
     assert "ANTENNAGATEAREA" not in pins["Y"]
+
+
+# ---- mab_buf_8 and mab_tie_1 -----------------------------------------------
+
+def test_buffer_pins_and_antenna():
+    pins = parse(lef.macro(cells.build("mab_buf_8", RULES), RULES))["pins"]
+    assert (pins["A"]["DIRECTION"], pins["X"]["DIRECTION"]) == ("INPUT", "OUTPUT")
+    assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx((1.005 + 3.365) * 0.15)
+    assert pins["X"]["ANTENNADIFFAREA"] == pytest.approx(2 * 0.28 * (1.005 + 3.365))
+    assert "ANTENNAGATEAREA" not in pins["X"]
+
+
+def test_tie_pins_and_antenna():
+    pins = parse(lef.macro(cells.build("mab_tie_1", RULES), RULES))["pins"]
+    for name in ("HI", "LO"):
+        assert (pins[name]["DIRECTION"], pins[name]["USE"]) == ("OUTPUT", "SIGNAL")
+        assert pins[name]["ANTENNAGATEAREA"] == pytest.approx(0.42 * 0.15)
+        assert pins[name]["ANTENNADIFFAREA"] == pytest.approx(0.42 * 0.265)
+
+
+@pytest.mark.parametrize("name, pins", [("mab_buf_8", ("A", "X")), ("mab_tie_1", ("HI", "LO"))])
+def test_signal_pins_sit_on_tracks(name, pins):
+    cell = cells.build(name, RULES)
+    shapes = pin_shapes(cell)
+    r = RULES.rules.mcon_size // 2
+    for pin in pins:
+        box, = shapes[pin]["li1"]
+        left, bottom, right, top = box
+        middle = (left + right) // 2
+        assert (left + right) % 2 == 0 and (middle - RULES.track_x(0)) % RULES.site.width == 0
+        assert any(bottom <= y - r and y + r <= top for y in RULES.free_track_ys), pin
+    for label in cell.labels:
+        if label.text in pins:
+            assert (label.x - RULES.track_x(0)) % RULES.site.width == 0, label.text
+            assert label.y in RULES.free_track_ys, label.text
 
 
 # ---- site ------------------------------------------------------------------
