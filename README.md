@@ -49,5 +49,7 @@ The cells built so far are listed below.
 | Cell | Function | Sites |
 |---|---|---|
 | mab_inv_4 | Y = !A | 3 |
+| mab_buf_8 | X = A | 7 |
+| mab_tie_1 | HI = 1, LO = 0 | 3 |
 | mab_tap_1 | ntap to VPWR, ptap to VGND | 1 |
 | mab_fill_1, _2, _4, _8 | rails, wells and implants | 1, 2, 4, 8 |
