@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/mabrik.toml
 
-.PHONY: all views check test signoff study clean
+.PHONY: all views check test signoff study sizing clean
 
 # ---- views -----------------------------------------------------------------
 
@@ -38,6 +38,10 @@ signoff: all
 
 study: $(BUILD)/.installed
 	$(PYTHON) -m mabrik study --out $(BUILD)/study
+
+sizing: all
+	$(SIGNOFF) extract $(CONFIG) mab_c2_2 sky130_fd_sc_hd__maj3_2
+	$(PYTHON) -m mabrik keeper --out $(BUILD)/sizing
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,281 @@
+# ----------------------------------------------------------------------------
+# sizing.py   keeper fight and input charge of C-elements
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from mabrik.study import MODELS, StudyError, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
+TARGET_MARGIN_MV = 300       # stack over keeper at ss with mismatch, design review R10
+SEED = 1
+SETTLE_NS = 20
+RAMP_NS = 0.2
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s.*?\bw=(\S+)\s+l=(\S+)",
+                    re.M | re.I)
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+# ---- inputs ----------------------------------------------------------------
+
+def corners(path: Path = LIMITS) -> dict[str, Corner]:
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+                for c in entries}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"cannot read the corners of {path}: {error!r}") from None
+
+
+def ports(netlist: Path, cell: str) -> list[str]:
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read netlist {netlist}: {error.strerror}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SizingError(f"{netlist} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def connect(names: list[str], nets: dict[str, str]) -> str:
+    """Port list of an instance; power by name, anything unnamed to ground."""
+    supply = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+    return " ".join(nets.get(p, supply.get(p, "0")) for p in names)
+
+
+def header(title: str, netlist: Path, corner: Corner, mismatch: bool) -> list[str]:
+    section = f"{corner.process}_mm" if mismatch else corner.process
+    return [f"* {title}", f".lib {MODELS} {section}", f".include {Path(netlist).resolve()}",
+            f".temp {corner.temp:g}", ".option klu", f"Vdd vdd 0 {corner.vdd:g}"]
+
+
+def measures(output: str, names: list[str]) -> dict[str, float]:
+    if re.search(r"failed!|^Error|^\s*error", output, re.M | re.I):
+        raise SizingError("ngspice reported an error or a failed measure")
+    found = {}
+    for name, text in MEASURE.findall(output):
+        if name in names:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise SizingError(f"measure {name} is not a number: {text!r}") from None
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SizingError(f"missing measures: {', '.join(missing[:4])}"
+                          + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return found
+
+
+# ---- keeper fight ----------------------------------------------------------
+
+def fight_deck(netlist: Path, cell: str, corner: Corner, samples: int,
+               mismatch: bool = True) -> str:
+    """Inputs agree against a keeper whose gate is held at the old output.
+
+    The loop is broken at Q by a source, so the state node settles where the
+    input stack and the keeper balance. Each instance draws its own mismatch.
+    """
+    if samples < 1:
+        raise SizingError("the fight needs at least one sample")
+    names = ports(netlist, cell)
+    flip = SETTLE_NS + RAMP_NS
+    lines = header(f"keeper fight of {cell} at {corner.name}", netlist, corner, mismatch)
+    lines += [f"Vin in 0 pwl(0 {corner.vdd:g} {SETTLE_NS}n {corner.vdd:g} {flip:g}n 0)",
+              f"Vq q 0 pwl(0 0 {SETTLE_NS}n 0 {flip:g}n {corner.vdd:g})"]
+    for i in range(samples):
+        lines.append(f"X{i} {connect(names, {'A': 'in', 'B': 'in', 'Q': 'q'})} {cell}")
+        lines.append(f".meas tran low{i} find v(x{i}.qn) at={SETTLE_NS - 1}n")
+        lines.append(f".meas tran high{i} find v(x{i}.qn) at={2 * SETTLE_NS - 1}n")
+    lines += [f".tran 10p {2 * SETTLE_NS}n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def margins(values: dict[str, float], samples: int, vdd: float) -> list[tuple[float, float]]:
+    """Margins in mV past half supply of the state node, pulled down and up."""
+    half = vdd / 2
+    result = []
+    for i in range(samples):
+        low, high = values[f"low{i}"], values[f"high{i}"]
+        for level in (low, high):
+            if not -0.1 * vdd <= level <= 1.1 * vdd:
+                raise SizingError(f"sample {i}: state node at {level} V lies off the supplies")
+        result.append(((half - low) * 1000, (high - half) * 1000))
+    return result
+
+
+def worst(rows: list[tuple[float, float]]) -> tuple[int, str, float]:
+    """Least margin over samples and both directions: (sample, direction, mV)."""
+    if not rows:
+        raise SizingError("no margins to compare")
+    candidates = [(value, i, direction) for i, row in enumerate(rows)
+                  for direction, value in zip(("down", "up"), row)]
+    value, i, direction = min(candidates)
+    return i, direction, value
+
+
+def fight(netlist: Path, cell: str, corner: Corner, samples: int, out: Path,
+          mismatch: bool = True, seed: int = SEED) -> list[tuple[float, float]]:
+    text = fight_deck(netlist, cell, corner, samples, mismatch)
+    names = [f"{kind}{i}" for i in range(samples) for kind in ("low", "high")]
+    try:
+        output = simulate(out, f"fight_{corner.name}", text, seed)
+    except StudyError as error:
+        raise SizingError(str(error)) from None
+    return margins(measures(output, names), samples, corner.vdd)
+
+
+# ---- keeper fight by hand --------------------------------------------------
+
+def devices(netlist: Path) -> list[tuple[str, str, str, str, float, float]]:
+    """(drain, gate, source, model, w, l) of each device in a flat netlist."""
+    text = Path(netlist).read_text()
+    return [(d, g, s, model, float(w), float(l))
+            for d, g, s, _, model, w, l in DEVICE.findall(text)]
+
+
+def estimate_deck(netlist: Path, corner: Corner) -> str:
+    """The keeper pfet alone, and the nfet stack alone at a small drain voltage."""
+    found = devices(netlist)
+    keeper = [d for d in found if d[1] == "Q" and "pfet" in d[3]]
+    stack = [d for d in found if d[1] in ("A", "B") and "nfet" in d[3]]
+    if len(keeper) != 1 or len(stack) != 2:
+        raise SizingError(f"{netlist}: expected one keeper pfet and two stack nfets, "
+                          f"found {len(keeper)} and {len(stack)}")
+    _, _, _, model_p, wp, lp = keeper[0]
+    (_, _, _, model_n, wn1, ln1), (_, _, _, _, wn2, ln2) = stack
+    vdd = corner.vdd
+    return "\n".join([
+        f"* keeper fight by hand at {corner.name}", f".lib {MODELS} {corner.process}",
+        f".temp {corner.temp:g}", f"Vdd vdd 0 {vdd:g}", "Vs s 0 0.02",
+        f"XK k 0 vdd vdd {model_p} w={wp:g} l={lp:g}", "Vk k 0 0",
+        f"X1 s vdd m 0 {model_n} w={wn1:g} l={ln1:g}",
+        f"X2 m vdd 0 0 {model_n} w={wn2:g} l={ln2:g}",
+        ".tran 0.1n 2n", ".meas tran keeper find i(Vk) at=1n",
+        ".meas tran stack find i(Vs) at=1n", ".end"]) + "\n"
+
+
+def estimate(netlist: Path, corner: Corner, out: Path) -> float:
+    """State node level in V when the stack pulls down: keeper current times stack resistance."""
+    try:
+        output = simulate(out, f"estimate_{corner.name}", estimate_deck(netlist, corner))
+    except StudyError as error:
+        raise SizingError(str(error)) from None
+    values = measures(output, ["keeper", "stack"])
+    current, stack_current = abs(values["keeper"]), abs(values["stack"])
+    if stack_current == 0:
+        raise SizingError("the stack carries no current")
+    return current * 0.02 / stack_current
+
+
+# ---- input charge ----------------------------------------------------------
+
+def side_states(inputs: list[str], pin: str) -> list[str]:
+    """Every level of the other inputs, as a string of 0 and 1 in their order."""
+    others = len(inputs) - 1
+    return [format(k, f"0{others}b") if others else "" for k in range(2 ** others)]
+
+
+def charge_names(inputs: list[str]) -> list[str]:
+    return [f"{pin.lower()}_{side or 'x'}_{edge}" for pin in inputs
+            for side in side_states(inputs, pin) for edge in ("rise", "fall")]
+
+
+def charge_deck(netlist: Path, cell: str, inputs: list[str], corner: Corner) -> str:
+    """Each input ramps up and down at every level of the other inputs."""
+    names = ports(netlist, cell)
+    vdd = corner.vdd
+    lines = header(f"input charge of {cell} at {corner.name}", netlist, corner, False)
+    lines.append(f"Vhi hi 0 {vdd:g}")
+    ramp = f"pwl(0 0 1n 0 {1 + RAMP_NS:g}n {vdd:g} 5n {vdd:g} {5 + RAMP_NS:g}n 0)"
+    i = 0
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        for side in side_states(inputs, pin):
+            nets = {other: ("hi" if bit == "1" else "0") for other, bit in zip(others, side)}
+            nets.update({pin: f"in{i}", "Q": f"out{i}", "X": f"out{i}", "Y": f"out{i}"})
+            name = f"{pin.lower()}_{side or 'x'}"
+            lines += [f"V{i} in{i} 0 {ramp}", f"X{i} {connect(names, nets)} {cell}",
+                      f".meas tran {name}_rise integ i(V{i}) from=0.9n to=4.9n",
+                      f".meas tran {name}_fall integ i(V{i}) from=4.9n to=9n"]
+            i += 1
+    lines += [".tran 5p 9n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitances(values: dict[str, float], vdd: float) -> dict[str, float]:
+    """Charge over swing in fF; a source delivers negative current into the pin."""
+    result = {}
+    for name, charge in values.items():
+        sign = -1 if name.endswith("_rise") else 1
+        result[name] = sign * charge / vdd * 1e15
+        if result[name] < 0:
+            raise SizingError(f"{name}: the pin gives back charge ({result[name]:.3f} fF)")
+    return result
+
+
+def largest(capacitance: dict[str, float]) -> tuple[str, float]:
+    if not capacitance:
+        raise SizingError("no capacitances to compare")
+    name = max(capacitance, key=lambda k: (capacitance[k], k))
+    return name, capacitance[name]
+
+
+def charge(netlist: Path, cell: str, inputs: list[str], corner: Corner,
+           out: Path) -> dict[str, float]:
+    names = charge_names(inputs)
+    try:
+        output = simulate(out, f"charge_{cell}_{corner.name}",
+                          charge_deck(netlist, cell, inputs, corner))
+    except StudyError as error:
+        raise SizingError(str(error)) from None
+    return capacitances(measures(output, names), corner.vdd)
+
+
+# ---- report ----------------------------------------------------------------
+
+def report(cell: str, reference: str, corner: Corner, typical: Corner, samples: int, seed: int,
+           rows: list[tuple[float, float]], nominal: tuple[float, float], estimate_mv: float,
+           own: dict[str, float], kit: dict[str, float], limit: float) -> tuple[str, bool]:
+    sample, direction, margin = worst(rows)
+    own_name, own_value = largest(own)
+    kit_name, kit_value = largest(kit)
+    ratio = own_value / kit_value
+    below = margin < TARGET_MARGIN_MV
+    lines = [
+        f"keeper fight of {cell} at {corner.name} ({corner.process}, {corner.vdd:g} V, "
+        f"{corner.temp:g} C), {samples} mismatch samples, seed {seed}",
+        f"  least margin      {margin:8.1f} mV  (sample {sample}, pulled {direction}; "
+        f"target {TARGET_MARGIN_MV} mV)",
+        f"  nominal margins   {nominal[0]:8.1f} mV down, {nominal[1]:.1f} mV up",
+        f"  state node low    {corner.vdd / 2 * 1000 - nominal[0]:8.2f} mV simulated, "
+        f"{estimate_mv:.2f} mV by keeper current times stack resistance",
+        f"input charge at {typical.name} ({typical.process}, {typical.vdd:g} V, "
+        f"{typical.temp:g} C), largest over pins, edges and side states",
+        f"  {cell:<24} {own_value:6.3f} fF  ({own_name})",
+        f"  {reference:<24} {kit_value:6.3f} fF  ({kit_name})",
+        f"  ratio             {ratio:8.3f}     (limit {limit:g})",
+    ]
+    if below:
+        lines.append(f"  margin below target by {TARGET_MARGIN_MV - margin:.1f} mV")
+    if ratio > limit:
+        lines.append(f"  input ratio over its limit by {ratio - limit:.3f}")
+    return "\n".join(lines), not below and ratio <= limit
