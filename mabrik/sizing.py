@@ -62,10 +62,13 @@ def connect(names: list[str], nets: dict[str, str]) -> str:
     return " ".join(nets.get(p, supply.get(p, "0")) for p in names)
 
 
-def header(title: str, netlist: Path, corner: Corner, mismatch: bool) -> list[str]:
+def header(title: str, netlist: Path, corner: Corner, mismatch: bool,
+           seed: int = SEED) -> list[str]:
+    # The seed goes in .option: ngspice reseeds from the clock at load time
+    # and ignores rndseed from .spiceinit, so runs would not repeat.
     section = f"{corner.process}_mm" if mismatch else corner.process
     return [f"* {title}", f".lib {MODELS} {section}", f".include {Path(netlist).resolve()}",
-            f".temp {corner.temp:g}", ".option klu", f"Vdd vdd 0 {corner.vdd:g}"]
+            f".temp {corner.temp:g}", f".option klu seed={seed}", f"Vdd vdd 0 {corner.vdd:g}"]
 
 
 def measures(output: str, names: list[str]) -> dict[str, float]:
@@ -88,7 +91,7 @@ def measures(output: str, names: list[str]) -> dict[str, float]:
 # ---- keeper fight ----------------------------------------------------------
 
 def fight_deck(netlist: Path, cell: str, corner: Corner, samples: int,
-               mismatch: bool = True) -> str:
+               mismatch: bool = True, seed: int = SEED) -> str:
     """Inputs agree against a keeper whose gate is held at the old output.
 
     The loop is broken at Q by a source, so the state node settles where the
@@ -98,7 +101,7 @@ def fight_deck(netlist: Path, cell: str, corner: Corner, samples: int,
         raise SizingError("the fight needs at least one sample")
     names = ports(netlist, cell)
     flip = SETTLE_NS + RAMP_NS
-    lines = header(f"keeper fight of {cell} at {corner.name}", netlist, corner, mismatch)
+    lines = header(f"keeper fight of {cell} at {corner.name}", netlist, corner, mismatch, seed)
     lines += [f"Vin in 0 pwl(0 {corner.vdd:g} {SETTLE_NS}n {corner.vdd:g} {flip:g}n 0)",
               f"Vq q 0 pwl(0 0 {SETTLE_NS}n 0 {flip:g}n {corner.vdd:g})"]
     for i in range(samples):
@@ -134,10 +137,10 @@ def worst(rows: list[tuple[float, float]]) -> tuple[int, str, float]:
 
 def fight(netlist: Path, cell: str, corner: Corner, samples: int, out: Path,
           mismatch: bool = True, seed: int = SEED) -> list[tuple[float, float]]:
-    text = fight_deck(netlist, cell, corner, samples, mismatch)
+    text = fight_deck(netlist, cell, corner, samples, mismatch, seed)
     names = [f"{kind}{i}" for i in range(samples) for kind in ("low", "high")]
     try:
-        output = simulate(out, f"fight_{corner.name}", text, seed)
+        output = simulate(out, f"fight_{corner.name}", text)
     except StudyError as error:
         raise SizingError(str(error)) from None
     return margins(measures(output, names), samples, corner.vdd)

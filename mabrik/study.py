@@ -124,10 +124,10 @@ def balance(edges: list[int], results: list[tuple[float, float]], grid: int) -> 
 
 # ---- run -------------------------------------------------------------------
 
-def simulate(out: Path, name: str, text: str, seed: int | None = None) -> str:
+def simulate(out: Path, name: str, text: str) -> str:
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{name}.sp").write_text(text)
-    (out / ".spiceinit").write_text(SPICEINIT + (f"set rndseed={seed}\n" if seed else ""))
+    (out / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out, capture_output=True,

@@ -55,6 +55,8 @@ def test_fight_deck_breaks_the_loop_at_q():
     assert "X1 in in 0 0 vdd vdd q mab_c2_2" in deck
     assert ".meas tran high1 find v(x1.qn) at=39n" in deck
     assert " ss\n" in sizing.fight_deck(CASES / "c2_stub.spice", "mab_c2_2", SS, 1, False)
+    assert ".option klu seed=7\n" in sizing.fight_deck(CASES / "c2_stub.spice", "mab_c2_2",
+                                                        SS, 1, seed=7)
 
 
 def test_stack_and_keeper_found_in_netlist():
