@@ -37,6 +37,7 @@ The table below gives the role of each folder.
 | `cells/<cell>/` | `<cell>.cdl` and `layout.py` |
 | `views/lef/` | committed LEF, compared with the rebuilt LEF by sign-off |
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
+| `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
 | `doc/` | template, design review and budget documents |
 
