@@ -152,3 +152,66 @@ class Cell:
             for sub in instance.cell.subcells() + [instance.cell]:
                 found.setdefault(sub.name, sub)
         return list(found.values())
+
+
+# ---- regions ---------------------------------------------------------------
+
+# A region is a list of boxes (left, bottom, right, top). Every Boolean returns
+# disjoint boxes in one canonical form: horizontal spans of each band between
+# consecutive edges, joined upwards while a span repeats, sorted bottom-up.
+
+Box = tuple[int, int, int, int]
+
+
+def spans(boxes: list[Box], bottom: int, top: int) -> list[tuple[int, int]]:
+    """Merged x intervals that the boxes cover over the band [bottom, top]."""
+    merged: list[list[int]] = []
+    for left, right in sorted((b[0], b[2]) for b in boxes if b[1] <= bottom and top <= b[3]):
+        if merged and left <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], right)
+        else:
+            merged.append([left, right])
+    return [(left, right) for left, right in merged]
+
+
+def covered(intervals: list[tuple[int, int]], left: int, right: int) -> bool:
+    return any(a <= left and right <= b for a, b in intervals)
+
+
+def boolean(first, second, keep) -> list[Box]:
+    first, second = [tuple(b) for b in first], [tuple(b) for b in second]
+    ys = sorted({y for b in first + second for y in (b[1], b[3])})
+    result: list[Box] = []
+    running: dict[tuple[int, int], int] = {}
+    for bottom, top in zip(ys, ys[1:]):
+        a, b = spans(first, bottom, top), spans(second, bottom, top)
+        xs = sorted({x for span in a + b for x in span})
+        band: list[tuple[int, int]] = []
+        for left, right in zip(xs, xs[1:]):
+            if keep(covered(a, left, right), covered(b, left, right)):
+                if band and band[-1][1] == left:
+                    band[-1] = (band[-1][0], right)
+                else:
+                    band.append((left, right))
+        following = {span: running.pop(span, bottom) for span in band}
+        result += [(left, start, right, bottom) for (left, right), start in running.items()]
+        running = following
+    if ys:
+        result += [(left, start, right, ys[-1]) for (left, right), start in running.items()]
+    return sorted(result, key=lambda b: (b[1], b[0], b[3], b[2]))
+
+
+def union(*regions) -> list[Box]:
+    return boolean([b for region in regions for b in region], [], lambda a, b: a)
+
+
+def intersect(first, second) -> list[Box]:
+    return boolean(first, second, lambda a, b: a and b)
+
+
+def difference(first, second) -> list[Box]:
+    return boolean(first, second, lambda a, b: a and not b)
+
+
+def region_area(region) -> int:
+    return sum((b[2] - b[0]) * (b[3] - b[1]) for b in union(region))

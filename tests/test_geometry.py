@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_geometry.py   orientations, rectangle checks and bounding boxes
+# test_geometry.py   orientations, rectangle checks, boxes and regions
 # ----------------------------------------------------------------------------
 
 import pytest
 
 from mabrik import layers as L
-from mabrik.geometry import Cell, Instance, Label, Rect, transform_point
+from mabrik.geometry import (Cell, Instance, Label, Rect, difference, intersect, region_area,
+                             transform_point, union)
 
 CORNERS = {
     "R0":   (1100, 2200, 1400, 2300),
@@ -79,3 +80,42 @@ def test_boolean_and_fractional_coordinates_fail():
         Rect(L.MET1, True, 0, 100, 100)
     with pytest.raises(TypeError):
         Label("A", L.LI1_LABEL, 10.5, 0)
+
+
+# ---- regions ---------------------------------------------------------------
+
+def disjoint(region):
+    return all(intersect([a], [b]) == [] for i, a in enumerate(region) for b in region[i + 1:])
+
+
+def test_union_of_overlapping_boxes():
+    region = union([(0, 0, 10, 10), (5, 5, 15, 15)])
+    assert region == [(0, 0, 10, 5), (0, 5, 15, 10), (5, 10, 15, 15)]
+    assert region_area(region) == 175
+
+
+def test_union_joins_abutting_boxes():
+    assert union([(0, 0, 10, 10)], [(0, 10, 10, 20)], [(10, 0, 20, 20)]) == [(0, 0, 20, 20)]
+
+
+def test_difference_cuts_a_hole():
+    region = difference([(0, 0, 10, 10)], [(2, 2, 4, 4)])
+    assert region == [(0, 0, 10, 2), (0, 2, 2, 4), (4, 2, 10, 4), (0, 4, 10, 10)]
+    assert disjoint(region)
+    assert region_area(region) == 96
+
+
+def test_intersect_and_difference_partition():
+    first = [(0, 0, 30, 10), (10, 0, 20, 40), (25, 30, 50, 35)]
+    second = [(5, 5, 45, 32), (0, 38, 12, 50)]
+    inside, outside = intersect(first, second), difference(first, second)
+    assert disjoint(inside + outside)
+    assert union(inside, outside) == union(first)
+    assert region_area(inside) + region_area(outside) == region_area(first)
+
+
+def test_empty_regions():
+    assert union() == []
+    assert intersect([(0, 0, 10, 10)], []) == []
+    assert difference([], [(0, 0, 10, 10)]) == []
+    assert intersect([(0, 0, 10, 10)], [(10, 0, 20, 10)]) == []
