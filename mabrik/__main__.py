@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from mabrik import cells, gds, lef, study, template
+from mabrik import cells, gds, lef, magic, study, template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,10 +24,16 @@ def build(args) -> int:
 
     # everything is built before the first file is written
     texts = {name: lef.macro(cell, rules) for name, cell in built.items()}
+    try:
+        layouts = {name: magic.text(cell, rules) for name, cell in built.items()}
+    except magic.MagicError as error:
+        print(f"mabrik: {error}", file=sys.stderr)
+        return 2
     out = Path(args.out)
     for name, cell in built.items():
         gds.write(cell, out / "gds" / f"{name}.gds")
         lef.write(texts[name], out / "lef" / f"{name}.lef")
+        magic.write(layouts[name], out / "mag" / f"{name}.mag")
     lef.write(lef.site(rules), out / "lef" / f"{rules.site.name}.lef")
     print(f"mabrik: built {len(built)} cells in {out}")
     return 0
@@ -48,7 +54,7 @@ def boundary(args) -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="mabrik")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="write GDS and LEF of every cell")
+    command = commands.add_parser("build", help="write GDS, LEF and Magic views of every cell")
     command.add_argument("cells", nargs="*")
     command.add_argument("--template", default=str(template.DEFAULT))
     command.add_argument("--out", default=str(ROOT / "build"))
