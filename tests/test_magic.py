@@ -1,0 +1,289 @@
+# ----------------------------------------------------------------------------
+# test_magic.py   Magic view: type derivation and round trip through Magic
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from mabrik import cells, gds, magic, template
+from mabrik import layers as L
+from mabrik.geometry import Cell, Layer, intersect
+
+RULES = template.load()
+
+CELLS = ["mab_inv_4", "mab_tap_1"]
+
+PINS = (L.NWELL_PIN, L.PWELL_PIN, L.LI1_PIN, L.MET1_PIN)
+TEXTS = (L.NWELL_LABEL, L.PWELL_LABEL, L.LI1_LABEL, L.MET1_LABEL)
+STACKABLE = set(magic.CONTACTS) | {"viali"}
+
+
+# ---- derivation ------------------------------------------------------------
+
+def device(implant, *extra) -> Cell:
+    """A poly line across a diffusion, under one implant."""
+    cell = Cell("device")
+    cell.add(L.DIFF, 0, 0, 1000, 500)
+    cell.add(L.POLY, 400, -200, 550, 700)
+    cell.add(implant, -200, -200, 1200, 700)
+    for layer in extra:
+        cell.add(layer, -200, -200, 1200, 700)
+    return cell
+
+
+def test_gate_and_the_poly_beyond_it():
+    types = magic.derive(device(L.NSDM, L.LVTN))
+    assert types["nmoslvt"] == [(400, 0, 550, 500)]
+    assert types["poly"] == [(400, -200, 550, 0), (400, 500, 550, 700)]
+    assert types["ndiff"] == [(0, 0, 400, 500), (550, 0, 1000, 500)]
+    assert set(types) == {"nmoslvt", "poly", "ndiff"}
+
+
+@pytest.mark.parametrize("implant, extra, gate", [
+    (L.NSDM, (), "nmos"),
+    (L.NSDM, (L.STDCELL,), "scnmos"),
+    (L.PSDM, (), "pmos"),
+    (L.PSDM, (L.STDCELL,), "scpmos"),
+    (L.PSDM, (L.LVTN,), "pmoslvt"),
+    (L.PSDM, (L.LVTN, L.STDCELL), "pmoslvt"),
+])
+def test_gate_type_follows_implant_threshold_and_marker(implant, extra, gate):
+    types = magic.derive(device(implant, *extra))
+    assert types[gate] == [(400, 0, 550, 500)]
+    assert set(types) == {gate, "poly", "ndiff" if implant == L.NSDM else "pdiff"}
+
+
+@pytest.mark.parametrize("implant, plain, contact", [
+    (L.NSDM, "nsubdiff", "nsubdiffcont"),
+    (L.PSDM, "psubdiff", "psubdiffcont"),
+])
+def test_tap_takes_the_substrate_types(implant, plain, contact):
+    cell = Cell("tap")
+    cell.add(L.NWELL, -500, -500, 700, 1200)
+    cell.add(implant, -200, -200, 400, 900)
+    cell.add(L.TAP, 0, 0, 170, 700)
+    cell.add(L.LICON, 0, 265, 170, 435)
+    cell.add(L.LI1, 0, 185, 170, 515)
+    types = magic.derive(cell)
+    assert types[plain] == [(0, 0, 170, 265), (0, 435, 170, 700)]
+    assert types[contact] == [(0, 265, 170, 435)]
+    assert types["locali"] == [(0, 185, 170, 265), (0, 435, 170, 515)]
+    assert "ndiff" not in types and "pdiff" not in types
+
+
+def test_contacts_are_cut_from_the_types_below():
+    cell = device(L.NSDM, L.LVTN)
+    cell.add(L.LICON, 100, 165, 270, 335)
+    cell.add(L.POLY, 300, 800, 650, 1100)
+    cell.add(L.LICON, 390, 865, 560, 1035)
+    cell.add(L.LI1, 100, 85, 270, 415)
+    cell.add(L.LI1, 350, 785, 600, 1115)
+    cell.add(L.MCON, 390, 865, 560, 1035)
+    cell.add(L.MET1, 350, 835, 600, 1065)
+    types = magic.derive(cell)
+    assert types["ndiffc"] == [(100, 165, 270, 335)]
+    assert types["polycont"] == [(390, 865, 560, 1035)]
+    assert types["viali"] == [(390, 865, 560, 1035)]
+    assert intersect(types["ndiff"], types["ndiffc"]) == []
+    assert intersect(types["poly"], types["polycont"]) == []
+    assert intersect(types["metal1"], types["viali"]) == []
+    assert intersect(types["locali"], types["ndiffc"] + types["polycont"]) == []
+
+
+def bad(cell: Cell, layer, box) -> Cell:
+    cell.add(layer, *box)
+    return cell
+
+
+GARBLED = [
+    pytest.param(bad(device(L.NSDM), Layer("met2", 69, 20), (0, 0, 100, 100)),
+                 r"met2 \(69/20\).*no Magic type", id="unmapped-layer"),
+    pytest.param(bad(device(L.NSDM), L.LI1_LABEL, (0, 0, 100, 100)),
+                 r"li1.label \(67/5\).*no Magic type", id="rectangle-on-label-layer"),
+    pytest.param(bad(Cell("bare"), L.DIFF, (0, 0, 500, 500)),
+                 "neither nsdm nor psdm", id="no-implant"),
+    pytest.param(bad(device(L.NSDM), L.PSDM, (0, 0, 100, 100)),
+                 "both nsdm and psdm", id="two-implants"),
+    pytest.param(bad(device(L.NSDM), L.LICON, (2000, 0, 2170, 170)),
+                 "licon at .* not inside", id="licon-on-nothing"),
+    pytest.param(bad(device(L.NSDM), L.LICON, (400, 100, 570, 270)),
+                 "licon on a gate", id="licon-on-gate"),
+    pytest.param(bad(device(L.NSDM), L.LICON, (100, 100, 270, 270)),
+                 "licon outside li1", id="licon-without-li1"),
+    pytest.param(bad(bad(device(L.NSDM), L.LI1, (0, 0, 500, 500)), L.LICON, (100, 100, 300, 300)),
+                 "ndiffc area .* not one 170 nm square", id="wide-licon"),
+    pytest.param(bad(bad(Cell("via"), L.LI1, (0, 0, 500, 500)), L.MCON, (100, 100, 270, 270)),
+                 "mcon outside met1", id="mcon-without-met1"),
+    pytest.param(bad(Cell("pin"), L.LI1_PIN, (0, 0, 500, 500)),
+                 "li1.pin outside li1", id="pin-without-li1"),
+]
+
+
+@pytest.mark.parametrize("cell, message", GARBLED)
+def test_garbled_input_is_refused(cell, message):
+    with pytest.raises(magic.MagicError, match=message):
+        magic.derive(cell)
+
+
+def test_label_off_its_pin_is_refused():
+    cell = Cell("label")
+    cell.add(L.LI1, 0, 0, 170, 500)
+    cell.add(L.LI1_PIN, 0, 0, 170, 500)
+    cell.label("A", L.LI1_LABEL, 300, 250)
+    with pytest.raises(magic.MagicError, match="label A .* no li1.pin shape"):
+        magic.text(cell, RULES)
+
+
+def test_coordinate_off_the_magic_grid_is_refused():
+    cell = Cell("grid")
+    cell.add(L.LI1, 0, 0, 172, 500)
+    with pytest.raises(magic.MagicError, match="172 nm is off the 5 nm Magic grid"):
+        magic.text(cell, RULES)
+
+
+def test_every_drawn_layer_has_a_role():
+    assert set(L.DRAWN) <= set(magic.ROLES)
+
+
+# ---- library views ---------------------------------------------------------
+
+@pytest.mark.parametrize("name", cells.names())
+def test_planes_hold_no_overlaps(name):
+    types = magic.derive(cells.build(name, RULES))
+    for plane, members in magic.PLANES.items():
+        present = [t for t in members if t in types]
+        for i, first in enumerate(present):
+            for second in present[i + 1:]:
+                if {first, second} <= STACKABLE:
+                    continue
+                assert intersect(types[first], types[second]) == [], (plane, first, second)
+
+
+@pytest.mark.parametrize("name", cells.names())
+def test_view_is_a_layout_and_is_repeatable(name):
+    first = magic.text(cells.build(name, RULES), RULES)
+    assert first == magic.text(cells.build(name, RULES), RULES)
+    assert first.startswith("magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n")
+    assert first.endswith("<< end >>\n")
+    assert "GDS_" not in first
+    assert "<< metal1 >>" in first and "<< locali >>" in first
+
+
+def test_inverter_ports():
+    text = magic.text(cells.build("mab_inv_4", RULES), RULES)
+    ports = re.findall(r"^flabel (\S+) .* (\S+)\nport (\d+) nsew (.*)$", text, re.M)
+    assert ports == [
+        ("locali", "A",    "1", "signal input"),
+        ("metal1", "VGND", "2", "ground bidirectional abutment"),
+        ("pwell",  "VNB",  "3", "ground bidirectional"),
+        ("nwell",  "VPB",  "4", "power bidirectional"),
+        ("metal1", "VPWR", "5", "power bidirectional abutment"),
+        ("locali", "Y",    "6", "signal output"),
+    ]
+
+
+# ---- round trip through Magic ----------------------------------------------
+
+def magic_command() -> list[str]:
+    binary = shutil.which("magic")
+    assert binary, "magic is not on the PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    assert rcfile.is_file(), f"no Magic start-up file {rcfile}"
+    return [binary, "-dnull", "-noconsole", "-rcfile", str(rcfile)]
+
+
+# Magic reports an unknown type, a foreign technology or a missing cell and
+# carries on, so stderr must stay empty and every line of stdout between the
+# markers must be expected. A .mag line that Magic drops without a word shows
+# up in the layer comparison.
+SCRIPT = """\
+puts "mabrik begin"
+if {{[catch {{load {name}; gds write {name}.gds}} message]}} {{
+    puts "mabrik error $message"
+}}
+puts "mabrik end"
+quit -noprompt
+"""
+
+EXPECTED = (r"Cell {name} read from current working directory",
+            r"   Generating output for cell {name}")
+
+
+def through_magic(name: str, folder: Path) -> Path:
+    cell = cells.build(name, RULES)
+    magic.write(magic.text(cell, RULES), folder / f"{name}.mag")
+    (folder / "round_trip.tcl").write_text(SCRIPT.format(name=name))
+    run = subprocess.run(magic_command() + ["round_trip.tcl"], cwd=folder, text=True,
+                         stdin=subprocess.DEVNULL, capture_output=True, timeout=300)
+    transcript = run.stdout + run.stderr
+    assert run.returncode == 0, transcript
+    assert not run.stderr.strip(), transcript
+    assert "mabrik begin" in run.stdout and "mabrik end" in run.stdout, transcript
+    inside = run.stdout.split("mabrik begin\n", 1)[1].split("mabrik end", 1)[0]
+    unexpected = [line for line in inside.splitlines()
+                  if line not in [e.format(name=name) for e in EXPECTED]]
+    assert not unexpected, transcript
+    output = folder / f"{name}.gds"
+    assert output.is_file(), transcript
+    return output
+
+
+def read(path: Path, name: str):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(name)
+    assert top is not None, f"{path} holds no cell {name}"
+    top.flatten(True)
+    shapes, texts = {}, {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes[(info.layer, info.datatype)] = db.Region(top.shapes(index)).merged()
+        texts[(info.layer, info.datatype)] = sorted(
+            s.text.string for s in top.shapes(index).each() if s.is_text())
+    return shapes, texts
+
+
+@pytest.fixture(scope="module")
+def round_trips(tmp_path_factory):
+    done = {}
+
+    def get(name):
+        if name not in done:
+            folder = tmp_path_factory.mktemp(name)
+            own = gds.write(cells.build(name, RULES), folder / "own" / f"{name}.gds")
+            done[name] = (read(own, name), read(through_magic(name, folder), name))
+        return done[name]
+    return get
+
+
+@pytest.mark.parametrize("layer", L.DRAWN, ids=lambda layer: layer.name)
+@pytest.mark.parametrize("name", CELLS)
+def test_drawn_layer_comes_back(round_trips, name, layer):
+    (own, _), (back, _) = round_trips(name)
+    empty = db.Region()
+    mine, theirs = own.get(layer.key, empty), back.get(layer.key, empty)
+    xor = mine ^ theirs
+    assert xor.is_empty(), (f"{name} {layer.name}: {xor.area() / 1e6:.4f} um2 differ, "
+                            f"own {mine.area() / 1e6:.4f} um2 in {mine.bbox()}, "
+                            f"Magic {theirs.area() / 1e6:.4f} um2 in {theirs.bbox()}")
+
+
+# Magic writes each text at the centre of its label box, so the texts are
+# compared by name and the pin shapes by area.
+@pytest.mark.parametrize("name", CELLS)
+def test_pins_and_texts_come_back(round_trips, name):
+    (own_shapes, own_texts), (shapes, texts) = round_trips(name)
+    empty = db.Region()
+    for layer in PINS:
+        assert (own_shapes.get(layer.key, empty) ^ shapes.get(layer.key, empty)).is_empty(), \
+            layer.name
+    for layer in TEXTS:
+        assert sorted(set(own_texts.get(layer.key, []))) == \
+            sorted(set(texts.get(layer.key, []))), layer.name
