@@ -8,7 +8,7 @@ Every view is generated from two hand-written sources for each cell, a CDL netli
 
 The library is built and checked with exactly two commands, run from the project's root:
 
-    make          # installs the package (pip install -e .) once, then builds GDS and LEF of every cell
+    make          # installs the package (pip install -e .) once, then builds GDS, LEF and Magic views of every cell
     make check    # runs the unit tests, then signoff run signoff/mabrik.toml
 
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone.
@@ -22,6 +22,7 @@ The project needs the tools below on the PATH, with `PDK_ROOT` pointing at the p
 | Python 3.11 with pip | the package `mabrik`, its unit tests (pytest) and the read-back libraries gdstk and klayout |
 | `signoff` | the project's sign-off: DRC, LVS, LEF, abutment, extraction and the specification's rows |
 | ngspice | the template study and the project's own benches |
+| Magic | reads each cell's Magic view in the unit tests and writes it back as GDS |
 | sky130A in `$PDK_ROOT` | device models, DRC and LVS rules |
 
 Sign-off is the command `signoff run signoff/mabrik.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off.
@@ -32,7 +33,7 @@ The table below gives the role of each folder.
 
 | Folder | Contents |
 |---|---|
-| `mabrik/` | geometry core, template loader, device generators, GDS and LEF writers, command line |
+| `mabrik/` | geometry core, template loader, device generators, GDS, LEF and Magic writers, command line |
 | `tech/` | `template.toml`, the rule file of the template |
 | `cells/<cell>/` | `<cell>.cdl` and `layout.py` |
 | `views/lef/` | committed LEF, compared with the rebuilt LEF by sign-off |
