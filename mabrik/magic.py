@@ -45,10 +45,8 @@ PLANES = {
 }
 
 # How each drawn or pin layer reaches the Magic view. Implants, the threshold
-# layer and the standard-cell marker have no type of their own and only choose
-# among the types of the diffusion they cover. Magic grows nsdm, psdm, lvtn
-# and npc around the types by its own rules on GDS output, and areaid.standardc
-# only in a cell with scnmos or scpmos, so these layers can come back changed.
+# layer and the standard-cell marker only choose among the types of the
+# diffusion they cover, and npc takes no part in the types.
 ROLES = {
     L.NWELL:     "type nwell",
     L.DIFF:      "ndiff, pdiff, their contacts and the gates",
@@ -58,7 +56,7 @@ ROLES = {
     L.NSDM:      "selects the n types",
     L.PSDM:      "selects the p types",
     L.LVTN:      "selects nmoslvt and pmoslvt",
-    L.NPC:       "regenerated from polycont",
+    L.NPC:       "mask hint only",
     L.LI1:       "type locali",
     L.MCON:      "type viali",
     L.MET1:      "type metal1",
@@ -68,6 +66,19 @@ ROLES = {
     L.MET1_PIN:  "label area",
     L.NWELL_PIN: "label area",
     L.PWELL_PIN: "label area on type pwell",
+}
+
+# Magic has no type for these layers. On GDS output it grows them around the
+# types by its own rules and adds the area of the MASKHINTS_<name> property
+# (sky130A technology file, section cifoutput, style gdsii). Each hint holds
+# the drawn layer, so the layer comes back as drawn unless Magic grows past
+# it, which the hint cannot take back.
+HINTS = {
+    L.NSDM:    "NSDM",
+    L.PSDM:    "PSDM",
+    L.LVTN:    "LVTN",
+    L.NPC:     "NPC",
+    L.STDCELL: "STDCELL",
 }
 
 LABELS = {
@@ -219,7 +230,7 @@ def box_text(box: Box, what: str) -> str:
     return " ".join(str(units(v, what)) for v in box)
 
 
-def text(cell: Cell, t: Template) -> str:
+def text(cell: Cell, t: Template, hints: bool = True) -> str:
     types = derive(cell)
     pins = ports(cell)
 
@@ -247,6 +258,14 @@ def text(cell: Cell, t: Template) -> str:
         raise MagicError(f"{cell.name}: {L.BOUNDARY.name} is not one rectangle")
     if outline:
         properties["FIXED_BBOX"] = box_text(outline[0], f"{cell.name} boundary")
+
+    # mask hints, one property per layer with its boxes in a row
+    if hints:
+        for layer, name in HINTS.items():
+            boxes = union([r.box for r in cell.flat()[0] if r.layer == layer])
+            if boxes:
+                properties[f"MASKHINTS_{name}"] = " ".join(
+                    box_text(b, f"{cell.name} {layer.name}") for b in boxes)
     lines.append("<< properties >>")
     lines += [f"string {key} {properties[key]}" for key in sorted(properties)]
     lines += ["<< end >>", ""]
