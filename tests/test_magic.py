@@ -13,11 +13,11 @@ import pytest
 
 from mabrik import cells, gds, magic, template
 from mabrik import layers as L
-from mabrik.geometry import Cell, Layer, intersect
+from mabrik.geometry import Cell, Layer, intersect, union
 
 RULES = template.load()
 
-CELLS = ["mab_inv_4", "mab_tap_1"]
+CELLS = ["mab_inv_4", "mab_tap_1", "mab_c2_2"]
 
 PINS = (L.NWELL_PIN, L.PWELL_PIN, L.LI1_PIN, L.MET1_PIN)
 TEXTS = (L.NWELL_LABEL, L.PWELL_LABEL, L.LI1_LABEL, L.MET1_LABEL)
@@ -175,6 +175,19 @@ def test_view_is_a_layout_and_is_repeatable(name):
     assert "<< metal1 >>" in first and "<< locali >>" in first
 
 
+@pytest.mark.parametrize("name", cells.names())
+def test_hints_carry_the_drawn_layers(name):
+    cell = cells.build(name, RULES)
+    text = magic.text(cell, RULES)
+    written = dict(re.findall(r"^string MASKHINTS_(\S+) (.*)$", text, re.M))
+    for layer, hint in magic.HINTS.items():
+        drawn = union([tuple(v // magic.UNIT for v in r.box)
+                       for r in cell.flat()[0] if r.layer == layer])
+        assert hint_boxes(written.get(hint, "")) == drawn, hint
+    assert set(written) <= set(magic.HINTS.values())
+    assert "MASKHINTS_" not in magic.text(cell, RULES, hints=False)
+
+
 def test_inverter_ports():
     text = magic.text(cells.build("mab_inv_4", RULES), RULES)
     ports = re.findall(r"^flabel (\S+) .* (\S+)\nport (\d+) nsew (.*)$", text, re.M)
@@ -190,6 +203,36 @@ def test_inverter_ports():
 
 # ---- round trip through Magic ----------------------------------------------
 
+def gdsii_style() -> list[dict]:
+    """Layer rules of the GDS output style of the sky130A technology file."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    assert path.is_file(), f"no technology file {path}"
+    lines = [line.split("#", 1)[0].split() for line in path.read_text().splitlines()]
+    lines = [words for words in lines if words]
+    start = lines.index(["cifoutput"])
+    start = lines.index(["style", "gdsii"], start)
+    rules = []
+    for words in lines[start + 1:]:
+        if words[0] in ("style", "end"):
+            break
+        if words[0] in ("layer", "templayer"):
+            rules.append({"name": words[1], "hints": [], "calma": None})
+        elif rules and words[0] == "mask-hints":
+            rules[-1]["hints"].append(words[1])
+        elif rules and words[0] == "calma":
+            rules[-1]["calma"] = (int(words[1]), int(words[2]))
+    assert rules, f"no layer rules in style gdsii of {path}"
+    return rules
+
+
+@pytest.mark.parametrize("layer", magic.HINTS, ids=lambda layer: layer.name)
+def test_technology_adds_the_hint_to_its_layer(layer):
+    honoured = [rule["name"] for rule in gdsii_style()
+                if rule["calma"] == layer.key and magic.HINTS[layer] in rule["hints"]]
+    assert honoured, f"no GDS output rule for {layer.key} takes mask-hints {magic.HINTS[layer]}"
+
+
 def magic_command() -> list[str]:
     binary = shutil.which("magic")
     assert binary, "magic is not on the PATH"
@@ -200,12 +243,15 @@ def magic_command() -> list[str]:
 
 
 # Magic reports an unknown type, a foreign technology or a missing cell and
-# carries on, so stderr must stay empty and every line of stdout between the
-# markers must be expected. A .mag line that Magic drops without a word shows
-# up in the layer comparison.
+# carries on, so every line of stdout between the markers must be expected. A
+# .mag line that Magic drops without a word shows up in the layer comparison.
 SCRIPT = """\
 puts "mabrik begin"
-if {{[catch {{load {name}; gds write {name}.gds}} message]}} {{
+if {{[catch {{
+    load {name}
+    foreach key {{{keys}}} {{ puts "mabrik hint $key [property $key]" }}
+    gds write {name}.gds
+}} message]}} {{
     puts "mabrik error $message"
 }}
 puts "mabrik end"
@@ -215,21 +261,47 @@ quit -noprompt
 EXPECTED = (r"Cell {name} read from current working directory",
             r"   Generating output for cell {name}")
 
+# Magic 8.3.629 prints this on stderr once for every complete group of four
+# values that it reads from a mask hint, the kit's own views included. The
+# lines are counted against the boxes written, and the hints that Magic holds
+# after the load are compared with the written ones.
+HINT_NOTICE = "Mask-hint property number of values is not divisible by four.  Truncated."
 
-def through_magic(name: str, folder: Path) -> Path:
-    cell = cells.build(name, RULES)
-    magic.write(magic.text(cell, RULES), folder / f"{name}.mag")
-    (folder / "round_trip.tcl").write_text(SCRIPT.format(name=name))
+
+def hint_boxes(value: str) -> list:
+    values = [int(v) for v in value.split()]
+    assert len(values) % 4 == 0, value
+    return union([tuple(values[i:i + 4]) for i in range(0, len(values), 4)])
+
+
+def through_magic(cell: Cell, folder: Path, hints: bool = True) -> Path:
+    name = cell.name
+    text = magic.text(cell, RULES, hints=hints)
+    written = dict(re.findall(r"^string (MASKHINTS_\S+) (.*)$", text, re.M))
+    assert bool(written) == hints, sorted(written)
+    magic.write(text, folder / f"{name}.mag")
+    (folder / "round_trip.tcl").write_text(SCRIPT.format(name=name, keys=" ".join(written)))
     run = subprocess.run(magic_command() + ["round_trip.tcl"], cwd=folder, text=True,
                          stdin=subprocess.DEVNULL, capture_output=True, timeout=300)
     transcript = run.stdout + run.stderr
     assert run.returncode == 0, transcript
-    assert not run.stderr.strip(), transcript
+
+    # stderr holds the hint notices and nothing else
+    notices = run.stderr.splitlines()
+    assert set(notices) <= {HINT_NOTICE}, transcript
+    assert len(notices) == sum(len(v.split()) // 4 for v in written.values()), transcript
+
+    # stdout between the markers
     assert "mabrik begin" in run.stdout and "mabrik end" in run.stdout, transcript
-    inside = run.stdout.split("mabrik begin\n", 1)[1].split("mabrik end", 1)[0]
-    unexpected = [line for line in inside.splitlines()
-                  if line not in [e.format(name=name) for e in EXPECTED]]
+    inside = run.stdout.split("mabrik begin\n", 1)[1].split("mabrik end", 1)[0].splitlines()
+    held = dict(line.split(" ", 3)[2:] for line in inside if line.startswith("mabrik hint "))
+    unexpected = [line for line in inside if not line.startswith("mabrik hint ")
+                  and line not in [e.format(name=name) for e in EXPECTED]]
     assert not unexpected, transcript
+    assert sorted(held) == sorted(written), transcript
+    for key, value in written.items():
+        assert hint_boxes(held[key]) == hint_boxes(value), (key, transcript)
+
     output = folder / f"{name}.gds"
     assert output.is_file(), transcript
     return output
@@ -254,12 +326,13 @@ def read(path: Path, name: str):
 def round_trips(tmp_path_factory):
     done = {}
 
-    def get(name):
-        if name not in done:
+    def get(name, hints=True):
+        if (name, hints) not in done:
             folder = tmp_path_factory.mktemp(name)
-            own = gds.write(cells.build(name, RULES), folder / "own" / f"{name}.gds")
-            done[name] = (read(own, name), read(through_magic(name, folder), name))
-        return done[name]
+            cell = cells.build(name, RULES)
+            own = gds.write(cell, folder / "own" / f"{name}.gds")
+            done[name, hints] = (read(own, name), read(through_magic(cell, folder, hints), name))
+        return done[name, hints]
     return get
 
 
