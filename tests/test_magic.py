@@ -360,3 +360,37 @@ def test_pins_and_texts_come_back(round_trips, name):
     for layer in TEXTS:
         assert sorted(set(own_texts.get(layer.key, []))) == \
             sorted(set(texts.get(layer.key, []))), layer.name
+
+
+# Without hints Magic grows the implants, lvtn and npc from the types alone.
+# What it grows must lie inside the drawn layer, because the hint only adds
+# area and cannot take back what Magic grew past the drawn shapes.
+@pytest.mark.parametrize("layer", (L.NSDM, L.PSDM, L.LVTN, L.NPC), ids=lambda layer: layer.name)
+@pytest.mark.parametrize("name", CELLS)
+def test_grown_layer_lies_inside_the_drawn_one(round_trips, name, layer):
+    (own, _), (grown, _) = round_trips(name, hints=False)
+    empty = db.Region()
+    mine, theirs = own.get(layer.key, empty), grown.get(layer.key, empty)
+    outside = theirs - mine
+    assert outside.is_empty(), (f"{name} {layer.name}: Magic grows {outside.area() / 1e6:.4f} um2 "
+                                f"outside the drawn layer, in {outside.bbox()}")
+
+
+# An implant drawn on the diffusion edge is narrower than what Magic grows,
+# and the hint is added to that growth rather than replacing it.
+def tight_device() -> Cell:
+    cell = Cell("tight")
+    cell.add(L.DIFF, 0, 0, 1000, 500)
+    cell.add(L.POLY, 400, -200, 550, 700)
+    cell.add(L.NSDM, 0, 0, 1000, 500)
+    cell.add(L.NSDM, 2000, 0, 2500, 500)
+    return cell
+
+
+@pytest.mark.parametrize("hints", [False, True], ids=["bare", "hints"])
+def test_growth_past_the_drawn_implant_is_seen(tmp_path, hints):
+    shapes, _ = read(through_magic(tight_device(), tmp_path, hints), "tight")
+    drawn = db.Region(db.Box(0, 0, 1000, 500)) + db.Region(db.Box(2000, 0, 2500, 500))
+    grown = shapes[L.NSDM.key]
+    assert not (grown - drawn).is_empty()
+    assert (drawn - grown).is_empty() == hints
