@@ -40,9 +40,9 @@ The table below gives the role of each folder.
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
 | `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
-| `doc/` | template, design review and budget documents |
+| `doc/` | template, sizing, design review and budget documents |
 
-After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. `make study` runs the ngspice study that placed the nwell edge, described in The unitmab template (section 3, Boundary study).
+After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. `make study` runs the ngspice study that placed the nwell edge, described in The unitmab template (section 3, Boundary study). `make sizing` extracts mab_c2_2 and sky130_fd_sc_hd__maj3_2 and prints the keeper fight at ss with 30 mismatch samples and the input charge of both, as recorded in Cell sizing (section 1).
 
 ## 4. Cells
 
@@ -52,6 +52,7 @@ The cells built so far are listed below.
 |---|---|---|
 | mab_inv_4 | Y = !A | 3 |
 | mab_buf_8 | X = A | 7 |
+| mab_c2_2 | Muller C-element: Q follows A and B when they agree and holds while they disagree | 9 |
 | mab_tie_1 | HI = 1, LO = 0 | 3 |
 | mab_tap_1 | ntap to VPWR, ptap to VGND | 1 |
 | mab_fill_1, _2, _4, _8 | rails, wells and implants | 1, 2, 4, 8 |
