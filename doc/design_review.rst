@@ -49,7 +49,7 @@ The findings below are those of the design review of the architecture (section 1
      - The Magic writer had no type for poly or tap diffusion, so gates lost their poly and tap surround became diff.
      - high
      - Every drawn layer has a Magic type, and tap diffusion maps to the substrate types.
-     - Unit test of the Magic round trip on mab_inv_4, mab_tap_1 and mab_c2_2 (Magic view step, not built yet).
+     - Unit test of the Magic round trip in CI (``tests/test_magic.py``): Magic loads the view of mab_inv_4, mab_tap_1 and mab_c2_2 and writes GDS that equals the project's own on every drawn layer. Implants, lvtn, npc and the standard-cell marker travel as mask hints in the kit's form, and a second test requires the implants that Magic grows by itself to lie inside the drawn ones.
    * - R7
      - A vertical pin moved by half a track in y still covers an on-track via point, so the half-track patch was not caught.
      - medium
@@ -69,12 +69,12 @@ The findings below are those of the design review of the architecture (section 1
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
      - Keepers are long-channel (L up to 1 um) or stacked, stated in the rule file, and sized at ss with 30 mismatch samples.
-     - Spec rows c2_state_errors and c2_2_input_ratio with 30 samples (C-element and drive100 steps, not built yet). The rule file already bounds keepers to L of 1 um and stacks of two.
+     - The keeper of mab_c2_2 is 0.42 um by 1.0 um, stated in the rule file and checked by its loader. ``make sizing`` gives a least margin of 628 mV at ss over 30 mismatch samples, and 4.58 fF of input charge, 1.10 times maj3_2's (Cell sizing, section 1). Spec rows c2_state_errors and c2_state_errors_ss pass with 30 samples at tt and ss in ``signoff run``. The row c2_2_input_ratio waits for the bench drive100.
    * - R11
      - A 50 ns hold cannot show leakage, because an unkept node droops only 5 mV in that time.
      - medium
      - The hold lasts 100 us, and a planted keeper-removed fault must fail the droop row.
-     - Fault keeper_removed against spec c2_hold_droop (C-element step, not built yet).
+     - Fault keeper_removed, caught by spec c2_hold_droop in ``signoff run`` (faults check, in CI). The bench ``celement`` holds each disagreeing state for 100 us.
 
 2. Second reading
 =================
