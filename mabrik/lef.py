@@ -133,6 +133,18 @@ def macro(cell: Cell, t: Template) -> str:
             if rect not in pins.setdefault(label.text, []):
                 pins[label.text].append(rect)
 
+    # li1 that touches a signal pin is the same net, so it joins the pin
+    # rather than blocking it
+    li1 = [r for r in rects if r.layer == L.LI1]
+    for name, shapes in pins.items():
+        if name in POWER:
+            continue
+        seeds = [r.box for r in shapes if r.layer == L.LI1]
+        reached = set(connected(seeds, [r.box for r in li1]))
+        for rect in li1:
+            if rect.box in reached and rect not in shapes:
+                shapes.append(rect)
+
     pin_shapes = {(r.layer, r.box) for shapes in pins.values() for r in shapes}
     obstructions = [r for r in rects if r.layer in (L.LI1, L.MET1)
                     and (r.layer, r.box) not in pin_shapes]

@@ -54,7 +54,7 @@ def parse(text: str) -> dict:
     return macro
 
 
-def pin_shapes(cell) -> dict:
+def labelled(cell) -> dict:
     rects, labels = cell.flat()
     pins = {}
     for label in labels:
@@ -66,6 +66,29 @@ def pin_shapes(cell) -> dict:
         assert under, f"label {label.text} lies on no {layer.name} shape"
         pins.setdefault(label.text, {}).setdefault(name, set()).update(under)
     return pins
+
+
+def pin_shapes(cell) -> dict:
+    rects, _ = cell.flat()
+    pins = labelled(cell)
+
+    # a signal pin also holds the li1 that touches it, shape by shape
+    li1 = {r.box for r in rects if r.layer == L.LI1}
+    for text, layers in pins.items():
+        if text in POWER_NAMES or "li1" not in layers:
+            continue
+        grown = set(layers["li1"])
+        while True:
+            more = {b for b in li1 - grown if any(
+                b[0] <= g[2] and g[0] <= b[2] and b[1] <= g[3] and g[1] <= b[3] for g in grown)}
+            if not more:
+                break
+            grown |= more
+        layers["li1"] = grown
+    return pins
+
+
+POWER_NAMES = {"VPWR", "VGND", "VPB", "VNB"}
 
 
 @pytest.fixture(scope="module", params=cells.names())
@@ -164,7 +187,7 @@ def test_tie_pins_and_antenna():
 @pytest.mark.parametrize("name, pins", [("mab_buf_8", ("A", "X")), ("mab_tie_1", ("HI", "LO"))])
 def test_signal_pins_sit_on_tracks(name, pins):
     cell = cells.build(name, RULES)
-    shapes = pin_shapes(cell)
+    shapes = labelled(cell)
     r = RULES.rules.mcon_size // 2
     for pin in pins:
         box, = shapes[pin]["li1"]
@@ -187,3 +210,12 @@ def test_site():
     assert site["class"] == "CORE"
     assert site["symmetry"] == "X Y"
     assert "SIZE 0.460 BY 5.440 ;" in lef.site(RULES)
+
+
+def test_second_drain_column_joins_the_output_pin():
+    # the second drain column of mab_buf_8's output stage is joined to X by a
+    # bar in the gate band, so both belong to the pin and neither to OBS
+    macro = parse(lef.macro(cells.build("mab_buf_8", RULES), RULES))
+    column, bar = (1585, 420, 1755, 5025), (1585, 1430, 2615, 1600)
+    assert {column, bar} <= set(macro["pins"]["X"]["rects"]["li1"])
+    assert not {column, bar} & set(macro["obs"].get("li1", []))

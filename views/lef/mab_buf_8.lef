@@ -59,6 +59,8 @@ MACRO mab_buf_8
     PORT
       LAYER li1 ;
         RECT 2.445 0.420 2.615 5.025 ;
+        RECT 1.585 0.420 1.755 5.025 ;
+        RECT 1.585 1.430 2.615 1.600 ;
     END
   END X
   OBS
@@ -71,8 +73,6 @@ MACRO mab_buf_8
       RECT 0.605 1.430 1.405 1.600 ;
       RECT 1.155 -0.085 1.325 1.240 ;
       RECT 1.155 1.825 1.325 5.525 ;
-      RECT 1.585 0.420 1.755 5.025 ;
-      RECT 1.585 1.430 2.615 1.600 ;
       RECT 2.015 -0.085 2.185 1.240 ;
       RECT 2.015 1.825 2.185 5.525 ;
       RECT 2.875 -0.085 3.045 1.240 ;

@@ -17,6 +17,8 @@ MACRO mab_tie_1
     PORT
       LAYER li1 ;
         RECT 0.115 1.350 0.345 2.135 ;
+        RECT 0.605 1.885 0.775 2.215 ;
+        RECT 0.115 1.965 0.775 2.135 ;
     END
   END HI
   PIN LO
@@ -27,6 +29,7 @@ MACRO mab_tie_1
     PORT
       LAYER li1 ;
         RECT 0.605 0.300 0.775 1.600 ;
+        RECT 0.605 1.430 1.285 1.600 ;
     END
   END LO
   PIN VGND
@@ -67,10 +70,7 @@ MACRO mab_tie_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
       RECT 0.000 5.355 1.380 5.525 ;
-      RECT 0.115 1.965 0.775 2.135 ;
       RECT 0.175 -0.085 0.345 0.610 ;
-      RECT 0.605 1.430 1.285 1.600 ;
-      RECT 0.605 1.885 0.775 2.215 ;
       RECT 1.035 1.885 1.205 5.525 ;
   END
 END mab_tie_1
