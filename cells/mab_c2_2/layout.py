@@ -4,7 +4,7 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            half, licon_column, npc_band, pin_span)
+                            half, label_y, licon_column, npc_band, pin_span, track_span)
 
 NAME = "mab_c2_2"
 STACK_PFET_WIDTH = 2000      # nm, series pfets of the input stacks
@@ -29,7 +29,7 @@ def build(t):
     # state-node strap beside B crosses the gate band.
     source_stack = first_contact_x(t)
     gate_a = source_stack + step
-    pad_b = next(x for x in tracks(t) if x >= gate_a + gate + rules.poly_spacing + pad_half)
+    pad_b = track_from(t, gate_a + gate + rules.poly_spacing + pad_half)
     state = pad_b + 2 * r + rules.li1_spacing
     gate_b = state - step
 
@@ -42,8 +42,8 @@ def build(t):
     # The output gate contact lies in the band beside the keeper poly, a strap
     # spacing away from the output column.
     pad_n = keeper_right + rules.poly_spacing + pad_half
-    output = next(x for x in tracks(t) if x >= pad_n + 2 * r + rules.li1_spacing
-                  and x - 2 * step >= keeper_right + rules.licon_gate_spacing + r)
+    output = track_from(t, max(pad_n + 2 * r + rules.li1_spacing,
+                               keeper_right + rules.licon_gate_spacing + r + 2 * step))
     gate_n = output - step
     source_output = gate_n - step
 
@@ -97,19 +97,18 @@ def build(t):
 
     stop = rules.li1_spacing + li_end
     track_a = t.track_x(0)
-    pin_right = max(track_a + half(rules.li1_width), source_stack + r)
-    pin_left = 2 * track_a - pin_right
+    pin_left, pin_right = track_span(t, track_a, source_stack)
     a_bottom, a_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
     cell.add(L.LI1, pin_left, a_bottom, pin_right, a_top)
     cell.add(L.LI1_PIN, pin_left, a_bottom, pin_right, a_top)
-    cell.label("A", L.LI1_LABEL, track_a, pin_y(t, a_bottom, a_top))
+    cell.label("A", L.LI1_LABEL, track_a, label_y(t, a_bottom, a_top))
 
     # B runs over the uncontacted stack node, so it reaches several tracks
     b_bottom = t.track_y(t.rails.free_tracks[0]) - r
     b_top = t.track_y(10) + r
     cell.add(L.LI1, pad_b - r, b_bottom, pad_b + r, b_top)
     cell.add(L.LI1_PIN, pad_b - r, b_bottom, pad_b + r, b_top)
-    cell.label("B", L.LI1_LABEL, pad_b, pin_y(t, b_bottom, b_top))
+    cell.label("B", L.LI1_LABEL, pad_b, label_y(t, b_bottom, b_top))
 
     # ---- supplies ----------------------------------------------------------
 
@@ -147,7 +146,7 @@ def build(t):
                            min(p_last, height - clear))
     cell.add(L.LI1, output - r, low - li_end, output + r, high + li_end)
     cell.add(L.LI1_PIN, output - r, low - li_end, output + r, high + li_end)
-    cell.label("Q", L.LI1_LABEL, output, pin_y(t, low, high))
+    cell.label("Q", L.LI1_LABEL, output, label_y(t, low, high))
 
     # Q reaches the keeper gate over met1, because the band is taken by the
     # state node on its way to the output gate.
@@ -161,12 +160,8 @@ def build(t):
     return cell
 
 
-def tracks(t):
-    return (t.track_x(j) for j in range(1000))
+def track_from(t, x):
+    """First vertical track at or right of x."""
+    offset, pitch = t.grid.vertical_track_offset, t.grid.vertical_track_pitch
+    return t.track_x(max(0, -(-(x - offset) // pitch)))
 
-
-def pin_y(t, bottom, top):
-    """A free track inside the pin, for its label."""
-    r = half(t.rules.mcon_size)
-    inside = [y for y in t.free_track_ys if bottom <= y - r and y + r <= top]
-    return inside[len(inside) // 2]

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from mabrik import layers as L
-from mabrik.devices import (body_labels, fingers, frame, gate_contact, half, licon_column,
-                            npc_band, pin_span, sites_for)
+from mabrik.devices import (body_labels, fingers, frame, gate_contact, half, label_y,
+                            licon_column, npc_band, pin_span, sites_for)
 
 FINGERS = 2
 
@@ -41,7 +41,7 @@ def build(t):
     pin_bottom, pin_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
     cell.add(L.LI1, pin_left, pin_bottom, pin_right, pin_top)
     cell.add(L.LI1_PIN, pin_left, pin_bottom, pin_right, pin_top)
-    cell.label("A", L.LI1_LABEL, track, pin_y(t, pin_bottom, pin_top))
+    cell.label("A", L.LI1_LABEL, track, label_y(t, pin_bottom, pin_top))
 
     # sources to the rails; the first column stops short of the input pin
     stop = rules.li1_spacing + li_end
@@ -62,12 +62,6 @@ def build(t):
                                min(p_top - rules.licon_diff_end, height - clear))
         cell.add(L.LI1, x - r, low - li_end, x + r, high + li_end)
         cell.add(L.LI1_PIN, x - r, low - li_end, x + r, high + li_end)
-        cell.label("Y", L.LI1_LABEL, x, pin_y(t, low, high))
+        cell.label("Y", L.LI1_LABEL, x, label_y(t, low, high))
     return cell
 
-
-def pin_y(t, bottom, top):
-    """A free track inside the pin, for its label."""
-    r = half(t.rules.mcon_size)
-    inside = [y for y in t.free_track_ys if bottom <= y - r and y + r <= top]
-    return inside[len(inside) // 2]
