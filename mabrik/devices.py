@@ -174,3 +174,18 @@ def label_y(t: Template, bottom: int, top: int) -> int:
     if not inside:
         raise ValueError(f"no free track with room for a via between {bottom} and {top}")
     return inside[len(inside) // 2]
+
+
+def gate_pin(t: Template, cell: Cell, name: str, track: int, x: int,
+             top: int | None = None) -> tuple[int, int]:
+    """li1 pin centred on a track over a gate contact at x in the band; returns its y extent."""
+    r = half(t.rules.licon_size)
+    y = t.gate_contact_y
+    end = t.rules.li1_licon_end
+    left, right = track_span(t, track, x)
+    bottom, span_top = pin_span(t, y, y - r - end, y + r + end)
+    top = span_top if top is None else top
+    cell.add(L.LI1, left, bottom, right, top)
+    cell.add(L.LI1_PIN, left, bottom, right, top)
+    cell.label(name, L.LI1_LABEL, track, label_y(t, bottom, top))
+    return bottom, top

@@ -4,8 +4,7 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
-                            gate_contact, half, label_y, licon_column, npc_band, pin_span,
-                            track_span)
+                            gate_contact, gate_pin, half, label_y, licon_column, npc_band)
 
 FIRST  = 1
 SECOND = 4
@@ -54,12 +53,7 @@ def build(t):
     npc_band(t, cell)
 
     # input pin over the first gate contact, on track 0
-    track = t.track_x(0)
-    pin_left, pin_right = track_span(t, track, inputs[0])
-    pin_bottom, pin_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
-    cell.add(L.LI1, pin_left, pin_bottom, pin_right, pin_top)
-    cell.add(L.LI1_PIN, pin_left, pin_bottom, pin_right, pin_top)
-    cell.label("A", L.LI1_LABEL, track, label_y(t, pin_bottom, pin_top))
+    pin_bottom, pin_top = gate_pin(t, cell, "A", t.track_x(0), inputs[0])
 
     # sources to the rails; the column under the input pin stops short of it
     stop = rules.li1_spacing + li_end

@@ -4,7 +4,7 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            half, label_y, licon_column, npc_band, pin_span, track_span)
+                            gate_pin, half, label_y, licon_column, npc_band)
 
 NAME = "mab_c2_2"
 STACK_PFET_WIDTH = 2000      # nm, series pfets of the input stacks
@@ -96,12 +96,7 @@ def build(t):
     # ---- input pins --------------------------------------------------------
 
     stop = rules.li1_spacing + li_end
-    track_a = t.track_x(0)
-    pin_left, pin_right = track_span(t, track_a, source_stack)
-    a_bottom, a_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
-    cell.add(L.LI1, pin_left, a_bottom, pin_right, a_top)
-    cell.add(L.LI1_PIN, pin_left, a_bottom, pin_right, a_top)
-    cell.label("A", L.LI1_LABEL, track_a, label_y(t, a_bottom, a_top))
+    a_bottom, a_top = gate_pin(t, cell, "A", t.track_x(0), source_stack)
 
     # B runs over the uncontacted stack node, so it reaches several tracks
     b_bottom = t.track_y(t.rails.free_tracks[0]) - r

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from mabrik import layers as L
-from mabrik.devices import (body_labels, fingers, frame, gate_contact, half, label_y,
-                            licon_column, npc_band, pin_span, sites_for)
+from mabrik.devices import (body_labels, fingers, frame, gate_contact, gate_pin, half, label_y,
+                            licon_column, npc_band, sites_for)
 
 FINGERS = 2
 
@@ -35,13 +35,7 @@ def build(t):
     npc_band(t, cell)
 
     # input pin over the gate contact, on track 0
-    track = t.track_x(0)
-    pin_right = max(track + half(rules.li1_width), contacts[0] + r)
-    pin_left = 2 * track - pin_right
-    pin_bottom, pin_top = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
-    cell.add(L.LI1, pin_left, pin_bottom, pin_right, pin_top)
-    cell.add(L.LI1_PIN, pin_left, pin_bottom, pin_right, pin_top)
-    cell.label("A", L.LI1_LABEL, track, label_y(t, pin_bottom, pin_top))
+    pin_bottom, pin_top = gate_pin(t, cell, "A", t.track_x(0), contacts[0])
 
     # sources to the rails; the first column stops short of the input pin
     stop = rules.li1_spacing + li_end

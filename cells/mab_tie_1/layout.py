@@ -4,7 +4,7 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
-                            gate_contact, half, label_y, licon_column, npc_band, pin_span,
+                            gate_contact, gate_pin, half, label_y, licon_column, npc_band,
                             sites_for, track_span)
 
 
@@ -60,10 +60,7 @@ def build(t):
                              p_top - rules.licon_diff_end)
     cell.add(L.LI1, p_drain - r, low - li_end, p_drain + r, high + li_end)
     track = t.track_x(0)
-    hi_left, hi_right = track_span(t, track, n_source)
-    hi_bottom, _ = pin_span(t, y_gate, y_gate - r - li_end, y_gate + r + li_end)
-    cell.add(L.LI1, hi_left, hi_bottom, hi_right, high)
-    cell.add(L.LI1_PIN, hi_left, hi_bottom, hi_right, high)
-    cell.label("HI", L.LI1_LABEL, track, label_y(t, hi_bottom, high))
+    gate_pin(t, cell, "HI", track, n_source, top=high)
+    hi_left, _ = track_span(t, track, n_source)
     cell.add(L.LI1, hi_left, low, p_drain + r, high)
     return cell
