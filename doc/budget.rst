@@ -9,18 +9,18 @@ CI budget
 1. Measured run
 ===============
 
-CI must end within 60 minutes on a machine with 2 cores. The times below were printed by ``.ci/run`` on a clean clone of commit c42130a with an empty HOME, on this 8-core machine restricted to two cores with ``taskset -c 0,1``. They replace the first estimate of the plan.
+CI must end within 60 minutes on a machine with 2 cores. The times below were printed by ``.ci/run`` on a clean clone of commit b99efd4 with an empty HOME, on an 8-core machine restricted to two cores with ``taskset -c 0,1``. They replace the first estimate of the plan.
 
 The phases of ``.ci/run`` took the following times.
 
 =================  ============  =============================================
 Phase              Time (s)      Contents
 =================  ============  =============================================
-install            12            apt (make), pip (the package, pytest, gdstk)
-views              1             GDS and LEF of 6 cells
-unit tests         13            116 tests, two ngspice runs and one extraction among them
-signoff            15            ``signoff run signoff/mabrik.toml``, whole
-total              41
+install            14            apt (make), pip (the package, pytest, gdstk)
+views              0             GDS, LEF and Magic views of 9 cells
+unit tests         45            325 tests, with ngspice runs, extractions and the Magic round trips
+signoff            114           ``signoff run signoff/mabrik.toml``, whole
+total              173
 =================  ============  =============================================
 
 Sign-off runs its checks side by side, so the phase takes about as long as its slowest check. Each check took the time below in the same run.
@@ -28,20 +28,23 @@ Sign-off runs its checks side by side, so the phase takes about as long as its s
 =============  ========  ===================================================
 Check          Time (s)  State
 =============  ========  ===================================================
-abutment       14        passed, 78 junctions in 13 rows
-drc            12        passed, 6 cells
-lvs            6         passed, 6 cells
-pex            6         passed, 6 cells
-lef            6         passed, 6 cells
-original       5         passed, 1 cell with devices
-rebuilt        0         passed, 7 LEF files
+spec           82        open, 9 of 19 rows pass; the rows of mab_c2r_2 and the bench drive100 are not built
+faults         30        passed, keeper_removed caught by c2_hold_droop
+abutment       23        passed
+logic          15        open, no Liberty or Verilog yet
+drc            13        passed, 9 cells
+lvs            8         passed, 9 cells
+pex            8         passed, 9 cells
+lef            4         passed, 9 cells
+original       3         passed, 4 cells with devices
+rebuilt        0         passed, 10 LEF files
 lock           0         passed
-logic          1         open, no Liberty or Verilog yet
-arcs           1         open, no Liberty yet
+arcs           0         open, no Liberty yet
 liberty        1         open, no Liberty yet
-spec           0         open, no bench yet
 routed         0         open, no block yet
 =============  ========  ===================================================
+
+The spec check runs the bench ``celement`` 30 times at each of tt and ss, each an ngspice run of about 2 s.
 
 2. Budget
 =========
