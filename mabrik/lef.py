@@ -7,7 +7,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from mabrik import layers as L
-from mabrik.geometry import Cell, Rect
+from mabrik.geometry import Cell, Rect, difference, intersect, region_area
 from mabrik.template import Template
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
@@ -41,25 +41,6 @@ def overlaps(a: tuple, b: tuple) -> bool:
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
-def intersection(a: tuple, b: tuple) -> tuple | None:
-    box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
-    return box if box[0] < box[2] and box[1] < box[3] else None
-
-
-def subtract(box: tuple, cut: tuple) -> list[tuple]:
-    inner = intersection(box, cut)
-    if inner is None:
-        return [box]
-    x0, y0, x1, y1 = box
-    pieces = [(x0, y0, inner[0], y1), (inner[2], y0, x1, y1),
-              (inner[0], y0, inner[2], inner[1]), (inner[0], inner[3], inner[2], y1)]
-    return [p for p in pieces if p[0] < p[2] and p[1] < p[3]]
-
-
-def area(boxes) -> int:
-    return sum((b[2] - b[0]) * (b[3] - b[1]) for b in boxes)
-
-
 def connected(seeds: list[tuple], shapes: list[tuple]) -> list[tuple]:
     """Shapes of one layer reached from the seeds through touching shapes."""
     found, frontier = [], list(seeds)
@@ -89,18 +70,12 @@ def antenna(cell: Cell, pin_boxes: list[tuple]) -> tuple[int, int]:
 
     poly = connected([c for c in licons if any(overlaps(c, p) for p in boxes[L.POLY])],
                      boxes[L.POLY])
-    gates = [(p, g) for p in boxes[L.POLY] for d in boxes[L.DIFF] if (g := intersection(p, d))]
-    gate_area = area({g for p, g in gates if p in poly})
+    gates = intersect(poly, boxes[L.DIFF])
 
-    # diffusion split at every gate, keeping the pieces under a pin's licon
-    pieces = []
-    for d in boxes[L.DIFF]:
-        parts = [d]
-        for _, g in gates:
-            parts = [q for part in parts for q in subtract(part, g)]
-        pieces += parts
-    reached = [q for q in pieces if any(overlaps(q, c) for c in licons)]
-    return gate_area, area(set(reached))
+    # diffusion split at every gate, keeping each piece that holds a pin's licon
+    pieces = difference(boxes[L.DIFF], intersect(boxes[L.POLY], boxes[L.DIFF]))
+    seeds = [q for q in pieces if any(overlaps(q, c) for c in licons)]
+    return region_area(gates), region_area(connected(seeds, pieces) + seeds)
 
 
 # ---- writers ---------------------------------------------------------------

@@ -5,7 +5,9 @@
 import pytest
 
 from mabrik import cells, lef, template
+from mabrik.geometry import Cell
 from mabrik import layers as L
+from mabrik.geometry import Cell
 
 RULES = template.load()
 
@@ -219,3 +221,31 @@ def test_second_drain_column_joins_the_output_pin():
     column, bar = (1585, 420, 1755, 5025), (1585, 1430, 2615, 1600)
     assert {column, bar} <= set(macro["pins"]["X"]["rects"]["li1"])
     assert not {column, bar} & set(macro["obs"].get("li1", []))
+
+
+# ---- antenna areas of overlapping shapes -----------------------------------
+
+def test_overlapping_gate_poly_counts_once():
+    # two poly shapes overlap by 50 nm over one 400 nm diffusion: 200 nm of gate
+    cell = Cell("overlap")
+    cell.add(L.DIFF, 0, 0, 1000, 400)
+    cell.add(L.POLY, 400, -200, 550, 600)
+    cell.add(L.POLY, 500, -200, 600, 600)
+    cell.add(L.POLY, 400, 700, 600, 900)
+    cell.add(L.POLY, 400, 600, 600, 700)
+    cell.add(L.LICON, 415, 715, 585, 885)
+    pin = cell.add(L.LI1, 400, 700, 600, 900).box
+    gate, diffusion = lef.antenna(cell, [pin])
+    assert (gate, diffusion) == (200 * 400, 0)
+
+
+def test_notched_diffusion_counts_whole():
+    # an L-shaped drain, 300 by 600 plus 300 by 200, reached through one licon
+    cell = Cell("notch")
+    cell.add(L.DIFF, 0, 0, 300, 600)
+    cell.add(L.DIFF, 300, 0, 600, 200)
+    cell.add(L.POLY, 600, -200, 750, 400)
+    cell.add(L.DIFF, 750, 0, 900, 200)
+    cell.add(L.LICON, 65, 400, 235, 570)
+    pin = cell.add(L.LI1, 65, 320, 235, 650).box
+    assert lef.antenna(cell, [pin]) == (0, 300 * 600 + 300 * 200)
