@@ -9,6 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from mabrik import celement, study
 from mabrik.study import MODELS, StudyError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +18,6 @@ TARGET_MARGIN_MV = 300       # stack over keeper at ss with mismatch, design rev
 SEED = 1
 SETTLE_NS = 20
 RAMP_NS = 0.2
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s.*?\bw=(\S+)\s+l=(\S+)",
                     re.M | re.I)
 
@@ -50,10 +50,10 @@ def ports(netlist: Path, cell: str) -> list[str]:
         text = Path(netlist).read_text()
     except OSError as error:
         raise SizingError(f"cannot read netlist {netlist}: {error.strerror}") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise SizingError(f"{netlist} has no subcircuit {cell}")
-    return match.group(1).split()
+    try:
+        return celement.ports(text, cell)
+    except celement.BenchError as error:
+        raise SizingError(f"{netlist}: {error}") from None
 
 
 def connect(names: list[str], nets: dict[str, str]) -> str:
@@ -72,20 +72,10 @@ def header(title: str, netlist: Path, corner: Corner, mismatch: bool,
 
 
 def measures(output: str, names: list[str]) -> dict[str, float]:
-    if re.search(r"failed!|^Error|^\s*error", output, re.M | re.I):
-        raise SizingError("ngspice reported an error or a failed measure")
-    found = {}
-    for name, text in MEASURE.findall(output):
-        if name in names:
-            try:
-                found[name] = float(text)
-            except ValueError:
-                raise SizingError(f"measure {name} is not a number: {text!r}") from None
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise SizingError(f"missing measures: {', '.join(missing[:4])}"
-                          + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
-    return found
+    try:
+        return study.measures(output, names)
+    except StudyError as error:
+        raise SizingError(str(error)) from None
 
 
 # ---- keeper fight ----------------------------------------------------------

@@ -85,27 +85,35 @@ def deck(t: Template, points) -> str:
 
 # ---- results ---------------------------------------------------------------
 
-MEASURE = re.compile(r"^\s*((?:rise|fall)\d+)\s*=\s*(\S+)", re.M)
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+
+def measures(output: str, names: list[str]) -> dict[str, float]:
+    """The named measures that ngspice printed, every one of them a number."""
+    if re.search(r"failed!|^\s*error", output, re.M | re.I):
+        raise StudyError("ngspice reported an error or a failed measure")
+    found = {}
+    for name, text in MEASURE.findall(output):
+        if name in names:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise StudyError(f"measure {name} is not a number: {text!r}") from None
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise StudyError(f"missing measures: {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return found
 
 
 def delays(output: str, count: int) -> list[tuple[float, float]]:
     """Rise and fall delay in ps of each point, from ngspice's printed measures."""
-    if re.search(r"failed!|^Error", output, re.M):
-        raise StudyError("ngspice reported an error or a failed measure")
-    found = {}
-    for name, text in MEASURE.findall(output):
-        try:
-            value = float(text)
-        except ValueError:
-            raise StudyError(f"measure {name} is not a number: {text!r}") from None
+    names = [f"{edge}{i}" for i in range(count) for edge in ("rise", "fall")]
+    found = measures(output, names)
+    for name, value in found.items():
         if not 0 < value < PERIOD_NS * 1e-9:
-            raise StudyError(f"measure {name} = {text} s lies outside the run")
-        found[name] = value * 1e12
-    missing = [f"{edge}{i}" for i in range(count) for edge in ("rise", "fall")
-               if f"{edge}{i}" not in found]
-    if missing:
-        raise StudyError(f"missing measures: {', '.join(missing)}")
-    return [(found[f"rise{i}"], found[f"fall{i}"]) for i in range(count)]
+            raise StudyError(f"measure {name} = {value} s lies outside the run")
+    return [(found[f"rise{i}"] * 1e12, found[f"fall{i}"] * 1e12) for i in range(count)]
 
 
 def balance(edges: list[int], results: list[tuple[float, float]], grid: int) -> int:
