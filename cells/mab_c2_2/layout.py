@@ -7,10 +7,23 @@ from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame
                             gate_pin, half, label_y, licon_column, npc_band)
 
 NAME = "mab_c2_2"
-STACK_PFET_WIDTH = 2000      # nm, series pfets of the input stacks
+
+# widths of the series devices of the input stacks, nm
+SIZES = {"stack_nfet_width": 750, "stack_pfet_width": 1500}
+SWEEP = [{"stack_nfet_width": 1005, "stack_pfet_width": 2000},
+         {"stack_nfet_width": 1005, "stack_pfet_width": 1500},
+         {"stack_nfet_width": 840, "stack_pfet_width": 1660},
+         {"stack_nfet_width": 840, "stack_pfet_width": 1500},
+         {"stack_nfet_width": 750, "stack_pfet_width": 1750},
+         {"stack_nfet_width": 750, "stack_pfet_width": 1500},
+         {"stack_nfet_width": 700, "stack_pfet_width": 1400}]
 
 
-def build(t):
+def build(t, **sizes):
+    unknown = sorted(set(sizes) - set(SIZES))
+    if unknown:
+        raise ValueError(f"{NAME}: unknown size {', '.join(unknown)}")
+    size = {**SIZES, **sizes}
     rules, devices = t.rules, t.devices
     keeper = t.keepers.values[NAME]
     r = half(rules.licon_size)
@@ -56,11 +69,14 @@ def build(t):
 
     n_bottom, n_top = devices.diff_bottom, t.ndiff_top
     p_bottom, p_top = t.pdiff_bottom, devices.diff_top
-    stack_top = p_bottom + STACK_PFET_WIDTH
+    stack_n_top = n_bottom + size["stack_nfet_width"]
+    stack_top = p_bottom + size["stack_pfet_width"]
+    if stack_n_top > n_top or stack_top > p_top:
+        raise ValueError(f"{NAME}: the input stacks are wider than the template's diffusion")
     keeper_n_top = n_bottom + keeper["nfet_width"]
     keeper_p_top = p_bottom + keeper["pfet_width"]
 
-    cell.add(L.DIFF, source_stack - edge, n_bottom, state + edge, n_top)
+    cell.add(L.DIFF, source_stack - edge, n_bottom, state + edge, stack_n_top)
     cell.add(L.DIFF, source_stack - edge, p_bottom, state + edge, stack_top)
     cell.add(L.DIFF, state + edge, n_bottom, source_output - edge, keeper_n_top)
     cell.add(L.DIFF, state + edge, p_bottom, source_output - edge, keeper_p_top)
@@ -109,7 +125,8 @@ def build(t):
 
     n_first = n_bottom + rules.licon_diff_end
     p_last = p_top - rules.licon_diff_end
-    _, high = licon_column(t, cell, source_stack, n_first, a_bottom - stop)
+    _, high = licon_column(t, cell, source_stack, n_first,
+                           min(a_bottom - stop, stack_n_top - rules.licon_diff_end))
     cell.add(L.LI1, source_stack - r, -li_rail, source_stack + r, high + li_end)
     low, _ = licon_column(t, cell, source_stack, a_top + stop,
                           stack_top - rules.licon_diff_end)
@@ -127,7 +144,8 @@ def build(t):
     # ---- state node --------------------------------------------------------
 
     clear = li_rail + rules.li1_spacing + li_end
-    low, _ = licon_column(t, cell, state, max(n_first, clear), n_top - rules.licon_diff_end)
+    low, _ = licon_column(t, cell, state, max(n_first, clear),
+                          stack_n_top - rules.licon_diff_end)
     _, high = licon_column(t, cell, state, p_bottom + rules.licon_diff_end,
                            stack_top - rules.licon_diff_end)
     cell.add(L.LI1, state - r, low - li_end, state + r, high + li_end)

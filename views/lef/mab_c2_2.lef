@@ -10,7 +10,7 @@ MACRO mab_c2_2
   SYMMETRY X Y ;
   SITE unitmab ;
   PIN A
-    ANTENNAGATEAREA 0.450750 ;
+    ANTENNAGATEAREA 0.337500 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -19,7 +19,7 @@ MACRO mab_c2_2
     END
   END A
   PIN B
-    ANTENNAGATEAREA 0.450750 ;
+    ANTENNAGATEAREA 0.337500 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -74,9 +74,9 @@ MACRO mab_c2_2
     LAYER li1 ;
       RECT 0.000 -0.085 4.140 0.085 ;
       RECT 0.000 5.355 4.140 5.525 ;
-      RECT 0.175 -0.085 0.345 1.030 ;
-      RECT 0.175 2.010 0.345 5.525 ;
-      RECT 1.405 0.420 1.575 3.855 ;
+      RECT 0.175 -0.085 0.345 0.945 ;
+      RECT 0.175 1.930 0.345 5.525 ;
+      RECT 1.405 0.295 1.575 3.265 ;
       RECT 1.405 1.430 3.120 1.600 ;
       RECT 2.025 0.845 2.355 1.015 ;
       RECT 2.935 -0.085 3.105 1.030 ;
