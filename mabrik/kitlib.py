@@ -7,6 +7,7 @@ from __future__ import annotations
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 
@@ -36,6 +37,25 @@ class Table:
 
 # ---- groups ----------------------------------------------------------------
 
+def groups(text: str, kind: str, name: str | None, where: str) -> list[str]:
+    """Bodies of every group KIND (NAME) { ... } at any depth in text."""
+    label = r'[^)]*' if name is None else r'\s*"?' + re.escape(name) + r'"?\s*'
+    bodies = []
+    for match in re.finditer(r"\b" + re.escape(kind) + r"\s*\(" + label + r"\)\s*\{", text):
+        depth, start = 1, match.end()
+        for position in range(start, len(text)):
+            if text[position] == "{":
+                depth += 1
+            elif text[position] == "}":
+                depth -= 1
+                if depth == 0:
+                    bodies.append(text[start:position])
+                    break
+        else:
+            raise LibertyError(f"{kind} ({name or ''}) in {where} is not closed")
+    return bodies
+
+
 def group(text: str, kind: str, name: str | None, where: str) -> str:
     """Body of the first group KIND (NAME) { ... } in text."""
     label = r'[^)]*' if name is None else r'\s*"?' + re.escape(name) + r'"?\s*'
@@ -53,6 +73,30 @@ def group(text: str, kind: str, name: str | None, where: str) -> str:
     raise LibertyError(f"{kind} ({name or ''}) in {where} is not closed")
 
 
+def attribute(body: str, key: str) -> str | None:
+    """A simple attribute of a group, outside its inner groups."""
+    flat = re.sub(r"\{[^{}]*\}", "", body)
+    while re.search(r"\{[^{}]*\}", flat):
+        flat = re.sub(r"\{[^{}]*\}", "", flat)
+    match = re.search(r"\b" + re.escape(key) + r'\s*:\s*"?([^";]*)"?\s*;', flat)
+    return None if match is None else match.group(1).strip()
+
+
+def timing(pin_body: str, related: str | None, sense: str | None, where: str) -> str:
+    """The one timing group of a pin with the related pin and sense asked for."""
+    if related is None and sense is None:
+        return pin_body
+    chosen = [body for body in groups(pin_body, "timing", None, where)
+              if (related is None or attribute(body, "related_pin") == related)
+              and (sense is None or attribute(body, "timing_sense") == sense)]
+    asked = f"related_pin {related} and timing_sense {sense}"
+    if not chosen:
+        raise LibertyError(f"no timing group with {asked} in {where}")
+    if len(chosen) > 1:
+        raise LibertyError(f"{len(chosen)} timing groups with {asked} in {where}")
+    return chosen[0]
+
+
 def numbers(body: str, key: str, where: str) -> list[list[float]]:
     match = re.search(re.escape(key) + r"\s*\((.*?)\)\s*;", body, re.S)
     if match is None:
@@ -68,15 +112,33 @@ def numbers(body: str, key: str, where: str) -> list[list[float]]:
 
 # ---- tables ----------------------------------------------------------------
 
-def table(path: str | Path, cell: str, pin: str, kind: str) -> Table:
-    """A delay or transition table (cell_rise, cell_fall, ...) of one output pin."""
-    path = Path(path)
+def read(path: Path) -> str:
     try:
-        text = path.read_text()
+        stat = path.stat()
     except OSError as error:
         raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    return cached(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+@lru_cache(maxsize=4)
+def cached(path: str, mtime: int, size: int) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+
+
+def table(path: str | Path, cell: str, pin: str, kind: str, related: str | None = None,
+          sense: str | None = None) -> Table:
+    """A delay or transition table (cell_rise, cell_fall, ...) of one output pin.
+
+    With a related pin or a timing sense, exactly one timing group must match.
+    """
+    path = Path(path)
+    text = read(path)
     where = f"{path.name}:{cell}/{pin}/{kind}"
-    pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
+    pin_body = timing(group(group(text, "cell", cell, path.name), "pin", pin, where),
+                      related, sense, where)
     named = re.search(re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', pin_body)
     if named is None:
         raise LibertyError(f"no {kind} in {where}")

@@ -65,4 +65,51 @@ library (small) {
             }
         }
     }
+    cell ("two_arc_xor") {
+        pin ("A") {
+            capacitance : 0.0020;
+        }
+        pin ("X") {
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") {
+                    index_1("0.1, 0.3");
+                    index_2("0.01, 0.05");
+                    values("0.11, 0.31", \
+                        "0.21, 0.61");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise ("del_2_2") {
+                    index_1("0.1, 0.3");
+                    index_2("0.01, 0.05");
+                    values("0.12, 0.32", \
+                        "0.22, 0.62");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") {
+                    index_1("0.1, 0.3");
+                    index_2("0.01, 0.05");
+                    values("0.13, 0.33", \
+                        "0.23, 0.63");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                cell_rise ("del_2_2") {
+                    index_1("0.1, 0.3");
+                    index_2("0.01, 0.05");
+                    values("0.14, 0.34", \
+                        "0.24, 0.64");
+                }
+            }
+        }
+    }
 }
