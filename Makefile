@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/mabrik.toml
 
-.PHONY: all views check test signoff study sizing clean
+.PHONY: all views decks check test signoff cross-check study sizing clean
 
 # ---- views -----------------------------------------------------------------
 
@@ -24,9 +24,14 @@ $(BUILD)/.installed: pyproject.toml
 views: all
 	cp $(BUILD)/lef/*.lef views/lef/
 
+# The drive100 deck is generated, so that its edges and measures follow the
+# same table as the script that reads them.
+decks:
+	$(PYTHON) -m mabrik.drive100 deck > benches/drive100.sp
+
 # ---- checks ----------------------------------------------------------------
 
-check: all test signoff
+check: all test signoff cross-check
 
 test: $(BUILD)/.installed
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && \
@@ -35,6 +40,10 @@ test: $(BUILD)/.installed
 signoff: all
 	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) && \
 	  echo "phase signoff $$(( $$(date +%s) - start )) s"
+
+# The kit cells of the typical drive100 run against the kit's Liberty
+cross-check: $(BUILD)/signoff/mabrik/spec/drive100/tt/run.log
+	$(PYTHON) -m mabrik.drive100 cross-check $<
 
 study: $(BUILD)/.installed
 	$(PYTHON) -m mabrik study --out $(BUILD)/study

@@ -1,0 +1,471 @@
+# ----------------------------------------------------------------------------
+# drive100.py   delay at 100 fF beside the kit cells
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from mabrik import kitlib
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "drive100.sp"
+RAMP_S = 100e-12 / 0.6       # full swing of a 100 ps 20 to 80 percent ramp
+START_S = 1e-9
+PERIOD_S = 6e-9
+LOAD_FF = 100
+LIBERTY_SLEW_NS = 0.1        # the kit's slews are 20 to 80 percent
+TYPICAL_VDD = 1.80           # the supply of the kit's tt Liberty
+SIDES = ("own", "kit")
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- pairs -----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pair:
+    name: str
+    own: str
+    kit: str
+    inputs: tuple[str, ...]
+    output: str
+    function: Callable[[dict[str, int], int | None], int]
+    sequence: tuple[dict[str, int], ...]
+    own_ports: tuple[str, ...]
+    kit_ports: tuple[str, ...]
+    kit_output: str
+    fed_back: tuple[str, ...] = ()     # kit pins tied to the kit cell's output
+
+    def cell(self, side: str) -> str:
+        return self.own if side == "own" else self.kit
+
+    def ports(self, side: str) -> tuple[str, ...]:
+        return self.own_ports if side == "own" else self.kit_ports
+
+    def out(self, side: str) -> str:
+        return self.output if side == "own" else self.kit_output
+
+
+def inverted(levels, state):
+    return 1 - levels["A"]
+
+
+def same(levels, state):
+    return levels["A"]
+
+
+def exclusive(levels, state):
+    return levels["A"] ^ levels["B"]
+
+
+def muller(levels, state):
+    if levels["A"] == levels["B"]:
+        return levels["A"]
+    if state is None:
+        raise BenchError("the C-element's first state is not set by its inputs")
+    return state
+
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+ONE_INPUT = ({"A": 0}, {"A": 1}, {"A": 0})
+# Each input switches with the other one low and high, in both directions.
+TWO_INPUTS = ({"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 1, "B": 1}, {"A": 1, "B": 0},
+              {"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 1}, {"A": 0, "B": 1},
+              {"A": 0, "B": 0})
+# Both inputs take their turn as the last to arrive, rising and falling.
+C_ELEMENT = ({"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 1, "B": 1}, {"A": 0, "B": 1},
+             {"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 1}, {"A": 1, "B": 0},
+             {"A": 0, "B": 0})
+
+PAIRS = (
+    Pair("inv_4", "mab_inv_4", "sky130_fd_sc_hd__inv_4", ("A",), "Y", inverted, ONE_INPUT,
+         ("A", *SUPPLIES, "Y"), ("A", *SUPPLIES, "Y"), "Y"),
+    Pair("buf_8", "mab_buf_8", "sky130_fd_sc_hd__buf_8", ("A",), "X", same, ONE_INPUT,
+         ("A", *SUPPLIES, "X"), ("A", *SUPPLIES, "X"), "X"),
+    Pair("xor2_2", "mab_xor2_2", "sky130_fd_sc_hd__xor2_2", ("A", "B"), "X", exclusive,
+         TWO_INPUTS, ("A", "B", *SUPPLIES, "X"), ("A", "B", *SUPPLIES, "X"), "X"),
+    Pair("c2_2", "mab_c2_2", "sky130_fd_sc_hd__maj3_2", ("A", "B"), "Q", muller, C_ELEMENT,
+         ("A", "B", *SUPPLIES, "Q"), ("A", "B", "C", *SUPPLIES, "X"), "X", fed_back=("C",)),
+)
+
+
+# ---- edges -----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edge:
+    index: int
+    time: float
+    pin: str
+    rising: bool
+    output: int | None       # new output level, or None where it holds
+
+    @property
+    def switches(self) -> bool:
+        return self.output is not None
+
+
+def edges(pair: Pair) -> list[Edge]:
+    """The input edges of the sequence, with the output that the function gives."""
+    result = []
+    state = pair.function(pair.sequence[0], None)
+    for index, (before, after) in enumerate(zip(pair.sequence, pair.sequence[1:]), start=1):
+        if sorted(after) != sorted(pair.inputs):
+            raise BenchError(f"{pair.name} step {index} sets {sorted(after)}, "
+                             f"not the inputs {sorted(pair.inputs)}")
+        changed = [n for n in pair.inputs if after[n] != before[n]]
+        if len(changed) != 1:
+            raise BenchError(f"{pair.name} step {index} changes {len(changed)} inputs, not one")
+        new = pair.function(after, state)
+        pin = changed[0]
+        result.append(Edge(index, START_S + (index - 1) * PERIOD_S, pin, after[pin] == 1,
+                           new if new != state else None))
+        state = new
+    for side in ("rising", "falling"):
+        if not any(e.switches and e.output == (side == "rising") for e in result):
+            raise BenchError(f"{pair.name} has no {side} output edge")
+    return result
+
+
+def stop(pairs=PAIRS) -> float:
+    return max(edges(p)[-1].time + PERIOD_S for p in pairs)
+
+
+# ---- deck ------------------------------------------------------------------
+
+def tag(pair: Pair, side: str) -> str:
+    return f"{pair.name}_{side}"
+
+
+def node(pin: str, pair: Pair, side: str) -> str:
+    return f"{pin.lower()}_{tag(pair, side)}"
+
+
+def wave(levels: list[int]) -> str:
+    points = [f"0 {'{vdd}' if levels[0] else 0}"]
+    for index, (before, after) in enumerate(zip(levels, levels[1:]), start=1):
+        if after != before:
+            time = START_S + (index - 1) * PERIOD_S
+            points += [f"{time:.6e} {'{vdd}' if before else 0}",
+                       f"{time + RAMP_S:.6e} {'{vdd}' if after else 0}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def instance(pair: Pair, side: str) -> list[str]:
+    name = tag(pair, side)
+    supply = f"vpwr_{name}"
+    nets = {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply}
+    for pin in pair.inputs:
+        nets[pin] = node(pin, pair, side)
+    output = node("out", pair, side)
+    nets[pair.out(side)] = output
+    if side == "kit":
+        for pin in pair.fed_back:
+            nets[pin] = output
+    missing = [p for p in pair.ports(side) if p not in nets]
+    if missing:
+        raise BenchError(f"{pair.cell(side)} has ports {', '.join(missing)} that the bench leaves open")
+
+    lines = [f"V{supply} {supply} 0 {{vdd}}"]
+    for pin in pair.inputs:
+        levels = [step[pin] for step in pair.sequence]
+        lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {wave(levels)}")
+    lines.append(f"X{name} {' '.join(nets[p] for p in pair.ports(side))} {pair.cell(side)}")
+    lines.append(f"C{name} {output} 0 {LOAD_FF}f")
+    return lines
+
+
+def measures(pair: Pair, side: str) -> list[str]:
+    name = tag(pair, side)
+    output = node("out", pair, side)
+    lines = []
+    for edge in edges(pair):
+        source = f"v{edge.pin.lower()}_{name}"
+        pin = node(edge.pin, pair, side)
+        window = f"td={edge.time:.6e}"
+        if edge.switches:
+            into, out = ("rise" if edge.rising else "fall"), ("rise" if edge.output else "fall")
+            low, high = ("0.2", "0.8") if edge.output else ("0.8", "0.2")
+            lines += [
+                f".meas tran {name}_d{edge.index} trig v({pin}) val={{vdd/2}} {into}=1 {window} "
+                f"targ v({output}) val={{vdd/2}} {out}=1 {window}",
+                f".meas tran {name}_s{edge.index} trig v({output}) val={{{low}*vdd}} {out}=1 "
+                f"{window} targ v({output}) val={{{high}*vdd}} {out}=1 {window}",
+                f".meas tran {name}_q{edge.index} integ i({source}) "
+                f"from={edge.time:.6e} to={edge.time + PERIOD_S:.6e}",
+            ]
+    lines.append(f".meas tran {name}_supply integ i(vvpwr_{name}) "
+                 f"from={START_S:.6e} to={stop((pair,)):.6e}")
+    return lines
+
+
+def deck(pairs=PAIRS) -> str:
+    lines = [
+        "* drive100: own cells beside sky130_fd_sc_hd cells at 100 fF",
+        "* ----------------------------------------------------------------------------",
+        "* drive100.sp   written by python3 -m mabrik.drive100 deck; not edited by hand",
+        "* ----------------------------------------------------------------------------",
+        "",
+        "* Every cell has its own supply and input sources, so that the charge of each",
+        "* input and the energy of each cell are measured apart.",
+    ]
+    for pair in pairs:
+        for side in SIDES:
+            lines += ["", f"* ---- {pair.cell(side)} " + "-" * (70 - len(pair.cell(side)))]
+            lines += instance(pair, side)
+    lines += ["", "* ---- measures " + "-" * 62]
+    for pair in pairs:
+        for side in SIDES:
+            lines += measures(pair, side)
+    lines += ["", f".tran 1p {stop(pairs):.6e}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- figures ---------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+
+def names(pair: Pair, side: str) -> list[str]:
+    name = tag(pair, side)
+    result = []
+    for edge in edges(pair):
+        if edge.switches:
+            result += [f"{name}_{kind}{edge.index}" for kind in "dsq"]
+    return result + [f"{name}_supply"]
+
+
+def printed(log: str, wanted: list[str]) -> dict[str, float]:
+    """The wanted measures of an ngspice log, each printed once as a number."""
+    if re.search(r"failed!?\s*$|^\s*error\b", log, re.M | re.I):
+        raise BenchError("ngspice reported an error or a failed measure")
+    found: dict[str, float] = {}
+    for name, text in PRINTED.findall(log):
+        key = name.lower()
+        if key not in wanted:
+            continue
+        if not re.fullmatch(NUMBER, text):
+            raise BenchError(f"measure {key} is not a number: {text!r}")
+        if key in found:
+            raise BenchError(f"measure {key} is printed twice")
+        found[key] = float(text)
+    missing = [n for n in wanted if n not in found]
+    if missing:
+        raise BenchError(f"the log lacks {len(missing)} measures, the first {missing[0]}")
+    return found
+
+
+def mean(values: list[float]) -> float:
+    return sum(values) / len(values)
+
+
+@dataclass(frozen=True)
+class Side:
+    rise_ps: float
+    fall_ps: float
+    rise_slew_ps: float
+    fall_slew_ps: float
+    input_ff: dict[str, float]
+    energy_fj: float
+
+    @property
+    def delay_ps(self) -> float:
+        return (self.rise_ps + self.fall_ps) / 2
+
+    @property
+    def largest_input(self) -> tuple[str, float]:
+        pin = max(sorted(self.input_ff), key=lambda p: self.input_ff[p])
+        return pin, self.input_ff[pin]
+
+
+def side(pair: Pair, which: str, values: dict[str, float], vdd: float) -> Side:
+    name = tag(pair, which)
+    rises, falls, rise_slews, fall_slews = [], [], [], []
+    charges: dict[str, list[float]] = {}
+    switching = [e for e in edges(pair) if e.switches]
+    for edge in switching:
+        delay = values[f"{name}_d{edge.index}"]
+        slew = values[f"{name}_s{edge.index}"]
+        for label, value in (("delay", delay), ("slew", slew)):
+            if not 0 < value < PERIOD_S - RAMP_S:
+                raise BenchError(f"{name} edge {edge.index}: {label} {value:.4g} s lies outside "
+                                 f"the edge's period")
+        (rises if edge.output else falls).append(delay * 1e12)
+        (rise_slews if edge.output else fall_slews).append(slew * 1e12)
+
+        # i(V) runs from the source's + node through the source, so a rising
+        # input draws a negative current from it.
+        charge = values[f"{name}_q{edge.index}"] * (-1 if edge.rising else 1)
+        if charge <= 0:
+            raise BenchError(f"{name} edge {edge.index}: pin {edge.pin} gives back charge "
+                             f"({charge * 1e15:.3f} fC)")
+        charges.setdefault(edge.pin, []).append(charge / vdd * 1e15)
+
+    supply = -values[f"{name}_supply"]
+    if supply <= 0:
+        raise BenchError(f"{name}: the supply takes back charge ({supply * 1e15:.3f} fC)")
+    return Side(mean(rises), mean(falls), mean(rise_slews), mean(fall_slews),
+                {pin: mean(values) for pin, values in charges.items()},
+                supply * vdd / len(switching) * 1e15)
+
+
+def figures(log: str, vdd: float, pairs=PAIRS) -> dict[str, float]:
+    wanted = [n for pair in pairs for which in SIDES for n in names(pair, which)]
+    values = printed(log, wanted)
+    result = {}
+    for pair in pairs:
+        own, kit = (side(pair, which, values, vdd) for which in SIDES)
+        for which, figures_of in (("own", own), ("kit", kit)):
+            prefix = f"{pair.name}_{which}"
+            result[f"{prefix}_rise_ps"] = figures_of.rise_ps
+            result[f"{prefix}_fall_ps"] = figures_of.fall_ps
+            result[f"{prefix}_ps"] = figures_of.delay_ps
+            result[f"{prefix}_rise_slew_ps"] = figures_of.rise_slew_ps
+            result[f"{prefix}_fall_slew_ps"] = figures_of.fall_slew_ps
+            for pin, value in sorted(figures_of.input_ff.items()):
+                result[f"{prefix}_cin_{pin.lower()}_ff"] = value
+            result[f"{prefix}_energy_fj"] = figures_of.energy_fj
+        result[f"{pair.name}_ratio"] = own.delay_ps / kit.delay_ps
+        result[f"{pair.name}_cin_ratio"] = own.largest_input[1] / kit.largest_input[1]
+    return result
+
+
+# ---- cross-check against the kit's Liberty ---------------------------------
+
+# Delays must agree within 10 percent. Slews are held to 20 percent, because
+# the kit's tables come from another extraction and its 20 to 80 percent
+# transitions of buf_8 read 15 percent above this bench; that still catches a
+# factor of 2 and a swapped edge, whose slews differ by 2 to 4 times here.
+TOLERANCES = {"delay": 0.10, "slew": 0.20, "input": 0.10, "energy": 0.10}
+
+
+@dataclass(frozen=True)
+class Check:
+    kind: str
+    cell: str
+    item: str
+    measured: float
+    expected: float
+
+    @property
+    def off(self) -> bool:
+        return abs(self.measured - self.expected) > TOLERANCES[self.kind] * self.expected
+
+    def __str__(self) -> str:
+        unit = {"delay": "ps", "slew": "ps", "input": "fF", "energy": "fJ"}[self.kind]
+        return (f"{self.kind:6s} {self.cell:24s} {self.item:34s} {self.measured:8.2f} {unit}  "
+                f"against {self.expected:8.2f} {unit}  {self.measured / self.expected:6.3f}")
+
+
+def pin_capacitance(liberty_text: str, cell: str, pin: str) -> float:
+    body = kitlib.group(kitlib.group(liberty_text, "cell", cell, "Liberty"), "pin", pin,
+                        f"Liberty:{cell}")
+    value = kitlib.attribute(body, "capacitance")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise kitlib.LibertyError(f"{cell}/{pin} has no capacitance") from None
+
+
+def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]:
+    """The kit cells of a typical run against their Liberty at 100 ps and 100 fF.
+
+    Pins fed back from the output add their capacitance to the load. The energy
+    of the inverter is held against half of C V squared of the load.
+    """
+    try:
+        text = liberty.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {liberty}: {error.strerror}") from None
+    wanted = [n for pair in pairs for n in names(pair, "kit")]
+    values = printed(log, wanted)
+    checks = []
+    for pair in pairs:
+        name = tag(pair, "kit")
+        load = LOAD_FF * 1e-3 + sum(pin_capacitance(text, pair.kit, p) for p in pair.fed_back)
+        for edge in edges(pair):
+            if not edge.switches:
+                continue
+            sense = "positive_unate" if edge.rising == bool(edge.output) else "negative_unate"
+            direction = "rise" if edge.output else "fall"
+            item = f"{edge.pin} to {pair.kit_output} {direction}, {sense}"
+            for kind, table, measure in (("delay", f"cell_{direction}", "d"),
+                                         ("slew", f"{direction}_transition", "s")):
+                expected = kitlib.table(liberty, pair.kit, pair.kit_output, table, edge.pin,
+                                        sense).at(LIBERTY_SLEW_NS, load) * 1e3
+                checks.append(Check(kind, pair.kit, item,
+                                    values[f"{name}_{measure}{edge.index}"] * 1e12, expected))
+        kit = side(pair, "kit", values, vdd)
+        for pin, measured in sorted(kit.input_ff.items()):
+            checks.append(Check("input", pair.kit, f"pin {pin}", measured,
+                                pin_capacitance(text, pair.kit, pin) * 1e3))
+        if pair.function is inverted:
+            checks.append(Check("energy", pair.kit, "per output edge, half C V squared",
+                                kit.energy_fj, 0.5 * LOAD_FF * vdd ** 2))
+    return checks
+
+
+# ---- commands --------------------------------------------------------------
+
+def setting(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def post() -> dict[str, float]:
+    log = Path(setting("SIGNOFF_DIR")) / "run.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise BenchError(f"no simulator output: {error}") from None
+    try:
+        vdd = float(setting("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD {vdd} is not a supply")
+    return figures(text, vdd)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv == ["deck"]:
+            sys.stdout.write(deck())
+        elif argv == ["post"]:
+            for name, value in post().items():
+                print(f"{name} = {value:.4f}")
+        elif len(argv) == 2 and argv[0] == "cross-check":
+            liberty = Path(setting("PDK_ROOT")) / KIT_LIBERTY
+            checks = cross_check(Path(argv[1]).read_text(), liberty, TYPICAL_VDD)
+            for check in checks:
+                print(("OFF  " if check.off else "     ") + str(check))
+            wrong = [c for c in checks if c.off]
+            print(f"drive100 cross-check: {len(checks) - len(wrong)} of {len(checks)} within "
+                  f"tolerance")
+            if wrong:
+                return 1
+        else:
+            print("usage: python3 -m mabrik.drive100 deck | post | cross-check RUN_LOG",
+                  file=sys.stderr)
+            return 2
+    except (BenchError, kitlib.LibertyError, OSError) as error:
+        print(f"drive100: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
