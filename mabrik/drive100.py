@@ -415,6 +415,70 @@ def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]
     return checks
 
 
+# ---- document tables -------------------------------------------------------
+
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def area_um2(lef_text: str, cell: str) -> float:
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      lef_text)
+    size = macro and re.search(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", macro.group(1))
+    if not size:
+        raise BenchError(f"no SIZE of {cell} in its LEF")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def table(results: dict[str, dict[str, float]], areas: dict[str, float], pairs=PAIRS) -> str:
+    """reStructuredText table of every cell at every corner."""
+    head = ("Cell", "Corner", "Rise (ps)", "Fall (ps)", "Mean (ps)", "Ratio",
+            "Slew r/f (ps)", "Cin (fF)", "Cin ratio", "Energy (fJ)", "Area (um2)")
+    rows = []
+    for pair in pairs:
+        for which in SIDES:
+            for corner, values in results.items():
+                prefix = f"{pair.name}_{which}"
+                inputs = [values[k] for k in sorted(values)
+                          if k.startswith(f"{prefix}_cin_") and k.endswith("_ff")]
+                own = which == "own"
+                rows.append((
+                    pair.cell(which) + (" (fed back)" if pair.fed_back and not own else ""),
+                    corner,
+                    f"{values[f'{prefix}_rise_ps']:.1f}", f"{values[f'{prefix}_fall_ps']:.1f}",
+                    f"{values[f'{prefix}_ps']:.1f}",
+                    f"{values[f'{pair.name}_ratio']:.3f}" if own else "",
+                    f"{values[f'{prefix}_rise_slew_ps']:.0f} / {values[f'{prefix}_fall_slew_ps']:.0f}",
+                    f"{max(inputs):.2f}",
+                    f"{values[f'{pair.name}_cin_ratio']:.3f}" if own else "",
+                    f"{values[f'{prefix}_energy_fj']:.1f}",
+                    f"{areas[pair.cell(which)]:.2f}"))
+    widths = [max(len(str(r[i])) for r in rows + [head]) for i in range(len(head))]
+    rule = "  ".join("=" * w for w in widths)
+    line = lambda row: "  ".join(str(v).ljust(w) for v, w in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(head), rule] + [line(r) for r in rows] + [rule]) + "\n"
+
+
+def document_table(folder: Path, pairs=PAIRS) -> str:
+    from mabrik.sizing import corners
+
+    results = {}
+    for name, corner in corners().items():
+        log = folder / name / "run.log"
+        try:
+            results[name] = figures(log.read_text(), corner.vdd, pairs)
+        except OSError as error:
+            raise BenchError(f"no run at {name}: {error}") from None
+    try:
+        kit = (Path(setting("PDK_ROOT")) / KIT_LEF).read_text()
+        areas = {p.kit: area_um2(kit, p.kit) for p in pairs}
+        for pair in pairs:
+            areas[pair.own] = area_um2((ROOT / "views" / "lef" / f"{pair.own}.lef").read_text(),
+                                       pair.own)
+    except OSError as error:
+        raise BenchError(f"cannot read a LEF: {error}") from None
+    return table(results, areas, pairs)
+
+
 # ---- commands --------------------------------------------------------------
 
 def setting(name: str) -> str:
@@ -447,6 +511,8 @@ def main(argv: list[str] | None = None) -> int:
         elif argv == ["post"]:
             for name, value in post().items():
                 print(f"{name} = {value:.4f}")
+        elif len(argv) == 2 and argv[0] == "table":
+            sys.stdout.write(document_table(Path(argv[1])))
         elif len(argv) == 2 and argv[0] == "cross-check":
             liberty = Path(setting("PDK_ROOT")) / KIT_LIBERTY
             checks = cross_check(Path(argv[1]).read_text(), liberty, TYPICAL_VDD)
@@ -458,7 +524,8 @@ def main(argv: list[str] | None = None) -> int:
             if wrong:
                 return 1
         else:
-            print("usage: python3 -m mabrik.drive100 deck | post | cross-check RUN_LOG",
+            print("usage: python3 -m mabrik.drive100 deck | post | cross-check RUN_LOG | "
+                  "table RUN_FOLDER",
                   file=sys.stderr)
             return 2
     except (BenchError, kitlib.LibertyError, OSError) as error:
