@@ -49,7 +49,7 @@ study: $(BUILD)/.installed
 	$(PYTHON) -m mabrik study --out $(BUILD)/study
 
 sizing: all
-	$(SIGNOFF) extract $(CONFIG) mab_c2_2 sky130_fd_sc_hd__maj3_2
+	$(SIGNOFF) extract $(CONFIG) mab_c2_2
 	$(PYTHON) -m mabrik keeper --out $(BUILD)/sizing
 
 clean:

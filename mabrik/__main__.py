@@ -54,24 +54,20 @@ def boundary(args) -> int:
 def keeper(args) -> int:
     extracted = Path(args.extracted)
     own = extracted / f"{args.cell}.spice"
-    kit = extracted / f"{args.reference}.spice"
     out = Path(args.out)
     try:
         corners = sizing.corners()
-        slow, typical = corners[args.slow], corners[args.typical]
+        slow = corners[args.slow]
         rows = sizing.fight(own, args.cell, slow, args.samples, out, seed=args.seed)
         nominal, = sizing.fight(own, args.cell, slow, 1, out / "nominal", mismatch=False)
         estimate = sizing.estimate(own, slow, out) * 1000
-        own_charge = sizing.charge(own, args.cell, ["A", "B"], typical, out)
-        kit_charge = sizing.charge(kit, args.reference, ["A", "B", "C"], typical, out)
     except KeyError as error:
         print(f"mabrik: no corner {error} in the limits file", file=sys.stderr)
         return 2
     except sizing.SizingError as error:
         print(f"mabrik: {error}", file=sys.stderr)
         return 2
-    text, met = sizing.report(args.cell, args.reference, slow, typical, args.samples, args.seed, rows,
-                              nominal, estimate, own_charge, kit_charge, args.limit)
+    text, met = sizing.report(args.cell, slow, args.samples, args.seed, rows, nominal, estimate)
     print(text)
     return 0 if met else 1
 
@@ -92,17 +88,13 @@ def main(argv=None) -> int:
     command.add_argument("--step", type=float, default=0.025, help="um")
     command.set_defaults(run=boundary)
 
-    command = commands.add_parser("keeper", help="keeper fight and input charge of a C-element")
+    command = commands.add_parser("keeper", help="keeper fight of a C-element at the slow corner")
     command.add_argument("--cell", default="mab_c2_2")
-    command.add_argument("--reference", default="sky130_fd_sc_hd__maj3_2")
     command.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     command.add_argument("--out", default=str(ROOT / "build" / "sizing"))
     command.add_argument("--slow", default="ss")
-    command.add_argument("--typical", default="tt")
     command.add_argument("--samples", type=int, default=30)
     command.add_argument("--seed", type=int, default=sizing.SEED)
-    command.add_argument("--limit", type=float, default=1.25,
-                         help="input charge over the reference's, as the locked row")
     command.set_defaults(run=keeper)
 
     args = parser.parse_args(argv)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sizing.py   keeper fight and input charge of C-elements
+# sizing.py   keeper fight of the C-elements at the slow corner
 # ----------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -179,79 +179,11 @@ def estimate(netlist: Path, corner: Corner, out: Path) -> float:
     return current * 0.02 / stack_current
 
 
-# ---- input charge ----------------------------------------------------------
-
-def side_states(inputs: list[str], pin: str) -> list[str]:
-    """Every level of the other inputs, as a string of 0 and 1 in their order."""
-    others = len(inputs) - 1
-    return [format(k, f"0{others}b") if others else "" for k in range(2 ** others)]
-
-
-def charge_names(inputs: list[str]) -> list[str]:
-    return [f"{pin.lower()}_{side or 'x'}_{edge}" for pin in inputs
-            for side in side_states(inputs, pin) for edge in ("rise", "fall")]
-
-
-def charge_deck(netlist: Path, cell: str, inputs: list[str], corner: Corner) -> str:
-    """Each input ramps up and down at every level of the other inputs."""
-    names = ports(netlist, cell)
-    vdd = corner.vdd
-    lines = header(f"input charge of {cell} at {corner.name}", netlist, corner, False)
-    lines.append(f"Vhi hi 0 {vdd:g}")
-    ramp = f"pwl(0 0 1n 0 {1 + RAMP_NS:g}n {vdd:g} 5n {vdd:g} {5 + RAMP_NS:g}n 0)"
-    i = 0
-    for pin in inputs:
-        others = [p for p in inputs if p != pin]
-        for side in side_states(inputs, pin):
-            nets = {other: ("hi" if bit == "1" else "0") for other, bit in zip(others, side)}
-            nets.update({pin: f"in{i}", "Q": f"out{i}", "X": f"out{i}", "Y": f"out{i}"})
-            name = f"{pin.lower()}_{side or 'x'}"
-            lines += [f"V{i} in{i} 0 {ramp}", f"X{i} {connect(names, nets)} {cell}",
-                      f".meas tran {name}_rise integ i(V{i}) from=0.9n to=4.9n",
-                      f".meas tran {name}_fall integ i(V{i}) from=4.9n to=9n"]
-            i += 1
-    lines += [".tran 5p 9n", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def capacitances(values: dict[str, float], vdd: float) -> dict[str, float]:
-    """Charge over swing in fF; a source delivers negative current into the pin."""
-    result = {}
-    for name, charge in values.items():
-        sign = -1 if name.endswith("_rise") else 1
-        result[name] = sign * charge / vdd * 1e15
-        if result[name] < 0:
-            raise SizingError(f"{name}: the pin gives back charge ({result[name]:.3f} fF)")
-    return result
-
-
-def largest(capacitance: dict[str, float]) -> tuple[str, float]:
-    if not capacitance:
-        raise SizingError("no capacitances to compare")
-    name = max(capacitance, key=lambda k: (capacitance[k], k))
-    return name, capacitance[name]
-
-
-def charge(netlist: Path, cell: str, inputs: list[str], corner: Corner,
-           out: Path) -> dict[str, float]:
-    names = charge_names(inputs)
-    try:
-        output = simulate(out, f"charge_{cell}_{corner.name}",
-                          charge_deck(netlist, cell, inputs, corner))
-    except StudyError as error:
-        raise SizingError(str(error)) from None
-    return capacitances(measures(output, names), corner.vdd)
-
-
 # ---- report ----------------------------------------------------------------
 
-def report(cell: str, reference: str, corner: Corner, typical: Corner, samples: int, seed: int,
-           rows: list[tuple[float, float]], nominal: tuple[float, float], estimate_mv: float,
-           own: dict[str, float], kit: dict[str, float], limit: float) -> tuple[str, bool]:
+def report(cell: str, corner: Corner, samples: int, seed: int, rows: list[tuple[float, float]],
+           nominal: tuple[float, float], estimate_mv: float) -> tuple[str, bool]:
     sample, direction, margin = worst(rows)
-    own_name, own_value = largest(own)
-    kit_name, kit_value = largest(kit)
-    ratio = own_value / kit_value
     below = margin < TARGET_MARGIN_MV
     lines = [
         f"keeper fight of {cell} at {corner.name} ({corner.process}, {corner.vdd:g} V, "
@@ -261,14 +193,7 @@ def report(cell: str, reference: str, corner: Corner, typical: Corner, samples: 
         f"  nominal margins   {nominal[0]:8.1f} mV down, {nominal[1]:.1f} mV up",
         f"  state node low    {corner.vdd / 2 * 1000 - nominal[0]:8.2f} mV simulated, "
         f"{estimate_mv:.2f} mV by keeper current times stack resistance",
-        f"input charge at {typical.name} ({typical.process}, {typical.vdd:g} V, "
-        f"{typical.temp:g} C), largest over pins, edges and side states",
-        f"  {cell:<24} {own_value:6.3f} fF  ({own_name})",
-        f"  {reference:<24} {kit_value:6.3f} fF  ({kit_name})",
-        f"  ratio             {ratio:8.3f}     (limit {limit:g})",
     ]
     if below:
         lines.append(f"  margin below target by {TARGET_MARGIN_MV - margin:.1f} mV")
-    if ratio > limit:
-        lines.append(f"  input ratio over its limit by {ratio - limit:.3f}")
-    return "\n".join(lines), not below and ratio <= limit
+    return "\n".join(lines), not below

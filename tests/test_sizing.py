@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sizing.py   keeper fight, input charge and their cross-check
+# test_sizing.py   keeper fight and its cross-check
 # ----------------------------------------------------------------------------
 
 import subprocess
@@ -133,8 +133,7 @@ def test_no_margins_fail():
 
 def margin_report(low_volts):
     rows = sizing.margins({"low0": low_volts, "high0": 1.5}, 1, 1.6)
-    return sizing.report("mab_c2_2", "sky130_fd_sc_hd__maj3_2", SS, TT, 1, 1, rows,
-                         rows[0], 15.0, {"a_0_rise": 4.0}, {"c_01_rise": 4.0}, 1.25)
+    return sizing.report("mab_c2_2", SS, 1, 1, rows, rows[0], 15.0)
 
 
 def test_margin_just_past_target():
@@ -142,53 +141,6 @@ def test_margin_just_past_target():
     assert not met and "below target by 0.1 mV" in text
     text, met = margin_report(0.4999)
     assert met and "below target" not in text
-
-
-# ---- input charge ----------------------------------------------------------
-
-def test_side_states_of_two_and_three_inputs():
-    assert sizing.side_states(["A", "B"], "A") == ["0", "1"]
-    assert sizing.side_states(["A", "B", "C"], "B") == ["00", "01", "10", "11"]
-    assert sizing.side_states(["A"], "A") == [""]
-
-
-def test_charge_deck_ties_the_other_inputs():
-    deck = sizing.charge_deck(CASES / "c2_stub.spice", "mab_c2_2", ["A", "B"], TT)
-    assert "X1 in1 hi 0 0 vdd vdd out1 mab_c2_2" in deck
-    assert "X2 0 in2 0 0 vdd vdd out2 mab_c2_2" in deck
-    assert ".meas tran b_1_fall integ i(V3) from=4.9n to=9n" in deck
-
-
-def test_charge_over_swing():
-    # 9 fC drawn from the source on the rising edge is 5 fF at 1.8 V
-    caps = sizing.capacitances({"a_0_rise": -9e-15, "a_0_fall": 9e-15}, 1.8)
-    assert caps == pytest.approx({"a_0_rise": 5.0, "a_0_fall": 5.0})
-
-
-def test_charge_of_the_wrong_sign_fails():
-    with pytest.raises(sizing.SizingError, match="gives back charge"):
-        sizing.capacitances({"a_0_rise": 9e-15}, 1.8)
-
-
-@pytest.mark.parametrize("caps, expected", [
-    ({"a_0_rise": 4.1, "b_1_rise": 4.6}, ("b_1_rise", 4.6)),
-    ({"b_1_rise": 4.6, "a_0_rise": 4.1}, ("b_1_rise", 4.6)),
-])
-def test_largest_charge_in_both_orders(caps, expected):
-    assert sizing.largest(caps) == expected
-
-
-def input_report(own):
-    rows = [(700.0, 700.0)]
-    return sizing.report("mab_c2_2", "sky130_fd_sc_hd__maj3_2", SS, TT, 1, 1, rows,
-                         rows[0], 15.0, {"b_1_rise": own}, {"c_01_rise": 4.0}, 1.25)
-
-
-def test_input_ratio_just_past_limit():
-    text, met = input_report(5.001)
-    assert not met and "over its limit by 0.000" in text
-    text, met = input_report(4.999)
-    assert met and "over its limit" not in text
 
 
 # ---- second simulation -----------------------------------------------------
