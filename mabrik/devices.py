@@ -91,6 +91,37 @@ def gate_contact(t: Template, cell: Cell, x: int, y: int) -> tuple[int, int, int
     return pad
 
 
+# ---- sizes -----------------------------------------------------------------
+
+def sized(defaults: dict, overrides: dict) -> dict:
+    """A cell's chosen sizes with some replaced; a key it does not have is an error."""
+    unknown = sorted(set(overrides) - set(defaults))
+    if unknown:
+        raise ValueError(f"no size {', '.join(unknown)}; the cell has {', '.join(defaults)}")
+    return {**defaults, **overrides}
+
+
+def nfet_rows(t: Template, width: int) -> tuple[int, int]:
+    """ndiff of a given width, trimmed on the rail side so the gate band stays put."""
+    top = t.ndiff_top
+    return top - trimmed(t, width, top - t.devices.diff_bottom, "nfet"), top
+
+
+def pfet_rows(t: Template, width: int) -> tuple[int, int]:
+    """pdiff of a given width, trimmed on the rail side so the gate band stays put."""
+    bottom = t.pdiff_bottom
+    return bottom, bottom + trimmed(t, width, t.devices.diff_top - bottom, "pfet")
+
+
+def trimmed(t: Template, width: int, full: int, kind: str) -> int:
+    if not isinstance(width, int) or width % t.grid.manufacturing:
+        raise ValueError(f"{kind} width {width!r} nm is off the manufacturing grid")
+    if not t.devices.min_width <= width <= full:
+        raise ValueError(f"{kind} width {width} nm lies outside {t.devices.min_width} "
+                         f"to {full} nm")
+    return width
+
+
 # ---- finger stacks ---------------------------------------------------------
 
 def contacted_pitch(t: Template) -> int:

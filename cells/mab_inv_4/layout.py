@@ -4,13 +4,27 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, fingers, frame, gate_contact, gate_pin, half, label_y,
-                            licon_column, npc_band, sites_for)
+                            licon_column, nfet_rows, npc_band, pfet_rows, sites_for, sized)
 
-FINGERS = 2
+# widths in nm
+SIZES = {"fingers": 2, "nfet_width": 1005, "pfet_width": 3365}
+
+SWEEP = [
+    {"fingers": 1},
+    {"fingers": 3},
+    {"fingers": 4},
+    {"nfet_width": 905, "pfet_width": 3030},
+    {"nfet_width": 805, "pfet_width": 2695},
+    {"pfet_width": 2695},
+    {"fingers": 3, "nfet_width": 805, "pfet_width": 2695},
+    {"fingers": 3, "nfet_width": 670, "pfet_width": 2245},
+]
 
 
-def build(t):
-    sites = sites_for(t, FINGERS)
+def build(t, **sizes):
+    size = sized(SIZES, sizes)
+    count = size["fingers"]
+    sites = sites_for(t, count)
     cell = frame(t, "mab_inv_4", sites)
     body_labels(t, cell)
     rules = t.rules
@@ -20,10 +34,10 @@ def build(t):
     height = t.row.height
 
     # diffusion
-    n_bottom, n_top = t.devices.diff_bottom, t.ndiff_top
-    p_bottom, p_top = t.pdiff_bottom, t.devices.diff_top
-    contacts, gates = fingers(t, cell, FINGERS, n_bottom, n_top)
-    fingers(t, cell, FINGERS, p_bottom, p_top)
+    n_bottom, n_top = nfet_rows(t, size["nfet_width"])
+    p_bottom, p_top = pfet_rows(t, size["pfet_width"])
+    contacts, gates = fingers(t, cell, count, n_bottom, n_top)
+    fingers(t, cell, count, p_bottom, p_top)
 
     # gates and the strap in the gate band
     gate = half(t.devices.length)
