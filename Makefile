@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/mabrik.toml
 
-.PHONY: all views check test signoff study sizing clean
+.PHONY: all views check test signoff study sizing sweep clean
 
 # ---- views -----------------------------------------------------------------
 
@@ -42,6 +42,10 @@ study: $(BUILD)/.installed
 sizing: all
 	$(SIGNOFF) extract $(CONFIG) mab_c2_2 sky130_fd_sc_hd__maj3_2
 	$(PYTHON) -m mabrik keeper --out $(BUILD)/sizing
+
+sweep: all
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+	$(PYTHON) -m mabrik sweep --out $(BUILD)/sweep
 
 clean:
 	rm -rf $(BUILD)

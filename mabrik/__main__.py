@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from mabrik import cells, gds, lef, magic, sizing, study, template
+from mabrik import cells, gds, lef, magic, sizing, study, sweep, template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -76,6 +76,37 @@ def keeper(args) -> int:
     return 0 if met else 1
 
 
+def sizes(args) -> int:
+    out, extracted = Path(args.out), Path(args.extracted)
+    met = True
+    try:
+        rules = template.load(args.template)
+        corners = sizing.corners()
+        chosen = [corners[name] for name in args.corners]
+        known = sweep.functions()
+        for name in args.cells or list(known):
+            if name not in known:
+                raise sweep.SweepError(f"no arcs for {name} in {sweep.BENCH}")
+            function = known[name]
+            bounds = sweep.limits(name)
+            results, kit = sweep.run(name, function, rules, chosen, out, extracted,
+                                     args.workers)
+            second = None
+            if len(function.arcs) == 1 and "tt" in args.corners:
+                second = sweep.liberty(function.reference, function.output,
+                                        function.arcs[0].input)
+            text, passed = sweep.report(function, results, kit, chosen, bounds, second)
+            print(text, flush=True)
+            met = met and passed
+    except KeyError as error:
+        print(f"mabrik: no corner {error} in the limits file", file=sys.stderr)
+        return 2
+    except (template.TemplateError, sizing.SizingError, sweep.SweepError) as error:
+        print(f"mabrik: {error}", file=sys.stderr)
+        return 2
+    return 0 if met else 1
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="mabrik")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -104,6 +135,15 @@ def main(argv=None) -> int:
     command.add_argument("--limit", type=float, default=1.25,
                          help="input charge over the reference's, as the locked row")
     command.set_defaults(run=keeper)
+
+    command = commands.add_parser("sweep", help="sizes of drive cells against the kit at 100 fF")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--template", default=str(template.DEFAULT))
+    command.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    command.add_argument("--out", default=str(ROOT / "build" / "sweep"))
+    command.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    command.add_argument("--workers", type=int, default=sweep.WORKERS)
+    command.set_defaults(run=sizes)
 
     args = parser.parse_args(argv)
     return args.run(args)

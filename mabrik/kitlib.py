@@ -95,3 +95,26 @@ def table(path: str | Path, cell: str, pin: str, kind: str) -> Table:
     if slews != sorted(slews) or loads != sorted(loads) or len(slews) < 2 or len(loads) < 2:
         raise LibertyError(f"{where}: indices are not increasing")
     return Table(slews, loads, values)
+
+
+def capacitance(path: str | Path, cell: str, pin: str) -> float:
+    """The capacitance attribute of an input pin, in pF."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    where = f"{path.name}:{cell}/{pin}"
+    pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
+    # Nested groups are cut away first, because a timing or power group may
+    # hold a capacitance of its own.
+    own, previous = pin_body, None
+    while own != previous:
+        previous, own = own, re.sub(r"\{[^{}]*\}", "", own)
+    match = re.search(r"(?<![_\w])capacitance\s*:\s*([^;\s]+)\s*;", own)
+    if match is None:
+        raise LibertyError(f"no capacitance in {where}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise LibertyError(f"capacitance in {where} is not a number: {match.group(1)!r}") from None

@@ -13,6 +13,14 @@ library (small) {
         index_2("1, 2");
     }
     cell ("good_inv") {
+        pin ("A") {
+            direction : "input";
+            internal_power () {
+                capacitance : 0.0009;
+            }
+            capacitance : 0.0045;
+            rise_capacitance : 0.0047;
+        }
         pin ("Y") {
             timing () {
                 cell_rise ("del_2_2") {
@@ -31,6 +39,9 @@ library (small) {
         }
     }
     cell ("garbled_inv") {
+        pin ("A") {
+            capacitance : 0.00O45;
+        }
         pin ("Y") {
             timing () {
                 cell_rise ("del_2_2") {

@@ -1,0 +1,2 @@
+[[cell]
+name = "mab_inv_4"
