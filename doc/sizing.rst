@@ -80,3 +80,200 @@ ratio                     1.104      limit 1.25 (row c2_2_input_ratio)
 ========================  =========  ==========================================
 
 The locked row c2_2_input_ratio is judged by the bench ``drive100``, which is not built yet, so the ratio above is the project's own figure and not a sign-off result.
+
+2. mab_inv_4
+============
+
+mab_inv_4 is an inverter of two fingers, each of full height, in 3 sites. Its layout source states the chosen sizes in ``SIZES`` (finger count, nfet and pfet width) and the points tried in ``SWEEP``. A narrower device is trimmed on its rail side, so the gate band, the input pin and the drain columns stay in place.
+
+2.1 Devices
+-----------
+
+The devices are listed below.
+
+==========================  ===============================  =======  =========  =========
+Device                      Type                             Fingers  W (um)     L (um)
+==========================  ===============================  =======  =========  =========
+pull-down, gate A           ``sky130_fd_pr__nfet_01v8_lvt``  2        1.005      0.15
+pull-up, gate A             ``sky130_fd_pr__pfet_01v8``      2        3.365      0.15
+==========================  ===============================  =======  =========  =========
+
+2.2 Sweep
+---------
+
+Every point is built under the cell's own name in a folder of its own, and Magic extracts it with the settings of ``signoff extract`` (LVS netlist, no resistance, every coupling capacitance kept). A unit test requires the netlist of the chosen point to equal the one that ``signoff extract`` writes, device by device and capacitance by capacitance. The kit cell is extracted by ``signoff extract`` itself.
+
+Each netlist drives 100 fF from an ideal source whose ramp takes 100 ps from 20 to 80 percent of the supply. Delays are taken at 50 percent, and the mean delay is the mean of rise and fall over every switching arc. Slews are taken from 20 to 80 percent. The input capacitance is the charge drawn from the source over a whole edge divided by the supply, averaged over the rising and falling edge. Where a cell has several inputs, its largest pin counts. The arcs of each cell, with the level of every other input, are stated in ``benches/sweep.toml``. The same deck is run at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), with up to two simulations at a time.
+
+The specification limits below apply at both corners.
+
+========================================  ======================
+Ratio to the kit cell                     Limit
+========================================  ======================
+mean delay                                1.0 (stretch goal 0.8)
+largest input capacitance                 1.25
+========================================  ======================
+
+The points are listed below beside sky130_fd_sc_hd__inv_4. A kit site is 0.46 um by 2.72 um, half the height of ``unitmab``, so the area is given as well.
+
+======  =======  =======  ========  =====  ==========
+Point   Fingers  Wn (um)  Wp (um)   Sites  Area (um2)
+======  =======  =======  ========  =====  ==========
+chosen  2        1.005    3.365     3      7.51
+1       1        1.005    3.365     3      7.51
+2       3        1.005    3.365     4      10.01
+3       4        1.005    3.365     5      12.51
+4       2        0.905    3.030     3      7.51
+5       2        0.805    2.695     3      7.51
+6       2        1.005    2.695     3      7.51
+7       3        0.805    2.695     4      10.01
+8       3        0.670    2.245     4      10.01
+kit     4        0.65     1.00 hvt  5      6.26
+======  =======  =======  ========  =====  ==========
+
+The results at tt are given below. They were printed by ``make sweep`` on commit a58b661, as were all figures of sections 2 and 3.
+
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+chosen    127.8      127.7      128.0      123.6           118.9           11.22     0.687        1.169
+1         212.9      209.3      216.4      242.7           233.6           5.68      1.145        0.591
+2         100.5      101.5      99.4       87.8            84.5            16.78     0.540        1.748
+3         86.0       87.7       84.3       70.5            67.8            22.32     0.463        2.325
+4         137.6      137.1      138.1      137.4           131.6           10.14     0.740        1.056
+5         149.6      148.3      150.9      153.8           147.8           9.06      0.804        0.944
+6         137.8      148.8      126.9      154.1           118.4           9.68      0.741        1.008
+7         115.0      115.1      114.9      106.7           102.5           13.53     0.618        1.410
+8         129.6      128.6      130.7      125.6           121.9           11.35     0.697        1.182
+kit       186.0      245.8      126.1      273.1           110.6           9.60      1.000        1.000
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+
+The results at ss are given below.
+
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+chosen    166.5      155.3      177.6      157.4           174.4           11.08     0.661        1.180
+1         283.7      260.7      306.6      310.8           345.0           5.61      1.126        0.597
+2         128.8      121.4      136.1      109.1           119.8           16.57     0.511        1.764
+3         108.7      103.5      113.9      85.1            91.9            22.04     0.431        2.346
+4         180.2      167.0      193.3      175.1           195.2           10.02     0.715        1.066
+5         197.5      181.2      213.8      196.0           222.3           8.95      0.784        0.952
+6         178.9      181.9      175.9      196.4           173.5           9.55      0.710        1.017
+7         149.6      138.6      160.5      134.1           151.7           13.37     0.594        1.423
+8         171.3      155.8      186.7      159.4           186.2           11.20     0.680        1.192
+kit       252.0      327.1      176.9      373.8           169.7           9.39      1.000        1.000
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+
+2.3 Choice
+----------
+
+The chosen point is the fastest one that keeps its input within the limit at both corners. Its mean delay is 0.687 times the kit cell's at tt and 0.661 at ss, inside the stretch goal. Its input ratio of 1.180 at ss leaves less than 6 percent to the limit, so the cell cannot grow.
+
+A third full finger (point 2) would save 27 ps at tt but raise the input ratio to 1.75 and more. Three fingers trimmed to about the chosen gate area (point 8) draw slightly more input charge, are 2 ps slower at tt and 5 ps slower at ss, and take one more site. Trimming both devices (points 4 and 5) or the pfet alone (point 6) lowers the input capacitance by 10 to 19 percent and costs 8 to 17 percent of speed at tt. Point 6 also splits rise and fall by 22 ps at tt. None of these is needed while the chosen point meets its limit, so two full fingers are kept.
+
+2.4 Cross-check against the kit's Liberty
+-----------------------------------------
+
+The deck's delays were compared once with the kit's own characterisation. sky130_fd_sc_hd__inv_4 at tt is compared below with the kit's tt Liberty at 0.1 ns and 0.1 pF, which is the same point because the kit's slews are also taken from 20 to 80 percent.
+
+==================  ============  ============  ==========
+Figure              Sweep         Liberty       Difference
+==================  ============  ============  ==========
+rise delay          245.8 ps      243.3 ps      +1.0 %
+fall delay          126.1 ps      130.9 ps      -3.7 %
+rise slew           273.1 ps      271.6 ps      +0.6 %
+fall slew           110.6 ps      123.6 ps      -10.6 %
+input capacitance   9.600 fF      9.004 fF      +6.6 %
+==================  ============  ============  ==========
+
+The unequal edges land on the right sides within 4 percent, so a swapped edge or a factor of 2 in the deck would be caught. A unit test repeats the comparison within 5 percent for the delays and 10 percent for the input capacitance. The fall slew and the input capacitance differ by more than the delays, and the reason was not found. The input charge does not depend on the load, because it is integrated over the whole edge.
+
+The ratios of sections 2 and 3 are the project's own figures, not sign-off results. The locked rows inv_4_delay_ratio, inv_4_input_ratio, buf_8_delay_ratio and buf_8_input_ratio are judged by the bench ``drive100``, which may measure the input capacitance another way.
+
+3. mab_buf_8
+============
+
+mab_buf_8 is a two-stage buffer in 7 sites. A first stage of one finger drives a second stage of four, and each stage has its own diffusion. Its layout source states the finger count of each stage and the widths of the first stage in ``SIZES``. The second stage keeps devices of full height, because more fingers widen it.
+
+3.1 Devices
+-----------
+
+The devices are listed below.
+
+==========================  ===============================  =======  =========  =========
+Device                      Type                             Fingers  W (um)     L (um)
+==========================  ===============================  =======  =========  =========
+first stage, gate A         ``sky130_fd_pr__nfet_01v8_lvt``  1        1.005      0.15
+first stage, gate A         ``sky130_fd_pr__pfet_01v8``      1        3.365      0.15
+second stage, gate mid      ``sky130_fd_pr__nfet_01v8_lvt``  4        1.005      0.15
+second stage, gate mid      ``sky130_fd_pr__pfet_01v8``      4        3.365      0.15
+==========================  ===============================  =======  =========  =========
+
+3.2 Sweep
+---------
+
+The sweep is run as described in section 2.2, against sky130_fd_sc_hd__buf_8. The points are listed below.
+
+======  =============  ==============  ===============  ===============  =====  ==========
+Point   First fingers  Second fingers  First Wn (um)    First Wp (um)    Sites  Area (um2)
+======  =============  ==============  ===============  ===============  =====  ==========
+chosen  1              4               1.005            3.365            7      17.52
+1       1              3               1.005            3.365            7      17.52
+2       1              5               1.005            3.365            9      22.52
+3       1              6               1.005            3.365            9      22.52
+4       2              4               1.005            3.365            8      20.02
+5       2              5               1.005            3.365            10     25.02
+6       1              4               0.705            2.360            7      17.52
+7       2              4               0.755            2.525            8      20.02
+8       2              4               0.705            2.360            8      20.02
+9       2              5               0.755            2.525            10     25.02
+kit     3              8               0.65, 1.00 hvt   0.65, 1.00 hvt   12     15.01
+======  =============  ==============  ===============  ===============  =====  ==========
+
+The kit cell's devices are 0.65 um nfets and 1.00 um ``sky130_fd_pr__pfet_01v8_hvt`` pfets in both stages. The results at tt are given below.
+
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+chosen    154.6      148.8      160.5      69.8            67.8            5.70      0.833        0.777
+1         155.6      148.8      162.4      87.1            84.4            5.70      0.839        0.777
+2         159.2      153.9      164.5      62.1            60.1            5.70      0.858        0.776
+3         165.0      160.1      169.8      57.6            55.5            5.70      0.889        0.776
+4         122.8      116.0      129.5      65.8            63.6            11.28     0.662        1.535
+5         122.3      116.2      128.5      55.7            54.0            11.27     0.659        1.535
+6         178.9      174.0      183.7      74.7            72.2            4.08      0.964        0.556
+7         133.7      127.6      139.8      66.9            64.8            8.56      0.721        1.166
+8         136.7      130.9      142.5      67.3            65.1            8.03      0.737        1.093
+9         135.0      129.5      140.4      57.6            55.8            8.56      0.727        1.166
+kit       185.6      185.7      185.4      143.5           68.5            7.34      1.000        1.000
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+
+The results at ss are given below.
+
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+chosen    206.9      202.3      211.5      93.0            98.4            5.63      0.805        0.784
+1         208.3      200.9      215.8      114.0           124.0           5.63      0.811        0.784
+2         213.3      210.3      216.3      84.2            86.3            5.63      0.831        0.783
+3         221.4      219.5      223.3      79.1            78.6            5.63      0.862        0.783
+4         163.6      156.7      170.6      85.6            93.4            11.14     0.637        1.549
+5         162.3      157.0      167.6      73.3            78.8            11.13     0.632        1.549
+6         242.5      242.3      242.7      101.9           103.6           4.03      0.944        0.561
+7         178.5      173.7      183.3      88.0            94.8            8.46      0.695        1.176
+8         182.8      178.8      186.9      88.9            95.2            7.93      0.712        1.103
+9         180.1      177.2      183.1      77.1            81.0            8.45      0.701        1.176
+kit       256.9      258.6      255.1      198.0           103.2           7.19      1.000        1.000
+========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
+
+3.3 Choice
+----------
+
+The chosen point meets the delay limit at both corners, with ratios of 0.833 at tt and 0.805 at ss, but it misses the stretch goal at both, by 0.033 at tt. Its input ratio is 0.78.
+
+The second stage is not what limits the cell. Three to six fingers there change the mean delay by no more than 15 ps at either corner, and four is the fastest. A first stage of two full fingers (point 4) saves 32 ps at tt, so the single first finger sets the speed, but its input ratio of 1.54 is over the limit. Two first-stage fingers trimmed to 0.755 um and 2.525 um (point 7) keep the input ratio at 1.17 and 1.18 and bring the delay ratio to 0.721 at tt and 0.695 at ss, inside the stretch goal, for one more site.
+
+The sweep therefore prefers point 7 to the chosen point. The layout of point 7 passed ``signoff`` drc and lvs once, on commit a58b661, in a configuration that held it with its own schematic in place of the chosen cell. The cell is still drawn at the chosen point, because moving to point 7 changes its schematic, its committed LEF and its width, which belong to a change of their own.
+
+For the kit cell, the sweep reads 185.7 ps rise and 185.4 ps fall at tt, against 205.2 ps and 195.3 ps in the kit's Liberty at the same point. The difference of up to 10 percent is larger than for the inverter, and its cause was not found.
