@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/mabrik.toml
 
-.PHONY: all views decks check test signoff cross-check study sizing clean
+.PHONY: all views decks check test signoff cross-check study sizing sweep clean
 
 # ---- views -----------------------------------------------------------------
 
@@ -51,6 +51,10 @@ study: $(BUILD)/.installed
 sizing: all
 	$(SIGNOFF) extract $(CONFIG) mab_c2_2
 	$(PYTHON) -m mabrik keeper --out $(BUILD)/sizing
+
+sweep: all
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+	$(PYTHON) -m mabrik sweep --out $(BUILD)/sweep
 
 clean:
 	rm -rf $(BUILD)

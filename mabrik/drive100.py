@@ -367,32 +367,18 @@ class Check:
                 f"against {self.expected:8.2f} {unit}  {self.measured / self.expected:6.3f}")
 
 
-def pin_capacitance(liberty_text: str, cell: str, pin: str) -> float:
-    body = kitlib.group(kitlib.group(liberty_text, "cell", cell, "Liberty"), "pin", pin,
-                        f"Liberty:{cell}")
-    value = kitlib.attribute(body, "capacitance")
-    try:
-        return float(value)
-    except (TypeError, ValueError):
-        raise kitlib.LibertyError(f"{cell}/{pin} has no capacitance") from None
-
-
 def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]:
     """The kit cells of a typical run against their Liberty at 100 ps and 100 fF.
 
     Pins fed back from the output add their capacitance to the load. The energy
     of the inverter is held against half of C V squared of the load.
     """
-    try:
-        text = liberty.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {liberty}: {error.strerror}") from None
     wanted = [n for pair in pairs for n in names(pair, "kit")]
     values = printed(log, wanted)
     checks = []
     for pair in pairs:
         name = tag(pair, "kit")
-        load = LOAD_FF * 1e-3 + sum(pin_capacitance(text, pair.kit, p) for p in pair.fed_back)
+        load = LOAD_FF * 1e-3 + sum(kitlib.capacitance(liberty, pair.kit, p) for p in pair.fed_back)
         for edge in edges(pair):
             if not edge.switches:
                 continue
@@ -408,7 +394,7 @@ def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]
         kit = side(pair, "kit", values, vdd)
         for pin, measured in sorted(kit.input_ff.items()):
             checks.append(Check("input", pair.kit, f"pin {pin}", measured,
-                                pin_capacitance(text, pair.kit, pin) * 1e3))
+                                kitlib.capacitance(liberty, pair.kit, pin) * 1e3))
         if pair.function is inverted:
             checks.append(Check("energy", pair.kit, "per output edge, half C V squared",
                                 kit.energy_fj, 0.5 * LOAD_FF * vdd ** 2))

@@ -75,10 +75,12 @@ def group(text: str, kind: str, name: str | None, where: str) -> str:
 
 def attribute(body: str, key: str) -> str | None:
     """A simple attribute of a group, outside its inner groups."""
-    flat = re.sub(r"\{[^{}]*\}", "", body)
-    while re.search(r"\{[^{}]*\}", flat):
-        flat = re.sub(r"\{[^{}]*\}", "", flat)
-    match = re.search(r"\b" + re.escape(key) + r'\s*:\s*"?([^";]*)"?\s*;', flat)
+    # Inner groups are cut away first, because a timing or power group may
+    # hold an attribute of the same name.
+    flat, previous = body, None
+    while flat != previous:
+        previous, flat = flat, re.sub(r"\{[^{}]*\}", "", flat)
+    match = re.search(r"(?<![\w])" + re.escape(key) + r'\s*:\s*"?([^";]*)"?\s*;', flat)
     return None if match is None else match.group(1).strip()
 
 
@@ -157,3 +159,17 @@ def table(path: str | Path, cell: str, pin: str, kind: str, related: str | None 
     if slews != sorted(slews) or loads != sorted(loads) or len(slews) < 2 or len(loads) < 2:
         raise LibertyError(f"{where}: indices are not increasing")
     return Table(slews, loads, values)
+
+
+def capacitance(path: str | Path, cell: str, pin: str) -> float:
+    """The capacitance attribute of an input pin, in pF."""
+    path = Path(path)
+    where = f"{path.name}:{cell}/{pin}"
+    pin_body = group(group(read(path), "cell", cell, path.name), "pin", pin, where)
+    value = attribute(pin_body, "capacitance")
+    if value is None:
+        raise LibertyError(f"no capacitance in {where}")
+    try:
+        return float(value)
+    except ValueError:
+        raise LibertyError(f"capacitance in {where} is not a number: {value!r}") from None
