@@ -8,18 +8,20 @@ from mabrik.devices import (body_labels, contacted_pitch, fingers, first_contact
                             npc_band, pfet_rows, sized)
 
 # finger counts of the two stages, first-stage widths in nm
-SIZES = {"first_fingers": 1, "second_fingers": 4, "first_nfet_width": 1005,
-         "first_pfet_width": 3365}
+SIZES = {"first_fingers": 2, "second_fingers": 4, "first_nfet_width": 755,
+         "first_pfet_width": 2525}
 
+# Every point states all four sizes, so that it stays the same point when the
+# chosen sizes move.
 SWEEP = [
-    {"second_fingers": 3},
-    {"second_fingers": 5},
-    {"second_fingers": 6},
-    {"first_fingers": 2},
-    {"first_fingers": 2, "second_fingers": 5},
-    {"first_nfet_width": 705, "first_pfet_width": 2360},
-    {"first_fingers": 2, "first_nfet_width": 755, "first_pfet_width": 2525},
-    {"first_fingers": 2, "first_nfet_width": 705, "first_pfet_width": 2360},
+    {"first_fingers": 1, "second_fingers": 4, "first_nfet_width": 1005, "first_pfet_width": 3365},
+    {"first_fingers": 1, "second_fingers": 3, "first_nfet_width": 1005, "first_pfet_width": 3365},
+    {"first_fingers": 1, "second_fingers": 5, "first_nfet_width": 1005, "first_pfet_width": 3365},
+    {"first_fingers": 1, "second_fingers": 6, "first_nfet_width": 1005, "first_pfet_width": 3365},
+    {"first_fingers": 2, "second_fingers": 4, "first_nfet_width": 1005, "first_pfet_width": 3365},
+    {"first_fingers": 2, "second_fingers": 5, "first_nfet_width": 1005, "first_pfet_width": 3365},
+    {"first_fingers": 1, "second_fingers": 4, "first_nfet_width": 705, "first_pfet_width": 2360},
+    {"first_fingers": 2, "second_fingers": 4, "first_nfet_width": 705, "first_pfet_width": 2360},
     {"first_fingers": 2, "second_fingers": 5, "first_nfet_width": 755, "first_pfet_width": 2525},
 ]
 

@@ -6,11 +6,11 @@ MACRO mab_buf_8
   CLASS CORE ;
   FOREIGN mab_buf_8 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 3.680 BY 5.440 ;
   SYMMETRY X Y ;
   SITE unitmab ;
   PIN A
-    ANTENNAGATEAREA 0.655500 ;
+    ANTENNAGATEAREA 0.984000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -24,7 +24,7 @@ MACRO mab_buf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.480 3.220 0.480 ;
+        RECT 0.000 -0.480 3.680 0.480 ;
     END
   END VGND
   PIN VNB
@@ -49,7 +49,7 @@ MACRO mab_buf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.960 3.220 5.920 ;
+        RECT 0.000 4.960 3.680 5.920 ;
     END
   END VPWR
   PIN X
@@ -58,25 +58,27 @@ MACRO mab_buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 0.420 2.615 5.025 ;
-        RECT 1.585 0.420 1.755 5.025 ;
-        RECT 1.585 1.430 2.615 1.600 ;
+        RECT 2.905 0.420 3.075 5.025 ;
+        RECT 2.045 0.420 2.215 5.025 ;
+        RECT 2.045 1.430 3.075 1.600 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.220 0.085 ;
-      RECT 0.000 5.355 3.220 5.525 ;
-      RECT 0.175 -0.085 0.345 1.030 ;
-      RECT 0.175 2.010 0.345 5.525 ;
-      RECT 0.605 0.420 0.775 5.025 ;
-      RECT 0.605 1.430 1.405 1.600 ;
-      RECT 1.155 -0.085 1.325 1.240 ;
-      RECT 1.155 1.825 1.325 5.525 ;
-      RECT 2.015 -0.085 2.185 1.240 ;
-      RECT 2.015 1.825 2.185 5.525 ;
-      RECT 2.875 -0.085 3.045 1.240 ;
-      RECT 2.875 1.825 3.045 5.525 ;
+      RECT 0.000 -0.085 3.680 0.085 ;
+      RECT 0.000 5.355 3.680 5.525 ;
+      RECT 0.175 -0.085 0.345 1.155 ;
+      RECT 0.175 1.930 0.345 5.525 ;
+      RECT 0.605 0.525 0.775 4.285 ;
+      RECT 0.605 1.430 1.865 1.600 ;
+      RECT 1.035 -0.085 1.205 1.195 ;
+      RECT 1.035 1.915 1.205 5.525 ;
+      RECT 1.615 -0.085 1.785 1.240 ;
+      RECT 1.615 1.825 1.785 5.525 ;
+      RECT 2.475 -0.085 2.645 1.240 ;
+      RECT 2.475 1.825 2.645 5.525 ;
+      RECT 3.335 -0.085 3.505 1.240 ;
+      RECT 3.335 1.825 3.505 5.525 ;
   END
 END mab_buf_8
 
