@@ -189,3 +189,11 @@ def gate_pin(t: Template, cell: Cell, name: str, track: int, x: int,
     cell.add(L.LI1_PIN, left, bottom, right, top)
     cell.label(name, L.LI1_LABEL, track, label_y(t, bottom, top))
     return bottom, top
+
+
+# ---- tracks ----------------------------------------------------------------
+
+def track_from(t: Template, x: int) -> int:
+    """First vertical track at or right of x."""
+    offset, pitch = t.grid.vertical_track_offset, t.grid.vertical_track_pitch
+    return t.track_x(max(0, -(-(x - offset) // pitch)))

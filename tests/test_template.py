@@ -75,14 +75,20 @@ def test_keeper_at_longest_gate():
     assert keeper["nfet_length"] == keeper["pfet_length"] == 1000
 
 
+KEEPER = "nfet_width  = 0.42\nnfet_length = 1.0\npfet_width  = 0.42\n"
+
+
+@pytest.mark.parametrize("cell", ["mab_c2_2", "mab_c2r_2"])
 @pytest.mark.parametrize("old, new, message", [
     ("pfet_width  = 0.42", "pfet_width  = 0.415", r"pfet_width 415 nm is below devices\.min_width"),
-    ("pfet_width  = 0.42\n", "", r"keepers\.mab_c2_2: missing pfet_width"),
-    ("pfet_width  = 0.42", "pfet_width  = 0.42\nstack = 0.5", r"unknown key stack"),
+    ("pfet_width  = 0.42\n", "", r"keepers\.{cell}: missing pfet_width"),
+    ("pfet_width  = 0.42", "pfet_width  = 0.42\nstack = 0.5", r"keepers\.{cell}: unknown key stack"),
+    ("nfet_length = 1.0", "nfet_length = 1.005", r"keepers\.{cell}\.nfet_length 1005 nm lies outside"),
 ])
-def test_bad_keeper(tmp_path, old, new, message):
-    with pytest.raises(template.TemplateError, match=message):
-        template.load(variant(tmp_path, old, new))
+def test_bad_keeper(tmp_path, cell, old, new, message):
+    section = f"[keepers.{cell}]\n" + KEEPER
+    with pytest.raises(template.TemplateError, match=message.format(cell=cell)):
+        template.load(variant(tmp_path, section, section.replace(old, new)))
 
 
 # ---- bad templates ---------------------------------------------------------

@@ -4,7 +4,7 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            gate_pin, half, label_y, licon_column, npc_band)
+                            gate_pin, half, label_y, licon_column, npc_band, track_from)
 
 NAME = "mab_c2_2"
 STACK_PFET_WIDTH = 2000      # nm, series pfets of the input stacks
@@ -153,10 +153,4 @@ def build(t):
     cell.add(L.MET1, keeper_x - mcon - end, y_keeper - mcon - side,
              output + mcon + end, y_keeper + mcon + side)
     return cell
-
-
-def track_from(t, x):
-    """First vertical track at or right of x."""
-    offset, pitch = t.grid.vertical_track_offset, t.grid.vertical_track_pitch
-    return t.track_x(max(0, -(-(x - offset) // pitch)))
 

@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------------
+* mab_c2r_2.cdl   resettable weak-feedback Muller C-element
+* ----------------------------------------------------------------------------
+
+.SUBCKT mab_c2r_2 A B R VGND VNB VPB VPWR Q
+* input stacks into the state node
+XMNA sn A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15
+XMNB qn B sn VNB sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15
+XMPA sp A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XMPB qn B sp VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+* keeper
+XMNK qn Q VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0
+XMPK qn Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+* output NOR of the state node and reset
+XMNQ Q qn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15
+XMNR Q R VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15
+XMPQ sr qn VPWR VPB sky130_fd_pr__pfet_01v8 w=3.365 l=0.15
+XMPR Q R sr VPB sky130_fd_pr__pfet_01v8 w=3.365 l=0.15
+.ENDS
