@@ -62,7 +62,40 @@ C2 = Kind(
     ),
 )
 
-KINDS = {"mab_c2_2": C2}
+
+
+def c2r_drive(levels: dict[str, int]) -> int | None:
+    """As mab_c2_2, except that R at 1 forces Q to 0."""
+    return 0 if levels["R"] else c2_drive(levels)
+
+
+# Reset is asserted at every input state and released at each, twice from
+# Q at 1 with the inputs disagreeing, where the keeper alone must turn qn.
+C2R = Kind(
+    inputs=("A", "B", "R"),
+    output="Q",
+    drive=c2r_drive,
+    sequence=(
+        ({"A": 0, "B": 0, "R": 1}, AGREE_S),
+        ({"A": 1, "B": 0, "R": 1}, AGREE_S),
+        ({"A": 1, "B": 1, "R": 1}, AGREE_S),
+        ({"A": 1, "B": 1, "R": 0}, AGREE_S),
+        ({"A": 0, "B": 1, "R": 0}, HOLD_S),
+        ({"A": 0, "B": 1, "R": 1}, AGREE_S),
+        ({"A": 0, "B": 1, "R": 0}, HOLD_S),
+        ({"A": 1, "B": 1, "R": 0}, AGREE_S),
+        ({"A": 1, "B": 0, "R": 0}, HOLD_S),
+        ({"A": 1, "B": 0, "R": 1}, AGREE_S),
+        ({"A": 1, "B": 0, "R": 0}, HOLD_S),
+        ({"A": 1, "B": 1, "R": 0}, AGREE_S),
+        ({"A": 0, "B": 1, "R": 0}, HOLD_S),
+        ({"A": 0, "B": 0, "R": 0}, AGREE_S),
+        ({"A": 0, "B": 0, "R": 1}, AGREE_S),
+        ({"A": 0, "B": 0, "R": 0}, AGREE_S),
+    ),
+)
+
+KINDS = {"mab_c2_2": C2, "mab_c2r_2": C2R}
 
 
 # ---- phases ----------------------------------------------------------------

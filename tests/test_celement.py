@@ -14,6 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "celement"
 VDD = 1.8
 STEPS = celement.phases(celement.C2)
 END = STEPS[-1].end
+RESET_STEPS = celement.phases(celement.C2R)
+RESET_END = RESET_STEPS[-1].end
 
 
 def measured(name):
@@ -27,6 +29,19 @@ def droop(name):
 
 def errors(name):
     return celement.errors(*measured(name), STEPS, VDD)
+
+
+def reset_measured(name):
+    times, values = celement.waveforms(CASES / name, ["q_c2r_2"], RESET_END)
+    return times, values["q_c2r_2"]
+
+
+def reset_droop(name):
+    return celement.droop_mv(*reset_measured(name), RESET_STEPS, VDD)
+
+
+def reset_errors(name):
+    return celement.errors(*reset_measured(name), RESET_STEPS, VDD)
 
 
 # ---- phases ----------------------------------------------------------------
@@ -50,6 +65,50 @@ def test_unknown_first_state_fails():
     kind = celement.Kind(("A", "B"), "Q", celement.c2_drive, (({"A": 1, "B": 0}, 2e-6),))
     with pytest.raises(celement.BenchError, match="state unknown"):
         celement.phases(kind)
+
+
+@pytest.mark.parametrize("a, b, r, expected", [
+    (0, 0, 0, 0), (1, 1, 0, 1), (0, 1, 0, None), (1, 0, 0, None),
+    (0, 0, 1, 0), (1, 1, 1, 0), (0, 1, 1, 0), (1, 0, 1, 0),
+])
+def test_reset_drives_q_low(a, b, r, expected):
+    assert celement.c2r_drive({"A": a, "B": b, "R": r}) == expected
+
+
+def test_reset_states_follow_the_function():
+    assert [p.state for p in RESET_STEPS] == [0, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 0]
+    holds = [p for p in RESET_STEPS if p.hold]
+    assert [(p.levels, p.state) for p in holds] == [
+        ({"A": 0, "B": 1, "R": 0}, 1), ({"A": 0, "B": 1, "R": 0}, 0),
+        ({"A": 1, "B": 0, "R": 0}, 1), ({"A": 1, "B": 0, "R": 0}, 0),
+        ({"A": 0, "B": 1, "R": 0}, 1)]
+    assert all(p.end - p.start == pytest.approx(100e-6) for p in holds)
+    assert RESET_END == pytest.approx(522e-6)
+
+
+def test_reset_meets_every_input_state():
+    asserted = [p for p in RESET_STEPS if p.levels["R"]]
+    assert {(p.levels["A"], p.levels["B"]) for p in asserted} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(p.state == 0 and not p.hold for p in asserted)
+
+    # every input state is seen as reset is released, and a disagreeing
+    # release follows a reset that found Q at 1
+    released = [(before, after) for before, after in zip(RESET_STEPS, RESET_STEPS[1:])
+                if before.levels["R"] and not after.levels["R"]]
+    assert {(p.levels["A"], p.levels["B"]) for _, p in released} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    for before, after in released:
+        assert after.state == (after.levels["A"] & after.levels["B"])
+    for phase, reset in zip(RESET_STEPS, RESET_STEPS[1:]):
+        if reset.levels["R"] and reset.levels["A"] != reset.levels["B"] and phase.state == 1:
+            break
+    else:
+        pytest.fail("no reset with disagreeing inputs while Q is at 1")
+
+
+def test_reset_bench_switches_both_ways_without_reset():
+    edges = [(before.state, after.state) for before, after in zip(RESET_STEPS, RESET_STEPS[1:])
+             if not after.levels["R"] and not before.levels["R"] and before.state != after.state]
+    assert (0, 1) in edges and (1, 0) in edges
 
 
 def test_samples_of_a_hold():
@@ -80,6 +139,31 @@ def test_clean_waveform_has_no_droop():
     assert droop("clean.txt") == pytest.approx(0, abs=1e-9)
 
 
+def test_reset_droop_just_past_the_limit():
+    assert reset_droop("c2r_droop_past_low.txt") == pytest.approx(160.5, abs=1e-6)
+    assert reset_droop("c2r_droop_past_high.txt") == pytest.approx(160.5, abs=1e-6)
+
+
+def test_reset_droop_just_under_the_limit():
+    assert reset_droop("c2r_droop_under.txt") == pytest.approx(159.5, abs=1e-6)
+
+
+def test_reset_largest_droop_in_either_order():
+    assert reset_droop("c2r_droops_small_first.txt") == pytest.approx(120, abs=1e-6)
+    assert reset_droop("c2r_droops_large_first.txt") == pytest.approx(120, abs=1e-6)
+
+
+def test_reset_clean_waveform_has_no_droop_or_error():
+    assert reset_droop("c2r_clean.txt") == pytest.approx(0, abs=1e-6)
+    assert reset_errors("c2r_clean.txt") == 0
+
+
+def test_clean_waveform_of_the_other_kind_fails_the_function():
+    times, values = measured("clean.txt")
+    with pytest.raises(celement.BenchError, match="no waveform at 411 us"):
+        celement.errors(times, values, RESET_STEPS, VDD)
+
+
 # ---- state errors ----------------------------------------------------------
 
 def test_clean_waveform_has_no_error():
@@ -88,6 +172,20 @@ def test_clean_waveform_has_no_error():
 
 def test_one_wrong_sample_point():
     assert errors("one_error.txt") == 1
+
+
+def test_reset_one_wrong_sample_point():
+    assert reset_errors("c2r_one_error.txt") == 1
+    assert reset_droop("c2r_one_error.txt") == pytest.approx(0, abs=1e-6)
+
+
+def test_reset_ignored_while_inputs_agree_at_one():
+    assert reset_errors("c2r_reset_ignored.txt") == 2
+
+
+def test_release_with_disagreeing_inputs_must_keep_q_low():
+    assert reset_errors("c2r_release_rises.txt") == 100
+    assert reset_droop("c2r_release_rises.txt") == pytest.approx(1800, abs=1e-6)
 
 
 def test_settle_window_after_an_edge():
@@ -107,6 +205,17 @@ def test_settle_window_after_an_edge():
 def test_bad_output_fails(name, message):
     with pytest.raises(celement.BenchError, match=message):
         measured(name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no simulator output"),
+    ("c2r_truncated.txt", "stops at 414 us, before 522 us"),
+    ("c2r_garbled.txt", "line 7 holds other than numbers"),
+    ("clean.txt", "no node q_c2r_2"),
+])
+def test_bad_reset_output_fails(name, message):
+    with pytest.raises(celement.BenchError, match=message):
+        reset_measured(name)
 
 
 def test_holds_need_dense_points():
@@ -139,6 +248,71 @@ def test_deck_refuses_other_ports(tmp_path, subckt, message):
     netlist.write_text(subckt + "\n.ends\n")
     with pytest.raises(celement.BenchError, match=message):
         celement.deck(["mab_c2_2"], tmp_path / "header.spice", netlist, VDD)
+
+
+def test_deck_holds_both_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mab_c2_2 A B VGND VNB VPB VPWR Q\n.ends\n"
+                       ".subckt mab_c2r_2 Q R VPWR VGND\n+ VPB VNB B A\n.ends\n")
+    text = celement.deck(["mab_c2_2", "mab_c2r_2"], tmp_path / "header.spice", netlist, VDD)
+    assert "Xc2_2 a_c2_2 b_c2_2 0 0 vdd vdd q_c2_2 mab_c2_2" in text
+    assert "Xc2r_2 q_c2r_2 r_c2r_2 vdd 0 vdd 0 b_c2r_2 a_c2r_2 mab_c2r_2" in text
+    assert "Vr_c2r_2 r_c2r_2 0 pwl(0.000000e+00 1.8 6.000000e-06 1.8 " in text
+    assert ".tran 1n 5.220000e-04 0 2.000000e-08" in text
+    assert "wrdata celement.txt v(q_c2_2) v(q_c2r_2)" in text
+
+
+def test_deck_refuses_a_reset_cell_without_r(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mab_c2r_2 A B VGND VNB VPB VPWR Q\n.ends\n")
+    with pytest.raises(celement.BenchError, match="mab_c2r_2 has no port R"):
+        celement.deck(["mab_c2r_2"], tmp_path / "header.spice", netlist, VDD)
+
+
+def dense(path, columns):
+    """A wrdata file at the bench's largest step; each column maps time to volts."""
+    count = round(RESET_END / celement.MAX_STEP_S)
+    rows = [" time " + " ".join(f"v({name})" for name in columns)]
+    for i in range(count + 1):
+        time = i * celement.MAX_STEP_S
+        rows.append(f" {time:.9e} " + " ".join(f"{level(time):.6e}" for level in columns.values()))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def follows(steps, kick=None):
+    """The state of each phase, half a step late, with an optional (time, volts) excursion."""
+    lag = celement.MAX_STEP_S / 2
+
+    def level(time):
+        if kick and abs(time - kick[0]) < 1e-12:
+            return kick[1]
+        for phase in steps:
+            if phase.start <= time - lag < phase.end:
+                return phase.state * VDD
+        return steps[-1 if time > lag else 0].state * VDD
+    return level
+
+
+@pytest.mark.parametrize("c2_kick, c2r_kick", [((60e-6, 0.03), (160e-6, 0.09)),
+                                               ((60e-6, 0.09), (160e-6, 0.03))])
+def test_figures_of_both_cells_from_one_run(tmp_path, c2_kick, c2r_kick):
+    dense(tmp_path / celement.WAVES, {"q_c2_2": follows(STEPS, c2_kick),
+                                      "q_c2r_2": follows(RESET_STEPS, c2r_kick)})
+    figures = celement.figures(tmp_path, ["mab_c2_2", "mab_c2r_2"], VDD)
+    assert figures == {"c2_2_droop_mv": pytest.approx(c2_kick[1] * 1000, abs=1e-6),
+                       "c2_2_errors": 0,
+                       "c2r_2_droop_mv": pytest.approx(c2r_kick[1] * 1000, abs=1e-6),
+                       "c2r_2_errors": 0}
+
+
+def test_figures_need_the_longer_cell_to_the_end(tmp_path):
+    dense(tmp_path / celement.WAVES, {"q_c2_2": follows(STEPS), "q_c2r_2": follows(RESET_STEPS)})
+    rows = (tmp_path / celement.WAVES).read_text().splitlines()
+    kept = [r for r in rows[1:] if float(r.split()[0]) <= 500e-6]
+    (tmp_path / celement.WAVES).write_text("\n".join(rows[:1] + kept) + "\n")
+    assert celement.figures(tmp_path, ["mab_c2_2"], VDD)["c2_2_errors"] == 0
+    with pytest.raises(celement.BenchError, match="stops at 500 us, before 522 us"):
+        celement.figures(tmp_path, ["mab_c2_2", "mab_c2r_2"], VDD)
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -204,4 +378,21 @@ def test_schematic_switches_and_holds(settings, tmp_path):
     times, values = celement.waveforms(tmp_path / "run" / "celement.txt", ["q_c2_2"], END)
     for phase in STEPS:
         level = celement.value_at(times, values["q_c2_2"], phase.end - 1e-9)
+        assert level == pytest.approx(phase.state * VDD, abs=0.05 * VDD), phase
+
+
+def test_schematic_pair_switches_holds_and_resets(settings, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / c / f"{c}.cdl").read_text()
+                               for c in ("mab_c2_2", "mab_c2r_2")))
+    settings.setenv("SIGNOFF_NETLIST", str(netlist))
+    figures = celement.bench(["mab_c2_2", "mab_c2r_2"])
+    assert figures["c2_2_errors"] == 0 and figures["c2r_2_errors"] == 0
+    assert 0 < figures["c2_2_droop_mv"] < 160
+    assert 0 < figures["c2r_2_droop_mv"] < 160
+
+    times, values = celement.waveforms(tmp_path / "run" / "celement.txt", ["q_c2r_2"],
+                                       RESET_END)
+    for phase in RESET_STEPS:
+        level = celement.value_at(times, values["q_c2r_2"], phase.end - 1e-9)
         assert level == pytest.approx(phase.state * VDD, abs=0.05 * VDD), phase
