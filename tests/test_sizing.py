@@ -65,6 +65,15 @@ def test_stack_and_keeper_found_in_netlist():
     assert deck.count("sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15") == 2
 
 
+def test_reset_c2_fights_with_reset_released():
+    netlist = ROOT / "cells" / "mab_c2r_2" / "mab_c2r_2.cdl"
+    deck = sizing.fight_deck(netlist, "mab_c2r_2", SS, 1)
+    assert "X0 in in 0 0 0 vdd vdd q mab_c2r_2" in deck
+    deck = sizing.estimate_deck(netlist, SS)
+    assert "XK k 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1" in deck
+    assert deck.count("sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15") == 2
+
+
 def test_netlist_without_keeper_fails():
     with pytest.raises(sizing.SizingError, match="one keeper pfet and two stack nfets"):
         sizing.estimate_deck(CASES / "c2_no_keeper.spice", SS)
