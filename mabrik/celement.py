@@ -63,7 +63,6 @@ C2 = Kind(
 )
 
 
-
 def c2r_drive(levels: dict[str, int]) -> int | None:
     """As mab_c2_2, except that R at 1 forces Q to 0."""
     return 0 if levels["R"] else c2_drive(levels)

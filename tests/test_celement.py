@@ -158,7 +158,7 @@ def test_reset_clean_waveform_has_no_droop_or_error():
     assert reset_errors("c2r_clean.txt") == 0
 
 
-def test_clean_waveform_of_the_other_kind_fails_the_function():
+def test_waveform_short_of_the_reset_sequence_fails():
     times, values = measured("clean.txt")
     with pytest.raises(celement.BenchError, match="no waveform at 411 us"):
         celement.errors(times, values, RESET_STEPS, VDD)
