@@ -17,7 +17,7 @@ from mabrik.geometry import Cell, Layer, intersect, union
 
 RULES = template.load()
 
-CELLS = ["mab_inv_4", "mab_tap_1", "mab_c2_2"]
+CELLS = ["mab_inv_4", "mab_tap_1", "mab_c2_2", "mab_c2r_2"]
 
 PINS = (L.NWELL_PIN, L.PWELL_PIN, L.LI1_PIN, L.MET1_PIN)
 TEXTS = (L.NWELL_LABEL, L.PWELL_LABEL, L.LI1_LABEL, L.MET1_LABEL)
