@@ -49,12 +49,15 @@ study: $(BUILD)/.installed
 	$(PYTHON) -m mabrik study --out $(BUILD)/study
 
 sizing: all
-	$(SIGNOFF) extract $(CONFIG) mab_c2_2
-	$(PYTHON) -m mabrik keeper --out $(BUILD)/sizing
+	$(SIGNOFF) extract $(CONFIG) mab_c2_2 mab_c2r_2
+	$(PYTHON) -m mabrik keeper --cell mab_c2_2 --out $(BUILD)/sizing/mab_c2_2
+	$(PYTHON) -m mabrik keeper --cell mab_c2r_2 --out $(BUILD)/sizing/mab_c2r_2
 
 sweep: all
-	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 \
+	  sky130_fd_sc_hd__xor2_2 sky130_fd_sc_hd__maj3_2
 	$(PYTHON) -m mabrik sweep --out $(BUILD)/sweep
+	$(PYTHON) -m mabrik.drive100 sweep mab_c2_2
 
 clean:
 	rm -rf $(BUILD)

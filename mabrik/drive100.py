@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from mabrik import kitlib
+from mabrik import kitlib, study
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "drive100.sp"
@@ -160,7 +160,7 @@ def wave(levels: list[int]) -> str:
     return "pwl(" + " ".join(points) + ")"
 
 
-def instance(pair: Pair, side: str) -> list[str]:
+def instance(pair: Pair, side: str, ports: tuple[str, ...] | None = None) -> list[str]:
     name = tag(pair, side)
     supply = f"vpwr_{name}"
     nets = {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply}
@@ -171,7 +171,8 @@ def instance(pair: Pair, side: str) -> list[str]:
     if side == "kit":
         for pin in pair.fed_back:
             nets[pin] = output
-    missing = [p for p in pair.ports(side) if p not in nets]
+    ports = pair.ports(side) if ports is None else ports
+    missing = [p for p in ports if p not in nets]
     if missing:
         raise BenchError(f"{pair.cell(side)} has ports {', '.join(missing)} that the bench leaves open")
 
@@ -179,7 +180,7 @@ def instance(pair: Pair, side: str) -> list[str]:
     for pin in pair.inputs:
         levels = [step[pin] for step in pair.sequence]
         lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {wave(levels)}")
-    lines.append(f"X{name} {' '.join(nets[p] for p in pair.ports(side))} {pair.cell(side)}")
+    lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {pair.cell(side)}")
     lines.append(f"C{name} {output} 0 {LOAD_FF}f")
     return lines
 
@@ -208,7 +209,7 @@ def measures(pair: Pair, side: str) -> list[str]:
     return lines
 
 
-def deck(pairs=PAIRS) -> str:
+def deck(pairs=PAIRS, own_ports: dict[str, tuple[str, ...]] | None = None) -> str:
     lines = [
         "* drive100: own cells beside sky130_fd_sc_hd cells at 100 fF",
         "* ----------------------------------------------------------------------------",
@@ -221,7 +222,8 @@ def deck(pairs=PAIRS) -> str:
     for pair in pairs:
         for side in SIDES:
             lines += ["", f"* ---- {pair.cell(side)} " + "-" * (70 - len(pair.cell(side)))]
-            lines += instance(pair, side)
+            ports = (own_ports or {}).get(pair.own) if side == "own" else None
+            lines += instance(pair, side, ports)
     lines += ["", "* ---- measures " + "-" * 62]
     for pair in pairs:
         for side in SIDES:
@@ -401,6 +403,50 @@ def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]
     return checks
 
 
+# ---- size sweep on the bench -----------------------------------------------
+
+def sweep_cell(name: str, corners: list, out: Path, extracted: Path) -> str:
+    """Every SIZES and SWEEP point of a cell, extracted as signoff does, in its pair's deck."""
+    from mabrik import sizing, sweep, template
+
+    pair = next((p for p in PAIRS if p.own == name), None)
+    if pair is None:
+        raise BenchError(f"{name} has no pair in the bench")
+    kit = extracted / f"{pair.kit}.spice"
+    if not kit.is_file():
+        raise BenchError(f"no extracted netlist {kit}; run signoff extract first")
+    t = template.load()
+    lines = [f"{name} against {pair.kit}{' with its output fed back' if pair.fed_back else ''}, "
+             f"{LOAD_FF} fF, 100 ps input ramp (20 to 80 percent)",
+             f"  {'point':<7}{'corner':<8}{'sites':>6}{'rise_ps':>9}{'fall_ps':>9}{'mean_ps':>9}"
+             f"{'ratio':>8}{'cin_fF':>8}{'cin_ratio':>10}  sizes"]
+    try:
+        for point in sweep.points(name):
+            folder = out / name / point.label
+            sites = sweep.variant(name, t, point, folder)
+            netlist = sweep.extract(folder, name)
+            ports = tuple(sizing.ports(netlist, name))
+            for corner in corners:
+                body = deck([pair], {name: ports}).split("\n", 1)[1]
+                text = "\n".join(sizing.header(f"{name} point {point.label}", netlist, corner,
+                                                False)[:-1]
+                                 + [f".include {kit.resolve()}", f".param vdd={corner.vdd:g}",
+                                    body])
+                log = study.simulate(folder / corner.name, f"drive100_{corner.name}", text)
+                values = figures(log, corner.vdd, [pair])
+                sizes = " ".join(f"{k}={v}" for k, v in point.sizes.items())
+                lines.append(f"  {point.label:<7}{corner.name:<8}{sites:>6}"
+                             f"{values[f'{pair.name}_own_rise_ps']:9.1f}"
+                             f"{values[f'{pair.name}_own_fall_ps']:9.1f}"
+                             f"{values[f'{pair.name}_own_ps']:9.1f}"
+                             f"{values[f'{pair.name}_ratio']:8.3f}"
+                             f"{max(v for k, v in values.items() if k.startswith(f'{pair.name}_own_cin_')):8.3f}"
+                             f"{values[f'{pair.name}_cin_ratio']:10.3f}  {sizes}")
+    except (sweep.SweepError, sizing.SizingError, study.StudyError) as error:
+        raise BenchError(str(error)) from None
+    return "\n".join(lines) + "\n"
+
+
 # ---- document tables -------------------------------------------------------
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -497,6 +543,10 @@ def main(argv: list[str] | None = None) -> int:
         elif argv == ["post"]:
             for name, value in post().items():
                 print(f"{name} = {value:.4f}")
+        elif len(argv) == 2 and argv[0] == "sweep":
+            from mabrik.sizing import corners
+            sys.stdout.write(sweep_cell(argv[1], list(corners().values()), ROOT / "build" / "sweep",
+                                        ROOT / "build" / "extracted"))
         elif len(argv) == 2 and argv[0] == "table":
             sys.stdout.write(document_table(Path(argv[1])))
         elif len(argv) == 2 and argv[0] == "cross-check":
@@ -511,7 +561,7 @@ def main(argv: list[str] | None = None) -> int:
                 return 1
         else:
             print("usage: python3 -m mabrik.drive100 deck | post | cross-check RUN_LOG | "
-                  "table RUN_FOLDER",
+                  "table RUN_FOLDER | sweep CELL",
                   file=sys.stderr)
             return 2
     except (BenchError, kitlib.LibertyError, OSError) as error:

@@ -173,7 +173,7 @@ def test_inverter_antenna():
 def test_buffer_pins_and_antenna():
     pins = parse(lef.macro(cells.build("mab_buf_8", RULES), RULES))["pins"]
     assert (pins["A"]["DIRECTION"], pins["X"]["DIRECTION"]) == ("INPUT", "OUTPUT")
-    assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx((1.005 + 3.365) * 0.15)
+    assert pins["A"]["ANTENNAGATEAREA"] == pytest.approx(2 * (0.755 + 2.525) * 0.15)
     assert pins["X"]["ANTENNADIFFAREA"] == pytest.approx(2 * 0.28 * (1.005 + 3.365))
     assert "ANTENNAGATEAREA" not in pins["X"]
 
@@ -218,7 +218,7 @@ def test_second_drain_column_joins_the_output_pin():
     # the second drain column of mab_buf_8's output stage is joined to X by a
     # bar in the gate band, so both belong to the pin and neither to OBS
     macro = parse(lef.macro(cells.build("mab_buf_8", RULES), RULES))
-    column, bar = (1585, 420, 1755, 5025), (1585, 1430, 2615, 1600)
+    column, bar = (2045, 420, 2215, 5025), (2045, 1430, 3075, 1600)
     assert {column, bar} <= set(macro["pins"]["X"]["rects"]["li1"])
     assert not {column, bar} & set(macro["obs"].get("li1", []))
 

@@ -39,8 +39,8 @@ def test_chosen_sizes_build_the_same_cell():
 def test_finger_override_changes_the_drawn_fingers():
     assert len(gates(cells.build("mab_inv_4", RULES))) == 2
     assert len(gates(cells.build("mab_inv_4", RULES, fingers=3))) == 3
-    assert len(gates(cells.build("mab_buf_8", RULES))) == 1 + 4
-    assert len(gates(cells.build("mab_buf_8", RULES, first_fingers=2, second_fingers=3))) == 2 + 3
+    assert len(gates(cells.build("mab_buf_8", RULES))) == 2 + 4
+    assert len(gates(cells.build("mab_buf_8", RULES, first_fingers=1, second_fingers=3))) == 1 + 3
 
 
 def test_width_override_trims_the_rail_side():

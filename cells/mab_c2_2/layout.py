@@ -4,7 +4,8 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            gate_pin, half, label_y, licon_column, npc_band, track_from)
+                            gate_pin, half, label_y, licon_column, npc_band, sized,
+                            track_from)
 
 NAME = "mab_c2_2"
 
@@ -20,10 +21,7 @@ SWEEP = [{"stack_nfet_width": 1005, "stack_pfet_width": 2000},
 
 
 def build(t, **sizes):
-    unknown = sorted(set(sizes) - set(SIZES))
-    if unknown:
-        raise ValueError(f"{NAME}: unknown size {', '.join(unknown)}")
-    size = {**SIZES, **sizes}
+    size = sized(SIZES, sizes)
     rules, devices = t.rules, t.devices
     keeper = t.keepers.values[NAME]
     r = half(rules.licon_size)

@@ -1,0 +1,324 @@
+# ----------------------------------------------------------------------------
+# test_drive100.py   delay bench at 100 fF and its cross-check
+# ----------------------------------------------------------------------------
+
+import os
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from mabrik import drive100, kitlib
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LOG = (CASES / "drive100" / "three_pairs_tt.log").read_text()
+PAIRS = {p.name: p for p in drive100.PAIRS}
+BUILT = [PAIRS[n] for n in ("inv_4", "buf_8", "c2_2")]
+SMALL = CASES / "liberty" / "small.lib"
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / drive100.KIT_LIBERTY
+KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
+
+
+def with_value(name, value, log=LOG):
+    """The log with one measure's printed value replaced."""
+    changed, count = re.subn(rf"(?m)^({name}\s*=\s*)\S+", rf"\g<1>{value}", log)
+    assert count == 1
+    return changed
+
+
+def subckt_ports(text, cell):
+    match = re.search(rf"(?mi)^\.subckt\s+{cell}\s+(.*)$", text)
+    assert match, cell
+    return tuple(match.group(1).split())
+
+
+# ---- deck ------------------------------------------------------------------
+
+def test_committed_deck_is_the_generated_one():
+    assert (ROOT / "benches" / "drive100.sp").read_text() == drive100.deck()
+
+
+@pytest.mark.parametrize("pair", drive100.PAIRS, ids=lambda p: p.name)
+def test_ports_follow_the_netlists(pair):
+    own = ROOT / "cells" / pair.own / f"{pair.own}.cdl"
+    assert subckt_ports(own.read_text(), pair.own) == pair.own_ports
+    assert subckt_ports(KIT_CDL.read_text(), pair.kit) == pair.kit_ports
+
+
+def test_fed_back_pin_joins_the_output():
+    lines = drive100.instance(PAIRS["c2_2"], "kit")
+    assert "Xc2_2_kit a_c2_2_kit b_c2_2_kit out_c2_2_kit 0 0 vpwr_c2_2_kit vpwr_c2_2_kit " \
+           "out_c2_2_kit sky130_fd_sc_hd__maj3_2" in lines
+
+
+def test_open_port_fails():
+    pair = replace(PAIRS["c2_2"], fed_back=())
+    with pytest.raises(drive100.BenchError, match="leaves open"):
+        drive100.instance(pair, "kit")
+
+
+def test_ramp_is_100_ps_from_20_to_80_percent():
+    assert drive100.RAMP_S * 0.6 == pytest.approx(100e-12)
+
+
+# ---- edges -----------------------------------------------------------------
+
+def test_inverter_edges():
+    edges = drive100.edges(PAIRS["inv_4"])
+    assert [(e.pin, e.rising, e.output) for e in edges] == [("A", True, 0), ("A", False, 1)]
+
+
+def test_merger_edges_cover_both_inputs_at_both_side_levels():
+    edges = drive100.edges(PAIRS["xor2_2"])
+    assert all(e.switches for e in edges)
+    arcs = {(e.pin, e.rising, e.output) for e in edges}
+    assert len(arcs) == 8
+    assert sum(e.output for e in edges) == 4
+
+
+def test_c_element_switches_on_the_last_input_only():
+    edges = drive100.edges(PAIRS["c2_2"])
+    assert [e.switches for e in edges] == [False, True, False, True] * 2
+    assert {(e.pin, e.output) for e in edges if e.switches} == \
+        {("B", 1), ("B", 0), ("A", 1), ("A", 0)}
+
+
+def test_two_inputs_changing_together_fail():
+    pair = replace(PAIRS["xor2_2"], sequence=({"A": 0, "B": 0}, {"A": 1, "B": 1}))
+    with pytest.raises(drive100.BenchError, match="changes 2 inputs"):
+        drive100.edges(pair)
+
+
+def test_sequence_without_a_falling_output_fails():
+    pair = replace(PAIRS["inv_4"], sequence=({"A": 1}, {"A": 0}))
+    with pytest.raises(drive100.BenchError, match="no falling output edge"):
+        drive100.edges(pair)
+
+
+def test_c_element_held_at_the_start_fails():
+    pair = replace(PAIRS["c2_2"], sequence=({"A": 1, "B": 0}, {"A": 1, "B": 1}))
+    with pytest.raises(drive100.BenchError, match="first state"):
+        drive100.edges(pair)
+
+
+# ---- measures --------------------------------------------------------------
+
+def test_figures_of_a_typical_run():
+    result = drive100.figures(LOG, 1.8, BUILT)
+    assert result["inv_4_own_fall_ps"] == pytest.approx(127.9685, abs=1e-3)
+    assert result["inv_4_kit_rise_ps"] == pytest.approx(245.8102, abs=1e-3)
+    assert result["inv_4_ratio"] == pytest.approx(
+        (result["inv_4_own_rise_ps"] + result["inv_4_own_fall_ps"])
+        / (result["inv_4_kit_rise_ps"] + result["inv_4_kit_fall_ps"]))
+    assert result["inv_4_own_cin_a_ff"] == pytest.approx(2.01978e-14 / 1.8 * 1e15, rel=1e-4)
+    assert result["c2_2_cin_ratio"] == pytest.approx(
+        max(result["c2_2_own_cin_a_ff"], result["c2_2_own_cin_b_ff"])
+        / max(result["c2_2_kit_cin_a_ff"], result["c2_2_kit_cin_b_ff"]))
+
+
+def test_delay_is_the_mean_of_rise_and_fall():
+    result = drive100.figures(LOG, 1.8, BUILT)
+    for side in ("own", "kit"):
+        assert result[f"buf_8_{side}_ps"] == pytest.approx(
+            (result[f"buf_8_{side}_rise_ps"] + result[f"buf_8_{side}_fall_ps"]) / 2)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 4.0), (4.0, 3.0)])
+def test_largest_input_in_both_orders(first, second):
+    side = drive100.Side(1, 1, 1, 1, {"A": first, "B": second}, 1)
+    assert side.largest_input == (("B", 4.0) if second > first else ("A", 4.0))
+
+
+def test_largest_input_picks_the_larger_pin_of_the_log():
+    # The own C-element's B pin takes more charge than A in this run.
+    result = drive100.figures(LOG, 1.8, BUILT)
+    assert result["c2_2_own_cin_b_ff"] > result["c2_2_own_cin_a_ff"]
+    # edges 2 and 4 are B rising and falling
+    swapped = with_value("c2_2_own_q4", "1e-15", with_value("c2_2_own_q2", "-1e-15"))
+    low = drive100.figures(swapped, 1.8, BUILT)
+    assert low["c2_2_own_cin_b_ff"] < low["c2_2_own_cin_a_ff"]
+    assert low["c2_2_cin_ratio"] == pytest.approx(
+        low["c2_2_own_cin_a_ff"] / max(low["c2_2_kit_cin_a_ff"], low["c2_2_kit_cin_b_ff"]))
+
+
+def test_missing_measure_fails():
+    log = re.sub(r"(?m)^buf_8_kit_s2\s*=.*\n", "", LOG)
+    with pytest.raises(drive100.BenchError, match="lacks 1 measures, the first buf_8_kit_s2"):
+        drive100.figures(log, 1.8, BUILT)
+
+
+def test_failed_measure_fails():
+    log = LOG + " .meas tran inv_4_own_d1 trig v(a) val=0.9 rise=1 failed!\n"
+    with pytest.raises(drive100.BenchError, match="failed measure"):
+        drive100.figures(log, 1.8, BUILT)
+
+
+def test_garbled_measure_fails():
+    with pytest.raises(drive100.BenchError, match="not a number"):
+        drive100.figures(with_value("inv_4_own_d1", "1.2x-10"), 1.8, BUILT)
+
+
+def test_measure_printed_twice_fails():
+    line = re.search(r"(?m)^inv_4_own_d1\s*=.*$", LOG).group(0)
+    with pytest.raises(drive100.BenchError, match="printed twice"):
+        drive100.figures(LOG + line + "\n", 1.8, BUILT)
+
+
+def test_empty_log_fails():
+    with pytest.raises(drive100.BenchError, match="lacks"):
+        drive100.figures("", 1.8, BUILT)
+
+
+def test_delay_just_past_the_period_fails():
+    limit = drive100.PERIOD_S - drive100.RAMP_S
+    drive100.figures(with_value("buf_8_own_d1", f"{limit * 0.999:.6e}"), 1.8, BUILT)
+    with pytest.raises(drive100.BenchError, match="outside the edge's period"):
+        drive100.figures(with_value("buf_8_own_d1", f"{limit * 1.001:.6e}"), 1.8, BUILT)
+
+
+def test_negative_delay_fails():
+    with pytest.raises(drive100.BenchError, match="outside the edge's period"):
+        drive100.figures(with_value("buf_8_own_d1", "-1e-12"), 1.8, BUILT)
+
+
+def test_charge_of_the_wrong_sign_fails():
+    # inv_4 edge 1 is a rising input, which must draw a negative current.
+    with pytest.raises(drive100.BenchError, match="gives back charge"):
+        drive100.figures(with_value("inv_4_own_q1", "2.0e-14"), 1.8, BUILT)
+
+
+def test_supply_giving_back_charge_fails():
+    with pytest.raises(drive100.BenchError, match="supply takes back"):
+        drive100.figures(with_value("inv_4_kit_supply", "1e-13"), 1.8, BUILT)
+
+
+# ---- post script -----------------------------------------------------------
+
+def test_post_needs_its_folder_and_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(drive100.BenchError, match="SIGNOFF_DIR is not set"):
+        drive100.post()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(drive100.BenchError, match="no simulator output"):
+        drive100.post()
+    (tmp_path / "run.log").write_text(LOG)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    with pytest.raises(drive100.BenchError, match="not a number"):
+        drive100.post()
+
+
+def test_post_exits_non_zero_on_a_short_log(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    # The log holds no mab_xor2_2, which the full table asks for.
+    assert drive100.main(["post"]) == 1
+
+
+# ---- Liberty timing groups -------------------------------------------------
+
+def test_timing_group_by_related_pin_and_sense():
+    positive = kitlib.table(SMALL, "two_arc_xor", "X", "cell_rise", "A", "positive_unate")
+    negative = kitlib.table(SMALL, "two_arc_xor", "X", "cell_rise", "A", "negative_unate")
+    assert positive.at(0.1, 0.01) == pytest.approx(0.11)
+    assert negative.at(0.1, 0.01) == pytest.approx(0.12)
+
+
+def test_missing_and_doubled_timing_groups_fail():
+    with pytest.raises(kitlib.LibertyError, match="no timing group"):
+        kitlib.table(SMALL, "two_arc_xor", "X", "cell_rise", "C", "positive_unate")
+    with pytest.raises(kitlib.LibertyError, match="2 timing groups"):
+        kitlib.table(SMALL, "two_arc_xor", "X", "cell_rise", "B", "positive_unate")
+
+
+# ---- cross-check -----------------------------------------------------------
+
+def check(kind, measured, expected=100.0):
+    return drive100.Check(kind, "cell", "item", measured, expected)
+
+
+@pytest.mark.parametrize("kind", ["delay", "input", "energy"])
+def test_ten_percent_limit_on_both_sides(kind):
+    assert not check(kind, 109.9).off and not check(kind, 90.1).off
+    assert check(kind, 110.1).off and check(kind, 89.9).off
+
+
+def test_twenty_percent_limit_of_slews():
+    assert not check("slew", 119.9).off and not check("slew", 80.1).off
+    assert check("slew", 120.1).off and check("slew", 79.9).off
+
+
+def test_cross_check_of_the_typical_run():
+    checks = drive100.cross_check(LOG, KIT_LIBERTY, 1.8, BUILT)
+    assert not [str(c) for c in checks if c.off]
+    kinds = [c.kind for c in checks]
+    assert kinds.count("delay") == 2 + 2 + 4 and kinds.count("slew") == 8
+    assert kinds.count("input") == 1 + 1 + 2 and kinds.count("energy") == 1
+
+
+def test_cross_check_catches_a_swapped_edge():
+    # inv_4's fall (edge 1) and rise (edge 2) exchanged
+    log = with_value("inv_4_kit_d1", "2.4581e-10", with_value("inv_4_kit_d2", "1.2614e-10"))
+    off = [c for c in drive100.cross_check(log, KIT_LIBERTY, 1.8, BUILT) if c.off]
+    assert [(c.kind, c.item) for c in off] == [("delay", "A to Y fall, negative_unate"),
+                                              ("delay", "A to Y rise, negative_unate")]
+
+
+def test_cross_check_catches_a_factor_of_two():
+    log = with_value("buf_8_kit_q1", "-2.6436e-14", with_value("buf_8_kit_q2", "2.6436e-14"))
+    off = [c for c in drive100.cross_check(log, KIT_LIBERTY, 1.8, BUILT) if c.off]
+    assert [(c.kind, c.cell) for c in off] == [("input", "sky130_fd_sc_hd__buf_8")]
+
+
+def test_cross_check_without_liberty_fails(tmp_path):
+    with pytest.raises(kitlib.LibertyError, match="cannot read"):
+        drive100.cross_check(LOG, tmp_path / "nokit.lib", 1.8, BUILT)
+
+
+# ---- document table --------------------------------------------------------
+
+def test_area_from_a_lef_macro():
+    lef = "MACRO other\n  SIZE 9 BY 9 ;\nEND other\nMACRO mab_x\n  SIZE 1.380 BY 5.440 ;\nEND mab_x\n"
+    assert drive100.area_um2(lef, "mab_x") == pytest.approx(1.38 * 5.44)
+    with pytest.raises(drive100.BenchError, match="no SIZE of mab_y"):
+        drive100.area_um2(lef, "mab_y")
+    with pytest.raises(drive100.BenchError, match="no SIZE of mab_x"):
+        drive100.area_um2(lef.replace("SIZE 1.380", "SIZE 1.3.80"), "mab_x")
+
+
+def test_table_has_a_row_for_every_cell_and_corner():
+    values = drive100.figures(LOG, 1.8, BUILT)
+    areas = {name: 1.0 for pair in BUILT for name in (pair.own, pair.kit)}
+    text = drive100.table({"tt": values, "ss": values}, areas, BUILT)
+    rows = [line for line in text.splitlines() if line.startswith(("mab_", "sky130_"))]
+    assert len(rows) == 2 * 2 * len(BUILT)
+    assert "sky130_fd_sc_hd__maj3_2 (fed back)" in text
+    assert f"{values['inv_4_ratio']:.3f}" in rows[0]
+
+
+def test_table_without_a_corner_run_fails(tmp_path):
+    with pytest.raises(drive100.BenchError, match="no run at"):
+        drive100.document_table(tmp_path, BUILT)
+
+
+# ---- size sweep on the bench -----------------------------------------------
+
+def test_sweep_of_a_cell_with_no_pair_fails(tmp_path):
+    with pytest.raises(drive100.BenchError, match="no pair"):
+        drive100.sweep_cell("mab_tie_1", [], tmp_path, tmp_path)
+
+
+def test_sweep_without_the_kit_netlist_fails(tmp_path):
+    with pytest.raises(drive100.BenchError, match="no extracted netlist"):
+        drive100.sweep_cell("mab_c2_2", [], tmp_path, tmp_path)
+
+
+def test_own_ports_in_the_extracted_order():
+    ports = ("VGND", "VPWR", "VPB", "VNB", "A", "B", "Q")
+    text = drive100.deck([PAIRS["c2_2"]], {"mab_c2_2": ports})
+    assert "Xc2_2_own 0 vpwr_c2_2_own vpwr_c2_2_own 0 a_c2_2_own b_c2_2_own out_c2_2_own " \
+           "mab_c2_2" in text
