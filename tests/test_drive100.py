@@ -13,7 +13,7 @@ from mabrik import drive100, kitlib
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-LOG = (CASES / "drive100" / "three_pairs_tt.log").read_text()
+LOG = (CASES / "drive100" / "three_pairs_tt.out").read_text()
 PAIRS = {p.name: p for p in drive100.PAIRS}
 BUILT = [PAIRS[n] for n in ("inv_4", "buf_8", "c2_2")]
 SMALL = CASES / "liberty" / "small.lib"
@@ -322,3 +322,14 @@ def test_own_ports_in_the_extracted_order():
     text = drive100.deck([PAIRS["c2_2"]], {"mab_c2_2": ports})
     assert "Xc2_2_own 0 vpwr_c2_2_own vpwr_c2_2_own 0 a_c2_2_own b_c2_2_own out_c2_2_own " \
            "mab_c2_2" in text
+
+
+# ---- a whole run -----------------------------------------------------------
+
+def test_whole_typical_run():
+    log = (CASES / "drive100" / "four_pairs_tt.out").read_text()
+    result = drive100.figures(log, 1.8)
+    assert {f"{p.name}_{kind}" for p in drive100.PAIRS for kind in ("ratio", "cin_ratio")} \
+        <= set(result)
+    checks = drive100.cross_check(log, KIT_LIBERTY, 1.8)
+    assert len(checks) == 39 and not [str(c) for c in checks if c.off]

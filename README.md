@@ -40,9 +40,19 @@ The table below gives the role of each folder.
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
 | `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
-| `doc/` | template, sizing, design review and budget documents |
+| `doc/` | template, sizing, delay at 100 fF, design review and budget documents |
 
-After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. `make study` runs the ngspice study that placed the nwell edge, described in The unitmab template (section 3, Boundary study). `make sizing` extracts mab_c2_2 and sky130_fd_sc_hd__maj3_2 and prints the keeper fight at ss with 30 mismatch samples and the input charge of both, as recorded in Cell sizing (section 1).
+After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
+
+The studies behind the cell sizes are run apart from `make check`:
+
+| Command | Prints | Recorded in |
+|---|---|---|
+| `make study` | the nwell edge sweep of mab_inv_4 at 100 fF | The unitmab template, section 3 |
+| `make sizing` | the keeper fight of mab_c2_2 and mab_c2r_2 at ss with 30 mismatch samples | Cell sizing, sections 1 and 5 |
+| `make sweep` | every size point of mab_inv_4, mab_buf_8, mab_xor2_2 and mab_c2_2, extracted, at 100 fF beside the kit cell | Cell sizing, sections 1 to 4 |
+
+`make check` ends with a cross-check of the bench drive100, which holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3).
 
 ## 4. Cells
 
@@ -51,8 +61,10 @@ The cells built so far are listed below.
 | Cell | Function | Sites |
 |---|---|---|
 | mab_inv_4 | Y = !A | 3 |
-| mab_buf_8 | X = A | 7 |
+| mab_buf_8 | X = A | 8 |
+| mab_xor2_2 | X = A ^ B (merger) | 11 |
 | mab_c2_2 | Muller C-element: Q follows A and B when they agree and holds while they disagree | 9 |
+| mab_c2r_2 | as mab_c2_2, and Q = 0 while R = 1 | 9 |
 | mab_tie_1 | HI = 1, LO = 0 | 3 |
 | mab_tap_1 | ntap to VPWR, ptap to VGND | 1 |
 | mab_fill_1, _2, _4, _8 | rails, wells and implants | 1, 2, 4, 8 |
