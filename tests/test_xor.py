@@ -89,10 +89,11 @@ def test_sweep_variant_has_its_sizes(overrides):
     assert x0 == 0 and x1 % RULES.site.width == 0
 
 
-def test_sweep_holds_the_chosen_point():
-    assert {} in LAYOUT.SWEEP
+def test_sweep_points_differ_from_the_chosen_one():
+    # the sweep always runs the chosen sizes first
     for overrides in LAYOUT.SWEEP:
         assert set(overrides) <= set(LAYOUT.SIZES)
+        assert {**LAYOUT.SIZES, **overrides} != LAYOUT.SIZES
 
 
 # The pfets under lane p need room above it for one licon: 0.595 um.
@@ -113,7 +114,7 @@ def test_least_widths_build():
     ({"nand_wp": LEAST_P - 5}, "nand_wp 590 nm leaves no licon above lane p"),
     ({"oai_wp": LEAST_P - 5}, "oai_wp 590 nm leaves no licon above lane p"),
     ({"out_fingers": 1}, "two fingers"),
-    ({"nand_w": 1000}, "unknown size nand_w"),
+    ({"nand_w": 1000}, "no size nand_w"),
 ])
 def test_bad_sizes_are_refused(overrides, message):
     with pytest.raises(ValueError, match=message):

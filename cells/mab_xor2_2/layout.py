@@ -4,7 +4,7 @@
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            half, label_y, licon_column, npc_band, track_span)
+                            half, label_y, licon_column, npc_band, sized, track_span)
 
 NAME = "mab_xor2_2"
 
@@ -20,7 +20,6 @@ SIZES = {
 
 # variants tried for SIZES, as overrides
 SWEEP = [
-    {},
     {"out_fingers": 3},
     {"nand_wp": 1000},
     {"nand_wp": 2000},
@@ -31,10 +30,7 @@ SWEEP = [
 
 
 def build(t, **sizes):
-    unknown = sorted(set(sizes) - set(SIZES))
-    if unknown:
-        raise ValueError(f"{NAME}: unknown size {', '.join(unknown)}")
-    size = dict(SIZES, **sizes)
+    size = sized(SIZES, sizes)
     rules, devices = t.rules, t.devices
     r = half(rules.licon_size)
     m = half(rules.mcon_size)
