@@ -24,7 +24,7 @@ The findings below are those of the design review of the architecture (section 1
      - A counter stage fed through an inverter sees 1 and 0 during reset and keeps its power-up state, so its output stays x in Icarus and toggles on the wrong events in ngspice.
      - high
      - Every stage whose inputs disagree during reset is a mab_c2r_2, and the testbench checks that every output is 0 after reset.
-     - Icarus reset and event checks and the extracted counter run from reset (block and testbench steps, not built yet).
+     - mab_c2r_2 exists, and the bench ``celement`` resets it with its inputs agreeing at 0 and at 1 and disagreeing both ways, with 30 mismatch samples at tt and ss (spec rows c2r_state_errors and c2r_state_errors_ss, in CI). The Icarus reset and event checks and the extracted counter run from reset come with the block and testbench steps, not built yet.
    * - R2
      - The rule that implants meet with equal extents fails at every tap junction of a clean library, so the own-command faults would fail on the clean copy.
      - high
@@ -44,7 +44,7 @@ The findings below are those of the design review of the architecture (section 1
      - mab_c2r_2 had no R to Q arc and its A and B arcs left R free, so an arc was missing and one ``when`` allowed R = 1.
      - medium
      - R to Q is a falling negative-unate arc, and every A and B arc carries !R.
-     - signoff ``liberty`` and ``arcs`` on mab_c2r_2 (characterisation and sequencing steps, not built yet).
+     - signoff ``liberty`` and ``arcs`` on mab_c2r_2 (characterisation and sequencing steps, not built yet). The cell itself is drawn and passes drc, lvs, lef, abutment, original and pex.
    * - R6
      - The Magic writer had no type for poly or tap diffusion, so gates lost their poly and tap surround became diff.
      - high
@@ -69,7 +69,7 @@ The findings below are those of the design review of the architecture (section 1
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
      - Keepers are long-channel (L up to 1 um) or stacked, stated in the rule file, and sized at ss with 30 mismatch samples.
-     - The keeper of mab_c2_2 is 0.42 um by 1.0 um, stated in the rule file and checked by its loader. ``make sizing`` gives a least margin of 628 mV at ss over 30 mismatch samples, and 4.58 fF of input charge, 1.10 times maj3_2's (Cell sizing, section 1). Spec rows c2_state_errors and c2_state_errors_ss pass with 30 samples at tt and ss in ``signoff run``. The row c2_2_input_ratio waits for the bench drive100.
+     - The keepers of mab_c2_2 and mab_c2r_2 are 0.42 um by 1.0 um, stated in the rule file and checked by its loader. ``make sizing`` gives least margins of 557.5 mV (mab_c2_2) and 629.1 mV (mab_c2r_2) at ss over 30 mismatch samples (Cell sizing, sections 1 and 5). Spec rows c2_state_errors, c2_state_errors_ss and c2_2_input_ratio pass in ``signoff run`` (in CI), the last at 1.12 at tt and 1.14 at ss.
    * - R11
      - A 50 ns hold cannot show leakage, because an unkept node droops only 5 mV in that time.
      - medium
@@ -79,7 +79,7 @@ The findings below are those of the design review of the architecture (section 1
 2. Second reading
 =================
 
-A second reading of the plan and the specification raised the case below. It was checked against the plan as it stands, and it holds.
+Later readings of the plan, the specification and the project's own figures raised the cases below. Each was checked against the plan as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +95,8 @@ A second reading of the plan and the specification raised the case below. It was
      - high
      - Each cell gets a hand-written function or statetable, taken from the cell table of the plan, as an input of the Liberty writer. It is never derived from the CDL, the layout or a simulation, and the fault patches never touch it.
      - Not built yet, and listed as ``brief:view:function`` in the pending list. The Liberty writer of the characterisation step must read it, and the fault c2p_swap of the sequencing step must then fail signoff ``logic``.
+   * - S2
+     - The keeper study compared mab_c2_2's input charge with the largest of maj3_2's over every pin and every level of the other inputs. That took maj3_2's pin C, which the locked row feeds back from X, and states where the output does not switch, so it gave 1.10 where the row's own measure gave 1.42 with 1.005 um and 2.0 um stacks.
+     - high
+     - The bench drive100 measures the row as stated, on the switching edges of A and B of a maj3_2 with X tied to C, and the keeper study no longer prints an input ratio. The stacks of mab_c2_2 were narrowed to 0.75 um and 1.5 um.
+     - Spec row c2_2_input_ratio in ``signoff run`` (in CI), and the cross-check of the bench's kit input capacitances against the kit's Liberty in ``make check``.

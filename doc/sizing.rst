@@ -131,7 +131,7 @@ chosen  2        1.005    3.365     3      7.51
 kit     4        0.65     1.00 hvt  5      6.26
 ======  =======  =======  ========  =====  ==========
 
-The results at tt are given below. They were printed by ``make sweep`` on commit a58b661, as were all figures of sections 2 and 3.
+The results at tt are given below. They were printed by ``make sweep`` on commit cf48322, as were all figures of sections 2 to 4.
 
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
@@ -189,12 +189,12 @@ input capacitance   9.600 fF      9.004 fF      +6.6 %
 
 The unequal edges land on the right sides within 4 percent, so a swapped edge or a factor of 2 in the deck would be caught. A unit test repeats the comparison within 5 percent for the delays and 10 percent for the input capacitance. The fall slew and the input capacitance differ by more than the delays, and the reason was not found. The input charge does not depend on the load, because it is integrated over the whole edge.
 
-The ratios of sections 2 and 3 are the project's own figures, not sign-off results. The locked rows inv_4_delay_ratio, inv_4_input_ratio, buf_8_delay_ratio and buf_8_input_ratio are judged by the bench ``drive100``, which may measure the input capacitance another way.
+The ratios of sections 2 to 4 are the sweep's own figures. The locked rows are judged by the bench ``drive100`` (Delay at 100 fF), which averages a pin's capacitance over all of its switching edges where the sweep takes the largest arc of the pin. The two agree for the single-input cells.
 
 3. mab_buf_8
 ============
 
-mab_buf_8 is a two-stage buffer in 7 sites. A first stage of one finger drives a second stage of four, and each stage has its own diffusion. Its layout source states the finger count of each stage and the widths of the first stage in ``SIZES``. The second stage keeps devices of full height, because more fingers widen it.
+mab_buf_8 is a two-stage buffer in 8 sites. A first stage of two trimmed fingers drives a second stage of four full fingers, and each stage has its own diffusion. Its layout source states the finger count of each stage and the widths of the first stage in ``SIZES``. The second stage keeps devices of full height, because more fingers widen it.
 
 3.1 Devices
 -----------
@@ -204,8 +204,8 @@ The devices are listed below.
 ==========================  ===============================  =======  =========  =========
 Device                      Type                             Fingers  W (um)     L (um)
 ==========================  ===============================  =======  =========  =========
-first stage, gate A         ``sky130_fd_pr__nfet_01v8_lvt``  1        1.005      0.15
-first stage, gate A         ``sky130_fd_pr__pfet_01v8``      1        3.365      0.15
+first stage, gate A         ``sky130_fd_pr__nfet_01v8_lvt``  2        0.755      0.15
+first stage, gate A         ``sky130_fd_pr__pfet_01v8``      2        2.525      0.15
 second stage, gate mid      ``sky130_fd_pr__nfet_01v8_lvt``  4        1.005      0.15
 second stage, gate mid      ``sky130_fd_pr__pfet_01v8``      4        3.365      0.15
 ==========================  ===============================  =======  =========  =========
@@ -213,19 +213,19 @@ second stage, gate mid      ``sky130_fd_pr__pfet_01v8``      4        3.365     
 3.2 Sweep
 ---------
 
-The sweep is run as described in section 2.2, against sky130_fd_sc_hd__buf_8. The points are listed below.
+The sweep is run as described in section 2.2, against sky130_fd_sc_hd__buf_8. Every point of the layout source states all four sizes, so that a point keeps its meaning when the chosen sizes move. The points are listed below.
 
 ======  =============  ==============  ===============  ===============  =====  ==========
 Point   First fingers  Second fingers  First Wn (um)    First Wp (um)    Sites  Area (um2)
 ======  =============  ==============  ===============  ===============  =====  ==========
-chosen  1              4               1.005            3.365            7      17.52
-1       1              3               1.005            3.365            7      17.52
-2       1              5               1.005            3.365            9      22.52
-3       1              6               1.005            3.365            9      22.52
-4       2              4               1.005            3.365            8      20.02
-5       2              5               1.005            3.365            10     25.02
-6       1              4               0.705            2.360            7      17.52
-7       2              4               0.755            2.525            8      20.02
+chosen  2              4               0.755            2.525            8      20.02
+1       1              4               1.005            3.365            7      17.52
+2       1              3               1.005            3.365            7      17.52
+3       1              5               1.005            3.365            9      22.52
+4       1              6               1.005            3.365            9      22.52
+5       2              4               1.005            3.365            8      20.02
+6       2              5               1.005            3.365            10     25.02
+7       1              4               0.705            2.360            7      17.52
 8       2              4               0.705            2.360            8      20.02
 9       2              5               0.755            2.525            10     25.02
 kit     3              8               0.65, 1.00 hvt   0.65, 1.00 hvt   12     15.01
@@ -236,14 +236,14 @@ The kit cell's devices are 0.65 um nfets and 1.00 um ``sky130_fd_pr__pfet_01v8_h
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
-chosen    154.6      148.8      160.5      69.8            67.8            5.70      0.833        0.777
-1         155.6      148.8      162.4      87.1            84.4            5.70      0.839        0.777
-2         159.2      153.9      164.5      62.1            60.1            5.70      0.858        0.776
-3         165.0      160.1      169.8      57.6            55.5            5.70      0.889        0.776
-4         122.8      116.0      129.5      65.8            63.6            11.28     0.662        1.535
-5         122.3      116.2      128.5      55.7            54.0            11.27     0.659        1.535
-6         178.9      174.0      183.7      74.7            72.2            4.08      0.964        0.556
-7         133.7      127.6      139.8      66.9            64.8            8.56      0.721        1.166
+chosen    133.7      127.6      139.8      66.9            64.8            8.56      0.721        1.166
+1         154.6      148.8      160.5      69.8            67.8            5.70      0.833        0.777
+2         155.6      148.8      162.4      87.1            84.4            5.70      0.839        0.777
+3         159.2      153.9      164.5      62.1            60.1            5.70      0.858        0.776
+4         165.0      160.1      169.8      57.6            55.5            5.70      0.889        0.776
+5         122.8      116.0      129.5      65.8            63.6            11.28     0.662        1.535
+6         122.3      116.2      128.5      55.7            54.0            11.27     0.659        1.535
+7         178.9      174.0      183.7      74.7            72.2            4.08      0.964        0.556
 8         136.7      130.9      142.5      67.3            65.1            8.03      0.737        1.093
 9         135.0      129.5      140.4      57.6            55.8            8.56      0.727        1.166
 kit       185.6      185.7      185.4      143.5           68.5            7.34      1.000        1.000
@@ -254,14 +254,14 @@ The results at ss are given below.
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
-chosen    206.9      202.3      211.5      93.0            98.4            5.63      0.805        0.784
-1         208.3      200.9      215.8      114.0           124.0           5.63      0.811        0.784
-2         213.3      210.3      216.3      84.2            86.3            5.63      0.831        0.783
-3         221.4      219.5      223.3      79.1            78.6            5.63      0.862        0.783
-4         163.6      156.7      170.6      85.6            93.4            11.14     0.637        1.549
-5         162.3      157.0      167.6      73.3            78.8            11.13     0.632        1.549
-6         242.5      242.3      242.7      101.9           103.6           4.03      0.944        0.561
-7         178.5      173.7      183.3      88.0            94.8            8.46      0.695        1.176
+chosen    178.5      173.7      183.3      88.0            94.8            8.46      0.695        1.176
+1         206.9      202.3      211.5      93.0            98.4            5.63      0.805        0.784
+2         208.3      200.9      215.8      114.0           124.0           5.63      0.811        0.784
+3         213.3      210.3      216.3      84.2            86.3            5.63      0.831        0.783
+4         221.4      219.5      223.3      79.1            78.6            5.63      0.862        0.783
+5         163.6      156.7      170.6      85.6            93.4            11.14     0.637        1.549
+6         162.3      157.0      167.6      73.3            78.8            11.13     0.632        1.549
+7         242.5      242.3      242.7      101.9           103.6           4.03      0.944        0.561
 8         182.8      178.8      186.9      88.9            95.2            7.93      0.712        1.103
 9         180.1      177.2      183.1      77.1            81.0            8.45      0.701        1.176
 kit       256.9      258.6      255.1      198.0           103.2           7.19      1.000        1.000
@@ -270,10 +270,78 @@ kit       256.9      258.6      255.1      198.0           103.2           7.19 
 3.3 Choice
 ----------
 
-The chosen point meets the delay limit at both corners, with ratios of 0.833 at tt and 0.805 at ss, but it misses the stretch goal at both, by 0.033 at tt. Its input ratio is 0.78.
+The first stage sets the speed of the cell. Three to six second-stage fingers change the mean delay by no more than 15 ps at either corner, and four is the fastest. A single full first finger (point 1) meets the delay limit with ratios of 0.833 at tt and 0.805 at ss but misses the stretch goal of 0.8 at both corners. Two full first fingers (point 5) save another 11 ps, but their input ratio of 1.54 is over the limit.
 
-The second stage is not what limits the cell. Three to six fingers there change the mean delay by no more than 15 ps at either corner, and four is the fastest. A first stage of two full fingers (point 4) saves 32 ps at tt, so the single first finger sets the speed, but its input ratio of 1.54 is over the limit. Two first-stage fingers trimmed to 0.755 um and 2.525 um (point 7) keep the input ratio at 1.17 and 1.18 and bring the delay ratio to 0.721 at tt and 0.695 at ss, inside the stretch goal, for one more site.
-
-The sweep therefore prefers point 7 to the chosen point. The layout of point 7 passed ``signoff`` drc and lvs once, on commit a58b661, in a configuration that held it with its own schematic in place of the chosen cell. The cell is still drawn at the chosen point, because moving to point 7 changes its schematic, its committed LEF and its width, which belong to a change of their own.
+The chosen point trims the two first-stage fingers to 0.755 um and 2.525 um. Its delay ratio is 0.721 at tt and 0.695 at ss, inside the stretch goal, and its input ratio is 1.17 and 1.18. It costs one site over point 1. Trimming further (point 8) saves 6 percent of input charge for 3 ps at tt, and a fifth second-stage finger (point 9) gains nothing for two more sites.
 
 For the kit cell, the sweep reads 185.7 ps rise and 185.4 ps fall at tt, against 205.2 ps and 195.3 ps in the kit's Liberty at the same point. The difference of up to 10 percent is larger than for the inverter, and its cause was not found.
+
+4. mab_xor2_2
+=============
+
+mab_xor2_2 is the merger, in 11 sites. A NAND2 of A and B drives ``nd``, an OAI21 forms the XNOR ``y`` = !((A + B) nd), and an output inverter of two full fingers drives X. The cell has no input inverters, so each input sees the gates of the NAND2 and the OAI21 only. Its layout source states the widths of both gates and the output finger count in ``SIZES``.
+
+4.1 Devices
+-----------
+
+The devices are listed below. Every length is 0.15 um.
+
+==========================  ===============================  =======  =========
+Device                      Type                             Fingers  W (um)
+==========================  ===============================  =======  =========
+NAND2, series, A and B      ``sky130_fd_pr__nfet_01v8_lvt``  1 each   1.005
+NAND2, parallel, A and B    ``sky130_fd_pr__pfet_01v8``      1 each   1.5
+OAI21, A, B and nd          ``sky130_fd_pr__nfet_01v8_lvt``  1 each   1.005
+OAI21, A, B and nd          ``sky130_fd_pr__pfet_01v8``      1 each   3.365
+output inverter, gate y     ``sky130_fd_pr__nfet_01v8_lvt``  2        1.005
+output inverter, gate y     ``sky130_fd_pr__pfet_01v8``      2        3.365
+==========================  ===============================  =======  =========
+
+4.2 Sweep
+---------
+
+The sweep is run as described in section 2.2, against sky130_fd_sc_hd__xor2_2, over four arcs: A switching with B at 0 and at 1, and B switching with A at 0 and at 1. The points are listed below.
+
+======  ==============  ==============  =============  =============  ===========  =====
+Point   NAND2 Wn (um)   NAND2 Wp (um)   OAI21 Wn (um)  OAI21 Wp (um)  Out fingers  Sites
+======  ==============  ==============  =============  =============  ===========  =====
+chosen  1.005           1.5             1.005          3.365          2            11
+2       1.005           1.5             1.005          3.365          3            13
+3       1.005           1.0             1.005          3.365          2            11
+4       1.005           2.0             1.005          3.365          2            11
+5       1.005           1.5             1.005          2.5            2            11
+6       0.75            1.5             0.75           3.365          2            11
+7       1.005           1.0             1.005          2.5            2            11
+kit                                                                                13
+======  ==============  ==============  =============  =============  ===========  =====
+
+The results at both corners are given below. The input capacitance is that of the largest pin, taken at its largest arc.
+
+========  ======  =========  =========  =========  ========  ===========  ===========
+Point     Corner  Mean (ps)  Rise (ps)  Fall (ps)  Cin (fF)  Delay ratio  Input ratio
+========  ======  =========  =========  =========  ========  ===========  ===========
+chosen    tt      228.2      233.5      222.9      9.11      0.380        0.964
+2         tt      221.4      228.6      214.1      9.11      0.368        0.964
+3         tt      234.0      246.3      221.6      8.58      0.389        0.907
+4         tt      225.6      226.9      224.2      9.64      0.375        1.020
+5         tt      231.9      223.8      240.0      8.12      0.386        0.859
+6         tt      242.7      258.8      226.6      8.49      0.404        0.898
+7         tt      236.9      235.0      238.7      7.58      0.394        0.803
+kit       tt      601.2      867.0      335.4      9.45      1.000        1.000
+chosen    ss      321.6      328.0      315.1      8.99      0.364        0.971
+2         ss      313.7      326.4      301.0      8.99      0.355        0.971
+3         ss      329.6      346.0      313.2      8.46      0.373        0.914
+4         ss      318.1      319.2      317.0      9.52      0.360        1.028
+5         ss      325.6      312.9      338.3      8.01      0.369        0.865
+6         ss      347.6      373.7      321.5      8.39      0.393        0.906
+7         ss      332.5      328.5      336.4      7.48      0.376        0.808
+kit       ss      883.4      1253.3     513.5      9.26      1.000        1.000
+========  ======  =========  =========  =========  ========  ===========  ===========
+
+4.3 Choice
+----------
+
+The output stage sets most of the delay, so the sizes of the two gates move the mean delay by no more than 6 percent. A third output finger (point 2) is 3 percent faster for two more sites and was not taken. Narrower gate pfets (point 7) cut the input capacitance by 17 percent for 4 percent of speed, which is the choice to take if a later cell needs a lighter merger input. The chosen point is 0.38 times the kit cell's delay at tt and 0.36 at ss, inside the stretch goal of 0.6, with an input ratio under 1.0.
+
+The kit's xor2_2 rises slowly (867 ps at tt) because its output gate pulls X up through two series levels of 1 um ``sky130_fd_pr__pfet_01v8_hvt`` devices, as its extracted netlist shows, where the own cell drives X from an inverter.
+

@@ -37,8 +37,9 @@ class Table:
 
 # ---- groups ----------------------------------------------------------------
 
-def groups(text: str, kind: str, name: str | None, where: str) -> list[str]:
-    """Bodies of every group KIND (NAME) { ... } at any depth in text."""
+def groups(text: str, kind: str, name: str | None, where: str,
+           first: bool = False) -> list[str]:
+    """Bodies of every group KIND (NAME) { ... } at any depth in text, or of the first."""
     label = r'[^)]*' if name is None else r'\s*"?' + re.escape(name) + r'"?\s*'
     bodies = []
     for match in re.finditer(r"\b" + re.escape(kind) + r"\s*\(" + label + r"\)\s*\{", text):
@@ -53,24 +54,17 @@ def groups(text: str, kind: str, name: str | None, where: str) -> list[str]:
                     break
         else:
             raise LibertyError(f"{kind} ({name or ''}) in {where} is not closed")
+        if first:
+            break
     return bodies
 
 
 def group(text: str, kind: str, name: str | None, where: str) -> str:
     """Body of the first group KIND (NAME) { ... } in text."""
-    label = r'[^)]*' if name is None else r'\s*"?' + re.escape(name) + r'"?\s*'
-    match = re.search(r"\b" + re.escape(kind) + r"\s*\(" + label + r"\)\s*\{", text)
-    if match is None:
+    bodies = groups(text, kind, name, where, first=True)
+    if not bodies:
         raise LibertyError(f"no {kind} ({name or ''}) in {where}")
-    depth, start = 1, match.end()
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:position]
-    raise LibertyError(f"{kind} ({name or ''}) in {where} is not closed")
+    return bodies[0]
 
 
 def attribute(body: str, key: str) -> str | None:
