@@ -9,19 +9,35 @@ from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame
 
 NAME = "mab_c2_2"
 
-# widths of the series devices of the input stacks, nm
-SIZES = {"stack_nfet_width": 750, "stack_pfet_width": 1500}
-SWEEP = [{"stack_nfet_width": 1005, "stack_pfet_width": 2000},
-         {"stack_nfet_width": 1005, "stack_pfet_width": 1500},
-         {"stack_nfet_width": 840, "stack_pfet_width": 1660},
-         {"stack_nfet_width": 840, "stack_pfet_width": 1500},
-         {"stack_nfet_width": 750, "stack_pfet_width": 1750},
-         {"stack_nfet_width": 750, "stack_pfet_width": 1500},
-         {"stack_nfet_width": 700, "stack_pfet_width": 1400}]
+# widths of the series devices of the input stacks in nm, and finger counts
+# of the output inverter
+SIZES = {"stack_nfet_width": 700, "stack_pfet_width": 1660,
+         "output_nfet_fingers": 2, "output_pfet_fingers": 1}
+SWEEP = [
+    {"stack_nfet_width": 1005, "stack_pfet_width": 2000, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 1005, "stack_pfet_width": 1500, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 840,  "stack_pfet_width": 1660, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 840,  "stack_pfet_width": 1500, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 750,  "stack_pfet_width": 1750, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 750,  "stack_pfet_width": 1500, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 700,  "stack_pfet_width": 1400, "output_nfet_fingers": 1, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 750,  "stack_pfet_width": 1500, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 750,  "stack_pfet_width": 1500, "output_nfet_fingers": 2, "output_pfet_fingers": 2},
+    {"stack_nfet_width": 750,  "stack_pfet_width": 1750, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 840,  "stack_pfet_width": 1660, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 840,  "stack_pfet_width": 1660, "output_nfet_fingers": 2, "output_pfet_fingers": 2},
+    {"stack_nfet_width": 840,  "stack_pfet_width": 1500, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 750,  "stack_pfet_width": 1600, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
+    {"stack_nfet_width": 700,  "stack_pfet_width": 1660, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
+]
 
 
 def build(t, **sizes):
     size = sized(SIZES, sizes)
+    n_fingers, p_fingers = size["output_nfet_fingers"], size["output_pfet_fingers"]
+    if not 1 <= p_fingers <= n_fingers <= 2:
+        raise ValueError(f"{NAME}: the output inverter takes one or two nfet fingers and "
+                         f"no more pfet fingers than nfet fingers")
     rules, devices = t.rules, t.devices
     keeper = t.keepers.values[NAME]
     r = half(rules.licon_size)
@@ -58,7 +74,13 @@ def build(t, **sizes):
     gate_n = output - step
     source_output = gate_n - step
 
-    right = output + edge + devices.diff_margin
+    # A second finger mirrors the first about the output column.
+    gate_far = output + step
+    source_far = output + 2 * step
+    n_outer = source_far if n_fingers == 2 else output
+    p_outer = source_far if p_fingers == 2 else output
+
+    right = n_outer + edge + devices.diff_margin
     sites = -(-right // t.site.width)
     cell = frame(t, NAME, sites)
     body_labels(t, cell)
@@ -78,8 +100,8 @@ def build(t, **sizes):
     cell.add(L.DIFF, source_stack - edge, p_bottom, state + edge, stack_top)
     cell.add(L.DIFF, state + edge, n_bottom, source_output - edge, keeper_n_top)
     cell.add(L.DIFF, state + edge, p_bottom, source_output - edge, keeper_p_top)
-    cell.add(L.DIFF, source_output - edge, n_bottom, output + edge, n_top)
-    cell.add(L.DIFF, source_output - edge, p_bottom, output + edge, p_top)
+    cell.add(L.DIFF, source_output - edge, n_bottom, n_outer + edge, n_top)
+    cell.add(L.DIFF, source_output - edge, p_bottom, p_outer + edge, p_top)
 
     # ---- gates -------------------------------------------------------------
 
@@ -93,7 +115,13 @@ def build(t, **sizes):
     pad = gate_contact(t, cell, pad_b, y_gate)
     cell.add(L.POLY, pad[0], pad[1], gate_b + gate, pad[3])
     pad = gate_contact(t, cell, pad_n, y_gate)
-    cell.add(L.POLY, pad[0], pad[1], gate_n + gate, pad[3])
+    strap_end = gate_n
+    if n_fingers == 2:
+        # an nfet-only finger ends in the band, on the strap from its gate contact
+        far_top = p_top + cap if p_fingers == 2 else pad[3]
+        cell.add(L.POLY, gate_far - gate, n_bottom - cap, gate_far + gate, far_top)
+        strap_end = gate_far
+    cell.add(L.POLY, pad[0], pad[1], strap_end + gate, pad[3])
     npc_band(t, cell)
 
     # Keeper gate contact below the band, over the short keeper nfet, because
@@ -138,6 +166,14 @@ def build(t, **sizes):
     low, _ = licon_column(t, cell, source_output,
                           max(p_bottom + rules.licon_diff_end, band_top + stop), p_last)
     cell.add(L.LI1, source_output - r, low - li_end, source_output + r, height + li_rail)
+
+    # the far sources of a second finger
+    if n_fingers == 2:
+        _, high = licon_column(t, cell, source_far, n_first, n_top - rules.licon_diff_end)
+        cell.add(L.LI1, source_far - r, -li_rail, source_far + r, high + li_end)
+    if p_fingers == 2:
+        low, _ = licon_column(t, cell, source_far, p_bottom + rules.licon_diff_end, p_last)
+        cell.add(L.LI1, source_far - r, low - li_end, source_far + r, height + li_rail)
 
     # ---- state node --------------------------------------------------------
 

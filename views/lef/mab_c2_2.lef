@@ -10,7 +10,7 @@ MACRO mab_c2_2
   SYMMETRY X Y ;
   SITE unitmab ;
   PIN A
-    ANTENNAGATEAREA 0.337500 ;
+    ANTENNAGATEAREA 0.354000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -19,7 +19,7 @@ MACRO mab_c2_2
     END
   END A
   PIN B
-    ANTENNAGATEAREA 0.337500 ;
+    ANTENNAGATEAREA 0.354000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -28,7 +28,7 @@ MACRO mab_c2_2
     END
   END B
   PIN Q
-    ANTENNADIFFAREA 1.158050 ;
+    ANTENNADIFFAREA 1.173125 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -74,14 +74,15 @@ MACRO mab_c2_2
     LAYER li1 ;
       RECT 0.000 -0.085 4.140 0.085 ;
       RECT 0.000 5.355 4.140 5.525 ;
-      RECT 0.175 -0.085 0.345 0.945 ;
-      RECT 0.175 1.930 0.345 5.525 ;
-      RECT 1.405 0.295 1.575 3.265 ;
+      RECT 0.175 -0.085 0.345 0.920 ;
+      RECT 0.175 2.010 0.345 5.525 ;
+      RECT 1.405 0.270 1.575 3.515 ;
       RECT 1.405 1.430 3.120 1.600 ;
       RECT 2.025 0.845 2.355 1.015 ;
       RECT 2.935 -0.085 3.105 1.030 ;
       RECT 2.935 2.010 3.105 5.525 ;
       RECT 2.950 1.350 3.120 1.680 ;
+      RECT 3.795 -0.085 3.965 1.240 ;
     LAYER met1 ;
       RECT 2.045 0.815 3.595 1.045 ;
   END
