@@ -2,7 +2,6 @@
 # test_c2.py   mab_c2_2: sizes, sweep points and schematic
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import re
 
 import pytest
@@ -17,16 +16,7 @@ KEEPER = RULES.keepers.values[NAME]
 TODAY = {"stack_nfet_width": 750, "stack_pfet_width": 1500,
          "output_nfet_fingers": 1, "output_pfet_fingers": 1}
 
-
-def layout_module():
-    source = cells.CELLS / NAME / "layout.py"
-    spec = importlib.util.spec_from_file_location(f"test_{NAME}_layout", source)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-LAYOUT = layout_module()
+LAYOUT = cells.source(NAME)
 
 
 def widths(cell) -> dict[str, list[int]]:

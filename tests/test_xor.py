@@ -2,7 +2,6 @@
 # test_xor.py   mab_xor2_2: sizes, sweep variants, schematic and pins
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import re
 
 import pytest
@@ -14,16 +13,7 @@ from mabrik.geometry import intersect
 RULES = template.load()
 NAME = "mab_xor2_2"
 
-
-def layout_module():
-    source = cells.CELLS / NAME / "layout.py"
-    spec = importlib.util.spec_from_file_location(f"test_{NAME}_layout", source)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-LAYOUT = layout_module()
+LAYOUT = cells.source(NAME)
 
 
 def gates(cell) -> list[tuple[int, int, int, int]]:
