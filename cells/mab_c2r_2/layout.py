@@ -3,172 +3,61 @@
 # ----------------------------------------------------------------------------
 
 from mabrik import layers as L
-from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            gate_pin, half, label_y, licon_column, npc_band, track_from,
-                            track_span)
+from mabrik.celements import Core
+from mabrik.devices import gate_contact, label_y, licon_column, sized, track_from, track_span
 
 NAME = "mab_c2r_2"
-STACK_PFET_WIDTH = 2000      # nm, series pfets of the input stacks
+
+# widths of the series devices of the input stacks in nm
+SIZES = {"stack_nfet_width": 1005, "stack_pfet_width": 2000}
 
 
-def build(t):
-    rules, devices = t.rules, t.devices
-    keeper = t.keepers.values[NAME]
-    r = half(rules.licon_size)
-    step = contacted_pitch(t)
-    edge = r + rules.licon_diff_enclosure
-    li_end = rules.li1_licon_end
-    li_rail = half(t.rails.li1_width)
-    gate = half(devices.length)
-    pad_half = r + rules.licon_poly_enclosure
-    height = t.row.height
-    y_gate = t.gate_contact_y
+def build(t, **sizes):
+    size = sized(SIZES, sizes)
+    core = Core(t, NAME, size["stack_nfet_width"], size["stack_pfet_width"])
+    rules = t.rules
+    r, step, gate, li_end, li_rail = core.r, core.step, core.gate, core.li_end, core.li_rail
 
-    # ---- columns -----------------------------------------------------------
-
-    # The B contact sits in a widened gap between the stack gates, because the
-    # state-node strap beside B crosses the gate band.
-    source_stack = first_contact_x(t)
-    gate_a = source_stack + step
-    pad_b = track_from(t, gate_a + gate + rules.poly_spacing + pad_half)
-    state = pad_b + 2 * r + rules.li1_spacing
-    gate_b = state - step
-
-    # Keeper poly keeps poly-to-diff spacing from the full-height state column.
-    keeper_left = state + edge + rules.poly_diff_spacing
-    keeper_right = keeper_left + keeper["nfet_length"]
-    if keeper["pfet_length"] != keeper["nfet_length"]:
-        raise ValueError(f"{NAME}: keeper nfet and pfet must share one gate length")
+    # ---- output NOR --------------------------------------------------------
 
     # The NOR of qn and R: both nfets drain into the middle column, where the
     # series pfets meet over uncontacted diffusion, and the R pfet drains into
     # the last column, whose nfet side returns to VGND.
-    pad_n = keeper_right + rules.poly_spacing + pad_half
-    middle = track_from(t, max(pad_n + 2 * r + rules.li1_spacing,
-                               keeper_right + rules.licon_gate_spacing + r + 2 * step))
-    gate_n = middle - step
-    source_output = gate_n - step
+    middle = core.drain
     gate_r = middle + step
     output = gate_r + step
     output_track = track_from(t, output)
+    cell, pad = core.start(output, output, [core.gate_n, gate_r])
 
-    right = output + edge + devices.diff_margin
-    sites = -(-right // t.site.width)
-    cell = frame(t, NAME, sites)
-    body_labels(t, cell)
-
-    # ---- diffusion ---------------------------------------------------------
-
-    n_bottom, n_top = devices.diff_bottom, t.ndiff_top
-    p_bottom, p_top = t.pdiff_bottom, devices.diff_top
-    stack_top = p_bottom + STACK_PFET_WIDTH
-    keeper_n_top = n_bottom + keeper["nfet_width"]
-    keeper_p_top = p_bottom + keeper["pfet_width"]
-
-    cell.add(L.DIFF, source_stack - edge, n_bottom, state + edge, n_top)
-    cell.add(L.DIFF, source_stack - edge, p_bottom, state + edge, stack_top)
-    cell.add(L.DIFF, state + edge, n_bottom, source_output - edge, keeper_n_top)
-    cell.add(L.DIFF, state + edge, p_bottom, source_output - edge, keeper_p_top)
-    cell.add(L.DIFF, source_output - edge, n_bottom, output + edge, n_top)
-    cell.add(L.DIFF, source_output - edge, p_bottom, output + edge, p_top)
-
-    # ---- gates -------------------------------------------------------------
-
-    cap = rules.poly_endcap
-    for x in (gate_a, gate_b):
-        cell.add(L.POLY, x - gate, n_bottom - cap, x + gate, stack_top + cap)
-    for x in (gate_n, gate_r):
-        cell.add(L.POLY, x - gate, n_bottom - cap, x + gate, p_top + cap)
-
-    pad = gate_contact(t, cell, source_stack, y_gate)
-    cell.add(L.POLY, pad[0], pad[1], gate_a + gate, pad[3])
-    pad = gate_contact(t, cell, pad_b, y_gate)
-    cell.add(L.POLY, pad[0], pad[1], gate_b + gate, pad[3])
-    pad = gate_contact(t, cell, pad_n, y_gate)
-    cell.add(L.POLY, pad[0], pad[1], gate_n + gate, pad[3])
-    pad = gate_contact(t, cell, output, y_gate)
+    # qn and R straps
+    cell.add(L.POLY, pad[0], pad[1], core.gate_n + gate, pad[3])
+    pad = gate_contact(t, cell, output, core.y_gate)
     cell.add(L.POLY, gate_r - gate, pad[1], pad[2], pad[3])
-    npc_band(t, cell)
 
-    # Keeper gate contact below the band, over the short keeper nfet, because
-    # a poly contact may not sit under psdm (licon.9).
-    y_keeper = keeper_n_top + rules.poly_licon_diff_spacing + r
-    y_keeper += -y_keeper % t.grid.manufacturing
-    keeper_x = half(keeper_left + keeper_right)
-    pad = gate_contact(t, cell, keeper_x, y_keeper)
-    cell.add(L.POLY, keeper_left, n_bottom - cap, keeper_right,
-             max(keeper_p_top + cap, pad[3]))
-    band = r + rules.npc_enclosure
-    cell.add(L.NPC, keeper_x - band, y_keeper, keeper_x + band, y_gate)
+    core.keeper_gate(cell)
+    [(r_bottom, r_top)] = core.inputs(cell, ("R", output_track, output))
 
-    # ---- input pins --------------------------------------------------------
-
-    stop = rules.li1_spacing + li_end
-    a_bottom, a_top = gate_pin(t, cell, "A", t.track_x(0), source_stack)
-    r_bottom, r_top = gate_pin(t, cell, "R", output_track, output)
-
-    # B runs over the uncontacted stack node, so it reaches several tracks
-    b_bottom = t.track_y(t.rails.free_tracks[0]) - r
-    b_top = t.track_y(10) + r
-    cell.add(L.LI1, pad_b - r, b_bottom, pad_b + r, b_top)
-    cell.add(L.LI1_PIN, pad_b - r, b_bottom, pad_b + r, b_top)
-    cell.label("B", L.LI1_LABEL, pad_b, label_y(t, b_bottom, b_top))
-
-    # ---- supplies ----------------------------------------------------------
-
-    n_first = n_bottom + rules.licon_diff_end
-    p_first = p_bottom + rules.licon_diff_end
-    p_last = p_top - rules.licon_diff_end
-    _, high = licon_column(t, cell, source_stack, n_first, a_bottom - stop)
-    cell.add(L.LI1, source_stack - r, -li_rail, source_stack + r, high + li_end)
-    low, _ = licon_column(t, cell, source_stack, a_top + stop,
-                          stack_top - rules.licon_diff_end)
-    cell.add(L.LI1, source_stack - r, low - li_end, source_stack + r, height + li_rail)
-
-    # the output gate pad gets its li.5 end enclosure across the band
-    band_bottom = y_gate - r - li_end
-    band_top = y_gate + r + li_end
-    _, high = licon_column(t, cell, source_output, n_first, band_bottom - stop)
-    cell.add(L.LI1, source_output - r, -li_rail, source_output + r, high + li_end)
-    low, _ = licon_column(t, cell, source_output, max(p_first, band_top + stop), p_last)
-    cell.add(L.LI1, source_output - r, low - li_end, source_output + r, height + li_rail)
-
-    _, high = licon_column(t, cell, output, n_first, r_bottom - stop)
+    # R nfet source
+    _, high = licon_column(t, cell, output, core.n_first, r_bottom - core.stop)
     cell.add(L.LI1, output - r, -li_rail, output + r, high + li_end)
 
-    # ---- state node --------------------------------------------------------
+    core.state_node(cell)
 
-    clear = li_rail + rules.li1_spacing + li_end
-    low, _ = licon_column(t, cell, state, max(n_first, clear), n_top - rules.licon_diff_end)
-    _, high = licon_column(t, cell, state, p_first, stack_top - rules.licon_diff_end)
-    cell.add(L.LI1, state - r, low - li_end, state + r, high + li_end)
-    cell.add(L.LI1, state - r, y_gate - r, pad_n + r, y_gate + r)
-    cell.add(L.LI1, pad_n - r, band_bottom, pad_n + r, band_top)
-
-    # ---- output and keeper feedback ----------------------------------------
+    # ---- output ------------------------------------------------------------
 
     # Q leaves the nfet drains in the middle column, crosses the band and
     # turns over the R gate to the pfet drain, above the R pin.
-    low, _ = licon_column(t, cell, middle, max(n_first, clear), n_top - rules.licon_diff_end)
+    low, _ = licon_column(t, cell, middle, max(core.n_first, core.clear), core.n_last)
     turn_bottom = r_top + rules.li1_spacing
     turn_top = turn_bottom + rules.li1_width
     cell.add(L.LI1, middle - r, low - li_end, middle + r, turn_top)
 
     pin_left, pin_right = track_span(t, output_track, output)
     cell.add(L.LI1, middle - r, turn_bottom, pin_right, turn_top)
-    _, high = licon_column(t, cell, output, max(p_first, turn_bottom + li_end),
-                           min(p_last, height - clear))
+    _, high = licon_column(t, cell, output, max(core.p_first, turn_bottom + li_end),
+                           min(core.p_last, core.height - core.clear))
     cell.add(L.LI1, pin_left, turn_bottom, pin_right, high + li_end)
     cell.add(L.LI1_PIN, pin_left, turn_bottom, pin_right, high + li_end)
     cell.label("Q", L.LI1_LABEL, output_track, label_y(t, turn_bottom, high + li_end))
-
-    # Q reaches the keeper gate over met1, because the band is taken by the
-    # state node on its way to the output gate.
-    cell.add(L.LI1, keeper_x - r - li_end, y_keeper - r, keeper_x + r + li_end, y_keeper + r)
-    mcon = half(rules.mcon_size)
-    for x in (keeper_x, middle):
-        cell.add(L.MCON, x - mcon, y_keeper - mcon, x + mcon, y_keeper + mcon)
-    side, end = rules.met1_mcon_enclosure, rules.met1_mcon_end
-    cell.add(L.MET1, keeper_x - mcon - end, y_keeper - mcon - side,
-             middle + mcon + end, y_keeper + mcon + side)
+    core.feedback(cell, middle)
     return cell
