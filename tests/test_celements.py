@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# test_celements.py   shared stacks and keeper of the C-elements
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from mabrik import cells, gds, template
+from mabrik import layers as L
+from mabrik.celements import Core
+
+RULES = template.load()
+NAMES = ("mab_c2_2", "mab_c2r_2")
+
+
+def stack_heights(name: str, cell) -> list[int]:
+    """Heights of the stack diffusion, which starts left of the first source column."""
+    core = Core(RULES, name, RULES.nfet_width, RULES.pfet_width)
+    left = core.source_stack - core.edge
+    return sorted(r.height for r in cell.shapes_on(L.DIFF) if r.left == left)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_chosen_sizes_build_the_same_cell(name):
+    chosen = cells.source(name).SIZES
+    assert gds.stream(cells.build(name, RULES, **chosen)) == gds.stream(cells.build(name, RULES))
+
+
+def test_c2r_draws_its_chosen_stack_widths():
+    assert stack_heights("mab_c2r_2", cells.build("mab_c2r_2", RULES)) == [1005, 2000]
+
+
+def test_c2r_stack_override_changes_the_stacks():
+    cell = cells.build("mab_c2r_2", RULES, stack_nfet_width=840, stack_pfet_width=1500)
+    assert stack_heights("mab_c2r_2", cell) == [840, 1500]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_stacks_wider_than_the_diffusion(name):
+    with pytest.raises(ValueError, match=f"{name}: the input stacks are wider"):
+        cells.build(name, RULES, stack_pfet_width=RULES.pfet_width + 5)
