@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from mabrik import layers as L
-from mabrik.celements import Core
+from mabrik.muller import Core
 from mabrik.devices import label_y, licon_column, sized
 
 NAME = "mab_c2_2"

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from mabrik import layers as L
-from mabrik.celements import Core
+from mabrik.muller import Core
 from mabrik.devices import gate_contact, label_y, licon_column, sized, track_from, track_span
 
 NAME = "mab_c2r_2"

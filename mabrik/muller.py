@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# celements.py   stacks and keeper of the C-elements
+# muller.py   stacks and keeper of the C-elements
 # ----------------------------------------------------------------------------
 
 from __future__ import annotations

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_celements.py   shared stacks and keeper of the C-elements
+# test_muller.py   shared stacks and keeper of the C-elements
 # ----------------------------------------------------------------------------
 
 import pytest
 
 from mabrik import cells, gds, template
 from mabrik import layers as L
-from mabrik.celements import Core
+from mabrik.muller import Core
 
 RULES = template.load()
 NAMES = ("mab_c2_2", "mab_c2r_2")
