@@ -43,7 +43,8 @@ signoff: all
 
 # The kit cells of the typical drive100 run against the kit's Liberty
 cross-check: $(BUILD)/signoff/mabrik/spec/drive100/tt/run.log
-	$(PYTHON) -m mabrik.drive100 cross-check $<
+	@start=$$(date +%s); $(PYTHON) -m mabrik.drive100 cross-check $< && \
+	  echo "phase cross-check $$(( $$(date +%s) - start )) s"
 
 study: $(BUILD)/.installed
 	$(PYTHON) -m mabrik study --out $(BUILD)/study
