@@ -9,77 +9,91 @@ Cell sizing
 1. mab_c2_2
 ===========
 
-mab_c2_2 is a weak-feedback Muller C-element. Two series stacks drive the state node ``qn``, which an output inverter turns into Q. A keeper inverter from Q back to ``qn`` holds the state while A and B disagree. The cell is 9 sites wide. The keeper must lose every fight against an input stack at the slow corner with mismatch, and it must still hold ``qn`` against leakage at the hottest corner.
+mab_c2_2 is a weak-feedback Muller C-element. Two series stacks drive the state node ``qn``, which an output inverter turns into Q. A keeper inverter from Q back to ``qn`` holds the state while A and B disagree. The cell is 9 sites wide. The keeper must lose every fight against an input stack at the slow corner with mismatch, and it must still hold ``qn`` against leakage at the hottest corner. The layout source states the stack widths and the output finger counts in ``SIZES``.
 
 1.1 Devices
 -----------
 
 The devices are listed below. Every length is 0.15 um except the keeper's, which is stated in the rule file under ``[keepers.mab_c2_2]``.
 
-==========================  ===============================  =========  =========
-Device                      Type                             W (um)     L (um)
-==========================  ===============================  =========  =========
-input stack, A and B        ``sky130_fd_pr__nfet_01v8_lvt``  1.005      0.15
-input stack, A and B        ``sky130_fd_pr__pfet_01v8``      2.000      0.15
-keeper, gate Q              ``sky130_fd_pr__nfet_01v8_lvt``  0.42       1.0
-keeper, gate Q              ``sky130_fd_pr__pfet_01v8``      0.42       1.0
-output inverter, gate qn    ``sky130_fd_pr__nfet_01v8_lvt``  1.005      0.15
-output inverter, gate qn    ``sky130_fd_pr__pfet_01v8``      3.365      0.15
-==========================  ===============================  =========  =========
+==========================  ===============================  =======  =========  =========
+Device                      Type                             Fingers  W (um)     L (um)
+==========================  ===============================  =======  =========  =========
+input stack, A and B        ``sky130_fd_pr__nfet_01v8_lvt``  1 each   0.70       0.15
+input stack, A and B        ``sky130_fd_pr__pfet_01v8``      1 each   1.66       0.15
+keeper, gate Q              ``sky130_fd_pr__nfet_01v8_lvt``  1        0.42       1.0
+keeper, gate Q              ``sky130_fd_pr__pfet_01v8``      1        0.42       1.0
+output inverter, gate qn    ``sky130_fd_pr__nfet_01v8_lvt``  2        1.005      0.15
+output inverter, gate qn    ``sky130_fd_pr__pfet_01v8``      1        3.365      0.15
+==========================  ===============================  =======  =========  =========
 
-The nfets of the stack fill the nfet region of the template. The stack pfets are held to 2.0 um so that the input charge stays within its limit. The output inverter is one full-height finger (drive 2). The keeper has the least width that the lvt model accepts and the longest gate that the rule file allows, because a keeper at L = 0.15 um would need stacks about 2.8 um wide to be overpowered with 0.3 V of margin (design review, finding R10).
+The keeper has the least width that the lvt model accepts and the longest gate that the rule file allows, because a keeper at L = 0.15 um would need stacks about 2.8 um wide to be overpowered with 0.3 V of margin (design review, finding R10). The stacks are held narrow by the input capacitance, which may be at most 1.25 times that of the larger of maj3_2's inputs A and B. The second nfet finger of the output inverter sits in the site that the single-finger layout left spare right of Q.
 
-1.2 Keeper fight
+1.2 Sweep
+---------
+
+The sizes were chosen on the bench ``drive100`` (Delay at 100 fF), because the C-element must be judged against a sky130_fd_sc_hd__maj3_2 with X tied back to C, which only that bench forms. ``python3 -m mabrik.drive100 sweep mab_c2_2``, the last step of ``make sweep``, builds every point of ``SIZES`` and ``SWEEP``, extracts it as in section 2.2, and runs the C-element pair of the bench on it with the kit cell that ``signoff extract`` wrote. The points and their results at both corners are given below, from ``make sweep`` on commit ace4d64. Every point is 9 sites wide.
+
+The columns give the stack widths, the finger counts of the output nfet and pfet, the delays at tt, and the delay and input ratios to the fed-back maj3_2 at both corners.
+
+======  =======  =======  =======  ============  ============  ========  ========  ========  ========
+Point   Wn (um)  Wp (um)  Out n/p  Rise tt (ps)  Fall tt (ps)  Delay tt  Delay ss  Input tt  Input ss
+======  =======  =======  =======  ============  ============  ========  ========  ========  ========
+chosen  0.7      1.66     2/1      291.3         326.6         0.538     0.480     1.165     1.184
+1       1.005    2        1/1      258.6         390.8         0.565     0.506     1.422     1.444
+2       1.005    1.5      1/1      256.1         458.6         0.622     0.549     1.231     1.248
+3       0.84     1.66     1/1      267.0         428.6         0.605     0.539     1.226     1.245
+4       0.84     1.5      1/1      265.9         456.4         0.628     0.556     1.159     1.177
+5       0.75     1.75     1/1      274.7         415.0         0.600     0.538     1.220     1.240
+6       0.75     1.5      1/1      273.1         455.3         0.634     0.563     1.120     1.138
+7       0.7      1.4      1/1      277.3         477.7         0.657     0.581     1.061     1.078
+8       0.75     1.5      2/1      284.7         353.1         0.555     0.491     1.120     1.138
+9       0.75     1.5      2/2      216.6         423.2         0.557     0.495     1.120     1.138
+10      0.75     1.75     2/1      286.3         315.4         0.523     0.467     1.220     1.240
+11      0.84     1.66     2/1      277.5         328.1         0.527     0.467     1.226     1.245
+12      0.84     1.66     2/2      207.3         389.3         0.519     0.463     1.226     1.245
+13      0.84     1.5      2/1      276.5         354.2         0.549     0.483     1.159     1.177
+14      0.75     1.6      2/1      285.2         335.7         0.540     0.480     1.157     1.176
+======  =======  =======  =======  ============  ============  ========  ========  ========  ========
+
+Point 1 is the cell as first drawn. With its 1.005 um and 2.0 um stacks the input ratio is 1.42, over the limit. Narrowing the stacks to 0.75 um and 1.5 um brought the ratio to 1.12 and cost 40 ps. The fall of Q was then the slow edge, because a single 1.005 um nfet discharges the load, and a second nfet finger took 100 ps off it. A second pfet finger speeds the rise by as much as it slows the fall, through the gate load on ``qn``. The chosen stacks of 0.70 um and 1.66 um balance the two stack edges inside an input ratio of 1.2 at both corners. Points 10 to 12 are up to 0.02 faster, but their input ratios of 1.22 to 1.25 leave almost nothing to the limit.
+
+1.3 Keeper fight
 ----------------
 
 The fight is simulated on the netlist that ``signoff extract`` writes. The loop is broken at Q by a source that holds the old output, both inputs switch to the new state, and ``qn`` settles where the stack and the keeper balance. The margin is the distance of that level past half the supply, in the direction of the new state. Thirty instances in one deck each draw their own mismatch from the ``ss_mm`` models, with the seed fixed at 1.
 
-The results at ss (1.60 V, 100 C) are given below. They were printed by ``make sizing`` on commit 3ad6d02.
+The results at ss (1.60 V, 100 C) are given below. They were printed by ``make sizing`` on commit ace4d64.
 
 =========================================  ===========
 Figure                                     Value
 =========================================  ===========
-least margin of 30 samples                 628.0 mV
+least margin of 30 samples                 583.2 mV
 direction of the least margin              ``qn`` pulled up by the pfet stack
-nominal margin, pulled down                784.5 mV
-nominal margin, pulled up                  635.5 mV
+nominal margin, pulled down                776.1 mV
+nominal margin, pulled up                  595.4 mV
 target margin                              300 mV
 =========================================  ===========
 
-The pull-up is the weaker side, because the pfet stack fights an lvt keeper nfet. The margin is twice the target, so the keeper could be stronger, but a stronger keeper only slows the cell. Holding is judged separately by the bench ``celement``.
+The pull-up is the weaker side, because the pfet stack fights an lvt keeper nfet. The margin is about twice the target, so the keeper could be stronger, but a stronger keeper only slows the cell. Holding is judged separately by the bench ``celement``.
 
-The nominal pull-down level was compared with a second simulation. The keeper pfet alone, with its gate and drain at the far rail, carries a current, and the nfet stack alone has an on resistance at 20 mV. Their product gives 15.55 mV, against 15.51 mV in the fight. A unit test repeats this comparison within 10 percent.
+The nominal pull-down level was compared with a second simulation. The keeper pfet alone, with its gate and drain at the far rail, carries a current, and the nfet stack alone has an on resistance at 20 mV. Their product gives 23.84 mV, against 23.88 mV in the fight. A unit test repeats this comparison within 10 percent.
 
-1.3 Holding
+1.4 Holding
 -----------
 
-The bench ``celement`` holds mab_c2_2 for 100 us in each of the four disagreeing input states and switches it between them. The figures below come from ``signoff run signoff/mabrik.toml`` on commit 3ad6d02, with 30 mismatch samples at each corner. The slow-corner rows are the project's own repeats of the two locked rows.
+The bench ``celement`` holds mab_c2_2 for 100 us in each of the four disagreeing input states and switches it between them. The figures below come from ``signoff run signoff/mabrik.toml`` on commit ace4d64, with 30 mismatch samples at each corner. The slow-corner rows are the project's own repeats of the two locked rows.
 
 ==================  ========  ======================  ===========
 Row                 Corner    Largest of 30 samples   Limit
 ==================  ========  ======================  ===========
-c2_hold_droop       tt        2.62 mV                 160 mV
+c2_hold_droop       tt        1.81 mV                 160 mV
 c2_state_errors     tt        0                       0
-c2_hold_droop_ss    ss        4.17 mV                 160 mV
+c2_hold_droop_ss    ss        2.73 mV                 160 mV
 c2_state_errors_ss  ss        0                       0
 ==================  ========  ======================  ===========
 
-The droop is almost entirely the kick of an input edge through the gate capacitance. With the keeper removed (fault ``keeper_removed``), the droop at tt reached 1772 mV in the same run.
-
-1.4 Input charge
-----------------
-
-Input capacitance is the charge drawn from a 0.2 ns input ramp over the supply, for each pin, both edges and every level of the other inputs. The same deck is run on the extracted sky130_fd_sc_hd__maj3_2. The results at tt (1.80 V, 25 C) are given below, from the same ``make sizing`` run.
-
-========================  =========  ==========================================
-Cell                      Largest    Case
-========================  =========  ==========================================
-mab_c2_2                  4.579 fF   B rising with A at 1 (Q switches)
-sky130_fd_sc_hd__maj3_2   4.149 fF   C rising with A at 0 and B at 1
-ratio                     1.104      limit 1.25 (row c2_2_input_ratio)
-========================  =========  ==========================================
-
-The locked row c2_2_input_ratio is judged by the bench ``drive100``, which is not built yet, so the ratio above is the project's own figure and not a sign-off result.
+The droop is almost entirely the kick of an input edge through the gate capacitance. With the keeper removed (fault ``keeper_removed``), the droop at tt reached 1780 mV in the same run.
 
 2. mab_inv_4
 ============
@@ -131,7 +145,7 @@ chosen  2        1.005    3.365     3      7.51
 kit     4        0.65     1.00 hvt  5      6.26
 ======  =======  =======  ========  =====  ==========
 
-The results at tt are given below. They were printed by ``make sweep`` on commit cf48322, as were all figures of sections 2 to 4.
+The results at tt are given below. They were printed by ``make sweep`` on commit ace4d64, as were all figures of sections 2 to 4.
 
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
@@ -345,3 +359,52 @@ The output stage sets most of the delay, so the sizes of the two gates move the 
 
 The kit's xor2_2 rises slowly (867 ps at tt) because its output gate pulls X up through two series levels of 1 um ``sky130_fd_pr__pfet_01v8_hvt`` devices, as its extracted netlist shows, where the own cell drives X from an inverter.
 
+5. mab_c2r_2
+============
+
+mab_c2r_2 is the resettable C-element. Its input stacks, state node and keeper are those of mab_c2_2 as first drawn, and its output stage is a NOR2 of ``qn`` and R, so Q = 0 while R = 1. While R is held, the keeper pulls ``qn`` high wherever the inputs disagree, so the cell leaves reset with Q at 0. If A and B are both 1 during reset, the stack pulls ``qn`` low against the keeper and Q rises when R falls. The cell is 9 sites wide.
+
+5.1 Devices
+-----------
+
+The devices are listed below. The keeper is stated in the rule file under ``[keepers.mab_c2r_2]``.
+
+==========================  ===============================  =======  =========  =========
+Device                      Type                             Fingers  W (um)     L (um)
+==========================  ===============================  =======  =========  =========
+input stack, A and B        ``sky130_fd_pr__nfet_01v8_lvt``  1 each   1.005      0.15
+input stack, A and B        ``sky130_fd_pr__pfet_01v8``      1 each   2.0        0.15
+keeper, gate Q              ``sky130_fd_pr__nfet_01v8_lvt``  1        0.42       1.0
+keeper, gate Q              ``sky130_fd_pr__pfet_01v8``      1        0.42       1.0
+NOR2, gates qn and R        ``sky130_fd_pr__nfet_01v8_lvt``  1 each   1.005      0.15
+NOR2, gates qn and R        ``sky130_fd_pr__pfet_01v8``      1 each   3.365      0.15
+==========================  ===============================  =======  =========  =========
+
+The series pfet of ``qn`` sits next to VPWR. No row of the specification bounds the delay or the input capacitance of mab_c2r_2, so its stacks were not narrowed with those of mab_c2_2. Its larger input draws about 4.6 fF, as mab_c2_2 did with the same stacks (section 1.2, first point). A reset held with A and B both at 1 draws a static current through the keeper pfet, which the counter avoids because its reset stages have disagreeing inputs.
+
+5.2 Keeper fight and holding
+----------------------------
+
+The keeper fight of section 1.3 is run with R held at 0. The results at ss, from ``make sizing`` on commit ace4d64, are given below.
+
+=========================================  ===========
+Figure                                     Value
+=========================================  ===========
+least margin of 30 samples                 629.1 mV
+nominal margin, pulled down                784.5 mV
+nominal margin, pulled up                  635.5 mV
+state node low, fight and I times R        15.51 mV and 15.55 mV
+=========================================  ===========
+
+The bench ``celement`` runs mab_c2r_2 in the same deck as mab_c2_2. Reset is asserted at every input state and released at each, twice from Q at 1 with the inputs disagreeing, where the keeper alone must turn ``qn``, and the cell then holds each disagreeing state for 100 us. The figures from the run of section 1.4 are given below.
+
+===================  ========  ======================  ===========
+Row                  Corner    Largest of 30 samples   Limit
+===================  ========  ======================  ===========
+c2r_hold_droop       tt        8.13 mV                 160 mV
+c2r_state_errors     tt        0                       0
+c2r_hold_droop_ss    ss        10.33 mV                160 mV
+c2r_state_errors_ss  ss        0                       0
+===================  ========  ======================  ===========
+
+The droop of mab_c2r_2 is larger than that of mab_c2_2 because the release of R kicks Q through the NOR's gate capacitance. It peaks about 0.2 ns after the edge.
