@@ -9,18 +9,19 @@ CI budget
 1. Measured run
 ===============
 
-CI must end within 60 minutes on a machine with 2 cores. The times below were printed by ``.ci/run`` on a clean clone of commit b99efd4 with an empty HOME, on an 8-core machine restricted to two cores with ``taskset -c 0,1``. They replace the first estimate of the plan.
+CI must end within 60 minutes on a machine with 2 cores. The times below were printed by ``.ci/run`` on a clean clone of commit 2d34e09 with an empty HOME, on an 8-core machine restricted to two cores with ``taskset -c 6,7``. They replace the first estimate of the plan.
 
 The phases of ``.ci/run`` took the following times.
 
 =================  ============  =============================================
 Phase              Time (s)      Contents
 =================  ============  =============================================
-install            14            apt (make), pip (the package, pytest, gdstk)
-views              0             GDS, LEF and Magic views of 9 cells
-unit tests         45            325 tests, with ngspice runs, extractions and the Magic round trips
-signoff            114           ``signoff run signoff/mabrik.toml``, whole
-total              173
+install            17            apt (make), pip (the package, pytest, gdstk)
+views              1             GDS, LEF and Magic views of 11 cells
+unit tests         104           557 tests, with ngspice runs, extractions and the Magic round trips
+signoff            317           ``signoff run signoff/mabrik.toml``, whole
+cross-check        9             kit cells of the drive100 run against the kit's Liberty
+total              448
 =================  ============  =============================================
 
 Sign-off runs its checks side by side, so the phase takes about as long as its slowest check. Each check took the time below in the same run.
@@ -28,23 +29,23 @@ Sign-off runs its checks side by side, so the phase takes about as long as its s
 =============  ========  ===================================================
 Check          Time (s)  State
 =============  ========  ===================================================
-spec           82        open, 9 of 19 rows pass; the rows of mab_c2r_2 and the bench drive100 are not built
-faults         30        passed, keeper_removed caught by c2_hold_droop
-abutment       23        passed
-logic          15        open, no Liberty or Verilog yet
-drc            13        passed, 9 cells
-lvs            8         passed, 9 cells
-pex            8         passed, 9 cells
-lef            4         passed, 9 cells
-original       3         passed, 4 cells with devices
-rebuilt        0         passed, 10 LEF files
+spec           238       passed, 21 of 21 rows
+faults         78        passed, keeper_removed caught by c2_hold_droop
+abutment       32        passed
+logic          23        open, no Liberty or Verilog yet
+drc            16        passed, 11 cells
+lvs            10        passed, 11 cells
+pex            10        passed, 11 cells
+lef            6         passed, 11 cells
+original       4         passed, 6 cells with devices
+arcs           1         open, no Liberty yet
+rebuilt        0         passed, 12 LEF files
 lock           0         passed
-arcs           0         open, no Liberty yet
-liberty        1         open, no Liberty yet
+liberty        0         open, no Liberty yet
 routed         0         open, no block yet
 =============  ========  ===================================================
 
-The spec check runs the bench ``celement`` 30 times at each of tt and ss, each an ngspice run of about 2 s.
+The spec check runs the bench ``celement`` 30 times at each of tt and ss. Each run now simulates mab_c2_2 and mab_c2r_2 in one deck, which takes about 2.6 times as long as mab_c2_2 alone, so the check grew from 82 s in the previous measured run (173 s in total, on commit b99efd4). The bench ``drive100`` adds one ngspice run at each corner.
 
 2. Budget
 =========
@@ -56,7 +57,7 @@ Phase                                      Budget (min)  Basis
 =========================================  ============  ============
 install                                    2             measured
 unit tests                                 3             measured
-views and extraction                       2             measured
+views, extraction and cross-check          2             measured
 characterisation                           12            estimate
 block place and route                      5             estimate
 QA kit                                     3             estimate
