@@ -130,9 +130,9 @@ def edges(pair: Pair) -> list[Edge]:
         result.append(Edge(index, START_S + (index - 1) * PERIOD_S, pin, after[pin] == 1,
                            new if new != state else None))
         state = new
-    for side in ("rising", "falling"):
-        if not any(e.switches and e.output == (side == "rising") for e in result):
-            raise BenchError(f"{pair.name} has no {side} output edge")
+    for direction in ("rising", "falling"):
+        if not any(e.switches and e.output == (direction == "rising") for e in result):
+            raise BenchError(f"{pair.name} has no {direction} output edge")
     return result
 
 
