@@ -27,7 +27,6 @@ SWEEP = [
     {"stack_nfet_width": 840,  "stack_pfet_width": 1660, "output_nfet_fingers": 2, "output_pfet_fingers": 2},
     {"stack_nfet_width": 840,  "stack_pfet_width": 1500, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
     {"stack_nfet_width": 750,  "stack_pfet_width": 1600, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
-    {"stack_nfet_width": 700,  "stack_pfet_width": 1660, "output_nfet_fingers": 2, "output_pfet_fingers": 1},
 ]
 
 
