@@ -89,7 +89,7 @@ sky130_fd_sc_hd__inv_4, extracted            245.8      126.2      kit Liberty: 
 
 The kit cell's unequal edges land on the right sides of its Liberty table within 4 percent, so a swapped edge or a factor of 2 in the bench would be caught. The delay ratio of the specification is judged by the bench ``drive100``, which is not built yet.
 
-Note that the full-height fingers give mab_inv_4 8.74 um of gate width, against 6.6 um in sky130_fd_sc_hd__inv_4. Its input capacitance may therefore exceed the specification's limit of 1.25 times the kit cell's. The sizing study can then trim both devices by the same share, which keeps the ratio of their widths.
+Note that the full-height fingers give mab_inv_4 8.74 um of gate width, against 6.6 um in sky130_fd_sc_hd__inv_4. Its input capacitance is 1.17 times the kit cell's at tt and 1.18 at ss, inside the specification's limit of 1.25 (Cell sizing, section 2). A cell that needs less can trim both devices by the same share, which keeps the ratio of their widths.
 
 4. Taps
 =======
