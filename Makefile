@@ -58,7 +58,6 @@ sweep: all
 	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 \
 	  sky130_fd_sc_hd__xor2_2 sky130_fd_sc_hd__maj3_2
 	$(PYTHON) -m mabrik sweep --out $(BUILD)/sweep
-	$(PYTHON) -m mabrik.drive100 sweep mab_c2_2
 
 clean:
 	rm -rf $(BUILD)

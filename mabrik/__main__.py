@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from mabrik import cells, gds, lef, magic, sizing, study, sweep, template
+from mabrik import cells, drive100, gds, lef, magic, sizing, study, sweep, template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -79,19 +79,12 @@ def sizes(args) -> int:
         rules = template.load(args.template)
         corners = sizing.corners()
         chosen = [corners[name] for name in args.corners]
-        known = sweep.functions()
-        for name in args.cells or list(known):
-            if name not in known:
-                raise sweep.SweepError(f"no arcs for {name} in {sweep.BENCH}")
-            function = known[name]
+        names = args.cells or [pair.own for pair in drive100.PAIRS]
+        for name in names:
+            pair = sweep.pair_of(name)
             bounds = sweep.limits(name)
-            results, kit = sweep.run(name, function, rules, chosen, out, extracted,
-                                     args.workers)
-            second = None
-            if len(function.arcs) == 1 and "tt" in args.corners:
-                second = sweep.liberty(function.reference, function.output,
-                                        function.arcs[0].input)
-            text, passed = sweep.report(function, results, kit, chosen, bounds, second)
+            results, kit = sweep.run(name, rules, chosen, out, extracted, args.workers)
+            text, passed = sweep.report(pair, results, kit, chosen, bounds)
             print(text, flush=True)
             met = met and passed
     except KeyError as error:

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from mabrik import kitlib, study
+from mabrik import kitlib
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "drive100.sp"
@@ -321,6 +321,12 @@ def side(pair: Pair, which: str, values: dict[str, float], vdd: float) -> Side:
                 supply * vdd / len(switching) * 1e15)
 
 
+def sides(log: str, vdd: float, pair: Pair) -> tuple[Side, Side]:
+    """The own and the kit cell of one pair in a log that holds that pair alone."""
+    values = printed(log, [n for which in SIDES for n in names(pair, which)])
+    return side(pair, "own", values, vdd), side(pair, "kit", values, vdd)
+
+
 def figures(log: str, vdd: float, pairs=PAIRS) -> dict[str, float]:
     wanted = [n for pair in pairs for which in SIDES for n in names(pair, which)]
     values = printed(log, wanted)
@@ -403,62 +409,24 @@ def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]
     return checks
 
 
-# ---- size sweep on the bench -----------------------------------------------
-
-def sweep_cell(name: str, corners: list, out: Path, extracted: Path) -> str:
-    """Every SIZES and SWEEP point of a cell, extracted as signoff does, in its pair's deck."""
-    from mabrik import sizing, sweep, template
-
-    pair = next((p for p in PAIRS if p.own == name), None)
-    if pair is None:
-        raise BenchError(f"{name} has no pair in the bench")
-    kit = extracted / f"{pair.kit}.spice"
-    if not kit.is_file():
-        raise BenchError(f"no extracted netlist {kit}; run signoff extract first")
-    t = template.load()
-    lines = [f"{name} against {pair.kit}{' with its output fed back' if pair.fed_back else ''}, "
-             f"{LOAD_FF} fF, 100 ps input ramp (20 to 80 percent)",
-             f"  {'point':<7}{'corner':<8}{'sites':>6}{'rise_ps':>9}{'fall_ps':>9}{'mean_ps':>9}"
-             f"{'ratio':>8}{'cin_fF':>8}{'cin_ratio':>10}  sizes"]
-    try:
-        for point in sweep.points(name):
-            folder = out / name / point.label
-            sites = sweep.variant(name, t, point, folder)
-            netlist = sweep.extract(folder, name)
-            ports = tuple(sizing.ports(netlist, name))
-            for corner in corners:
-                body = deck([pair], {name: ports}).split("\n", 1)[1]
-                text = "\n".join(sizing.header(f"{name} point {point.label}", netlist, corner,
-                                                False)[:-1]
-                                 + [f".include {kit.resolve()}", f".param vdd={corner.vdd:g}",
-                                    body])
-                log = study.simulate(folder / corner.name, f"drive100_{corner.name}", text)
-                values = figures(log, corner.vdd, [pair])
-                sizes = " ".join(f"{k}={v}" for k, v in point.sizes.items())
-                lines.append(f"  {point.label:<7}{corner.name:<8}{sites:>6}"
-                             f"{values[f'{pair.name}_own_rise_ps']:9.1f}"
-                             f"{values[f'{pair.name}_own_fall_ps']:9.1f}"
-                             f"{values[f'{pair.name}_own_ps']:9.1f}"
-                             f"{values[f'{pair.name}_ratio']:8.3f}"
-                             f"{max(v for k, v in values.items() if k.startswith(f'{pair.name}_own_cin_')):8.3f}"
-                             f"{values[f'{pair.name}_cin_ratio']:10.3f}  {sizes}")
-    except (sweep.SweepError, sizing.SizingError, study.StudyError) as error:
-        raise BenchError(str(error)) from None
-    return "\n".join(lines) + "\n"
-
-
 # ---- document tables -------------------------------------------------------
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
-def area_um2(lef_text: str, cell: str) -> float:
+def macro_size(lef_text: str, cell: str) -> tuple[float, float]:
+    """Width and height in um of a LEF macro."""
     macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
                       lef_text)
     size = macro and re.search(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", macro.group(1))
     if not size:
         raise BenchError(f"no SIZE of {cell} in its LEF")
-    return float(size.group(1)) * float(size.group(2))
+    return float(size.group(1)), float(size.group(2))
+
+
+def area_um2(lef_text: str, cell: str) -> float:
+    width, height = macro_size(lef_text, cell)
+    return width * height
 
 
 def table(results: dict[str, dict[str, float]], areas: dict[str, float], pairs=PAIRS) -> str:
@@ -543,10 +511,6 @@ def main(argv: list[str] | None = None) -> int:
         elif argv == ["post"]:
             for name, value in post().items():
                 print(f"{name} = {value:.4f}")
-        elif len(argv) == 2 and argv[0] == "sweep":
-            from mabrik.sizing import corners
-            sys.stdout.write(sweep_cell(argv[1], list(corners().values()), ROOT / "build" / "sweep",
-                                        ROOT / "build" / "extracted"))
         elif len(argv) == 2 and argv[0] == "table":
             sys.stdout.write(document_table(Path(argv[1])))
         elif len(argv) == 2 and argv[0] == "cross-check":
@@ -561,7 +525,7 @@ def main(argv: list[str] | None = None) -> int:
                 return 1
         else:
             print("usage: python3 -m mabrik.drive100 deck | post | cross-check RUN_LOG | "
-                  "table RUN_FOLDER | sweep CELL",
+                  "table RUN_FOLDER",
                   file=sys.stderr)
             return 2
     except (BenchError, kitlib.LibertyError, OSError) as error:

@@ -12,27 +12,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from mabrik import cells, gds, kitlib, sizing, study
-from mabrik.sizing import Corner, SizingError, connect
+from mabrik import cells, drive100, gds, sizing, study
+from mabrik.drive100 import BenchError, Pair, Side
+from mabrik.sizing import Corner, SizingError
 from mabrik.study import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "sweep.toml"
 LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
 KIT_LEF = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-KIT_LIB = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SITE_UM = 0.46
 KIT_ROW_UM = 2.72
-
-LOAD_FF = 100
-SLEW_PS = 100                # 20 to 80 percent
-RAMP_NS = SLEW_PS / 0.6 / 1000
-START_NS = 1.0
-HOLD_NS = 4.0                # each input level
 WORKERS = 2
-POWER = {"VGND", "VNB", "VPWR", "VPB"}
 
 # Same settings as the extraction of signoff extract, read from its Tcl.
 EXTRACT = """crashbackups stop
@@ -61,54 +53,14 @@ class SweepError(Exception):
     pass
 
 
-# ---- cell functions --------------------------------------------------------
+# ---- pairs and limits ------------------------------------------------------
 
-@dataclass(frozen=True)
-class Arc:
-    input: str
-    sense: str                               # positive or negative
-    side: tuple[tuple[str, int], ...] = ()   # other inputs and their levels
-
-
-@dataclass(frozen=True)
-class Function:
-    cell: str
-    reference: str
-    output: str
-    arcs: tuple[Arc, ...]
-
-
-def functions(path: Path = BENCH) -> dict[str, Function]:
-    try:
-        entries = tomllib.loads(Path(path).read_text())["cell"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SweepError(f"cannot read the cells of {path}: {error!r}") from None
-    found = {}
-    for entry in entries:
-        try:
-            function = Function(entry["name"], entry["reference"], entry["output"],
-                                tuple(arc_from(a) for a in entry["arcs"]))
-        except (KeyError, TypeError, AttributeError) as error:
-            raise SweepError(f"{path}: a cell entry lacks or garbles {error}") from None
-        if not function.arcs:
-            raise SweepError(f"{path}: {function.cell} has no arcs")
-        for arc in function.arcs:
-            if arc.input == function.output or function.output in dict(arc.side):
-                raise SweepError(f"{path}: {function.cell} drives its output {function.output}")
-        found[function.cell] = function
-    return found
-
-
-def arc_from(entry: dict) -> Arc:
-    sense = entry["sense"]
-    if sense not in ("positive", "negative"):
-        raise TypeError(f"sense {sense!r}")
-    side = entry.get("side", {})
-    if any(level not in (0, 1) or isinstance(level, bool) for level in side.values()):
-        raise TypeError(f"side levels {side}")
-    if entry["input"] in side:
-        raise TypeError(f"input {entry['input']} among its own side levels")
-    return Arc(entry["input"], sense, tuple(sorted(side.items())))
+def pair_of(name: str) -> Pair:
+    """The drive100 pair of an own cell, which states its function and kit cell."""
+    for pair in drive100.PAIRS:
+        if pair.own == name:
+            return pair
+    raise SweepError(f"{name} has no pair in the bench drive100")
 
 
 def limits(cell: str, path: Path = LIMITS) -> dict[str, float]:
@@ -188,145 +140,28 @@ def extract(folder: Path, cell: str) -> Path:
 def kit_sites(cell: str, path: Path = KIT_LEF) -> float:
     """Width of a kit cell in its own sites, from the SIZE of its LEF macro."""
     try:
-        text = Path(path).read_text()
+        width, _ = drive100.macro_size(Path(path).read_text(), cell)
     except OSError as error:
         raise SweepError(f"cannot read {path}: {error.strerror}") from None
-    start = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$", text, re.M)
-    end = start and re.search(rf"^END\s+{re.escape(cell)}\s*$", text[start.end():], re.M)
-    match = end and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+\S+\s*;",
-                              text[start.end():start.end() + end.start()], re.M)
-    if not match:
-        raise SweepError(f"no macro {cell} with a SIZE in {path}")
-    return float(match.group(1)) / KIT_SITE_UM
-
-
-# ---- deck ------------------------------------------------------------------
-
-def deck(netlist: Path, cell: str, function: Function, corner: Corner) -> str:
-    """One instance per arc, each with its own source and 100 fF load."""
-    try:
-        names = sizing.ports(netlist, cell)
-    except SizingError as error:
+    except BenchError as error:
         raise SweepError(str(error)) from None
-    signals = [p for p in names if p not in POWER]
-    if function.output not in signals:
-        raise SweepError(f"{cell} has no output {function.output} (ports {' '.join(names)})")
-    vdd = corner.vdd
-    lines = sizing.header(f"size sweep of {cell} at {corner.name}", netlist, corner, False)
-    lines.append(f"Vhi hi 0 {vdd:g}")
-    fall_at = START_NS + HOLD_NS
-    ramp = (f"pwl(0 0 {START_NS:g}n 0 {START_NS + RAMP_NS:.6g}n {vdd:g} {fall_at:g}n {vdd:g} "
-            f"{fall_at + RAMP_NS:.6g}n 0)")
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    for i, arc in enumerate(function.arcs):
-        nets = {pin: ("hi" if level else "0") for pin, level in arc.side}
-        nets.update({arc.input: f"in{i}", function.output: f"out{i}"})
-        undriven = [p for p in signals if p not in nets]
-        unknown = [p for p in nets if p not in signals]
-        if undriven or unknown:
-            raise SweepError(f"arc {i} of {cell} leaves {' '.join(undriven) or 'nothing'} "
-                             f"undriven and names {' '.join(unknown) or 'nothing'} not a port")
-        trigger = {"rise": "rise", "fall": "fall"} if arc.sense == "positive" else \
-            {"rise": "fall", "fall": "rise"}
-        out = f"v(out{i})"
-        lines += [
-            f"V{i} in{i} 0 {ramp}",
-            f"X{i} {connect(names, nets)} {cell}",
-            f"C{i} out{i} 0 {LOAD_FF}f",
-        ]
-        for edge in ("rise", "fall"):
-            lines.append(f".meas tran {edge}{i} trig v(in{i}) val={half:g} {trigger[edge]}=1 "
-                         f"targ {out} val={half:g} {edge}=1")
-        lines += [
-            f".meas tran slew_rise{i} trig {out} val={low:g} rise=1 targ {out} val={high:g} rise=1",
-            f".meas tran slew_fall{i} trig {out} val={high:g} fall=1 targ {out} val={low:g} fall=1",
-            f".meas tran q{i}_rise integ i(V{i}) from={START_NS - 0.1:g}n to={fall_at - 0.1:g}n",
-            f".meas tran q{i}_fall integ i(V{i}) from={fall_at - 0.1:g}n "
-            f"to={fall_at + HOLD_NS:g}n",
-        ]
-    lines += [f".tran 1p {START_NS + 2 * HOLD_NS:g}n", ".end"]
-    return "\n".join(lines) + "\n"
+    return width / KIT_SITE_UM
 
 
-# ---- figures ---------------------------------------------------------------
+# ---- simulation ------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Figures:
-    rise: float              # ps, output rising, mean over arcs
-    fall: float
-    slew_rise: float         # ps, 20 to 80 percent
-    slew_fall: float
-    pin: str
-    cin: float               # fF, largest pin
-
-    @property
-    def mean(self) -> float:
-        return (self.rise + self.fall) / 2
-
-
-def names(function: Function) -> list[str]:
-    return [f"{kind}{i}" for i in range(len(function.arcs))
-            for kind in ("rise", "fall", "slew_rise", "slew_fall")] + \
-           [f"q{i}_{edge}" for i in range(len(function.arcs)) for edge in ("rise", "fall")]
-
-
-def measures(output: str, wanted: list[str]) -> dict[str, float]:
+def simulate(netlist: Path, pair: Pair, kit: Path, corner: Corner, out: Path) -> tuple[Side, Side]:
+    """The cell beside its kit cell in the drive100 deck of their pair."""
     try:
-        return study.measures(output, wanted)
-    except StudyError as error:
-        raise SweepError(str(error)) from None
-
-
-def capacitances(values: dict[str, float], vdd: float) -> dict[str, float]:
-    """Charge over swing in fF; a source delivers negative current into the pin."""
-    result = {}
-    for name, charge in values.items():
-        sign = -1 if name.endswith("_rise") else 1
-        result[name] = sign * charge / vdd * 1e15
-        if result[name] < 0:
-            raise SweepError(f"{name}: the pin gives back charge ({result[name]:.3f} fF)")
-    return result
-
-
-def pin_capacitances(values: dict[str, float], function: Function,
-                     vdd: float) -> dict[str, float]:
-    """Each pin's charge over swing, edges averaged, the largest of its arcs."""
-    caps = capacitances({k: v for k, v in values.items() if k.startswith("q")}, vdd)
-    result: dict[str, float] = {}
-    for i, arc in enumerate(function.arcs):
-        value = (caps[f"q{i}_rise"] + caps[f"q{i}_fall"]) / 2
-        result[arc.input] = max(value, result.get(arc.input, value))
-    return result
-
-
-def largest(capacitance: dict[str, float]) -> tuple[str, float]:
-    if not capacitance:
-        raise SweepError("no pin capacitances to compare")
-    pin = max(capacitance, key=lambda k: (capacitance[k], k))
-    return pin, capacitance[pin]
-
-
-def figures(output: str, function: Function, vdd: float) -> Figures:
-    values = measures(output, names(function))
-    for name, value in values.items():
-        if not name.startswith("q") and not 0 < value < HOLD_NS * 1e-9:
-            raise SweepError(f"measure {name} = {value} s lies outside its input level")
-    count = len(function.arcs)
-
-    def mean(kind: str) -> float:
-        return sum(values[f"{kind}{i}"] for i in range(count)) / count * 1e12
-
-    pin, cin = largest(pin_capacitances(values, function, vdd))
-    return Figures(mean("rise"), mean("fall"), mean("slew_rise"), mean("slew_fall"), pin, cin)
-
-
-def simulate(netlist: Path, cell: str, function: Function, corner: Corner,
-             out: Path) -> Figures:
-    try:
-        output = study.simulate(out, "sweep", deck(netlist, cell, function, corner))
-    except StudyError as error:
-        raise SweepError(f"{cell} at {corner.name}: {error}") from None
-    return figures(output, function, corner.vdd)
+        ports = tuple(sizing.ports(netlist, pair.own))
+        body = drive100.deck([pair], {pair.own: ports}).split("\n", 1)[1]
+        header = sizing.header(f"size sweep of {pair.own} at {corner.name}", netlist, corner,
+                               False)[:-1]
+        text = "\n".join(header + [f".include {kit.resolve()}", f".param vdd={corner.vdd:g}", body])
+        log = study.simulate(out, "drive100", text)
+        return drive100.sides(log, corner.vdd, pair)
+    except (SizingError, StudyError, BenchError) as error:
+        raise SweepError(f"{pair.own} at {corner.name}: {error}") from None
 
 
 # ---- choice ----------------------------------------------------------------
@@ -336,16 +171,17 @@ class Result:
     label: str
     sizes: dict
     sites: float
-    corners: dict[str, Figures]
+    corners: dict[str, Side]
 
 
 def ratios(own: Result, kit: Result) -> dict[str, tuple[float, float]]:
-    """Delay and input ratios against the kit cell, at each corner."""
+    """Delay and largest-input ratios against the kit cell, at each corner."""
     missing = sorted(set(kit.corners) ^ set(own.corners))
     if missing:
         raise SweepError(f"point {own.label} and the kit cell differ in corners {missing}")
-    return {name: (figures.mean / kit.corners[name].mean, figures.cin / kit.corners[name].cin)
-            for name, figures in own.corners.items()}
+    return {name: (side.delay_ps / kit.corners[name].delay_ps,
+                   side.largest_input[1] / kit.corners[name].largest_input[1])
+            for name, side in own.corners.items()}
 
 
 def best(results: list[Result], kit: Result, input_limit: float) -> Result:
@@ -364,14 +200,17 @@ def best(results: list[Result], kit: Result, input_limit: float) -> Result:
 
 # ---- run -------------------------------------------------------------------
 
-def run(name: str, function: Function, t, corners: list[Corner], out: Path,
-        extracted: Path, workers: int = WORKERS) -> tuple[list[Result], Result]:
+def run(name: str, t, corners: list[Corner], out: Path, extracted: Path,
+        workers: int = WORKERS) -> tuple[list[Result], Result]:
+    """Every point of a cell beside its kit cell; the kit figures come from the
+    chosen point's runs, since every run holds the same kit cell."""
     if not 1 <= workers <= WORKERS:
         raise SweepError(f"{workers} workers; the sweep runs on 1 to {WORKERS}")
-    kit_netlist = extracted / f"{function.reference}.spice"
+    pair = pair_of(name)
+    kit_netlist = extracted / f"{pair.kit}.spice"
     if not kit_netlist.exists():
         raise SweepError(f"no extracted netlist {kit_netlist}; run signoff extract first")
-    kit_width = kit_sites(function.reference)
+    kit_width = kit_sites(pair.kit)
 
     tried = points(name)
     netlists, widths = {}, {}
@@ -380,32 +219,17 @@ def run(name: str, function: Function, t, corners: list[Corner], out: Path,
         widths[point.label] = variant(name, t, point, folder)
         netlists[point.label] = extract(folder, name)
 
-    jobs = [(point.label, name, netlists[point.label], corner) for point in tried
-            for corner in corners]
-    jobs += [("kit", function.reference, kit_netlist, corner) for corner in corners]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {(label, corner.name): pool.submit(simulate, netlist, cell, function, corner,
-                                                     out / name / label / corner.name)
-                   for label, cell, netlist, corner in jobs}
+        futures = {(p.label, c.name): pool.submit(simulate, netlists[p.label], pair, kit_netlist,
+                                                  c, out / name / p.label / c.name)
+                   for p in tried for c in corners}
         done = {key: future.result() for key, future in futures.items()}
 
     results = [Result(p.label, p.sizes, widths[p.label],
-                      {c.name: done[(p.label, c.name)] for c in corners}) for p in tried]
-    kit = Result("kit", {}, kit_width, {c.name: done[("kit", c.name)] for c in corners})
+                      {c.name: done[(p.label, c.name)][0] for c in corners}) for p in tried]
+    kit = Result("kit", {}, kit_width,
+                 {c.name: done[(tried[0].label, c.name)][1] for c in corners})
     return results, kit
-
-
-def liberty(reference: str, output: str, pin: str, path: Path = KIT_LIB) -> dict[str, float]:
-    """The kit's tt Liberty at the sweep's slew and load: delays and slews in ps,
-    the input's capacitance in fF."""
-    try:
-        found = {kind: kitlib.table(path, reference, output, kind).at(SLEW_PS / 1000,
-                                                                      LOAD_FF / 1000) * 1000
-                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        found["capacitance"] = kitlib.capacitance(path, reference, pin) * 1000
-    except kitlib.LibertyError as error:
-        raise SweepError(str(error)) from None
-    return found
 
 
 # ---- report ----------------------------------------------------------------
@@ -422,16 +246,17 @@ def verdict(result: Result, kit: Result, bounds: dict[str, float]) -> tuple[list
     return lines, met
 
 
-def report(function: Function, results: list[Result], kit: Result, corners: list[Corner],
-           bounds: dict[str, float], second: dict[str, float] | None) -> tuple[str, bool]:
+def report(pair: Pair, results: list[Result], kit: Result, corners: list[Corner],
+           bounds: dict[str, float]) -> tuple[str, bool]:
     keys = list(results[0].sizes)
-    lines = [f"{function.cell} against {function.reference}, {LOAD_FF} fF load, "
-             f"{SLEW_PS} ps input slew (20 to 80 percent)",
-             f"  {'point':<7}" + "".join(f"{k:>18}" for k in keys) + f"{'sites':>7}"]
+    fed = " with its output fed back" if pair.fed_back else ""
+    lines = [f"{pair.own} against {pair.kit}{fed}, {drive100.LOAD_FF} fF load, "
+             f"100 ps input slew (20 to 80 percent)",
+             f"  {'point':<7}" + "".join(f"{k:>20}" for k in keys) + f"{'sites':>7}"]
     for result in results:
-        lines.append(f"  {result.label:<7}" + "".join(f"{result.sizes[k]:>18}" for k in keys)
+        lines.append(f"  {result.label:<7}" + "".join(f"{result.sizes[k]:>20}" for k in keys)
                      + f"{result.sites:>7g}")
-    lines.append(f"  {'kit':<7}" + " " * 18 * len(keys) + f"{kit.sites:>7g}  "
+    lines.append(f"  {'kit':<7}" + " " * 20 * len(keys) + f"{kit.sites:>7g}  "
                  f"(kit sites are {KIT_SITE_UM} by {KIT_ROW_UM} um)")
     for corner in corners:
         lines += [f"at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
@@ -440,9 +265,10 @@ def report(function: Function, results: list[Result], kit: Result, corners: list
         for result in results + [kit]:
             f = result.corners[corner.name]
             k = kit.corners[corner.name]
-            lines.append(f"  {result.label:<7}{f.mean:9.1f}{f.rise:9.1f}{f.fall:9.1f}"
-                         f"{f.slew_rise:10.1f}{f.slew_fall:10.1f}{f.cin:8.3f}{f.pin:>5}"
-                         f"{f.mean / k.mean:10.3f}{f.cin / k.cin:9.3f}")
+            pin, cin = f.largest_input
+            lines.append(f"  {result.label:<7}{f.delay_ps:9.1f}{f.rise_ps:9.1f}{f.fall_ps:9.1f}"
+                         f"{f.rise_slew_ps:10.1f}{f.fall_slew_ps:10.1f}{cin:8.3f}{pin:>5}"
+                         f"{f.delay_ps / k.delay_ps:10.3f}{cin / k.largest_input[1]:9.3f}")
 
     chosen = results[0]
     problems, met = verdict(chosen, kit, bounds)
@@ -460,23 +286,4 @@ def report(function: Function, results: list[Result], kit: Result, corners: list
                      f"(delay ratio {worst:.3f} at its slower corner)")
     except SweepError as error:
         lines.append(f"fastest point within the input limit: none, {error}")
-
-    if second is None:
-        lines.append("second source: not run, since it needs the tt corner and a cell "
-                     "with one arc")
-    else:
-        tt = kit.corners.get("tt")
-        if tt is None:
-            raise SweepError("the Liberty comparison needs the tt corner")
-        lines.append(f"second source: {function.reference} at tt against the kit's Liberty "
-                     f"at {SLEW_PS / 1000:g} ns and {LOAD_FF / 1000:g} pF")
-        for label, own, table in (("rise", tt.rise, second["cell_rise"]),
-                                  ("fall", tt.fall, second["cell_fall"]),
-                                  ("slew rise", tt.slew_rise, second["rise_transition"]),
-                                  ("slew fall", tt.slew_fall, second["fall_transition"])):
-            lines.append(f"  {label:<10}{own:8.1f} ps  Liberty {table:7.1f} ps  "
-                         f"({(own - table) / table * 100:+.1f} percent)")
-        table = second["capacitance"]
-        lines.append(f"  {'input':<10}{tt.cin:8.3f} fF  Liberty {table:7.3f} fF  "
-                     f"({(tt.cin - table) / table * 100:+.1f} percent)")
     return "\n".join(lines), met

@@ -281,6 +281,15 @@ def test_cross_check_without_liberty_fails(tmp_path):
 
 # ---- document table --------------------------------------------------------
 
+def test_one_pair_alone():
+    log = (CASES / "drive100" / "four_pairs_tt.out").read_text()
+    own, kit = drive100.sides(log, 1.8, PAIRS["xor2_2"])
+    result = drive100.figures(log, 1.8)
+    assert own.delay_ps == pytest.approx(result["xor2_2_own_ps"])
+    assert own.largest_input == ("B", result["xor2_2_own_cin_b_ff"])
+    assert kit.largest_input == ("A", result["xor2_2_kit_cin_a_ff"])
+
+
 def test_area_from_a_lef_macro():
     lef = "MACRO other\n  SIZE 9 BY 9 ;\nEND other\nMACRO mab_x\n  SIZE 1.380 BY 5.440 ;\nEND mab_x\n"
     assert drive100.area_um2(lef, "mab_x") == pytest.approx(1.38 * 5.44)
@@ -305,17 +314,7 @@ def test_table_without_a_corner_run_fails(tmp_path):
         drive100.document_table(tmp_path, BUILT)
 
 
-# ---- size sweep on the bench -----------------------------------------------
-
-def test_sweep_of_a_cell_with_no_pair_fails(tmp_path):
-    with pytest.raises(drive100.BenchError, match="no pair"):
-        drive100.sweep_cell("mab_tie_1", [], tmp_path, tmp_path)
-
-
-def test_sweep_without_the_kit_netlist_fails(tmp_path):
-    with pytest.raises(drive100.BenchError, match="no extracted netlist"):
-        drive100.sweep_cell("mab_c2_2", [], tmp_path, tmp_path)
-
+# ---- own ports in another order -------------------------------------------
 
 def test_own_ports_in_the_extracted_order():
     ports = ("VGND", "VPWR", "VPB", "VNB", "A", "B", "Q")
@@ -333,3 +332,13 @@ def test_whole_typical_run():
         <= set(result)
     checks = drive100.cross_check(log, KIT_LIBERTY, 1.8)
     assert len(checks) == 39 and not [str(c) for c in checks if c.off]
+
+
+def test_kit_inverter_holds_five_percent_of_its_liberty():
+    # The inverter's unequal edges land within 5 percent of the kit's own
+    # table, which the sweep's runs repeat within 1 percent.
+    log = (CASES / "drive100" / "four_pairs_tt.out").read_text()
+    checks = [c for c in drive100.cross_check(log, KIT_LIBERTY, 1.8, [PAIRS["inv_4"]])
+              if c.kind == "delay"]
+    assert len(checks) == 2
+    assert all(abs(c.measured / c.expected - 1) <= 0.05 for c in checks)

@@ -134,6 +134,17 @@ def test_missing_table_kind_fails():
         kitlib.table(CASES / "liberty" / "small.lib", "garbled_inv", "Y", "cell_fall")
 
 
+def test_pin_capacitance_of_a_liberty_pin():
+    small = CASES / "liberty" / "small.lib"
+    assert kitlib.capacitance(small, "good_inv", "A") == pytest.approx(0.0045)
+    with pytest.raises(kitlib.LibertyError, match="not a number"):
+        kitlib.capacitance(small, "garbled_inv", "A")
+    with pytest.raises(kitlib.LibertyError, match="no pin"):
+        kitlib.capacitance(small, "short_inv", "A")
+    with pytest.raises(kitlib.LibertyError, match="no capacitance"):
+        kitlib.capacitance(small, "good_inv", "Y")
+
+
 def test_unclosed_and_missing_files_fail():
     with pytest.raises(kitlib.LibertyError, match="not closed"):
         kitlib.table(CASES / "liberty" / "unclosed.lib", "open_inv", "Y", "cell_rise")

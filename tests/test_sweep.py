@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sweep.py   size sweep: variants, decks, measures and choice
+# test_sweep.py   size sweep: variants, extraction and choice
 # ----------------------------------------------------------------------------
 
 import re
@@ -9,16 +9,14 @@ from types import SimpleNamespace
 
 import pytest
 
-from mabrik import cells, devices, gds, kitlib, sizing, sweep, template
+from mabrik import cells, devices, drive100, gds, sizing, sweep, template
 from mabrik import layers as L
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases" / "sweep"
 RULES = template.load()
 TT = sizing.Corner("tt", "tt", 1.8, 25)
 SS = sizing.Corner("ss", "ss", 1.6, 100)
-INVERTER = sweep.Function("mab_inv_4", "sky130_fd_sc_hd__inv_4", "Y",
-                          (sweep.Arc("A", "negative"),))
+INVERTER = sweep.pair_of("mab_inv_4")
 
 
 def gates(cell):
@@ -99,32 +97,14 @@ def test_variant_writes_the_cell_under_its_own_name(tmp_path):
         sweep.variant("mab_inv_4", RULES, sweep.Point("2", {}, {"pfet_width": 2694}), tmp_path)
 
 
-# ---- cell functions and limits ---------------------------------------------
+# ---- pairs and limits ------------------------------------------------------
 
-def test_functions_of_the_bench():
-    found = sweep.functions()
-    assert found["mab_inv_4"] == INVERTER
-    assert found["mab_buf_8"].arcs == (sweep.Arc("A", "positive"),)
-    assert found["mab_buf_8"].reference == "sky130_fd_sc_hd__buf_8"
-
-
-def test_side_levels_are_data():
-    function = sweep.functions(CASES / "two_inputs.toml")["mab_xor2_2"]
-    assert function.arcs[1] == sweep.Arc("A", "negative", (("B", 1),))
-    assert len(function.arcs) == 4
-
-
-@pytest.mark.parametrize("case, message", [
-    ("sense_garbled.toml", "non_unate"),
-    ("side_level_garbled.toml", "side levels"),
-    ("output_missing.toml", "output"),
-    ("output_driven.toml", "drives its output Y"),
-    ("syntax_error.toml", "cannot read"),
-    ("absent.toml", "cannot read"),
-])
-def test_garbled_functions_fail(case, message):
-    with pytest.raises(sweep.SweepError, match=message):
-        sweep.functions(CASES / case)
+def test_every_pair_of_the_bench_can_be_swept():
+    for pair in drive100.PAIRS:
+        assert sweep.pair_of(pair.own) is pair
+        assert sweep.points(pair.own)[0].label == "chosen"
+    with pytest.raises(sweep.SweepError, match="mab_tie_1 has no pair"):
+        sweep.pair_of("mab_tie_1")
 
 
 def test_limits_come_from_the_specification():
@@ -134,141 +114,20 @@ def test_limits_come_from_the_specification():
         sweep.limits("mab_nokit_1")
 
 
-def test_kit_widths_from_its_lef():
+def test_kit_widths_from_its_lef(tmp_path):
     assert sweep.kit_sites("sky130_fd_sc_hd__inv_4") == pytest.approx(5)
     assert sweep.kit_sites("sky130_fd_sc_hd__buf_8") == pytest.approx(12)
-    with pytest.raises(sweep.SweepError, match="no macro nokit__inv_4"):
+    with pytest.raises(sweep.SweepError, match="no SIZE of nokit__inv_4"):
         sweep.kit_sites("nokit__inv_4")
     with pytest.raises(sweep.SweepError, match="cannot read"):
-        sweep.kit_sites("sky130_fd_sc_hd__inv_4", CASES / "absent.lef")
-
-
-# ---- deck ------------------------------------------------------------------
-
-def test_inverting_deck_measures_opposite_edges():
-    netlist = ROOT / "tests" / "cases" / "sizing" / "c2_stub.spice"
-    inverter = sweep.Function("mab_c2_2", "nokit", "Q", (sweep.Arc("A", "negative", (("B", 1),)),))
-    deck = sweep.deck(netlist, "mab_c2_2", inverter, TT)
-    assert deck.startswith("* size sweep of mab_c2_2 at tt\n")
-    assert "X0 in0 hi 0 0 vdd vdd out0 mab_c2_2" in deck
-    assert "C0 out0 0 100f" in deck
-    assert ".meas tran rise0 trig v(in0) val=0.9 fall=1 targ v(out0) val=0.9 rise=1" in deck
-    assert ".meas tran fall0 trig v(in0) val=0.9 rise=1 targ v(out0) val=0.9 fall=1" in deck
-    assert ".meas tran slew_fall0 trig v(out0) val=1.44 fall=1 targ v(out0) val=0.36 fall=1" in deck
-
-
-def test_ramp_is_100_ps_from_20_to_80_percent():
-    netlist = ROOT / "tests" / "cases" / "sizing" / "c2_stub.spice"
-    function = sweep.Function("mab_c2_2", "nokit", "Q", (sweep.Arc("A", "positive", (("B", 0),)),))
-    deck = sweep.deck(netlist, "mab_c2_2", function, SS)
-    ramp = re.search(r"^V0 in0 0 pwl\(0 0 (\S+)n 0 (\S+)n 1.6 ", deck, re.M)
-    start, end = float(ramp.group(1)), float(ramp.group(2))
-    assert (end - start) * 0.6 == pytest.approx(0.1, rel=1e-4)
-    assert ".meas tran rise0 trig v(in0) val=0.8 rise=1 targ v(out0) val=0.8 rise=1" in deck
-
-
-def test_every_arc_drives_every_input_in_port_order():
-    function = sweep.functions(CASES / "two_inputs.toml")["mab_xor2_2"]
-    deck = sweep.deck(CASES / "xor_stub.spice", "mab_xor2_2", function, TT)
-    assert "X1 0 vdd vdd 0 hi in1 out1 mab_xor2_2" in deck
-    assert "X2 0 vdd vdd 0 in2 0 out2 mab_xor2_2" in deck
-
-
-def test_undriven_input_fails():
-    function = sweep.functions(CASES / "side_missing.toml")["mab_xor2_2"]
-    with pytest.raises(sweep.SweepError, match="leaves B undriven"):
-        sweep.deck(CASES / "xor_stub.spice", "mab_xor2_2", function, TT)
-
-
-def test_missing_output_or_subcircuit_fails():
-    with pytest.raises(sweep.SweepError, match="no output Y"):
-        sweep.deck(CASES / "xor_stub.spice", "mab_xor2_2",
-                   sweep.Function("mab_xor2_2", "nokit", "Y", (sweep.Arc("A", "negative"),)), TT)
-    with pytest.raises(sweep.SweepError, match="no subcircuit mab_inv_4"):
-        sweep.deck(CASES / "xor_stub.spice", "mab_inv_4", INVERTER, TT)
-
-
-# ---- ngspice output --------------------------------------------------------
-
-def test_figures_of_a_real_run():
-    found = sweep.figures((CASES / "inv_4_tt.out").read_text(), INVERTER, 1.8)
-    assert found.rise == pytest.approx(127.7135)
-    assert found.fall == pytest.approx(127.9691)
-    assert found.slew_rise == pytest.approx(123.5817)
-    assert found.mean == pytest.approx((127.7135 + 127.9691) / 2)
-    # 20.2 fC each way over 1.8 V
-    assert found.cin == pytest.approx((2.01976e-14 + 2.01989e-14) / 2 / 1.8 * 1e15)
-    assert found.pin == "A"
-
-
-@pytest.mark.parametrize("case, message", [
-    ("truncated.out", "missing measures"),
-    ("garbled.out", "not a number"),
-    ("failed.out", "failed measure"),
-])
-def test_bad_output_fails(case, message):
-    with pytest.raises(sweep.SweepError, match=message):
-        sweep.figures((CASES / case).read_text(), INVERTER, 1.8)
-
-
-def test_empty_output_fails():
-    with pytest.raises(sweep.SweepError, match="missing measures"):
-        sweep.figures("", INVERTER, 1.8)
-
-
-def printed(**values):
-    base = {"rise0": 1e-10, "fall0": 1e-10, "slew_rise0": 1e-10, "slew_fall0": 1e-10,
-            "q0_rise": -1.8e-14, "q0_fall": 1.8e-14}
-    base.update(values)
-    return "\n".join(f"{name} = {value}" for name, value in base.items())
-
-
-def test_delay_just_past_its_input_level_fails():
-    assert sweep.figures(printed(rise0=3.999e-9), INVERTER, 1.8).rise == pytest.approx(3999)
-    with pytest.raises(sweep.SweepError, match="outside its input level"):
-        sweep.figures(printed(rise0=4.001e-9), INVERTER, 1.8)
-    with pytest.raises(sweep.SweepError, match="outside its input level"):
-        sweep.figures(printed(slew_fall0=-1e-12), INVERTER, 1.8)
-
-
-def test_charge_of_the_wrong_sign_fails():
-    with pytest.raises(sweep.SweepError, match="gives back charge"):
-        sweep.figures(printed(q0_rise=1.8e-14), INVERTER, 1.8)
-
-
-# ---- largest pin -----------------------------------------------------------
-
-@pytest.mark.parametrize("caps, expected", [
-    ({"A": 4.1, "B": 4.6}, ("B", 4.6)),
-    ({"B": 4.6, "A": 4.1}, ("B", 4.6)),
-])
-def test_largest_pin_in_both_orders(caps, expected):
-    assert sweep.largest(caps) == expected
-
-
-def test_no_pins_fail():
-    with pytest.raises(sweep.SweepError, match="no pin capacitances"):
-        sweep.largest({})
-
-
-@pytest.mark.parametrize("charges, expected", [
-    ((1.8e-14, 3.6e-14), 20.0),
-    ((3.6e-14, 1.8e-14), 20.0),
-])
-def test_pin_takes_its_largest_arc_in_both_orders(charges, expected):
-    function = sweep.functions(CASES / "two_inputs.toml")["mab_xor2_2"]
-    values = {}
-    for i, charge in enumerate(charges + (9e-15, 9e-15)):
-        values[f"q{i}_rise"], values[f"q{i}_fall"] = -charge, charge
-    caps = sweep.pin_capacitances(values, function, 1.8)
-    assert caps == pytest.approx({"A": expected, "B": 5.0})
+        sweep.kit_sites("sky130_fd_sc_hd__inv_4", tmp_path / "absent.lef")
 
 
 # ---- choice ----------------------------------------------------------------
 
 def result(label, mean_tt, cin, sites=3, mean_ss=None):
     def at(mean):
-        return sweep.Figures(mean, mean, 100.0, 100.0, "A", cin)
+        return drive100.Side(mean, mean, 100.0, 100.0, {"A": cin}, 1.0)
     return sweep.Result(label, {}, sites, {"tt": at(mean_tt), "ss": at(mean_ss or mean_tt)})
 
 
@@ -319,18 +178,17 @@ def test_input_just_past_its_limit():
 def test_report_names_the_chosen_and_the_fastest_point():
     chosen = sweep.Result("chosen", {"fingers": 2}, 3, result("", 90.0, 10.0).corners)
     other = sweep.Result("1", {"fingers": 3}, 4, result("", 80.0, 12.0).corners)
-    text, met = sweep.report(INVERTER, [chosen, other], KIT, [TT, SS], BOUNDS, None)
+    text, met = sweep.report(INVERTER, [chosen, other], KIT, [TT, SS], BOUNDS)
     assert met
     assert "chosen point: delay ratio 0.900 at tt (limit 1, stretch 0.8), input limit 1.25: met" \
         in text
     assert "fastest point within the input limit: 1 (delay ratio 0.800" in text
-    assert "second source: not run" in text
 
 
 def test_stretch_just_past_its_goal_is_printed_but_passes():
-    text, met = sweep.report(INVERTER, [result("chosen", 80.01, 10.0)], KIT, [TT, SS], BOUNDS, None)
+    text, met = sweep.report(INVERTER, [result("chosen", 80.01, 10.0)], KIT, [TT, SS], BOUNDS)
     assert met and "stretch goal missed by 0.000" in text
-    text, met = sweep.report(INVERTER, [result("chosen", 79.99, 10.0)], KIT, [TT, SS], BOUNDS, None)
+    text, met = sweep.report(INVERTER, [result("chosen", 79.99, 10.0)], KIT, [TT, SS], BOUNDS)
     assert met and "stretch goal" not in text
 
 
@@ -340,28 +198,7 @@ def test_corners_must_agree():
         sweep.ratios(own, KIT)
 
 
-# ---- kit Liberty -----------------------------------------------------------
-
-def test_pin_capacitance_of_a_liberty_pin():
-    small = ROOT / "tests" / "cases" / "liberty" / "small.lib"
-    assert kitlib.capacitance(small, "good_inv", "A") == pytest.approx(0.0045)
-    with pytest.raises(kitlib.LibertyError, match="not a number"):
-        kitlib.capacitance(small, "garbled_inv", "A")
-    with pytest.raises(kitlib.LibertyError, match="no pin"):
-        kitlib.capacitance(small, "short_inv", "A")
-    with pytest.raises(kitlib.LibertyError, match="no capacitance"):
-        kitlib.capacitance(small, "good_inv", "Y")
-
-
-def test_kit_liberty_at_the_sweep_point():
-    found = sweep.liberty("sky130_fd_sc_hd__inv_4", "Y", "A")
-    assert found["cell_rise"] == pytest.approx(243.3, abs=0.5)
-    assert found["capacitance"] == pytest.approx(9.004)
-    with pytest.raises(sweep.SweepError, match="no cell"):
-        sweep.liberty("nokit__inv_4", "Y", "A")
-
-
-# ---- extraction and the second source --------------------------------------
+# ---- extraction and simulation --------------------------------------------
 
 @pytest.fixture(scope="module")
 def extracted():
@@ -413,12 +250,22 @@ def test_extraction_without_layout_fails(tmp_path):
         sweep.extract(tmp_path, "mab_inv_4")
 
 
-def test_kit_inverter_against_its_liberty(extracted, tmp_path):
-    # The kit cell's unequal edges must land on the right sides of its own
-    # table, so a swapped edge or a factor of 2 in the deck would be caught.
-    found = sweep.simulate(extracted / "sky130_fd_sc_hd__inv_4.spice", "sky130_fd_sc_hd__inv_4",
-                           INVERTER, TT, tmp_path)
-    table = sweep.liberty("sky130_fd_sc_hd__inv_4", "Y", "A")
-    assert found.rise == pytest.approx(table["cell_rise"], rel=0.05)
-    assert found.fall == pytest.approx(table["cell_fall"], rel=0.05)
-    assert found.cin == pytest.approx(table["capacitance"], rel=0.10)
+def test_chosen_point_simulates_as_the_bench(extracted, tmp_path):
+    # The sweep's run of the chosen mab_inv_4 must give the figures of the
+    # bench's own run on the netlist that signoff extract wrote.
+    sweep.variant("mab_inv_4", RULES, sweep.Point("chosen", {}, {}), tmp_path)
+    own, kit = sweep.simulate(sweep.extract(tmp_path, "mab_inv_4"), INVERTER,
+                              extracted / "sky130_fd_sc_hd__inv_4.spice", TT, tmp_path / "tt")
+    log = (ROOT / "tests" / "cases" / "drive100" / "four_pairs_tt.out").read_text()
+    bench = drive100.figures(log, 1.8)
+    assert own.rise_ps == pytest.approx(bench["inv_4_own_rise_ps"], rel=0.01)
+    assert own.fall_ps == pytest.approx(bench["inv_4_own_fall_ps"], rel=0.01)
+    assert own.input_ff["A"] == pytest.approx(bench["inv_4_own_cin_a_ff"], rel=0.01)
+    assert kit.rise_ps == pytest.approx(bench["inv_4_kit_rise_ps"], rel=0.01)
+    assert kit.fall_ps == pytest.approx(bench["inv_4_kit_fall_ps"], rel=0.01)
+    assert kit.input_ff["A"] == pytest.approx(bench["inv_4_kit_cin_a_ff"], rel=0.01)
+
+
+def test_simulation_without_its_netlist_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="mab_inv_4 at tt"):
+        sweep.simulate(tmp_path / "absent.spice", INVERTER, tmp_path / "kit.spice", TT, tmp_path)

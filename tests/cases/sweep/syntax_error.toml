@@ -1,2 +1,0 @@
-[[cell]
-name = "mab_inv_4"
