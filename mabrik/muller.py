@@ -6,7 +6,8 @@ from __future__ import annotations
 
 from mabrik import layers as L
 from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
-                            gate_pin, half, label_y, licon_column, npc_band, track_from)
+                            gate_pin, half, label_y, licon_column, npc_band, track_from,
+                            trimmed)
 from mabrik.geometry import Cell
 from mabrik.template import Template
 
@@ -57,8 +58,12 @@ class Core:
         self.stack_p_top = p_bottom + stack_pfet_width
         self.stack_n_last = self.stack_n_top - rules.licon_diff_end
         self.stack_p_last = self.stack_p_top - rules.licon_diff_end
-        if self.stack_n_top > n_top or self.stack_p_top > p_top:
-            raise ValueError(f"{name}: the input stacks are wider than the template's diffusion")
+        for kind, width, full in (("stack nfet", stack_nfet_width, n_top - n_bottom),
+                                  ("stack pfet", stack_pfet_width, p_top - p_bottom)):
+            try:
+                trimmed(t, width, full, kind)
+            except ValueError as error:
+                raise ValueError(f"{name}: {error}") from None
         self.keeper_n_top = n_bottom + keeper["nfet_width"]
         self.keeper_p_top = p_bottom + keeper["pfet_width"]
 

@@ -36,5 +36,14 @@ def test_c2r_stack_override_changes_the_stacks():
 
 @pytest.mark.parametrize("name", NAMES)
 def test_stacks_wider_than_the_diffusion(name):
-    with pytest.raises(ValueError, match=f"{name}: the input stacks are wider"):
+    with pytest.raises(ValueError, match=f"{name}: stack pfet width .* lies outside"):
         cells.build(name, RULES, stack_pfet_width=RULES.pfet_width + 5)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_stacks_under_the_least_width_or_off_grid(name):
+    least = RULES.devices.min_width
+    with pytest.raises(ValueError, match=f"{name}: stack nfet width {least - 5} nm lies outside"):
+        cells.build(name, RULES, stack_nfet_width=least - 5)
+    with pytest.raises(ValueError, match=f"{name}: stack nfet width 702 nm is off"):
+        cells.build(name, RULES, stack_nfet_width=702)
