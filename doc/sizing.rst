@@ -32,7 +32,7 @@ The keeper has the least width that the lvt model accepts and the longest gate t
 1.2 Sweep
 ---------
 
-The sizes were chosen on the bench ``drive100`` (Delay at 100 fF), because the C-element must be judged against a sky130_fd_sc_hd__maj3_2 with X tied back to C, which only that bench forms. ``python3 -m mabrik.drive100 sweep mab_c2_2``, the last step of ``make sweep``, builds every point of ``SIZES`` and ``SWEEP``, extracts it as in section 2.2, and runs the C-element pair of the bench on it with the kit cell that ``signoff extract`` wrote. The points and their results at both corners are given below, from ``make sweep`` on commit ace4d64. Every point is 9 sites wide.
+The sweep is run as section 2.2 describes for every swept cell, against a sky130_fd_sc_hd__maj3_2 with X tied back to C. The points and their results at both corners are given below, from ``make sweep`` on commit f63914d. Every point is 9 sites wide.
 
 The columns give the stack widths, the finger counts of the output nfet and pfet, the delays at tt, and the delay and input ratios to the fed-back maj3_2 at both corners.
 
@@ -117,7 +117,7 @@ pull-up, gate A             ``sky130_fd_pr__pfet_01v8``      2        3.365     
 
 Every point is built under the cell's own name in a folder of its own, and Magic extracts it with the settings of ``signoff extract`` (LVS netlist, no resistance, every coupling capacitance kept). A unit test requires the netlist of the chosen point to equal the one that ``signoff extract`` writes, device by device and capacitance by capacitance. The kit cell is extracted by ``signoff extract`` itself.
 
-Each netlist drives 100 fF from an ideal source whose ramp takes 100 ps from 20 to 80 percent of the supply. Delays are taken at 50 percent, and the mean delay is the mean of rise and fall over every switching arc. Slews are taken from 20 to 80 percent. The input capacitance is the charge drawn from the source over a whole edge divided by the supply, averaged over the rising and falling edge. Where a cell has several inputs, its largest pin counts. The arcs of each cell, with the level of every other input, are stated in ``benches/sweep.toml``. The same deck is run at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), with up to two simulations at a time.
+Each netlist is run in the deck of its pair in the bench ``drive100``, beside the kit cell, so the edges, the 100 fF load, the 100 ps ramp and the measures are those of the bench (Delay at 100 fF, section 1). The same deck is run at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), with up to two simulations at a time. A unit test requires the sweep's run of the chosen mab_inv_4 to give the figures of the bench's recorded run within 1 percent.
 
 The specification limits below apply at both corners.
 
@@ -145,7 +145,7 @@ chosen  2        1.005    3.365     3      7.51
 kit     4        0.65     1.00 hvt  5      6.26
 ======  =======  =======  ========  =====  ==========
 
-The results at tt are given below. They were printed by ``make sweep`` on commit ace4d64, as were all figures of sections 2 to 4.
+The results at tt are given below. They were printed by ``make sweep`` on commit f63914d, as were all figures of sections 2 to 4.
 
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
@@ -175,7 +175,7 @@ chosen    166.5      155.3      177.6      157.4           174.4           11.08
 5         197.5      181.2      213.8      196.0           222.3           8.95      0.784        0.952
 6         178.9      181.9      175.9      196.4           173.5           9.55      0.710        1.017
 7         149.6      138.6      160.5      134.1           151.7           13.37     0.594        1.423
-8         171.3      155.8      186.7      159.4           186.2           11.20     0.680        1.192
+8         171.3      155.8      186.7      159.4           186.2           11.20     0.680        1.193
 kit       252.0      327.1      176.9      373.8           169.7           9.39      1.000        1.000
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 
@@ -189,21 +189,7 @@ A third full finger (point 2) would save 27 ps at tt but raise the input ratio t
 2.4 Cross-check against the kit's Liberty
 -----------------------------------------
 
-The deck's delays were compared once with the kit's own characterisation. sky130_fd_sc_hd__inv_4 at tt is compared below with the kit's tt Liberty at 0.1 ns and 0.1 pF, which is the same point because the kit's slews are also taken from 20 to 80 percent.
-
-==================  ============  ============  ==========
-Figure              Sweep         Liberty       Difference
-==================  ============  ============  ==========
-rise delay          245.8 ps      243.3 ps      +1.0 %
-fall delay          126.1 ps      130.9 ps      -3.7 %
-rise slew           273.1 ps      271.6 ps      +0.6 %
-fall slew           110.6 ps      123.6 ps      -10.6 %
-input capacitance   9.600 fF      9.004 fF      +6.6 %
-==================  ============  ============  ==========
-
-The unequal edges land on the right sides within 4 percent, so a swapped edge or a factor of 2 in the deck would be caught. A unit test repeats the comparison within 5 percent for the delays and 10 percent for the input capacitance. The fall slew and the input capacitance differ by more than the delays, and the reason was not found. The input charge does not depend on the load, because it is integrated over the whole edge.
-
-The ratios of sections 2 to 4 are the sweep's own figures. The locked rows are judged by the bench ``drive100`` (Delay at 100 fF), which averages a pin's capacitance over all of its switching edges where the sweep takes the largest arc of the pin. The two agree for the single-input cells.
+The deck's figures for the kit cells are compared with the kit's Liberty in every run of ``make check`` (Delay at 100 fF, section 3). For sky130_fd_sc_hd__inv_4 at tt the rise and fall delays read 245.8 ps and 126.1 ps against 243.3 ps and 130.9 ps, and the input capacitance 9.60 fF against 9.00 fF. The unequal edges land on the right sides within 4 percent, so a swapped edge or a factor of 2 in the deck would be caught, and a unit test holds the two inverter delays within 5 percent.
 
 3. mab_buf_8
 ============
@@ -253,8 +239,8 @@ Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (
 chosen    133.7      127.6      139.8      66.9            64.8            8.56      0.721        1.166
 1         154.6      148.8      160.5      69.8            67.8            5.70      0.833        0.777
 2         155.6      148.8      162.4      87.1            84.4            5.70      0.839        0.777
-3         159.2      153.9      164.5      62.1            60.1            5.70      0.858        0.776
-4         165.0      160.1      169.8      57.6            55.5            5.70      0.889        0.776
+3         159.2      153.9      164.5      62.1            60.1            5.70      0.858        0.777
+4         165.0      160.1      169.8      57.6            55.5            5.70      0.889        0.777
 5         122.8      116.0      129.5      65.8            63.6            11.28     0.662        1.535
 6         122.3      116.2      128.5      55.7            54.0            11.27     0.659        1.535
 7         178.9      174.0      183.7      74.7            72.2            4.08      0.964        0.556
@@ -278,7 +264,7 @@ chosen    178.5      173.7      183.3      88.0            94.8            8.46 
 7         242.5      242.3      242.7      101.9           103.6           4.03      0.944        0.561
 8         182.8      178.8      186.9      88.9            95.2            7.93      0.712        1.103
 9         180.1      177.2      183.1      77.1            81.0            8.45      0.701        1.176
-kit       256.9      258.6      255.1      198.0           103.2           7.19      1.000        1.000
+kit       256.9      258.6      255.1      197.9           103.2           7.19      1.000        1.000
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 
 3.3 Choice
@@ -320,42 +306,42 @@ The sweep is run as described in section 2.2, against sky130_fd_sc_hd__xor2_2, o
 Point   NAND2 Wn (um)   NAND2 Wp (um)   OAI21 Wn (um)  OAI21 Wp (um)  Out fingers  Sites
 ======  ==============  ==============  =============  =============  ===========  =====
 chosen  1.005           1.5             1.005          3.365          2            11
-2       1.005           1.5             1.005          3.365          3            13
-3       1.005           1.0             1.005          3.365          2            11
-4       1.005           2.0             1.005          3.365          2            11
-5       1.005           1.5             1.005          2.5            2            11
-6       0.75            1.5             0.75           3.365          2            11
-7       1.005           1.0             1.005          2.5            2            11
+1       1.005           1.5             1.005          3.365          3            13
+2       1.005           1.0             1.005          3.365          2            11
+3       1.005           2.0             1.005          3.365          2            11
+4       1.005           1.5             1.005          2.5            2            11
+5       0.75            1.5             0.75           3.365          2            11
+6       1.005           1.0             1.005          2.5            2            11
 kit                                                                                13
 ======  ==============  ==============  =============  =============  ===========  =====
 
-The results at both corners are given below. The input capacitance is that of the largest pin, taken at its largest arc.
+The results at both corners are given below. The input capacitance is that of the larger pin.
 
 ========  ======  =========  =========  =========  ========  ===========  ===========
 Point     Corner  Mean (ps)  Rise (ps)  Fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  ======  =========  =========  =========  ========  ===========  ===========
-chosen    tt      228.2      233.5      222.9      9.11      0.380        0.964
-2         tt      221.4      228.6      214.1      9.11      0.368        0.964
-3         tt      234.0      246.3      221.6      8.58      0.389        0.907
-4         tt      225.6      226.9      224.2      9.64      0.375        1.020
-5         tt      231.9      223.8      240.0      8.12      0.386        0.859
-6         tt      242.7      258.8      226.6      8.49      0.404        0.898
-7         tt      236.9      235.0      238.7      7.58      0.394        0.803
-kit       tt      601.2      867.0      335.4      9.45      1.000        1.000
-chosen    ss      321.6      328.0      315.1      8.99      0.364        0.971
-2         ss      313.7      326.4      301.0      8.99      0.355        0.971
-3         ss      329.6      346.0      313.2      8.46      0.373        0.914
-4         ss      318.1      319.2      317.0      9.52      0.360        1.028
-5         ss      325.6      312.9      338.3      8.01      0.369        0.865
-6         ss      347.6      373.7      321.5      8.39      0.393        0.906
-7         ss      332.5      328.5      336.4      7.48      0.376        0.808
-kit       ss      883.4      1253.3     513.5      9.26      1.000        1.000
+chosen    tt      228.0      233.3      222.8      8.35      0.379        0.903
+1         tt      221.2      228.5      214.0      8.35      0.368        0.903
+2         tt      233.8      246.1      221.5      7.79      0.389        0.843
+3         tt      225.4      226.7      224.1      8.90      0.375        0.963
+4         tt      231.7      223.6      239.9      7.40      0.385        0.801
+5         tt      242.6      258.7      226.5      7.79      0.403        0.843
+6         tt      236.7      234.8      238.6      6.85      0.393        0.741
+kit       tt      601.7      868.0      335.5      9.24      1.000        1.000
+chosen    ss      321.3      327.7      314.9      8.26      0.363        0.913
+1         ss      313.4      326.1      300.8      8.26      0.354        0.913
+2         ss      329.3      345.7      313.0      7.71      0.372        0.852
+3         ss      317.8      318.8      316.8      8.81      0.359        0.974
+4         ss      325.3      312.5      338.1      7.32      0.367        0.810
+5         ss      347.3      373.3      321.3      7.72      0.392        0.853
+6         ss      332.2      328.1      336.2      6.77      0.375        0.749
+kit       ss      885.2      1255.3     515.1      9.05      1.000        1.000
 ========  ======  =========  =========  =========  ========  ===========  ===========
 
 4.3 Choice
 ----------
 
-The output stage sets most of the delay, so the sizes of the two gates move the mean delay by no more than 6 percent. A third output finger (point 2) is 3 percent faster for two more sites and was not taken. Narrower gate pfets (point 7) cut the input capacitance by 17 percent for 4 percent of speed, which is the choice to take if a later cell needs a lighter merger input. The chosen point is 0.38 times the kit cell's delay at tt and 0.36 at ss, inside the stretch goal of 0.6, with an input ratio under 1.0.
+The output stage sets most of the delay, so the sizes of the two gates move the mean delay by no more than 7 percent. A third output finger (point 1) is 3 percent faster for two more sites and was not taken. Narrower gate pfets (point 6) cut the input capacitance by 18 percent for 4 percent of speed, which is the choice to take if a later cell needs a lighter merger input. The chosen point is 0.38 times the kit cell's delay at tt and 0.36 at ss, inside the stretch goal of 0.6, with an input ratio under 1.0.
 
 The kit's xor2_2 rises slowly (867 ps at tt) because its output gate pulls X up through two series levels of 1 um ``sky130_fd_pr__pfet_01v8_hvt`` devices, as its extracted netlist shows, where the own cell drives X from an inverter.
 
