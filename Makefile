@@ -6,14 +6,36 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 CONFIG  := signoff/mabrik.toml
+CELLS   := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
+KIT     := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__xor2_2 \
+           sky130_fd_sc_hd__maj3_2
+TYPICAL := $(BUILD)/liberty/mabrik__tt_025C_1v80.lib
 
-.PHONY: all views decks check test signoff cross-check study sizing sweep clean
+.PHONY: all layout extract liberty verilog datasheets views decks check test signoff \
+        cross-check study sizing sweep clean
 
 # ---- views -----------------------------------------------------------------
 
-all: $(BUILD)/.installed
+all: layout liberty verilog datasheets
+
+layout: $(BUILD)/.installed
 	@start=$$(date +%s); $(PYTHON) -m mabrik build --out $(BUILD) && \
 	  echo "phase views $$(( $$(date +%s) - start )) s"
+
+# The kit cells serve the cross-checks of the characteriser and the sweep.
+extract: layout
+	@start=$$(date +%s); $(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT) >/dev/null && \
+	  echo "phase extraction $$(( $$(date +%s) - start )) s"
+
+liberty: extract
+	@start=$$(date +%s); $(PYTHON) -m mabrik.characterize --out $(BUILD)/liberty && \
+	  echo "phase characterisation $$(( $$(date +%s) - start )) s"
+
+verilog: liberty
+	$(PYTHON) -m mabrik.verilog --liberty $(TYPICAL) --out $(BUILD)/verilog
+
+datasheets: liberty
+	$(PYTHON) -m mabrik.datasheet --liberty-dir $(BUILD)/liberty --out $(BUILD)/datasheets
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -23,6 +45,10 @@ $(BUILD)/.installed: pyproject.toml
 # compare them with the ones just built.
 views: all
 	cp $(BUILD)/lef/*.lef views/lef/
+	mkdir -p views/liberty views/verilog doc/datasheets
+	cp $(BUILD)/liberty/*.lib views/liberty/
+	cp $(BUILD)/verilog/*.v views/verilog/
+	cp $(BUILD)/datasheets/*.rst $(BUILD)/datasheets/*.svg doc/datasheets/
 
 # The drive100 deck is generated, so that its edges and measures follow the
 # same table as the script that reads them.
@@ -49,14 +75,11 @@ cross-check: $(BUILD)/signoff/mabrik/spec/drive100/tt/run.log
 study: $(BUILD)/.installed
 	$(PYTHON) -m mabrik study --out $(BUILD)/study
 
-sizing: all
-	$(SIGNOFF) extract $(CONFIG) mab_c2_2 mab_c2r_2
+sizing: extract
 	$(PYTHON) -m mabrik keeper --cell mab_c2_2 --out $(BUILD)/sizing/mab_c2_2
 	$(PYTHON) -m mabrik keeper --cell mab_c2r_2 --out $(BUILD)/sizing/mab_c2r_2
 
-sweep: all
-	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 \
-	  sky130_fd_sc_hd__xor2_2 sky130_fd_sc_hd__maj3_2
+sweep: extract
 	$(PYTHON) -m mabrik sweep --out $(BUILD)/sweep
 
 clean:

@@ -1,0 +1,679 @@
+# ----------------------------------------------------------------------------
+# characterize.py   ngspice characterisation of the library
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from mabrik import function as functions
+from mabrik.function import Function
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
+CONFIG = ROOT / "signoff" / "mabrik.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# ---- method ----------------------------------------------------------------
+
+SLEW_FIRST_NS = 0.01
+SLEW_LAST_NS = 1.5
+LOAD_FIRST_PF = 0.0005
+GRID = 7
+DELAY_PCT = 50
+SLEW_LOW_PCT = 20
+SLEW_HIGH_PCT = 80
+SLEW_DERATE = 1.0
+PIN_SLEW_NS = 0.1             # input edge of the pin capacitance decks
+PIN_LOAD_PF = 0.01
+START_NS = 1.0
+WINDOW_NS = 12.0              # one input edge and the output's settling
+PRESET_NS = 3.0               # each vector that sets a state before the measured edges
+SETTLED = 0.02                # share of the swing left at the end of a window
+STEP_PS = 2
+MAX_STEP_PS = 5
+DECK_LIMIT = 49
+STILL_NS = 1000               # transient of the leakage cross-check
+SUPPLY_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: str
+
+
+def corners(path: Path = LIMITS) -> list[Corner]:
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c["lib"][0])
+                for c in entries]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError,
+            ValueError) as error:
+        raise CharacterizeError(f"cannot read the corners of {path}: {error!r}") from None
+
+
+def library_cells(path: Path = CONFIG) -> list[str]:
+    try:
+        return list(tomllib.loads(Path(path).read_text())["library"]["cells"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CharacterizeError(f"cannot read the cells of {path}: {error!r}") from None
+
+
+def slews() -> list[float]:
+    ratio = SLEW_LAST_NS / SLEW_FIRST_NS
+    return [float(f"{SLEW_FIRST_NS * ratio ** (k / (GRID - 1)):.7g}") for k in range(GRID)]
+
+
+def loads(max_capacitance: float) -> list[float]:
+    if max_capacitance <= LOAD_FIRST_PF:
+        raise CharacterizeError(f"max_capacitance {max_capacitance} pF is not above "
+                                f"the first load {LOAD_FIRST_PF} pF")
+    ratio = max_capacitance / LOAD_FIRST_PF
+    return [float(f"{LOAD_FIRST_PF * ratio ** (k / (GRID - 1)):.7g}") for k in range(GRID)]
+
+
+def checked_load(load: float, max_capacitance: float) -> float:
+    if load > max_capacitance * (1 + 1e-9):
+        raise CharacterizeError(f"load {load} pF is past max_capacitance {max_capacitance} pF")
+    return load
+
+
+# ---- netlists --------------------------------------------------------------
+
+def ports(netlist: Path, cell: str) -> list[str]:
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise CharacterizeError(f"no netlist for {cell} ({netlist}): {error.strerror}; "
+                                f"run signoff extract first") from None
+    joined = re.sub(r"\n\s*\+", " ", text)
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.M | re.I)
+    if not match:
+        raise CharacterizeError(f"{netlist} has no subcircuit {cell}")
+    return [p for p in match.group(1).split() if "=" not in p]
+
+
+# ---- instances -------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Probe:
+    """One instance: a state reached through presets, then one pin rising
+    and falling, with a load on every output."""
+    cell: str
+    pin: str | None
+    vectors: tuple[tuple[tuple[str, int], ...], ...]   # presets, the last is the base
+    slew: float                                         # ns, 20 to 80 percent
+    load: float                                         # pF
+    output: str | None = None
+    sense: str | None = None
+    key: tuple = ()
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    corner: Corner
+    kind: str                                 # table, pins, leakage or still
+    probes: tuple[Probe, ...]
+    netlists: tuple[tuple[str, str], ...]     # cell, path
+    states: tuple = ()                        # leakage: (cell, levels, state, outputs)
+    devices: int = 1                          # devices of each instance
+
+    @property
+    def cost(self) -> float:
+        """Rough run time, for packing the longest decks first."""
+        return max(len(self.probes), len(self.states)) * self.devices * \
+            (self.stop_ns if self.probes else 1)
+
+    @property
+    def presets(self) -> int:
+        return max((len(p.vectors) - 1 for p in self.probes), default=0)
+
+    @property
+    def edge_ns(self) -> float:
+        return START_NS + self.presets * PRESET_NS
+
+    @property
+    def stop_ns(self) -> float:
+        return self.edge_ns + 2 * WINDOW_NS
+
+
+def ramp(slew: float) -> float:
+    """Full swing of a straight ramp whose 20 to 80 percent time is slew."""
+    return slew * SLEW_DERATE / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100)
+
+
+def waveform(steps: list[tuple[float, int]], vdd: float, full: float) -> str:
+    points = [f"0 {steps[0][1] * vdd:g}"]
+    level = steps[0][1]
+    for at, new in steps[1:]:
+        if new == level:
+            continue
+        points.append(f"{at:.6g}n {level * vdd:g}")
+        points.append(f"{at + full:.6g}n {new * vdd:g}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pin_steps(deck: Deck, probe: Probe, pin: str) -> list[tuple[float, int]]:
+    vectors = [dict(v) for v in probe.vectors]
+    lead = deck.presets - (len(vectors) - 1)
+    steps = [(0.0, vectors[0][pin])]
+    for index, vector in enumerate(vectors[1:], start=1):
+        steps.append((START_NS + (lead + index - 1) * PRESET_NS, vector[pin]))
+    if pin == probe.pin:
+        base = vectors[-1][pin]
+        if base != 0:
+            raise CharacterizeError(f"{probe.cell}: pin {pin} must start low in its base vector")
+        steps.append((deck.edge_ns, 1))
+        steps.append((deck.edge_ns + WINDOW_NS, 0))
+    return steps
+
+
+def instance(deck: Deck, index: int, probe: Probe, cell_ports: list[str], outputs: list[str]) -> list[str]:
+    vdd = deck.corner.vdd
+    nets, lines = [], [f"* {probe.cell} {probe.pin or ''} {dict(probe.vectors[-1])} "
+                        f"{probe.slew:g} ns {probe.load:g} pF"]
+    inputs = list(dict(probe.vectors[0]))
+    for port in cell_ports:
+        if port in SUPPLY_PINS:
+            nets.append(f"vp{index}" if SUPPLY_PINS[port] == "supply" else "0")
+        elif port in inputs:
+            nets.append(f"i{index}_{port}")
+        elif port in outputs:
+            nets.append(f"o{index}_{port}")
+        else:
+            raise CharacterizeError(f"{probe.cell}: port {port} is neither a supply nor a pin "
+                                    f"of its function source")
+    lines.append(f"Vp{index} vp{index} 0 {vdd:g}")
+    full = ramp(probe.slew)
+    for pin in inputs:
+        lines.append(f"Vi{index}_{pin} i{index}_{pin} 0 {waveform(pin_steps(deck, probe, pin), vdd, full)}")
+    lines.append(f"X{index} {' '.join(nets)} {probe.cell}")
+    for output in outputs:
+        lines.append(f"C{index}_{output} o{index}_{output} 0 {probe.load:g}p")
+    return lines
+
+
+def measures(deck: Deck, index: int, probe: Probe) -> dict[str, str]:
+    vdd, edge, window = deck.corner.vdd, deck.edge_ns, WINDOW_NS
+    middle, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
+    pin = f"v(i{index}_{probe.pin})"
+    result = {
+        f"qi_r{index}": f"integ i(vi{index}_{probe.pin}) from={edge}n to={edge + window}n",
+        f"qi_f{index}": f"integ i(vi{index}_{probe.pin}) from={edge + window}n to={edge + 2 * window}n",
+    }
+    if deck.kind != "table":
+        return result
+    out = f"v(o{index}_{probe.output})"
+    first, second = ("rise", "fall") if probe.sense == "positive_unate" else ("fall", "rise")
+    for tag, trigger, target, start in (("r", "rise", first, edge), ("f", "fall", second, edge + window)):
+        begin, end = (low, high) if target == "rise" else (high, low)
+        result[f"d_{tag}{index}"] = (f"trig {pin} val={middle:g} {trigger}=1 td={start}n "
+                                     f"targ {out} val={middle:g} {target}=1 td={start}n")
+        result[f"s_{tag}{index}"] = (f"trig {out} val={begin:g} {target}=1 td={start}n "
+                                     f"targ {out} val={end:g} {target}=1 td={start}n")
+        result[f"q_{tag}{index}"] = f"integ i(vp{index}) from={start}n to={start + window}n"
+        result[f"v_{tag}{index}"] = f"find {out} at={start + window - 0.05}n"
+    for tag, at in (("0", edge), ("1", edge + window), ("2", edge + 2 * window)):
+        result[f"l_{tag}{index}"] = f"find i(vp{index}) at={at - 0.05}n"
+    return result
+
+
+def header(deck: Deck) -> list[str]:
+    corner = deck.corner
+    lines = [f"* characterisation deck {deck.name}", f".lib {MODELS} {corner.process}",
+             f".temp {corner.temp:g}", ".option klu"]
+    lines += [f".include {path}" for _, path in deck.netlists]
+    return lines
+
+
+def transient_deck(deck: Deck, outputs_of: dict[str, list[str]],
+                   ports_of: dict[str, list[str]]) -> tuple[str, list[str]]:
+    lines, names = header(deck), []
+    for index, probe in enumerate(deck.probes):
+        lines += instance(deck, index, probe, ports_of[probe.cell], outputs_of[probe.cell])
+        for name, text in measures(deck, index, probe).items():
+            lines.append(f".meas tran {name} {text}")
+            names.append(name)
+    lines += [f".tran {STEP_PS}p {deck.stop_ns:g}n 0 {MAX_STEP_PS}p", ".end", ""]
+    return "\n".join(lines), names
+
+
+def leakage_deck(deck: Deck, outputs_of: dict[str, list[str]],
+                 ports_of: dict[str, list[str]], average_ns: float | None = None
+                 ) -> tuple[str, list[str]]:
+    """All still states of the deck's cells, solved in one operating point;
+    a held state is steered by a nodeset on its output. With average_ns, a
+    transient of that length instead, whose second half is averaged."""
+    vdd = deck.corner.vdd
+    lines, names, nodesets, printed = header(deck), [], [], []
+    for index, (cell, levels, state, expected) in enumerate(deck.states):
+        nets = []
+        for port in ports_of[cell]:
+            if port in SUPPLY_PINS:
+                nets.append(f"vp{index}" if SUPPLY_PINS[port] == "supply" else "0")
+            elif port in dict(levels):
+                nets.append(f"i{index}_{port}")
+            elif port in outputs_of[cell]:
+                nets.append(f"o{index}_{port}")
+            else:
+                raise CharacterizeError(f"{cell}: port {port} is not in its function source")
+        lines.append(f"Vp{index} vp{index} 0 {vdd:g}")
+        for pin, level in levels:
+            lines.append(f"Vi{index}_{pin} i{index}_{pin} 0 {level * vdd:g}")
+        lines.append(f"X{index} {' '.join(nets)} {cell}")
+        printed.append(f"i(vp{index})")
+        names.append(f"i(vp{index})")
+        for output, level in expected:
+            printed.append(f"v(o{index}_{output})")
+            names.append(f"v(o{index}_{output})")
+            if state is not None:
+                nodesets.append(f"v(o{index}_{output})={level * vdd:g}")
+    if nodesets:
+        lines.append(".nodeset " + " ".join(nodesets))
+    if average_ns is not None:
+        lines += [f".meas tran avg_{n.replace('(', '_').rstrip(')')} avg {n} "
+                  f"from={average_ns / 2:g}n to={average_ns:g}n" for n in printed]
+        lines += [f".tran {average_ns / 1000:g}n {average_ns:g}n", ".end", ""]
+        return "\n".join(lines), [f"avg_{n.replace('(', '_').rstrip(')')}" for n in printed]
+    lines += [".control", "set numdgt=12", "op"]
+    lines += [f"print {name}" for name in printed]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+# ---- runs ------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|failed!",
+                   re.I | re.M)
+VALUE = re.compile(r"^\s*([\w().#]+)\s*=\s*(\S+)", re.M)
+
+
+def parsed(output: str, names: list[str], where: str) -> dict[str, float]:
+    found = ERROR.search(output)
+    if found:
+        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
+        raise CharacterizeError(f"{where}: ngspice reported: {line.strip()}")
+    values = {}
+    for name, text in VALUE.findall(output):
+        key = name.lower()
+        if key in values:
+            continue
+        try:
+            values[key] = float(text)
+        except ValueError:
+            if key in (n.lower() for n in names):
+                raise CharacterizeError(f"{where}: {name} is not a number: {text!r}") from None
+    missing = [n for n in names if n.lower() not in values]
+    if missing:
+        raise CharacterizeError(f"{where}: ngspice printed no {', '.join(missing[:3])}"
+                                + (f" and {len(missing) - 3} more" if len(missing) > 3 else ""))
+    return {n: values[n.lower()] for n in names}
+
+
+def run(deck: Deck, folder: str, outputs_of: dict[str, list[str]],
+        ports_of: dict[str, list[str]]) -> dict[str, float]:
+    path = Path(folder) / deck.corner.name / deck.name
+    path.mkdir(parents=True, exist_ok=True)
+    if deck.kind == "leakage":
+        text, names = leakage_deck(deck, outputs_of, ports_of)
+    elif deck.kind == "still":
+        text, names = leakage_deck(deck, outputs_of, ports_of, STILL_NS)
+    else:
+        text, names = transient_deck(deck, outputs_of, ports_of)
+    (path / "deck.sp").write_text(text)
+    (path / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True,
+                                text=True, env=environment)
+    except OSError as error:
+        raise CharacterizeError(f"ngspice did not run: {error}") from None
+    output = result.stdout + result.stderr
+    (path / "deck.out").write_text(output)
+    if result.returncode != 0:
+        raise CharacterizeError(f"{path}: ngspice exited with {result.returncode}")
+    return parsed(output, names, str(path / "deck.out"))
+
+
+# ---- decks of a cell ---------------------------------------------------------
+
+def side_vectors(fn: Function, pin: str, side: dict[str, int]) -> list[tuple[tuple[tuple[str, int], ...], int | None]]:
+    """Preset routes to the base vector (pin low, side levels), one for each
+    state that the base can hold."""
+    base = {**side, pin: 0}
+    base = {n: base[n] for n in fn.inputs}
+    if not fn.sequential:
+        return [((tuple(base.items()),), None)]
+    routes = []
+    for state in (0, 1):
+        if fn.next(base, state) == state:
+            routes.append((tuple(tuple(v.items()) for v in fn.path(base, state)), state))
+    return routes
+
+
+def devices(netlist: str) -> int:
+    try:
+        return max(1, sum(1 for line in Path(netlist).read_text().splitlines()
+                          if line[:1].upper() in ("X", "M")))
+    except OSError:
+        return 1
+
+
+def table_decks(fn: Function, corner: Corner, netlist: str) -> list[Deck]:
+    decks = []
+    for arc in fn.arcs():
+        grid_loads = loads(fn.max_capacitance[arc.output])
+        for number, side in enumerate(arc.sides):
+            (vectors, _), = side_vectors(fn, arc.pin, dict(side))
+            probes = tuple(Probe(fn.cell, arc.pin, vectors, s, checked_load(c, grid_loads[-1]),
+                                 arc.output, arc.sense, (i, j))
+                           for i, s in enumerate(slews()) for j, c in enumerate(grid_loads))
+            tag = arc.sense.split("_")[0]
+            decks.append(Deck(f"{fn.cell}.{arc.pin}.{arc.output}.{tag}.{number}", corner,
+                              "table", probes, ((fn.cell, netlist),), (), devices(netlist)))
+    return decks
+
+
+def pin_decks(fn: Function, corner: Corner, netlist: str) -> list[Deck]:
+    probes = []
+    for pin in fn.inputs:
+        others = [n for n in fn.inputs if n != pin]
+        for values in _product(len(others)):
+            side = dict(zip(others, values))
+            for vectors, state in side_vectors(fn, pin, side):
+                probes.append(Probe(fn.cell, pin, vectors, PIN_SLEW_NS, PIN_LOAD_PF,
+                                    key=(pin, tuple(side.items()), state)))
+    if not probes:
+        return []
+    chunks = [probes[k:k + DECK_LIMIT] for k in range(0, len(probes), DECK_LIMIT)]
+    return [Deck(f"{fn.cell}.pins.{n}", corner, "pins", tuple(c), ((fn.cell, netlist),), (),
+                 devices(netlist)) for n, c in enumerate(chunks)]
+
+
+def _product(count: int) -> list[tuple[int, ...]]:
+    return [tuple((k >> b) & 1 for b in reversed(range(count))) for k in range(2 ** count)]
+
+
+def leakage_decks(fns: list[Function], corner: Corner, netlists: dict[str, str]) -> list[Deck]:
+    states = []
+    for fn in fns:
+        for levels, state in fn.states():
+            expected = tuple((o, fn.output(o, levels, state)) for o in fn.outputs)
+            states.append((fn.cell, tuple(levels.items()), state, expected))
+    chunks = [states[k:k + DECK_LIMIT] for k in range(0, len(states), DECK_LIMIT)]
+    return [Deck(f"leakage.{n}", corner, "leakage", (),
+                 tuple((c, netlists[c]) for c in sorted({s[0] for s in chunk})), tuple(chunk))
+            for n, chunk in enumerate(chunks)]
+
+
+# ---- figures ---------------------------------------------------------------
+
+@dataclass
+class Arcs:
+    delay: dict[str, list[list[float]]]        # cell_rise cell_fall rise_transition fall_transition
+    power: dict[str, list[list[float]]]        # rise_power fall_power
+    slews: list[float]
+    loads: list[float]
+
+
+@dataclass
+class Figures:
+    cell: str
+    corner: Corner
+    arcs: dict[tuple, Arcs] = field(default_factory=dict)     # (pin, output, sense) -> tables
+    capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> rise, fall
+    leakage: list[tuple[str, float]] = field(default_factory=list)              # when, nW
+
+
+def worst(values: dict, largest: bool = True):
+    """The key and value of the largest (or least) value; ties keep the first key."""
+    if not values:
+        raise CharacterizeError("no values to pick the worst of")
+    pick = max if largest else min
+    key = pick(values, key=lambda k: values[k])
+    return key, values[key]
+
+
+def table_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple[int, int], dict[str, float]]:
+    """Delays and slews in ns and internal energies in pJ of each probe."""
+    vdd, window = deck.corner.vdd, WINDOW_NS * 1e-9
+    points = {}
+    for index, probe in enumerate(deck.probes):
+        get = lambda name: measured[f"{name}{index}"]
+        rising_first = probe.sense == "positive_unate"
+        levels = (1.0, 0.0) if rising_first else (0.0, 1.0)
+        for tag, level in zip(("r", "f"), levels):
+            if abs(get(f"v_{tag}") - level * vdd) > SETTLED * vdd:
+                raise CharacterizeError(f"{deck.name}: probe {index} has not settled "
+                                        f"{WINDOW_NS} ns after its edge")
+        figures = {}
+        for tag, leak_before, leak_after, output_rises in (("r", "l_0", "l_1", rising_first),
+                                                            ("f", "l_1", "l_2", not rising_first)):
+            leak = -(get(leak_before) + get(leak_after)) / 2 * vdd * window
+            energy = -get(f"q_{tag}") * vdd - leak
+            if output_rises:
+                energy -= probe.load * 1e-12 * vdd ** 2
+            edge = "rise" if output_rises else "fall"
+            figures[f"cell_{edge}"] = get(f"d_{tag}") * 1e9
+            figures[f"{edge}_transition"] = get(f"s_{tag}") * 1e9
+            figures[f"{edge}_power"] = energy * 1e12
+            figures[f"{edge}_supply"] = -get(f"q_{tag}") * vdd * 1e12
+        # a slow input into a light load can cross the middle after the output
+        for name, value in figures.items():
+            least = -probe.slew if name.startswith("cell_") else 0
+            if name.startswith(("cell_", "rise_t", "fall_t")) and not least < value < WINDOW_NS:
+                raise CharacterizeError(f"{deck.name}: probe {index} {name} is {value} ns")
+        points[probe.key] = figures
+    return points
+
+
+def pin_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple, tuple[float, float]]:
+    """Rise and fall capacitance in pF of each probe: input charge over swing."""
+    vdd, result = deck.corner.vdd, {}
+    for index, probe in enumerate(deck.probes):
+        rise = -measured[f"qi_r{index}"] / vdd * 1e12
+        fall = measured[f"qi_f{index}"] / vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise CharacterizeError(f"{deck.name}: probe {index} has an input charge of "
+                                    f"{rise:.4g} and {fall:.4g} pF x V")
+        result[probe.key] = (rise, fall)
+    return result
+
+
+def leakage_figures(deck: Deck, measured: dict[str, float]) -> list[tuple[str, tuple, int | None, float]]:
+    vdd, result = deck.corner.vdd, []
+    for index, (cell, levels, state, expected) in enumerate(deck.states):
+        for output, level in expected:
+            seen = measured[f"v(o{index}_{output})"]
+            if abs(seen - level * vdd) > 0.1 * vdd:
+                raise CharacterizeError(f"{deck.name}: {cell} {output} settles at {seen:.3f} V "
+                                        f"in state {dict(levels)}, {state}, not at {level}")
+        current = -measured[f"i(vp{index})"]
+        result.append((cell, levels, state, current * vdd * 1e9))
+    return result
+
+
+def slowest(by_side: dict[int, dict[tuple[int, int], dict[str, float]]]) -> dict[str, list[list[float]]]:
+    """Tables of an arc whose when allows several side states: at each point
+    and edge, the slowest state's delay with its own slew and energy."""
+    tables = {name: [[0.0] * GRID for _ in range(GRID)]
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                           "rise_power", "fall_power")}
+    for i in range(GRID):
+        for j in range(GRID):
+            for edge in ("rise", "fall"):
+                number, delay = worst({n: points[(i, j)][f"cell_{edge}"]
+                                       for n, points in by_side.items()})
+                chosen = by_side[number][(i, j)]
+                tables[f"cell_{edge}"][i][j] = delay
+                tables[f"{edge}_transition"][i][j] = chosen[f"{edge}_transition"]
+                tables[f"{edge}_power"][i][j] = chosen[f"{edge}_power"]
+    return tables
+
+
+def collect(fns: dict[str, Function], corner: Corner, decks: list[Deck],
+            results: dict[str, dict[str, float]]) -> dict[str, Figures]:
+    figures = {c: Figures(c, corner) for c in fns}
+    sides: dict[tuple, dict[int, dict]] = {}
+    pins: dict[str, dict[str, dict]] = {}
+    for deck in decks:
+        measured = results[deck.name]
+        if deck.kind == "table":
+            probe = deck.probes[0]
+            number = int(deck.name.rsplit(".", 1)[1])
+            sides.setdefault((probe.cell, probe.pin, probe.output, probe.sense), {})[number] = \
+                table_figures(deck, measured)
+        elif deck.kind == "pins":
+            for key, value in pin_figures(deck, measured).items():
+                pins.setdefault(deck.probes[0].cell, {}).setdefault(key[0], {})[key] = value
+        else:
+            for cell, levels, state, power in leakage_figures(deck, measured):
+                figures[cell].leakage.append((fns[cell].when(dict(levels), state), power))
+    for (cell, pin, output, sense), by_side in sides.items():
+        tables = slowest(by_side)
+        figures[cell].arcs[(pin, output, sense)] = Arcs(
+            {k: v for k, v in tables.items() if not k.endswith("power")},
+            {k: v for k, v in tables.items() if k.endswith("power")}, slews(),
+            loads(fns[cell].max_capacitance[output]))
+    for cell, by_pin in pins.items():
+        for pin, by_key in by_pin.items():
+            _, rise = worst({k: v[0] for k, v in by_key.items()})
+            _, fall = worst({k: v[1] for k, v in by_key.items()})
+            figures[cell].capacitance[pin] = (rise, fall)
+    for cell, fn in fns.items():
+        missing = [p for p in fn.inputs if p not in figures[cell].capacitance]
+        if missing or len(figures[cell].leakage) != len(fn.states()):
+            raise CharacterizeError(f"{cell} at {corner.name}: figures missing "
+                                    f"({', '.join(missing) or 'leakage'})")
+    return figures
+
+
+# ---- executors -------------------------------------------------------------
+
+def executor(scheduler: str | None, workers: int) -> Executor:
+    if scheduler:
+        try:
+            from distributed import Client
+        except ImportError:
+            raise CharacterizeError("a scheduler was named but dask.distributed is not installed") from None
+        return Client(scheduler).get_executor()
+    return ProcessPoolExecutor(max_workers=workers)
+
+
+def progress(total: int):
+    if sys.stderr.isatty():
+        try:
+            from tqdm import tqdm
+        except ImportError:
+            return None
+        return tqdm(total=total, unit="deck", file=sys.stderr)
+    return None
+
+
+def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
+                 extracted: Path = EXTRACTED, workers: int = 2, scheduler: str | None = None,
+                 pool: Executor | None = None, fns: dict[str, Function] | None = None
+                 ) -> dict[str, dict[str, Figures]]:
+    fns = fns or {c: functions.load(c) for c in cells}
+    netlists = {c: str((extracted / f"{c}.spice").resolve()) for c in cells}
+    ports_of = {c: ports(Path(netlists[c]), c) for c in cells}
+    outputs_of = {c: fns[c].outputs for c in cells}
+    for cell in cells:
+        named = set(ports_of[cell]) - set(SUPPLY_PINS)
+        if named != set(fns[cell].pins):
+            raise CharacterizeError(f"{cell}: netlist ports {sorted(named)} are not the pins "
+                                    f"{sorted(fns[cell].pins)} of its function source")
+    decks: list[Deck] = []
+    for corner in corner_list:
+        for cell in cells:
+            fn = fns[cell]
+            if fn.inputs and not fn.sequential:
+                decks += table_decks(fn, corner, netlists[cell])
+            decks += pin_decks(fn, corner, netlists[cell])
+        decks += leakage_decks([fns[c] for c in cells], corner, netlists)
+    decks.sort(key=lambda d: -d.cost)
+
+    own = pool is None
+    pool = pool or executor(scheduler, workers)
+    results: dict[tuple[str, str], dict[str, float]] = {}
+    bar = progress(len(decks))
+    begun = time.monotonic()
+    try:
+        futures = {pool.submit(run, d, str(folder), outputs_of, ports_of): d for d in decks}
+        for done in as_completed(futures):
+            deck = futures[done]
+            results[(deck.corner.name, deck.name)] = done.result()
+            if bar is not None:
+                bar.update(1)
+            else:
+                print(f"deck {deck.corner.name}/{deck.name} done at "
+                      f"{time.monotonic() - begun:.0f} s", flush=True)
+    finally:
+        if bar is not None:
+            bar.close()
+        if own:
+            pool.shutdown(cancel_futures=True)
+    return {corner.name: collect(fns, corner, [d for d in decks if d.corner == corner],
+                                 {d.name: results[(corner.name, d.name)]
+                                  for d in decks if d.corner == corner})
+            for corner in corner_list}
+
+
+# ---- command ---------------------------------------------------------------
+
+def main(argv: list[str] | None = None) -> int:
+    from mabrik import liberty
+
+    parser = argparse.ArgumentParser(prog="python3 -m mabrik.characterize")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the library")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "liberty")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterize")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--scheduler", help="address of a Dask distributed scheduler")
+    arguments = parser.parse_args(argv)
+    cells = arguments.cells or library_cells()
+    corner_list = corners()
+    try:
+        begun = time.monotonic()
+        figures = characterize(cells, corner_list, arguments.runs, arguments.extracted,
+                               arguments.workers, arguments.scheduler)
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        for corner in corner_list:
+            text = liberty.library(corner, [figures[corner.name][c] for c in cells],
+                                   {c: functions.load(c) for c in cells})
+            path = arguments.out / Path(corner.lib).name
+            path.write_text(text)
+            print(f"wrote {path}")
+        print(f"characterised {len(cells)} cells at {len(corner_list)} corners "
+              f"in {time.monotonic() - begun:.0f} s")
+    except (CharacterizeError, functions.FunctionError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
