@@ -633,8 +633,10 @@ def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
     finally:
         if bar is not None:
             bar.close()
-        if own:
+        if own and isinstance(pool, ProcessPoolExecutor):
             pool.shutdown(cancel_futures=True)
+        elif own:
+            pool.shutdown()
     return {corner.name: collect(fns, corner, [d for d in decks if d.corner == corner],
                                  {d.name: results[(corner.name, d.name)]
                                   for d in decks if d.corner == corner})
