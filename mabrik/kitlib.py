@@ -37,12 +37,12 @@ class Table:
 
 # ---- groups ----------------------------------------------------------------
 
-def groups(text: str, kind: str, name: str | None, where: str,
-           first: bool = False) -> list[str]:
-    """Bodies of every group KIND (NAME) { ... } at any depth in text, or of the first."""
+def labelled(text: str, kind: str, name: str | None, where: str,
+             first: bool = False) -> list[tuple[str, str]]:
+    """(label, body) of every group KIND (LABEL) { ... } at any depth in text, or of the first."""
     label = r'[^)]*' if name is None else r'\s*"?' + re.escape(name) + r'"?\s*'
-    bodies = []
-    for match in re.finditer(r"\b" + re.escape(kind) + r"\s*\(" + label + r"\)\s*\{", text):
+    found = []
+    for match in re.finditer(r"\b" + re.escape(kind) + r"\s*\((" + label + r")\)\s*\{", text):
         depth, start = 1, match.end()
         for position in range(start, len(text)):
             if text[position] == "{":
@@ -50,13 +50,30 @@ def groups(text: str, kind: str, name: str | None, where: str,
             elif text[position] == "}":
                 depth -= 1
                 if depth == 0:
-                    bodies.append(text[start:position])
+                    found.append((match.group(1).strip(), text[start:position]))
                     break
         else:
             raise LibertyError(f"{kind} ({name or ''}) in {where} is not closed")
         if first:
             break
-    return bodies
+    return found
+
+
+def groups(text: str, kind: str, name: str | None, where: str,
+           first: bool = False) -> list[str]:
+    """Bodies of every group KIND (NAME) { ... } at any depth in text, or of the first."""
+    return [body for _, body in labelled(text, kind, name, where, first)]
+
+
+def named(text: str, kind: str, where: str) -> dict[str, str]:
+    """Bodies of the groups KIND ("name") { ... } in text by name; a name given twice is an error."""
+    found = {}
+    for label, body in labelled(text, kind, None, where):
+        name = label.strip('"').strip()
+        if name in found:
+            raise LibertyError(f"{kind} {name} is given twice in {where}")
+        found[name] = body
+    return found
 
 
 def group(text: str, kind: str, name: str | None, where: str) -> str:
@@ -135,19 +152,24 @@ def table(path: str | Path, cell: str, pin: str, kind: str, related: str | None 
     where = f"{path.name}:{cell}/{pin}/{kind}"
     pin_body = timing(group(group(text, "cell", cell, path.name), "pin", pin, where),
                       related, sense, where)
-    named = re.search(re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', pin_body)
-    if named is None:
+    return lookup(text, pin_body, kind, where)
+
+
+def lookup(text: str, body: str, kind: str, where: str) -> Table:
+    """The table KIND in body (a pin or timing group), on its template in the library text."""
+    header = re.search(r"\b" + re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', body)
+    if header is None:
         raise LibertyError(f"no {kind} in {where}")
-    template = named.group(1)
-    variables = group(text, "lu_table_template", template, path.name)
+    template = header.group(1)
+    variables = group(text, "lu_table_template", template, where)
     order = re.findall(r'variable_[12]\s*:\s*"?(\w+)"?', variables)
     if order != ["input_net_transition", "total_output_net_capacitance"]:
-        raise LibertyError(f"template {template} in {path.name} has variables {order}")
+        raise LibertyError(f"{where}: template {template} has variables {order}")
 
-    body = group(pin_body, kind, None, where)
-    slews = numbers(body, "index_1", where)[0]
-    loads = numbers(body, "index_2", where)[0]
-    values = numbers(body, "values", where)
+    inner = group(body, kind, None, where)
+    slews = numbers(inner, "index_1", where)[0]
+    loads = numbers(inner, "index_2", where)[0]
+    values = numbers(inner, "values", where)
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise LibertyError(f"{where}: values are not {len(slews)} by {len(loads)}")
     if slews != sorted(slews) or loads != sorted(loads) or len(slews) < 2 or len(loads) < 2:

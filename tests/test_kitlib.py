@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# test_kitlib.py   named groups and timing tables of the Liberty reader
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from mabrik import kitlib
+
+SMALL = Path(__file__).resolve().parent / "cases" / "liberty" / "small.lib"
+
+
+def test_named_groups_by_name():
+    cells = kitlib.named(kitlib.read(SMALL), "cell", SMALL.name)
+    assert list(cells) == ["good_inv", "garbled_inv", "short_inv", "swapped_inv", "two_arc_xor"]
+    pins = kitlib.named(cells["good_inv"], "pin", "good_inv")
+    assert list(pins) == ["A", "Y"]
+    assert kitlib.attribute(pins["A"], "direction") == "input"
+
+
+def test_name_given_twice_fails():
+    text = 'cell (a) { pin ("A") { } pin (A) { } }'
+    with pytest.raises(kitlib.LibertyError, match="pin A is given twice"):
+        kitlib.named(text, "pin", "a")
+
+
+def test_labels_keep_every_argument():
+    text = 'statetable ("A B", "IQ") { table : "L L : - : L"; }'
+    assert kitlib.labelled(text, "statetable", None, "c2") == [('"A B", "IQ"', ' table : "L L : - : L"; ')]
+
+
+def test_lookup_of_each_timing_group():
+    text = kitlib.read(SMALL)
+    pin = kitlib.named(kitlib.named(text, "cell", SMALL.name)["two_arc_xor"], "pin", "x")["X"]
+    found = [kitlib.lookup(text, body, "cell_rise", "two_arc_xor/X").at(0.1, 0.01)
+             for body in kitlib.groups(pin, "timing", None, "two_arc_xor/X")]
+    assert found == pytest.approx([0.11, 0.12, 0.13, 0.14])
+    assert kitlib.table(SMALL, "two_arc_xor", "X", "cell_rise", "A", "negative_unate").at(0.1, 0.01) \
+        == pytest.approx(found[1])
+
+
+def test_lookup_of_missing_kind_fails():
+    text = kitlib.read(SMALL)
+    pin = kitlib.named(kitlib.named(text, "cell", SMALL.name)["good_inv"], "pin", "x")["Y"]
+    with pytest.raises(kitlib.LibertyError, match="no fall_transition in good_inv/Y"):
+        kitlib.lookup(text, pin, "fall_transition", "good_inv/Y")
