@@ -8,6 +8,7 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 from mabrik import function, kitlib
@@ -43,14 +44,14 @@ class Library:
             return cls(liberty.name, kitlib.read(liberty))
         return cls("Liberty text", liberty)
 
+    @cached_property
     def cells(self) -> dict[str, str]:
         return kitlib.named(self.text, "cell", self.name)
 
     def cell(self, name: str) -> str:
-        cells = self.cells()
-        if name not in cells:
+        if name not in self.cells:
             raise VerilogError(f"{name} is not in {self.name}")
-        return cells[name]
+        return self.cells[name]
 
     def check_units(self) -> None:
         flat, previous = kitlib.group(self.text, "library", None, self.name), None
@@ -328,7 +329,7 @@ def main(argv: list[str] | None = None) -> int:
     # every model is made before the first file is written
     try:
         library = Library.load(Path(args.liberty))
-        names = args.cells or list(library.cells())
+        names = args.cells or list(library.cells)
         texts = {name: model(name, library, function.load(name)) for name in names}
     except (VerilogError, kitlib.LibertyError, function.FunctionError) as error:
         print(f"mabrik.verilog: {error}", file=sys.stderr)
