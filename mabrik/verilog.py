@@ -37,11 +37,11 @@ class Library:
 
     @classmethod
     def load(cls, liberty: str | Path | Library) -> Library:
-        """A Library, a path (Path) or Liberty text (str)."""
+        """A Library, Liberty text, or the path of a Liberty file (text holds a brace)."""
         if isinstance(liberty, Library):
             return liberty
-        if isinstance(liberty, Path):
-            return cls(liberty.name, kitlib.read(liberty))
+        if isinstance(liberty, Path) or "{" not in liberty:
+            return cls(Path(liberty).name, kitlib.read(Path(liberty)))
         return cls("Liberty text", liberty)
 
     @cached_property
