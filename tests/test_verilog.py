@@ -198,3 +198,32 @@ def test_icarus_takes_each_path_delay(written, tmp_path):
              ("A", "B", "rise"), ("B", "~A", "fall"), ("A", "~B", "rise"), ("B", "A", "fall"),
              ("B", "A", "rise")]
     assert times[1:] == [10000 * (k + 1) + delay[edge] for k, edge in enumerate(edges)]
+
+
+# ---- committed views -------------------------------------------------------
+
+VIEWS = CASES.parent.parent / "views"
+TYPICAL = VIEWS / "liberty" / "mabrik__tt_025C_1v80.lib"
+
+
+@pytest.mark.parametrize("cell, count", [("mab_inv_4", 1), ("mab_buf_8", 1), ("mab_xor2_2", 4)])
+def test_committed_models_hold_the_committed_tables(cell, count):
+    text = (VIEWS / "verilog" / f"{cell}.v").read_text()
+    found = paths(text)
+    assert len(found) == count
+    for path in found:
+        sense = {"+": "positive_unate", "-": "negative_unate"}[path["sense"]]
+        for edge in ("rise", "fall"):
+            table = kitlib.table(TYPICAL, cell, path["output"], f"cell_{edge}", path["related"],
+                                 sense)
+            assert abs(float(path[edge]) - table.at(0.1, 0.01)) <= 1e-6
+
+
+def test_committed_liberty_functions_are_the_function_sources():
+    text = kitlib.read(TYPICAL)
+    for cell in ("mab_inv_4", "mab_buf_8", "mab_xor2_2", "mab_c2_2", "mab_c2r_2", "mab_tie_1"):
+        source = function.load(cell)
+        body = kitlib.group(text, "cell", cell, str(TYPICAL))
+        for pin, expected in source.functions.items():
+            written = kitlib.attribute(kitlib.group(body, "pin", pin, cell), "function")
+            assert function.same_function(written, expected), (cell, pin)
