@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
@@ -135,22 +136,31 @@ def table(path: str | Path, cell: str, pin: str, kind: str, related: str | None 
     where = f"{path.name}:{cell}/{pin}/{kind}"
     pin_body = timing(group(group(text, "cell", cell, path.name), "pin", pin, where),
                       related, sense, where)
-    named = re.search(re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', pin_body)
+    return table_in(text, pin_body, kind, where, path.name)
+
+
+def table_in(text: str, body: str, kind: str, where: str, source: str) -> Table:
+    """The first table KIND of a group body (a timing or an internal_power group)
+    of the Liberty text, whose templates it looks up."""
+    named = re.search(r"\b" + re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', body)
     if named is None:
         raise LibertyError(f"no {kind} in {where}")
     template = named.group(1)
-    variables = group(text, "lu_table_template", template, path.name)
+    variables = group(text, "lu_table_template", template, source)
     order = re.findall(r'variable_[12]\s*:\s*"?(\w+)"?', variables)
     if order != ["input_net_transition", "total_output_net_capacitance"]:
-        raise LibertyError(f"template {template} in {path.name} has variables {order}")
+        raise LibertyError(f"template {template} in {source} has variables {order}")
 
-    body = group(pin_body, kind, None, where)
+    body = group(body, kind, None, where)
     slews = numbers(body, "index_1", where)[0]
     loads = numbers(body, "index_2", where)[0]
     values = numbers(body, "values", where)
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise LibertyError(f"{where}: values are not {len(slews)} by {len(loads)}")
-    if slews != sorted(slews) or loads != sorted(loads) or len(slews) < 2 or len(loads) < 2:
+    if not all(math.isfinite(v) for row in values + [slews, loads] for v in row):
+        raise LibertyError(f"{where}: holds a value that is not finite")
+    if len(slews) < 2 or len(loads) < 2 or any(b <= a for axis in (slews, loads)
+                                                for a, b in zip(axis, axis[1:])):
         raise LibertyError(f"{where}: indices are not increasing")
     return Table(slews, loads, values)
 
