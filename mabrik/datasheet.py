@@ -291,7 +291,6 @@ def figures(arc: Arc, at: Corner, cell: str, load: float) -> list:
 
 @dataclass(frozen=True)
 class Device:
-    name: str
     kind: str
     width: int          # nm
     length: int         # nm
@@ -319,8 +318,7 @@ def schematic(cell: str) -> tuple[str, list[str], list[Device]]:
         else:
             lines.append(line)
     starts = [i for i, line in enumerate(lines)
-              if line.split()[:2] == [".SUBCKT", cell] or line.lower().split()[:2] ==
-              [".subckt", cell.lower()]]
+              if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(starts) != 1:
         raise DatasheetError(f"{path.name} holds {len(starts)} subcircuits {cell}")
     ports = lines[starts[0]].split()[2:]
@@ -346,7 +344,7 @@ def schematic(cell: str) -> tuple[str, list[str], list[Device]]:
         except ValueError:
             raise DatasheetError(f"{path.name}: {words[0]} has a size that is not a number") \
                 from None
-        devices.append(Device(words[0], model[len(KIT_DEVICE):], width, length, count))
+        devices.append(Device(model[len(KIT_DEVICE):], width, length, count))
     else:
         raise DatasheetError(f"{path.name}: subcircuit {cell} has no .ENDS")
     return banner.group(1).strip(), ports, devices
@@ -512,6 +510,13 @@ def describe_function(source: function.Function) -> list[str]:
 
 
 def describe_pins(source: function.Function, views: list[View]) -> list[str]:
+    power = views[0].power_pins
+    if not source.pins:
+        if not power:
+            return ["The Liberty gives the cell no pins.\n"]
+        return ["The cell has power pins only, which are listed below with their pg_type.\n",
+                grid(["Pin", "Type"], [[name, kind] for name, kind in power.items()])]
+
     corners = " and ".join(v.corner.title for v in views)
     parts = [f"The pins are listed below. Capacitances are read from the Liberty files at "
              f"{corners}, and each power pin is given with its pg_type.\n"]
@@ -520,7 +525,7 @@ def describe_pins(source: function.Function, views: list[View]) -> list[str]:
         pins = [v.pins[name] for v in views]
         rows.append([name, direction] + [fixed(p.capacitance, 5) for p in pins]
                     + [source.functions.get(name, "-"), fixed(pins[0].max_capacitance, 3)])
-    for name, kind in views[0].power_pins.items():
+    for name, kind in power.items():
         rows.append([name, kind] + ["-"] * len(views) + ["-", "-"])
     headers = ["Pin", "Direction"] + [f"{v.corner.name} (pF)" for v in views] \
         + ["Function", "Max load (pF)"]
