@@ -59,12 +59,12 @@ def figures(pages, cell, corner, load):
 # entries of mab_inv_4 around 0.1 ns and 0.1 pF in the tt case, rows 0.05 and
 # 0.15 ns, columns 0.05 and 0.15 pF
 NEIGHBOURS = {
-    "cell_rise":       ((0.1425, 0.3475), (0.1875, 0.4025)),
-    "cell_fall":       ((0.0925, 0.2175), (0.1275, 0.2625)),
-    "rise_transition": ((0.170, 0.470), (0.190, 0.490)),
-    "fall_transition": ((0.123, 0.343), (0.133, 0.353)),
-    "rise_power":      ((0.0495, 0.1395), (0.0505, 0.1405)),
-    "fall_power":      ((0.043, 0.123), (0.045, 0.125)),
+    "cell_rise":       ((0.1455, 0.3665), (0.1985, 0.4295)),
+    "cell_fall":       ((0.0955, 0.2285), (0.1465, 0.2895)),
+    "rise_transition": ((0.172, 0.480), (0.200, 0.508)),
+    "fall_transition": ((0.127, 0.355), (0.161, 0.389)),
+    "rise_power":      ((0.0525, 0.1585), (0.0615, 0.1675)),
+    "fall_power":      ((0.046, 0.134), (0.064, 0.152)),
 }
 
 
@@ -79,13 +79,21 @@ def test_typical_figures_are_the_mean_of_their_neighbours(pages):
     mean = {kind: sum(first + second) / 4 for kind, (first, second) in NEIGHBOURS.items()}
     expected = [mean["cell_rise"], mean["cell_fall"], mean["rise_transition"],
                 mean["fall_transition"], mean["rise_power"] + mean["fall_power"]]
-    assert expected[:2] == pytest.approx([0.27, 0.175])
+    assert expected[:2] == pytest.approx([0.285, 0.19])
     assert figures(pages, "mab_inv_4", "tt", "0.100") == pytest.approx(expected, abs=5e-5)
 
 
+def test_max_capacitance_lies_on_a_column(pages):
+    # 0.85 pF is the sixth load of the case, so only the slew is interpolated
+    table = kitlib.table(CASES / TYPICAL, "mab_inv_4", "Y", "cell_rise")
+    assert (table.loads[5], table.values[1][5], table.values[2][5]) == (0.85, 2.3615, 2.4945)
+    rise = figures(pages, "mab_inv_4", "tt", "0.850")[0]
+    assert rise == pytest.approx((2.3615 + 2.4945) / 2, abs=5e-5)
+
+
 def test_slow_corner_has_its_own_figures(pages):
-    rise = (0.1875 + 0.4525 + 0.2425 + 0.5175) / 4
-    fall = (0.1225 + 0.2875 + 0.1675 + 0.3425) / 4
+    rise = (0.1905 + 0.4715 + 0.2535 + 0.5445) / 4
+    fall = (0.1255 + 0.2985 + 0.1865 + 0.3695) / 4
     assert figures(pages, "mab_inv_4", "ss", "0.100")[:2] == pytest.approx([rise, fall],
                                                                            abs=5e-5)
 
@@ -171,8 +179,8 @@ def test_missing_liberty_stops(tmp_path, capsys):
 @pytest.mark.parametrize("old, new, message", [
     ('cell ("mab_xor2_2")', 'cell ("mab_xor2_9")', r"mab_xor2_2: no cell \(mab_xor2_2\)"),
     ('pin ("B")', 'pin ("C")', "mab_xor2_2: .* no pin B"),
-    ("0.142500,", "0.14250O,", "mab_inv_4: .*cell_rise holds something other than numbers"),
-    ("0.142500,", "nan,", "mab_inv_4: .*cell_rise: holds a value that is not finite"),
+    ("0.145500,", "0.14550O,", "mab_inv_4: .*cell_rise holds something other than numbers"),
+    ("0.145500,", "nan,", "mab_inv_4: .*cell_rise: holds a value that is not finite"),
     (' ' * 12 + 'index_1("0.01, 0.05,', ' ' * 12 + 'index_1("0.05, 0.05,',
      "cell_rise: indices are not"),
     ('function : "(!A)"', 'function : "(A)"', "mab_inv_4: .*function '\\(A\\)'"),

@@ -1,6 +1,8 @@
 /* mabrik__ss_100C_1v60.lib   Liberty case of the datasheet tests */
-/* Every table is a + b slew + c load + d slew load, so a point between four
-   entries equals their bilinear mean, and rise and fall differ everywhere. */
+/* Every table is a + b slew + c load + d slew load + e slew^2 + f load^2, so
+   the entries have few digits, a point between four entries has a mean that
+   is easy to take by hand, and a wrong pair of rows or columns gives another
+   value. Rise and fall differ everywhere. */
 library ("mabrik__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -82,46 +84,46 @@ library ("mabrik__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.048050, 0.165500, 0.426500, 0.818000, 1.340000, 2.253500, 3.167000", \
-                        "0.068250, 0.187500, 0.452500, 0.850000, 1.380000, 2.307500, 3.235000", \
-                        "0.118750, 0.242500, 0.517500, 0.930000, 1.480000, 2.442500, 3.405000", \
-                        "0.194500, 0.325000, 0.615000, 1.050000, 1.630000, 2.645000, 3.660000", \
-                        "0.346000, 0.490000, 0.810000, 1.290000, 1.930000, 3.050000, 4.170000", \
-                        "0.548000, 0.710000, 1.070000, 1.610000, 2.330000, 3.590000, 4.850000", \
-                        "0.800500, 0.985000, 1.395000, 2.010000, 2.830000, 4.265000, 5.700000");
+                    values("0.048110, 0.167540, 0.444540, 0.890040, 1.540040, 2.831540, 4.319040", \
+                        "0.069270, 0.190500, 0.471500, 0.923000, 1.581000, 2.886500, 4.388000", \
+                        "0.127770, 0.253500, 0.544500, 1.011000, 1.689000, 3.029500, 4.566000", \
+                        "0.230520, 0.363000, 0.669000, 1.158000, 1.866000, 3.259000, 4.848000", \
+                        "0.490020, 0.636000, 0.972000, 1.506000, 2.274000, 3.772000, 5.466000", \
+                        "0.948020, 1.112000, 1.488000, 2.082000, 2.930000, 4.568000, 6.402000", \
+                        "1.700520, 1.887000, 2.313000, 2.982000, 3.930000, 5.743000, 7.752000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.032050, 0.104500, 0.265500, 0.507000, 0.829000, 1.392500, 1.956000", \
-                        "0.048250, 0.122500, 0.287500, 0.535000, 0.865000, 1.442500, 2.020000", \
-                        "0.088750, 0.167500, 0.342500, 0.605000, 0.955000, 1.567500, 2.180000", \
-                        "0.149500, 0.235000, 0.425000, 0.710000, 1.090000, 1.755000, 2.420000", \
-                        "0.271000, 0.370000, 0.590000, 0.920000, 1.360000, 2.130000, 2.900000", \
-                        "0.433000, 0.550000, 0.810000, 1.200000, 1.720000, 2.630000, 3.540000", \
-                        "0.635500, 0.775000, 1.085000, 1.550000, 2.170000, 3.255000, 4.340000");
+                    values("0.032140, 0.105580, 0.274580, 0.543080, 0.929080, 1.681580, 2.532080", \
+                        "0.050260, 0.125500, 0.298500, 0.573000, 0.967000, 1.733500, 2.598000", \
+                        "0.106760, 0.186500, 0.369500, 0.659000, 1.073000, 1.874500, 2.774000", \
+                        "0.221510, 0.308000, 0.506000, 0.818000, 1.262000, 2.116000, 3.068000", \
+                        "0.559010, 0.659000, 0.887000, 1.244000, 1.748000, 2.707000, 3.764000", \
+                        "1.233010, 1.351000, 1.619000, 2.036000, 2.620000, 3.719000, 4.916000", \
+                        "2.435510, 2.576000, 2.894000, 3.386000, 4.070000, 5.344000, 6.716000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.034000, 0.205000, 0.585000, 1.155000, 1.915000, 3.245000, 4.575000", \
-                        "0.046000, 0.217000, 0.597000, 1.167000, 1.927000, 3.257000, 4.587000", \
-                        "0.076000, 0.247000, 0.627000, 1.197000, 1.957000, 3.287000, 4.617000", \
-                        "0.121000, 0.292000, 0.672000, 1.242000, 2.002000, 3.332000, 4.662000", \
-                        "0.211000, 0.382000, 0.762000, 1.332000, 2.092000, 3.422000, 4.752000", \
-                        "0.331000, 0.502000, 0.882000, 1.452000, 2.212000, 3.542000, 4.872000", \
-                        "0.481000, 0.652000, 1.032000, 1.602000, 2.362000, 3.692000, 5.022000");
+                    values("0.034050, 0.206040, 0.594040, 1.191040, 2.015040, 3.534040, 5.151040", \
+                        "0.047010, 0.219000, 0.607000, 1.204000, 2.028000, 3.547000, 5.164000", \
+                        "0.085010, 0.257000, 0.645000, 1.242000, 2.066000, 3.585000, 5.202000", \
+                        "0.157010, 0.329000, 0.717000, 1.314000, 2.138000, 3.657000, 5.274000", \
+                        "0.355010, 0.527000, 0.915000, 1.512000, 2.336000, 3.855000, 5.472000", \
+                        "0.731010, 0.903000, 1.291000, 1.888000, 2.712000, 4.231000, 5.848000", \
+                        "1.381010, 1.553000, 1.941000, 2.538000, 3.362000, 4.881000, 6.498000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.026000, 0.152000, 0.432000, 0.852000, 1.412000, 2.392000, 3.372000", \
-                        "0.034000, 0.160000, 0.440000, 0.860000, 1.420000, 2.400000, 3.380000", \
-                        "0.054000, 0.180000, 0.460000, 0.880000, 1.440000, 2.420000, 3.400000", \
-                        "0.084000, 0.210000, 0.490000, 0.910000, 1.470000, 2.450000, 3.430000", \
-                        "0.144000, 0.270000, 0.550000, 0.970000, 1.530000, 2.510000, 3.490000", \
-                        "0.224000, 0.350000, 0.630000, 1.050000, 1.610000, 2.590000, 3.570000", \
-                        "0.324000, 0.450000, 0.730000, 1.150000, 1.710000, 2.690000, 3.670000");
+                    values("0.026130, 0.153120, 0.441120, 0.888120, 1.512120, 2.681120, 3.948120", \
+                        "0.037010, 0.164000, 0.452000, 0.899000, 1.523000, 2.692000, 3.959000", \
+                        "0.081010, 0.208000, 0.496000, 0.943000, 1.567000, 2.736000, 4.003000", \
+                        "0.192010, 0.319000, 0.607000, 1.054000, 1.678000, 2.847000, 4.114000", \
+                        "0.576010, 0.703000, 0.991000, 1.438000, 2.062000, 3.231000, 4.498000", \
+                        "1.424010, 1.551000, 1.839000, 2.286000, 2.910000, 4.079000, 5.346000", \
+                        "3.024010, 3.151000, 3.439000, 3.886000, 4.510000, 5.679000, 6.946000");
                 }
             }
             internal_power () {
@@ -129,24 +131,24 @@ library ("mabrik__ss_100C_1v60") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.006600, 0.038100, 0.108100, 0.213100, 0.353100, 0.598100, 0.843100", \
-                        "0.007000, 0.038500, 0.108500, 0.213500, 0.353500, 0.598500, 0.843500", \
-                        "0.008000, 0.039500, 0.109500, 0.214500, 0.354500, 0.599500, 0.844500", \
-                        "0.009500, 0.041000, 0.111000, 0.216000, 0.356000, 0.601000, 0.846000", \
-                        "0.012500, 0.044000, 0.114000, 0.219000, 0.359000, 0.604000, 0.849000", \
-                        "0.016500, 0.048000, 0.118000, 0.223000, 0.363000, 0.608000, 0.853000", \
-                        "0.021500, 0.053000, 0.123000, 0.228000, 0.368000, 0.613000, 0.858000");
+                    values("0.006660, 0.040140, 0.126140, 0.285140, 0.553140, 1.176140, 1.995140", \
+                        "0.008020, 0.041500, 0.127500, 0.286500, 0.554500, 1.177500, 1.996500", \
+                        "0.017020, 0.050500, 0.136500, 0.295500, 0.563500, 1.186500, 2.005500", \
+                        "0.045520, 0.079000, 0.165000, 0.324000, 0.592000, 1.215000, 2.034000", \
+                        "0.156520, 0.190000, 0.276000, 0.435000, 0.703000, 1.326000, 2.145000", \
+                        "0.416520, 0.450000, 0.536000, 0.695000, 0.963000, 1.586000, 2.405000", \
+                        "0.921520, 0.955000, 1.041000, 1.200000, 1.468000, 2.091000, 2.910000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.005100, 0.032100, 0.092100, 0.182100, 0.302100, 0.512100, 0.722100", \
-                        "0.005500, 0.032500, 0.092500, 0.182500, 0.302500, 0.512500, 0.722500", \
-                        "0.006500, 0.033500, 0.093500, 0.183500, 0.303500, 0.513500, 0.723500", \
-                        "0.008000, 0.035000, 0.095000, 0.185000, 0.305000, 0.515000, 0.725000", \
-                        "0.011000, 0.038000, 0.098000, 0.188000, 0.308000, 0.518000, 0.728000", \
-                        "0.015000, 0.042000, 0.102000, 0.192000, 0.312000, 0.522000, 0.732000", \
-                        "0.020000, 0.047000, 0.107000, 0.197000, 0.317000, 0.527000, 0.737000");
+                    values("0.005190, 0.033180, 0.101180, 0.218180, 0.402180, 0.801180, 1.298180", \
+                        "0.007510, 0.035500, 0.103500, 0.220500, 0.404500, 0.803500, 1.300500", \
+                        "0.024510, 0.052500, 0.120500, 0.237500, 0.421500, 0.820500, 1.317500", \
+                        "0.080010, 0.108000, 0.176000, 0.293000, 0.477000, 0.876000, 1.373000", \
+                        "0.299010, 0.327000, 0.395000, 0.512000, 0.696000, 1.095000, 1.592000", \
+                        "0.815010, 0.843000, 0.911000, 1.028000, 1.212000, 1.611000, 2.108000", \
+                        "1.820010, 1.848000, 1.916000, 2.033000, 2.217000, 2.616000, 3.113000");
                 }
             }
         }
@@ -224,46 +226,46 @@ library ("mabrik__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.058050, 0.175500, 0.436500, 0.828000, 1.350000, 2.263500, 3.177000", \
-                        "0.078250, 0.197500, 0.462500, 0.860000, 1.390000, 2.317500, 3.245000", \
-                        "0.128750, 0.252500, 0.527500, 0.940000, 1.490000, 2.452500, 3.415000", \
-                        "0.204500, 0.335000, 0.625000, 1.060000, 1.640000, 2.655000, 3.670000", \
-                        "0.356000, 0.500000, 0.820000, 1.300000, 1.940000, 3.060000, 4.180000", \
-                        "0.558000, 0.720000, 1.080000, 1.620000, 2.340000, 3.600000, 4.860000", \
-                        "0.810500, 0.995000, 1.405000, 2.020000, 2.840000, 4.275000, 5.710000");
+                    values("0.058110, 0.177540, 0.454540, 0.900040, 1.550040, 2.841540, 4.329040", \
+                        "0.079270, 0.200500, 0.481500, 0.933000, 1.591000, 2.896500, 4.398000", \
+                        "0.137770, 0.263500, 0.554500, 1.021000, 1.699000, 3.039500, 4.576000", \
+                        "0.240520, 0.373000, 0.679000, 1.168000, 1.876000, 3.269000, 4.858000", \
+                        "0.500020, 0.646000, 0.982000, 1.516000, 2.284000, 3.782000, 5.476000", \
+                        "0.958020, 1.122000, 1.498000, 2.092000, 2.940000, 4.578000, 6.412000", \
+                        "1.710520, 1.897000, 2.323000, 2.992000, 3.940000, 5.753000, 7.762000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.042050, 0.114500, 0.275500, 0.517000, 0.839000, 1.402500, 1.966000", \
-                        "0.058250, 0.132500, 0.297500, 0.545000, 0.875000, 1.452500, 2.030000", \
-                        "0.098750, 0.177500, 0.352500, 0.615000, 0.965000, 1.577500, 2.190000", \
-                        "0.159500, 0.245000, 0.435000, 0.720000, 1.100000, 1.765000, 2.430000", \
-                        "0.281000, 0.380000, 0.600000, 0.930000, 1.370000, 2.140000, 2.910000", \
-                        "0.443000, 0.560000, 0.820000, 1.210000, 1.730000, 2.640000, 3.550000", \
-                        "0.645500, 0.785000, 1.095000, 1.560000, 2.180000, 3.265000, 4.350000");
+                    values("0.042140, 0.115580, 0.284580, 0.553080, 0.939080, 1.691580, 2.542080", \
+                        "0.060260, 0.135500, 0.308500, 0.583000, 0.977000, 1.743500, 2.608000", \
+                        "0.116760, 0.196500, 0.379500, 0.669000, 1.083000, 1.884500, 2.784000", \
+                        "0.231510, 0.318000, 0.516000, 0.828000, 1.272000, 2.126000, 3.078000", \
+                        "0.569010, 0.669000, 0.897000, 1.254000, 1.758000, 2.717000, 3.774000", \
+                        "1.243010, 1.361000, 1.629000, 2.046000, 2.630000, 3.729000, 4.926000", \
+                        "2.445510, 2.586000, 2.904000, 3.396000, 4.080000, 5.354000, 6.726000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.044000, 0.215000, 0.595000, 1.165000, 1.925000, 3.255000, 4.585000", \
-                        "0.056000, 0.227000, 0.607000, 1.177000, 1.937000, 3.267000, 4.597000", \
-                        "0.086000, 0.257000, 0.637000, 1.207000, 1.967000, 3.297000, 4.627000", \
-                        "0.131000, 0.302000, 0.682000, 1.252000, 2.012000, 3.342000, 4.672000", \
-                        "0.221000, 0.392000, 0.772000, 1.342000, 2.102000, 3.432000, 4.762000", \
-                        "0.341000, 0.512000, 0.892000, 1.462000, 2.222000, 3.552000, 4.882000", \
-                        "0.491000, 0.662000, 1.042000, 1.612000, 2.372000, 3.702000, 5.032000");
+                    values("0.044050, 0.216040, 0.604040, 1.201040, 2.025040, 3.544040, 5.161040", \
+                        "0.057010, 0.229000, 0.617000, 1.214000, 2.038000, 3.557000, 5.174000", \
+                        "0.095010, 0.267000, 0.655000, 1.252000, 2.076000, 3.595000, 5.212000", \
+                        "0.167010, 0.339000, 0.727000, 1.324000, 2.148000, 3.667000, 5.284000", \
+                        "0.365010, 0.537000, 0.925000, 1.522000, 2.346000, 3.865000, 5.482000", \
+                        "0.741010, 0.913000, 1.301000, 1.898000, 2.722000, 4.241000, 5.858000", \
+                        "1.391010, 1.563000, 1.951000, 2.548000, 3.372000, 4.891000, 6.508000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.036000, 0.162000, 0.442000, 0.862000, 1.422000, 2.402000, 3.382000", \
-                        "0.044000, 0.170000, 0.450000, 0.870000, 1.430000, 2.410000, 3.390000", \
-                        "0.064000, 0.190000, 0.470000, 0.890000, 1.450000, 2.430000, 3.410000", \
-                        "0.094000, 0.220000, 0.500000, 0.920000, 1.480000, 2.460000, 3.440000", \
-                        "0.154000, 0.280000, 0.560000, 0.980000, 1.540000, 2.520000, 3.500000", \
-                        "0.234000, 0.360000, 0.640000, 1.060000, 1.620000, 2.600000, 3.580000", \
-                        "0.334000, 0.460000, 0.740000, 1.160000, 1.720000, 2.700000, 3.680000");
+                    values("0.036130, 0.163120, 0.451120, 0.898120, 1.522120, 2.691120, 3.958120", \
+                        "0.047010, 0.174000, 0.462000, 0.909000, 1.533000, 2.702000, 3.969000", \
+                        "0.091010, 0.218000, 0.506000, 0.953000, 1.577000, 2.746000, 4.013000", \
+                        "0.202010, 0.329000, 0.617000, 1.064000, 1.688000, 2.857000, 4.124000", \
+                        "0.586010, 0.713000, 1.001000, 1.448000, 2.072000, 3.241000, 4.508000", \
+                        "1.434010, 1.561000, 1.849000, 2.296000, 2.920000, 4.089000, 5.356000", \
+                        "3.034010, 3.161000, 3.449000, 3.896000, 4.520000, 5.689000, 6.956000");
                 }
             }
             timing () {
@@ -275,46 +277,46 @@ library ("mabrik__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.068050, 0.185500, 0.446500, 0.838000, 1.360000, 2.273500, 3.187000", \
-                        "0.088250, 0.207500, 0.472500, 0.870000, 1.400000, 2.327500, 3.255000", \
-                        "0.138750, 0.262500, 0.537500, 0.950000, 1.500000, 2.462500, 3.425000", \
-                        "0.214500, 0.345000, 0.635000, 1.070000, 1.650000, 2.665000, 3.680000", \
-                        "0.366000, 0.510000, 0.830000, 1.310000, 1.950000, 3.070000, 4.190000", \
-                        "0.568000, 0.730000, 1.090000, 1.630000, 2.350000, 3.610000, 4.870000", \
-                        "0.820500, 1.005000, 1.415000, 2.030000, 2.850000, 4.285000, 5.720000");
+                    values("0.068110, 0.187540, 0.464540, 0.910040, 1.560040, 2.851540, 4.339040", \
+                        "0.089270, 0.210500, 0.491500, 0.943000, 1.601000, 2.906500, 4.408000", \
+                        "0.147770, 0.273500, 0.564500, 1.031000, 1.709000, 3.049500, 4.586000", \
+                        "0.250520, 0.383000, 0.689000, 1.178000, 1.886000, 3.279000, 4.868000", \
+                        "0.510020, 0.656000, 0.992000, 1.526000, 2.294000, 3.792000, 5.486000", \
+                        "0.968020, 1.132000, 1.508000, 2.102000, 2.950000, 4.588000, 6.422000", \
+                        "1.720520, 1.907000, 2.333000, 3.002000, 3.950000, 5.763000, 7.772000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.052050, 0.124500, 0.285500, 0.527000, 0.849000, 1.412500, 1.976000", \
-                        "0.068250, 0.142500, 0.307500, 0.555000, 0.885000, 1.462500, 2.040000", \
-                        "0.108750, 0.187500, 0.362500, 0.625000, 0.975000, 1.587500, 2.200000", \
-                        "0.169500, 0.255000, 0.445000, 0.730000, 1.110000, 1.775000, 2.440000", \
-                        "0.291000, 0.390000, 0.610000, 0.940000, 1.380000, 2.150000, 2.920000", \
-                        "0.453000, 0.570000, 0.830000, 1.220000, 1.740000, 2.650000, 3.560000", \
-                        "0.655500, 0.795000, 1.105000, 1.570000, 2.190000, 3.275000, 4.360000");
+                    values("0.052140, 0.125580, 0.294580, 0.563080, 0.949080, 1.701580, 2.552080", \
+                        "0.070260, 0.145500, 0.318500, 0.593000, 0.987000, 1.753500, 2.618000", \
+                        "0.126760, 0.206500, 0.389500, 0.679000, 1.093000, 1.894500, 2.794000", \
+                        "0.241510, 0.328000, 0.526000, 0.838000, 1.282000, 2.136000, 3.088000", \
+                        "0.579010, 0.679000, 0.907000, 1.264000, 1.768000, 2.727000, 3.784000", \
+                        "1.253010, 1.371000, 1.639000, 2.056000, 2.640000, 3.739000, 4.936000", \
+                        "2.455510, 2.596000, 2.914000, 3.406000, 4.090000, 5.364000, 6.736000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.054000, 0.225000, 0.605000, 1.175000, 1.935000, 3.265000, 4.595000", \
-                        "0.066000, 0.237000, 0.617000, 1.187000, 1.947000, 3.277000, 4.607000", \
-                        "0.096000, 0.267000, 0.647000, 1.217000, 1.977000, 3.307000, 4.637000", \
-                        "0.141000, 0.312000, 0.692000, 1.262000, 2.022000, 3.352000, 4.682000", \
-                        "0.231000, 0.402000, 0.782000, 1.352000, 2.112000, 3.442000, 4.772000", \
-                        "0.351000, 0.522000, 0.902000, 1.472000, 2.232000, 3.562000, 4.892000", \
-                        "0.501000, 0.672000, 1.052000, 1.622000, 2.382000, 3.712000, 5.042000");
+                    values("0.054050, 0.226040, 0.614040, 1.211040, 2.035040, 3.554040, 5.171040", \
+                        "0.067010, 0.239000, 0.627000, 1.224000, 2.048000, 3.567000, 5.184000", \
+                        "0.105010, 0.277000, 0.665000, 1.262000, 2.086000, 3.605000, 5.222000", \
+                        "0.177010, 0.349000, 0.737000, 1.334000, 2.158000, 3.677000, 5.294000", \
+                        "0.375010, 0.547000, 0.935000, 1.532000, 2.356000, 3.875000, 5.492000", \
+                        "0.751010, 0.923000, 1.311000, 1.908000, 2.732000, 4.251000, 5.868000", \
+                        "1.401010, 1.573000, 1.961000, 2.558000, 3.382000, 4.901000, 6.518000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.046000, 0.172000, 0.452000, 0.872000, 1.432000, 2.412000, 3.392000", \
-                        "0.054000, 0.180000, 0.460000, 0.880000, 1.440000, 2.420000, 3.400000", \
-                        "0.074000, 0.200000, 0.480000, 0.900000, 1.460000, 2.440000, 3.420000", \
-                        "0.104000, 0.230000, 0.510000, 0.930000, 1.490000, 2.470000, 3.450000", \
-                        "0.164000, 0.290000, 0.570000, 0.990000, 1.550000, 2.530000, 3.510000", \
-                        "0.244000, 0.370000, 0.650000, 1.070000, 1.630000, 2.610000, 3.590000", \
-                        "0.344000, 0.470000, 0.750000, 1.170000, 1.730000, 2.710000, 3.690000");
+                    values("0.046130, 0.173120, 0.461120, 0.908120, 1.532120, 2.701120, 3.968120", \
+                        "0.057010, 0.184000, 0.472000, 0.919000, 1.543000, 2.712000, 3.979000", \
+                        "0.101010, 0.228000, 0.516000, 0.963000, 1.587000, 2.756000, 4.023000", \
+                        "0.212010, 0.339000, 0.627000, 1.074000, 1.698000, 2.867000, 4.134000", \
+                        "0.596010, 0.723000, 1.011000, 1.458000, 2.082000, 3.251000, 4.518000", \
+                        "1.444010, 1.571000, 1.859000, 2.306000, 2.930000, 4.099000, 5.366000", \
+                        "3.044010, 3.171000, 3.459000, 3.906000, 4.530000, 5.699000, 6.966000");
                 }
             }
             timing () {
@@ -326,46 +328,46 @@ library ("mabrik__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.078050, 0.195500, 0.456500, 0.848000, 1.370000, 2.283500, 3.197000", \
-                        "0.098250, 0.217500, 0.482500, 0.880000, 1.410000, 2.337500, 3.265000", \
-                        "0.148750, 0.272500, 0.547500, 0.960000, 1.510000, 2.472500, 3.435000", \
-                        "0.224500, 0.355000, 0.645000, 1.080000, 1.660000, 2.675000, 3.690000", \
-                        "0.376000, 0.520000, 0.840000, 1.320000, 1.960000, 3.080000, 4.200000", \
-                        "0.578000, 0.740000, 1.100000, 1.640000, 2.360000, 3.620000, 4.880000", \
-                        "0.830500, 1.015000, 1.425000, 2.040000, 2.860000, 4.295000, 5.730000");
+                    values("0.078110, 0.197540, 0.474540, 0.920040, 1.570040, 2.861540, 4.349040", \
+                        "0.099270, 0.220500, 0.501500, 0.953000, 1.611000, 2.916500, 4.418000", \
+                        "0.157770, 0.283500, 0.574500, 1.041000, 1.719000, 3.059500, 4.596000", \
+                        "0.260520, 0.393000, 0.699000, 1.188000, 1.896000, 3.289000, 4.878000", \
+                        "0.520020, 0.666000, 1.002000, 1.536000, 2.304000, 3.802000, 5.496000", \
+                        "0.978020, 1.142000, 1.518000, 2.112000, 2.960000, 4.598000, 6.432000", \
+                        "1.730520, 1.917000, 2.343000, 3.012000, 3.960000, 5.773000, 7.782000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.062050, 0.134500, 0.295500, 0.537000, 0.859000, 1.422500, 1.986000", \
-                        "0.078250, 0.152500, 0.317500, 0.565000, 0.895000, 1.472500, 2.050000", \
-                        "0.118750, 0.197500, 0.372500, 0.635000, 0.985000, 1.597500, 2.210000", \
-                        "0.179500, 0.265000, 0.455000, 0.740000, 1.120000, 1.785000, 2.450000", \
-                        "0.301000, 0.400000, 0.620000, 0.950000, 1.390000, 2.160000, 2.930000", \
-                        "0.463000, 0.580000, 0.840000, 1.230000, 1.750000, 2.660000, 3.570000", \
-                        "0.665500, 0.805000, 1.115000, 1.580000, 2.200000, 3.285000, 4.370000");
+                    values("0.062140, 0.135580, 0.304580, 0.573080, 0.959080, 1.711580, 2.562080", \
+                        "0.080260, 0.155500, 0.328500, 0.603000, 0.997000, 1.763500, 2.628000", \
+                        "0.136760, 0.216500, 0.399500, 0.689000, 1.103000, 1.904500, 2.804000", \
+                        "0.251510, 0.338000, 0.536000, 0.848000, 1.292000, 2.146000, 3.098000", \
+                        "0.589010, 0.689000, 0.917000, 1.274000, 1.778000, 2.737000, 3.794000", \
+                        "1.263010, 1.381000, 1.649000, 2.066000, 2.650000, 3.749000, 4.946000", \
+                        "2.465510, 2.606000, 2.924000, 3.416000, 4.100000, 5.374000, 6.746000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.064000, 0.235000, 0.615000, 1.185000, 1.945000, 3.275000, 4.605000", \
-                        "0.076000, 0.247000, 0.627000, 1.197000, 1.957000, 3.287000, 4.617000", \
-                        "0.106000, 0.277000, 0.657000, 1.227000, 1.987000, 3.317000, 4.647000", \
-                        "0.151000, 0.322000, 0.702000, 1.272000, 2.032000, 3.362000, 4.692000", \
-                        "0.241000, 0.412000, 0.792000, 1.362000, 2.122000, 3.452000, 4.782000", \
-                        "0.361000, 0.532000, 0.912000, 1.482000, 2.242000, 3.572000, 4.902000", \
-                        "0.511000, 0.682000, 1.062000, 1.632000, 2.392000, 3.722000, 5.052000");
+                    values("0.064050, 0.236040, 0.624040, 1.221040, 2.045040, 3.564040, 5.181040", \
+                        "0.077010, 0.249000, 0.637000, 1.234000, 2.058000, 3.577000, 5.194000", \
+                        "0.115010, 0.287000, 0.675000, 1.272000, 2.096000, 3.615000, 5.232000", \
+                        "0.187010, 0.359000, 0.747000, 1.344000, 2.168000, 3.687000, 5.304000", \
+                        "0.385010, 0.557000, 0.945000, 1.542000, 2.366000, 3.885000, 5.502000", \
+                        "0.761010, 0.933000, 1.321000, 1.918000, 2.742000, 4.261000, 5.878000", \
+                        "1.411010, 1.583000, 1.971000, 2.568000, 3.392000, 4.911000, 6.528000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.056000, 0.182000, 0.462000, 0.882000, 1.442000, 2.422000, 3.402000", \
-                        "0.064000, 0.190000, 0.470000, 0.890000, 1.450000, 2.430000, 3.410000", \
-                        "0.084000, 0.210000, 0.490000, 0.910000, 1.470000, 2.450000, 3.430000", \
-                        "0.114000, 0.240000, 0.520000, 0.940000, 1.500000, 2.480000, 3.460000", \
-                        "0.174000, 0.300000, 0.580000, 1.000000, 1.560000, 2.540000, 3.520000", \
-                        "0.254000, 0.380000, 0.660000, 1.080000, 1.640000, 2.620000, 3.600000", \
-                        "0.354000, 0.480000, 0.760000, 1.180000, 1.740000, 2.720000, 3.700000");
+                    values("0.056130, 0.183120, 0.471120, 0.918120, 1.542120, 2.711120, 3.978120", \
+                        "0.067010, 0.194000, 0.482000, 0.929000, 1.553000, 2.722000, 3.989000", \
+                        "0.111010, 0.238000, 0.526000, 0.973000, 1.597000, 2.766000, 4.033000", \
+                        "0.222010, 0.349000, 0.637000, 1.084000, 1.708000, 2.877000, 4.144000", \
+                        "0.606010, 0.733000, 1.021000, 1.468000, 2.092000, 3.261000, 4.528000", \
+                        "1.454010, 1.581000, 1.869000, 2.316000, 2.940000, 4.109000, 5.376000", \
+                        "3.054010, 3.181000, 3.469000, 3.916000, 4.540000, 5.709000, 6.976000");
                 }
             }
             timing () {
@@ -377,46 +379,46 @@ library ("mabrik__ss_100C_1v60") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.088050, 0.205500, 0.466500, 0.858000, 1.380000, 2.293500, 3.207000", \
-                        "0.108250, 0.227500, 0.492500, 0.890000, 1.420000, 2.347500, 3.275000", \
-                        "0.158750, 0.282500, 0.557500, 0.970000, 1.520000, 2.482500, 3.445000", \
-                        "0.234500, 0.365000, 0.655000, 1.090000, 1.670000, 2.685000, 3.700000", \
-                        "0.386000, 0.530000, 0.850000, 1.330000, 1.970000, 3.090000, 4.210000", \
-                        "0.588000, 0.750000, 1.110000, 1.650000, 2.370000, 3.630000, 4.890000", \
-                        "0.840500, 1.025000, 1.435000, 2.050000, 2.870000, 4.305000, 5.740000");
+                    values("0.088110, 0.207540, 0.484540, 0.930040, 1.580040, 2.871540, 4.359040", \
+                        "0.109270, 0.230500, 0.511500, 0.963000, 1.621000, 2.926500, 4.428000", \
+                        "0.167770, 0.293500, 0.584500, 1.051000, 1.729000, 3.069500, 4.606000", \
+                        "0.270520, 0.403000, 0.709000, 1.198000, 1.906000, 3.299000, 4.888000", \
+                        "0.530020, 0.676000, 1.012000, 1.546000, 2.314000, 3.812000, 5.506000", \
+                        "0.988020, 1.152000, 1.528000, 2.122000, 2.970000, 4.608000, 6.442000", \
+                        "1.740520, 1.927000, 2.353000, 3.022000, 3.970000, 5.783000, 7.792000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.072050, 0.144500, 0.305500, 0.547000, 0.869000, 1.432500, 1.996000", \
-                        "0.088250, 0.162500, 0.327500, 0.575000, 0.905000, 1.482500, 2.060000", \
-                        "0.128750, 0.207500, 0.382500, 0.645000, 0.995000, 1.607500, 2.220000", \
-                        "0.189500, 0.275000, 0.465000, 0.750000, 1.130000, 1.795000, 2.460000", \
-                        "0.311000, 0.410000, 0.630000, 0.960000, 1.400000, 2.170000, 2.940000", \
-                        "0.473000, 0.590000, 0.850000, 1.240000, 1.760000, 2.670000, 3.580000", \
-                        "0.675500, 0.815000, 1.125000, 1.590000, 2.210000, 3.295000, 4.380000");
+                    values("0.072140, 0.145580, 0.314580, 0.583080, 0.969080, 1.721580, 2.572080", \
+                        "0.090260, 0.165500, 0.338500, 0.613000, 1.007000, 1.773500, 2.638000", \
+                        "0.146760, 0.226500, 0.409500, 0.699000, 1.113000, 1.914500, 2.814000", \
+                        "0.261510, 0.348000, 0.546000, 0.858000, 1.302000, 2.156000, 3.108000", \
+                        "0.599010, 0.699000, 0.927000, 1.284000, 1.788000, 2.747000, 3.804000", \
+                        "1.273010, 1.391000, 1.659000, 2.076000, 2.660000, 3.759000, 4.956000", \
+                        "2.475510, 2.616000, 2.934000, 3.426000, 4.110000, 5.384000, 6.756000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.074000, 0.245000, 0.625000, 1.195000, 1.955000, 3.285000, 4.615000", \
-                        "0.086000, 0.257000, 0.637000, 1.207000, 1.967000, 3.297000, 4.627000", \
-                        "0.116000, 0.287000, 0.667000, 1.237000, 1.997000, 3.327000, 4.657000", \
-                        "0.161000, 0.332000, 0.712000, 1.282000, 2.042000, 3.372000, 4.702000", \
-                        "0.251000, 0.422000, 0.802000, 1.372000, 2.132000, 3.462000, 4.792000", \
-                        "0.371000, 0.542000, 0.922000, 1.492000, 2.252000, 3.582000, 4.912000", \
-                        "0.521000, 0.692000, 1.072000, 1.642000, 2.402000, 3.732000, 5.062000");
+                    values("0.074050, 0.246040, 0.634040, 1.231040, 2.055040, 3.574040, 5.191040", \
+                        "0.087010, 0.259000, 0.647000, 1.244000, 2.068000, 3.587000, 5.204000", \
+                        "0.125010, 0.297000, 0.685000, 1.282000, 2.106000, 3.625000, 5.242000", \
+                        "0.197010, 0.369000, 0.757000, 1.354000, 2.178000, 3.697000, 5.314000", \
+                        "0.395010, 0.567000, 0.955000, 1.552000, 2.376000, 3.895000, 5.512000", \
+                        "0.771010, 0.943000, 1.331000, 1.928000, 2.752000, 4.271000, 5.888000", \
+                        "1.421010, 1.593000, 1.981000, 2.578000, 3.402000, 4.921000, 6.538000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.066000, 0.192000, 0.472000, 0.892000, 1.452000, 2.432000, 3.412000", \
-                        "0.074000, 0.200000, 0.480000, 0.900000, 1.460000, 2.440000, 3.420000", \
-                        "0.094000, 0.220000, 0.500000, 0.920000, 1.480000, 2.460000, 3.440000", \
-                        "0.124000, 0.250000, 0.530000, 0.950000, 1.510000, 2.490000, 3.470000", \
-                        "0.184000, 0.310000, 0.590000, 1.010000, 1.570000, 2.550000, 3.530000", \
-                        "0.264000, 0.390000, 0.670000, 1.090000, 1.650000, 2.630000, 3.610000", \
-                        "0.364000, 0.490000, 0.770000, 1.190000, 1.750000, 2.730000, 3.710000");
+                    values("0.066130, 0.193120, 0.481120, 0.928120, 1.552120, 2.721120, 3.988120", \
+                        "0.077010, 0.204000, 0.492000, 0.939000, 1.563000, 2.732000, 3.999000", \
+                        "0.121010, 0.248000, 0.536000, 0.983000, 1.607000, 2.776000, 4.043000", \
+                        "0.232010, 0.359000, 0.647000, 1.094000, 1.718000, 2.887000, 4.154000", \
+                        "0.616010, 0.743000, 1.031000, 1.478000, 2.102000, 3.271000, 4.538000", \
+                        "1.464010, 1.591000, 1.879000, 2.326000, 2.950000, 4.119000, 5.386000", \
+                        "3.064010, 3.191000, 3.479000, 3.926000, 4.550000, 5.719000, 6.986000");
                 }
             }
             internal_power () {
@@ -425,24 +427,24 @@ library ("mabrik__ss_100C_1v60") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.007600, 0.039100, 0.109100, 0.214100, 0.354100, 0.599100, 0.844100", \
-                        "0.008000, 0.039500, 0.109500, 0.214500, 0.354500, 0.599500, 0.844500", \
-                        "0.009000, 0.040500, 0.110500, 0.215500, 0.355500, 0.600500, 0.845500", \
-                        "0.010500, 0.042000, 0.112000, 0.217000, 0.357000, 0.602000, 0.847000", \
-                        "0.013500, 0.045000, 0.115000, 0.220000, 0.360000, 0.605000, 0.850000", \
-                        "0.017500, 0.049000, 0.119000, 0.224000, 0.364000, 0.609000, 0.854000", \
-                        "0.022500, 0.054000, 0.124000, 0.229000, 0.369000, 0.614000, 0.859000");
+                    values("0.007660, 0.041140, 0.127140, 0.286140, 0.554140, 1.177140, 1.996140", \
+                        "0.009020, 0.042500, 0.128500, 0.287500, 0.555500, 1.178500, 1.997500", \
+                        "0.018020, 0.051500, 0.137500, 0.296500, 0.564500, 1.187500, 2.006500", \
+                        "0.046520, 0.080000, 0.166000, 0.325000, 0.593000, 1.216000, 2.035000", \
+                        "0.157520, 0.191000, 0.277000, 0.436000, 0.704000, 1.327000, 2.146000", \
+                        "0.417520, 0.451000, 0.537000, 0.696000, 0.964000, 1.587000, 2.406000", \
+                        "0.922520, 0.956000, 1.042000, 1.201000, 1.469000, 2.092000, 2.911000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.006100, 0.033100, 0.093100, 0.183100, 0.303100, 0.513100, 0.723100", \
-                        "0.006500, 0.033500, 0.093500, 0.183500, 0.303500, 0.513500, 0.723500", \
-                        "0.007500, 0.034500, 0.094500, 0.184500, 0.304500, 0.514500, 0.724500", \
-                        "0.009000, 0.036000, 0.096000, 0.186000, 0.306000, 0.516000, 0.726000", \
-                        "0.012000, 0.039000, 0.099000, 0.189000, 0.309000, 0.519000, 0.729000", \
-                        "0.016000, 0.043000, 0.103000, 0.193000, 0.313000, 0.523000, 0.733000", \
-                        "0.021000, 0.048000, 0.108000, 0.198000, 0.318000, 0.528000, 0.738000");
+                    values("0.006190, 0.034180, 0.102180, 0.219180, 0.403180, 0.802180, 1.299180", \
+                        "0.008510, 0.036500, 0.104500, 0.221500, 0.405500, 0.804500, 1.301500", \
+                        "0.025510, 0.053500, 0.121500, 0.238500, 0.422500, 0.821500, 1.318500", \
+                        "0.081010, 0.109000, 0.177000, 0.294000, 0.478000, 0.877000, 1.374000", \
+                        "0.300010, 0.328000, 0.396000, 0.513000, 0.697000, 1.096000, 1.593000", \
+                        "0.816010, 0.844000, 0.912000, 1.029000, 1.213000, 1.612000, 2.109000", \
+                        "1.821010, 1.849000, 1.917000, 2.034000, 2.218000, 2.617000, 3.114000");
                 }
             }
             internal_power () {
@@ -451,24 +453,24 @@ library ("mabrik__ss_100C_1v60") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.008600, 0.040100, 0.110100, 0.215100, 0.355100, 0.600100, 0.845100", \
-                        "0.009000, 0.040500, 0.110500, 0.215500, 0.355500, 0.600500, 0.845500", \
-                        "0.010000, 0.041500, 0.111500, 0.216500, 0.356500, 0.601500, 0.846500", \
-                        "0.011500, 0.043000, 0.113000, 0.218000, 0.358000, 0.603000, 0.848000", \
-                        "0.014500, 0.046000, 0.116000, 0.221000, 0.361000, 0.606000, 0.851000", \
-                        "0.018500, 0.050000, 0.120000, 0.225000, 0.365000, 0.610000, 0.855000", \
-                        "0.023500, 0.055000, 0.125000, 0.230000, 0.370000, 0.615000, 0.860000");
+                    values("0.008660, 0.042140, 0.128140, 0.287140, 0.555140, 1.178140, 1.997140", \
+                        "0.010020, 0.043500, 0.129500, 0.288500, 0.556500, 1.179500, 1.998500", \
+                        "0.019020, 0.052500, 0.138500, 0.297500, 0.565500, 1.188500, 2.007500", \
+                        "0.047520, 0.081000, 0.167000, 0.326000, 0.594000, 1.217000, 2.036000", \
+                        "0.158520, 0.192000, 0.278000, 0.437000, 0.705000, 1.328000, 2.147000", \
+                        "0.418520, 0.452000, 0.538000, 0.697000, 0.965000, 1.588000, 2.407000", \
+                        "0.923520, 0.957000, 1.043000, 1.202000, 1.470000, 2.093000, 2.912000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.007100, 0.034100, 0.094100, 0.184100, 0.304100, 0.514100, 0.724100", \
-                        "0.007500, 0.034500, 0.094500, 0.184500, 0.304500, 0.514500, 0.724500", \
-                        "0.008500, 0.035500, 0.095500, 0.185500, 0.305500, 0.515500, 0.725500", \
-                        "0.010000, 0.037000, 0.097000, 0.187000, 0.307000, 0.517000, 0.727000", \
-                        "0.013000, 0.040000, 0.100000, 0.190000, 0.310000, 0.520000, 0.730000", \
-                        "0.017000, 0.044000, 0.104000, 0.194000, 0.314000, 0.524000, 0.734000", \
-                        "0.022000, 0.049000, 0.109000, 0.199000, 0.319000, 0.529000, 0.739000");
+                    values("0.007190, 0.035180, 0.103180, 0.220180, 0.404180, 0.803180, 1.300180", \
+                        "0.009510, 0.037500, 0.105500, 0.222500, 0.406500, 0.805500, 1.302500", \
+                        "0.026510, 0.054500, 0.122500, 0.239500, 0.423500, 0.822500, 1.319500", \
+                        "0.082010, 0.110000, 0.178000, 0.295000, 0.479000, 0.878000, 1.375000", \
+                        "0.301010, 0.329000, 0.397000, 0.514000, 0.698000, 1.097000, 1.594000", \
+                        "0.817010, 0.845000, 0.913000, 1.030000, 1.214000, 1.613000, 2.110000", \
+                        "1.822010, 1.850000, 1.918000, 2.035000, 2.219000, 2.618000, 3.115000");
                 }
             }
             internal_power () {
@@ -477,24 +479,24 @@ library ("mabrik__ss_100C_1v60") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.009600, 0.041100, 0.111100, 0.216100, 0.356100, 0.601100, 0.846100", \
-                        "0.010000, 0.041500, 0.111500, 0.216500, 0.356500, 0.601500, 0.846500", \
-                        "0.011000, 0.042500, 0.112500, 0.217500, 0.357500, 0.602500, 0.847500", \
-                        "0.012500, 0.044000, 0.114000, 0.219000, 0.359000, 0.604000, 0.849000", \
-                        "0.015500, 0.047000, 0.117000, 0.222000, 0.362000, 0.607000, 0.852000", \
-                        "0.019500, 0.051000, 0.121000, 0.226000, 0.366000, 0.611000, 0.856000", \
-                        "0.024500, 0.056000, 0.126000, 0.231000, 0.371000, 0.616000, 0.861000");
+                    values("0.009660, 0.043140, 0.129140, 0.288140, 0.556140, 1.179140, 1.998140", \
+                        "0.011020, 0.044500, 0.130500, 0.289500, 0.557500, 1.180500, 1.999500", \
+                        "0.020020, 0.053500, 0.139500, 0.298500, 0.566500, 1.189500, 2.008500", \
+                        "0.048520, 0.082000, 0.168000, 0.327000, 0.595000, 1.218000, 2.037000", \
+                        "0.159520, 0.193000, 0.279000, 0.438000, 0.706000, 1.329000, 2.148000", \
+                        "0.419520, 0.453000, 0.539000, 0.698000, 0.966000, 1.589000, 2.408000", \
+                        "0.924520, 0.958000, 1.044000, 1.203000, 1.471000, 2.094000, 2.913000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.008100, 0.035100, 0.095100, 0.185100, 0.305100, 0.515100, 0.725100", \
-                        "0.008500, 0.035500, 0.095500, 0.185500, 0.305500, 0.515500, 0.725500", \
-                        "0.009500, 0.036500, 0.096500, 0.186500, 0.306500, 0.516500, 0.726500", \
-                        "0.011000, 0.038000, 0.098000, 0.188000, 0.308000, 0.518000, 0.728000", \
-                        "0.014000, 0.041000, 0.101000, 0.191000, 0.311000, 0.521000, 0.731000", \
-                        "0.018000, 0.045000, 0.105000, 0.195000, 0.315000, 0.525000, 0.735000", \
-                        "0.023000, 0.050000, 0.110000, 0.200000, 0.320000, 0.530000, 0.740000");
+                    values("0.008190, 0.036180, 0.104180, 0.221180, 0.405180, 0.804180, 1.301180", \
+                        "0.010510, 0.038500, 0.106500, 0.223500, 0.407500, 0.806500, 1.303500", \
+                        "0.027510, 0.055500, 0.123500, 0.240500, 0.424500, 0.823500, 1.320500", \
+                        "0.083010, 0.111000, 0.179000, 0.296000, 0.480000, 0.879000, 1.376000", \
+                        "0.302010, 0.330000, 0.398000, 0.515000, 0.699000, 1.098000, 1.595000", \
+                        "0.818010, 0.846000, 0.914000, 1.031000, 1.215000, 1.614000, 2.111000", \
+                        "1.823010, 1.851000, 1.919000, 2.036000, 2.220000, 2.619000, 3.116000");
                 }
             }
             internal_power () {
@@ -503,24 +505,24 @@ library ("mabrik__ss_100C_1v60") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.010600, 0.042100, 0.112100, 0.217100, 0.357100, 0.602100, 0.847100", \
-                        "0.011000, 0.042500, 0.112500, 0.217500, 0.357500, 0.602500, 0.847500", \
-                        "0.012000, 0.043500, 0.113500, 0.218500, 0.358500, 0.603500, 0.848500", \
-                        "0.013500, 0.045000, 0.115000, 0.220000, 0.360000, 0.605000, 0.850000", \
-                        "0.016500, 0.048000, 0.118000, 0.223000, 0.363000, 0.608000, 0.853000", \
-                        "0.020500, 0.052000, 0.122000, 0.227000, 0.367000, 0.612000, 0.857000", \
-                        "0.025500, 0.057000, 0.127000, 0.232000, 0.372000, 0.617000, 0.862000");
+                    values("0.010660, 0.044140, 0.130140, 0.289140, 0.557140, 1.180140, 1.999140", \
+                        "0.012020, 0.045500, 0.131500, 0.290500, 0.558500, 1.181500, 2.000500", \
+                        "0.021020, 0.054500, 0.140500, 0.299500, 0.567500, 1.190500, 2.009500", \
+                        "0.049520, 0.083000, 0.169000, 0.328000, 0.596000, 1.219000, 2.038000", \
+                        "0.160520, 0.194000, 0.280000, 0.439000, 0.707000, 1.330000, 2.149000", \
+                        "0.420520, 0.454000, 0.540000, 0.699000, 0.967000, 1.590000, 2.409000", \
+                        "0.925520, 0.959000, 1.045000, 1.204000, 1.472000, 2.095000, 2.914000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.009100, 0.036100, 0.096100, 0.186100, 0.306100, 0.516100, 0.726100", \
-                        "0.009500, 0.036500, 0.096500, 0.186500, 0.306500, 0.516500, 0.726500", \
-                        "0.010500, 0.037500, 0.097500, 0.187500, 0.307500, 0.517500, 0.727500", \
-                        "0.012000, 0.039000, 0.099000, 0.189000, 0.309000, 0.519000, 0.729000", \
-                        "0.015000, 0.042000, 0.102000, 0.192000, 0.312000, 0.522000, 0.732000", \
-                        "0.019000, 0.046000, 0.106000, 0.196000, 0.316000, 0.526000, 0.736000", \
-                        "0.024000, 0.051000, 0.111000, 0.201000, 0.321000, 0.531000, 0.741000");
+                    values("0.009190, 0.037180, 0.105180, 0.222180, 0.406180, 0.805180, 1.302180", \
+                        "0.011510, 0.039500, 0.107500, 0.224500, 0.408500, 0.807500, 1.304500", \
+                        "0.028510, 0.056500, 0.124500, 0.241500, 0.425500, 0.824500, 1.321500", \
+                        "0.084010, 0.112000, 0.180000, 0.297000, 0.481000, 0.880000, 1.377000", \
+                        "0.303010, 0.331000, 0.399000, 0.516000, 0.700000, 1.099000, 1.596000", \
+                        "0.819010, 0.847000, 0.915000, 1.032000, 1.216000, 1.615000, 2.112000", \
+                        "1.824010, 1.852000, 1.920000, 2.037000, 2.221000, 2.620000, 3.117000");
                 }
             }
         }

@@ -1,6 +1,8 @@
 /* mabrik__tt_025C_1v80.lib   Liberty case of the datasheet tests */
-/* Every table is a + b slew + c load + d slew load, so a point between four
-   entries equals their bilinear mean, and rise and fall differ everywhere. */
+/* Every table is a + b slew + c load + d slew load + e slew^2 + f load^2, so
+   the entries have few digits, a point between four entries has a mean that
+   is easy to take by hand, and a wrong pair of rows or columns gives another
+   value. Rise and fall differ everywhere. */
 library ("mabrik__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -82,46 +84,46 @@ library ("mabrik__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.034050, 0.124500, 0.325500, 0.627000, 1.029000, 1.732500, 2.436000", \
-                        "0.050250, 0.142500, 0.347500, 0.655000, 1.065000, 1.782500, 2.500000", \
-                        "0.090750, 0.187500, 0.402500, 0.725000, 1.155000, 1.907500, 2.660000", \
-                        "0.151500, 0.255000, 0.485000, 0.830000, 1.290000, 2.095000, 2.900000", \
-                        "0.273000, 0.390000, 0.650000, 1.040000, 1.560000, 2.470000, 3.380000", \
-                        "0.435000, 0.570000, 0.870000, 1.320000, 1.920000, 2.970000, 4.020000", \
-                        "0.637500, 0.795000, 1.145000, 1.670000, 2.370000, 3.595000, 4.820000");
+                    values("0.034110, 0.126540, 0.343540, 0.699040, 1.229040, 2.310540, 3.588040", \
+                        "0.051270, 0.145500, 0.366500, 0.728000, 1.266000, 2.361500, 3.653000", \
+                        "0.099770, 0.198500, 0.429500, 0.806000, 1.364000, 2.494500, 3.821000", \
+                        "0.187520, 0.293000, 0.539000, 0.938000, 1.526000, 2.709000, 4.088000", \
+                        "0.417020, 0.536000, 0.812000, 1.256000, 1.904000, 3.192000, 4.676000", \
+                        "0.835020, 0.972000, 1.288000, 1.792000, 2.520000, 3.948000, 5.572000", \
+                        "1.537520, 1.697000, 2.063000, 2.642000, 3.470000, 5.073000, 6.872000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.024050, 0.078500, 0.199500, 0.381000, 0.623000, 1.046500, 1.470000", \
-                        "0.036250, 0.092500, 0.217500, 0.405000, 0.655000, 1.092500, 1.530000", \
-                        "0.066750, 0.127500, 0.262500, 0.465000, 0.735000, 1.207500, 1.680000", \
-                        "0.112500, 0.180000, 0.330000, 0.555000, 0.855000, 1.380000, 1.905000", \
-                        "0.204000, 0.285000, 0.465000, 0.735000, 1.095000, 1.725000, 2.355000", \
-                        "0.326000, 0.425000, 0.645000, 0.975000, 1.415000, 2.185000, 2.955000", \
-                        "0.478500, 0.600000, 0.870000, 1.275000, 1.815000, 2.760000, 3.705000");
+                    values("0.024140, 0.079580, 0.208580, 0.417080, 0.723080, 1.335580, 2.046080", \
+                        "0.038260, 0.095500, 0.228500, 0.443000, 0.757000, 1.383500, 2.108000", \
+                        "0.084760, 0.146500, 0.289500, 0.519000, 0.853000, 1.514500, 2.274000", \
+                        "0.184510, 0.253000, 0.411000, 0.663000, 1.027000, 1.741000, 2.553000", \
+                        "0.492010, 0.574000, 0.762000, 1.059000, 1.483000, 2.302000, 3.219000", \
+                        "1.126010, 1.226000, 1.454000, 1.811000, 2.315000, 3.274000, 4.331000", \
+                        "2.278510, 2.401000, 2.679000, 3.111000, 3.715000, 4.849000, 6.081000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.027000, 0.162000, 0.462000, 0.912000, 1.512000, 2.562000, 3.612000", \
-                        "0.035000, 0.170000, 0.470000, 0.920000, 1.520000, 2.570000, 3.620000", \
-                        "0.055000, 0.190000, 0.490000, 0.940000, 1.540000, 2.590000, 3.640000", \
-                        "0.085000, 0.220000, 0.520000, 0.970000, 1.570000, 2.620000, 3.670000", \
-                        "0.145000, 0.280000, 0.580000, 1.030000, 1.630000, 2.680000, 3.730000", \
-                        "0.225000, 0.360000, 0.660000, 1.110000, 1.710000, 2.760000, 3.810000", \
-                        "0.325000, 0.460000, 0.760000, 1.210000, 1.810000, 2.860000, 3.910000");
+                    values("0.027050, 0.163040, 0.471040, 0.948040, 1.612040, 2.851040, 4.188040", \
+                        "0.036010, 0.172000, 0.480000, 0.957000, 1.621000, 2.860000, 4.197000", \
+                        "0.064010, 0.200000, 0.508000, 0.985000, 1.649000, 2.888000, 4.225000", \
+                        "0.121010, 0.257000, 0.565000, 1.042000, 1.706000, 2.945000, 4.282000", \
+                        "0.289010, 0.425000, 0.733000, 1.210000, 1.874000, 3.113000, 4.450000", \
+                        "0.625010, 0.761000, 1.069000, 1.546000, 2.210000, 3.449000, 4.786000", \
+                        "1.225010, 1.361000, 1.669000, 2.146000, 2.810000, 4.049000, 5.386000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.020000, 0.119000, 0.339000, 0.669000, 1.109000, 1.879000, 2.649000", \
-                        "0.024000, 0.123000, 0.343000, 0.673000, 1.113000, 1.883000, 2.653000", \
-                        "0.034000, 0.133000, 0.353000, 0.683000, 1.123000, 1.893000, 2.663000", \
-                        "0.049000, 0.148000, 0.368000, 0.698000, 1.138000, 1.908000, 2.678000", \
-                        "0.079000, 0.178000, 0.398000, 0.728000, 1.168000, 1.938000, 2.708000", \
-                        "0.119000, 0.218000, 0.438000, 0.768000, 1.208000, 1.978000, 2.748000", \
-                        "0.169000, 0.268000, 0.488000, 0.818000, 1.258000, 2.028000, 2.798000");
+                    values("0.020130, 0.120120, 0.348120, 0.705120, 1.209120, 2.168120, 3.225120", \
+                        "0.027010, 0.127000, 0.355000, 0.712000, 1.216000, 2.175000, 3.232000", \
+                        "0.061010, 0.161000, 0.389000, 0.746000, 1.250000, 2.209000, 3.266000", \
+                        "0.157010, 0.257000, 0.485000, 0.842000, 1.346000, 2.305000, 3.362000", \
+                        "0.511010, 0.611000, 0.839000, 1.196000, 1.700000, 2.659000, 3.716000", \
+                        "1.319010, 1.419000, 1.647000, 2.004000, 2.508000, 3.467000, 4.524000", \
+                        "2.869010, 2.969000, 3.197000, 3.554000, 4.058000, 5.017000, 6.074000");
                 }
             }
             internal_power () {
@@ -129,24 +131,24 @@ library ("mabrik__tt_025C_1v80") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.008600, 0.049100, 0.139100, 0.274100, 0.454100, 0.769100, 1.084100", \
-                        "0.009000, 0.049500, 0.139500, 0.274500, 0.454500, 0.769500, 1.084500", \
-                        "0.010000, 0.050500, 0.140500, 0.275500, 0.455500, 0.770500, 1.085500", \
-                        "0.011500, 0.052000, 0.142000, 0.277000, 0.457000, 0.772000, 1.087000", \
-                        "0.014500, 0.055000, 0.145000, 0.280000, 0.460000, 0.775000, 1.090000", \
-                        "0.018500, 0.059000, 0.149000, 0.284000, 0.464000, 0.779000, 1.094000", \
-                        "0.023500, 0.064000, 0.154000, 0.289000, 0.469000, 0.784000, 1.099000");
+                    values("0.008660, 0.051140, 0.157140, 0.346140, 0.654140, 1.347140, 2.236140", \
+                        "0.010020, 0.052500, 0.158500, 0.347500, 0.655500, 1.348500, 2.237500", \
+                        "0.019020, 0.061500, 0.167500, 0.356500, 0.664500, 1.357500, 2.246500", \
+                        "0.047520, 0.090000, 0.196000, 0.385000, 0.693000, 1.386000, 2.275000", \
+                        "0.158520, 0.201000, 0.307000, 0.496000, 0.804000, 1.497000, 2.386000", \
+                        "0.418520, 0.461000, 0.567000, 0.756000, 1.064000, 1.757000, 2.646000", \
+                        "0.923520, 0.966000, 1.072000, 1.261000, 1.569000, 2.262000, 3.151000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.006200, 0.042200, 0.122200, 0.242200, 0.402200, 0.682200, 0.962200", \
-                        "0.007000, 0.043000, 0.123000, 0.243000, 0.403000, 0.683000, 0.963000", \
-                        "0.009000, 0.045000, 0.125000, 0.245000, 0.405000, 0.685000, 0.965000", \
-                        "0.012000, 0.048000, 0.128000, 0.248000, 0.408000, 0.688000, 0.968000", \
-                        "0.018000, 0.054000, 0.134000, 0.254000, 0.414000, 0.694000, 0.974000", \
-                        "0.026000, 0.062000, 0.142000, 0.262000, 0.422000, 0.702000, 0.982000", \
-                        "0.036000, 0.072000, 0.152000, 0.272000, 0.432000, 0.712000, 0.992000");
+                    values("0.006290, 0.043280, 0.131280, 0.278280, 0.502280, 0.971280, 1.538280", \
+                        "0.009010, 0.046000, 0.134000, 0.281000, 0.505000, 0.974000, 1.541000", \
+                        "0.027010, 0.064000, 0.152000, 0.299000, 0.523000, 0.992000, 1.559000", \
+                        "0.084010, 0.121000, 0.209000, 0.356000, 0.580000, 1.049000, 1.616000", \
+                        "0.306010, 0.343000, 0.431000, 0.578000, 0.802000, 1.271000, 1.838000", \
+                        "0.826010, 0.863000, 0.951000, 1.098000, 1.322000, 1.791000, 2.358000", \
+                        "1.836010, 1.873000, 1.961000, 2.108000, 2.332000, 2.801000, 3.368000");
                 }
             }
         }
@@ -224,46 +226,46 @@ library ("mabrik__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.044050, 0.134500, 0.335500, 0.637000, 1.039000, 1.742500, 2.446000", \
-                        "0.060250, 0.152500, 0.357500, 0.665000, 1.075000, 1.792500, 2.510000", \
-                        "0.100750, 0.197500, 0.412500, 0.735000, 1.165000, 1.917500, 2.670000", \
-                        "0.161500, 0.265000, 0.495000, 0.840000, 1.300000, 2.105000, 2.910000", \
-                        "0.283000, 0.400000, 0.660000, 1.050000, 1.570000, 2.480000, 3.390000", \
-                        "0.445000, 0.580000, 0.880000, 1.330000, 1.930000, 2.980000, 4.030000", \
-                        "0.647500, 0.805000, 1.155000, 1.680000, 2.380000, 3.605000, 4.830000");
+                    values("0.044110, 0.136540, 0.353540, 0.709040, 1.239040, 2.320540, 3.598040", \
+                        "0.061270, 0.155500, 0.376500, 0.738000, 1.276000, 2.371500, 3.663000", \
+                        "0.109770, 0.208500, 0.439500, 0.816000, 1.374000, 2.504500, 3.831000", \
+                        "0.197520, 0.303000, 0.549000, 0.948000, 1.536000, 2.719000, 4.098000", \
+                        "0.427020, 0.546000, 0.822000, 1.266000, 1.914000, 3.202000, 4.686000", \
+                        "0.845020, 0.982000, 1.298000, 1.802000, 2.530000, 3.958000, 5.582000", \
+                        "1.547520, 1.707000, 2.073000, 2.652000, 3.480000, 5.083000, 6.882000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.034050, 0.088500, 0.209500, 0.391000, 0.633000, 1.056500, 1.480000", \
-                        "0.046250, 0.102500, 0.227500, 0.415000, 0.665000, 1.102500, 1.540000", \
-                        "0.076750, 0.137500, 0.272500, 0.475000, 0.745000, 1.217500, 1.690000", \
-                        "0.122500, 0.190000, 0.340000, 0.565000, 0.865000, 1.390000, 1.915000", \
-                        "0.214000, 0.295000, 0.475000, 0.745000, 1.105000, 1.735000, 2.365000", \
-                        "0.336000, 0.435000, 0.655000, 0.985000, 1.425000, 2.195000, 2.965000", \
-                        "0.488500, 0.610000, 0.880000, 1.285000, 1.825000, 2.770000, 3.715000");
+                    values("0.034140, 0.089580, 0.218580, 0.427080, 0.733080, 1.345580, 2.056080", \
+                        "0.048260, 0.105500, 0.238500, 0.453000, 0.767000, 1.393500, 2.118000", \
+                        "0.094760, 0.156500, 0.299500, 0.529000, 0.863000, 1.524500, 2.284000", \
+                        "0.194510, 0.263000, 0.421000, 0.673000, 1.037000, 1.751000, 2.563000", \
+                        "0.502010, 0.584000, 0.772000, 1.069000, 1.493000, 2.312000, 3.229000", \
+                        "1.136010, 1.236000, 1.464000, 1.821000, 2.325000, 3.284000, 4.341000", \
+                        "2.288510, 2.411000, 2.689000, 3.121000, 3.725000, 4.859000, 6.091000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.037000, 0.172000, 0.472000, 0.922000, 1.522000, 2.572000, 3.622000", \
-                        "0.045000, 0.180000, 0.480000, 0.930000, 1.530000, 2.580000, 3.630000", \
-                        "0.065000, 0.200000, 0.500000, 0.950000, 1.550000, 2.600000, 3.650000", \
-                        "0.095000, 0.230000, 0.530000, 0.980000, 1.580000, 2.630000, 3.680000", \
-                        "0.155000, 0.290000, 0.590000, 1.040000, 1.640000, 2.690000, 3.740000", \
-                        "0.235000, 0.370000, 0.670000, 1.120000, 1.720000, 2.770000, 3.820000", \
-                        "0.335000, 0.470000, 0.770000, 1.220000, 1.820000, 2.870000, 3.920000");
+                    values("0.037050, 0.173040, 0.481040, 0.958040, 1.622040, 2.861040, 4.198040", \
+                        "0.046010, 0.182000, 0.490000, 0.967000, 1.631000, 2.870000, 4.207000", \
+                        "0.074010, 0.210000, 0.518000, 0.995000, 1.659000, 2.898000, 4.235000", \
+                        "0.131010, 0.267000, 0.575000, 1.052000, 1.716000, 2.955000, 4.292000", \
+                        "0.299010, 0.435000, 0.743000, 1.220000, 1.884000, 3.123000, 4.460000", \
+                        "0.635010, 0.771000, 1.079000, 1.556000, 2.220000, 3.459000, 4.796000", \
+                        "1.235010, 1.371000, 1.679000, 2.156000, 2.820000, 4.059000, 5.396000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.030000, 0.129000, 0.349000, 0.679000, 1.119000, 1.889000, 2.659000", \
-                        "0.034000, 0.133000, 0.353000, 0.683000, 1.123000, 1.893000, 2.663000", \
-                        "0.044000, 0.143000, 0.363000, 0.693000, 1.133000, 1.903000, 2.673000", \
-                        "0.059000, 0.158000, 0.378000, 0.708000, 1.148000, 1.918000, 2.688000", \
-                        "0.089000, 0.188000, 0.408000, 0.738000, 1.178000, 1.948000, 2.718000", \
-                        "0.129000, 0.228000, 0.448000, 0.778000, 1.218000, 1.988000, 2.758000", \
-                        "0.179000, 0.278000, 0.498000, 0.828000, 1.268000, 2.038000, 2.808000");
+                    values("0.030130, 0.130120, 0.358120, 0.715120, 1.219120, 2.178120, 3.235120", \
+                        "0.037010, 0.137000, 0.365000, 0.722000, 1.226000, 2.185000, 3.242000", \
+                        "0.071010, 0.171000, 0.399000, 0.756000, 1.260000, 2.219000, 3.276000", \
+                        "0.167010, 0.267000, 0.495000, 0.852000, 1.356000, 2.315000, 3.372000", \
+                        "0.521010, 0.621000, 0.849000, 1.206000, 1.710000, 2.669000, 3.726000", \
+                        "1.329010, 1.429000, 1.657000, 2.014000, 2.518000, 3.477000, 4.534000", \
+                        "2.879010, 2.979000, 3.207000, 3.564000, 4.068000, 5.027000, 6.084000");
                 }
             }
             timing () {
@@ -275,46 +277,46 @@ library ("mabrik__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.054050, 0.144500, 0.345500, 0.647000, 1.049000, 1.752500, 2.456000", \
-                        "0.070250, 0.162500, 0.367500, 0.675000, 1.085000, 1.802500, 2.520000", \
-                        "0.110750, 0.207500, 0.422500, 0.745000, 1.175000, 1.927500, 2.680000", \
-                        "0.171500, 0.275000, 0.505000, 0.850000, 1.310000, 2.115000, 2.920000", \
-                        "0.293000, 0.410000, 0.670000, 1.060000, 1.580000, 2.490000, 3.400000", \
-                        "0.455000, 0.590000, 0.890000, 1.340000, 1.940000, 2.990000, 4.040000", \
-                        "0.657500, 0.815000, 1.165000, 1.690000, 2.390000, 3.615000, 4.840000");
+                    values("0.054110, 0.146540, 0.363540, 0.719040, 1.249040, 2.330540, 3.608040", \
+                        "0.071270, 0.165500, 0.386500, 0.748000, 1.286000, 2.381500, 3.673000", \
+                        "0.119770, 0.218500, 0.449500, 0.826000, 1.384000, 2.514500, 3.841000", \
+                        "0.207520, 0.313000, 0.559000, 0.958000, 1.546000, 2.729000, 4.108000", \
+                        "0.437020, 0.556000, 0.832000, 1.276000, 1.924000, 3.212000, 4.696000", \
+                        "0.855020, 0.992000, 1.308000, 1.812000, 2.540000, 3.968000, 5.592000", \
+                        "1.557520, 1.717000, 2.083000, 2.662000, 3.490000, 5.093000, 6.892000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.044050, 0.098500, 0.219500, 0.401000, 0.643000, 1.066500, 1.490000", \
-                        "0.056250, 0.112500, 0.237500, 0.425000, 0.675000, 1.112500, 1.550000", \
-                        "0.086750, 0.147500, 0.282500, 0.485000, 0.755000, 1.227500, 1.700000", \
-                        "0.132500, 0.200000, 0.350000, 0.575000, 0.875000, 1.400000, 1.925000", \
-                        "0.224000, 0.305000, 0.485000, 0.755000, 1.115000, 1.745000, 2.375000", \
-                        "0.346000, 0.445000, 0.665000, 0.995000, 1.435000, 2.205000, 2.975000", \
-                        "0.498500, 0.620000, 0.890000, 1.295000, 1.835000, 2.780000, 3.725000");
+                    values("0.044140, 0.099580, 0.228580, 0.437080, 0.743080, 1.355580, 2.066080", \
+                        "0.058260, 0.115500, 0.248500, 0.463000, 0.777000, 1.403500, 2.128000", \
+                        "0.104760, 0.166500, 0.309500, 0.539000, 0.873000, 1.534500, 2.294000", \
+                        "0.204510, 0.273000, 0.431000, 0.683000, 1.047000, 1.761000, 2.573000", \
+                        "0.512010, 0.594000, 0.782000, 1.079000, 1.503000, 2.322000, 3.239000", \
+                        "1.146010, 1.246000, 1.474000, 1.831000, 2.335000, 3.294000, 4.351000", \
+                        "2.298510, 2.421000, 2.699000, 3.131000, 3.735000, 4.869000, 6.101000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.047000, 0.182000, 0.482000, 0.932000, 1.532000, 2.582000, 3.632000", \
-                        "0.055000, 0.190000, 0.490000, 0.940000, 1.540000, 2.590000, 3.640000", \
-                        "0.075000, 0.210000, 0.510000, 0.960000, 1.560000, 2.610000, 3.660000", \
-                        "0.105000, 0.240000, 0.540000, 0.990000, 1.590000, 2.640000, 3.690000", \
-                        "0.165000, 0.300000, 0.600000, 1.050000, 1.650000, 2.700000, 3.750000", \
-                        "0.245000, 0.380000, 0.680000, 1.130000, 1.730000, 2.780000, 3.830000", \
-                        "0.345000, 0.480000, 0.780000, 1.230000, 1.830000, 2.880000, 3.930000");
+                    values("0.047050, 0.183040, 0.491040, 0.968040, 1.632040, 2.871040, 4.208040", \
+                        "0.056010, 0.192000, 0.500000, 0.977000, 1.641000, 2.880000, 4.217000", \
+                        "0.084010, 0.220000, 0.528000, 1.005000, 1.669000, 2.908000, 4.245000", \
+                        "0.141010, 0.277000, 0.585000, 1.062000, 1.726000, 2.965000, 4.302000", \
+                        "0.309010, 0.445000, 0.753000, 1.230000, 1.894000, 3.133000, 4.470000", \
+                        "0.645010, 0.781000, 1.089000, 1.566000, 2.230000, 3.469000, 4.806000", \
+                        "1.245010, 1.381000, 1.689000, 2.166000, 2.830000, 4.069000, 5.406000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.040000, 0.139000, 0.359000, 0.689000, 1.129000, 1.899000, 2.669000", \
-                        "0.044000, 0.143000, 0.363000, 0.693000, 1.133000, 1.903000, 2.673000", \
-                        "0.054000, 0.153000, 0.373000, 0.703000, 1.143000, 1.913000, 2.683000", \
-                        "0.069000, 0.168000, 0.388000, 0.718000, 1.158000, 1.928000, 2.698000", \
-                        "0.099000, 0.198000, 0.418000, 0.748000, 1.188000, 1.958000, 2.728000", \
-                        "0.139000, 0.238000, 0.458000, 0.788000, 1.228000, 1.998000, 2.768000", \
-                        "0.189000, 0.288000, 0.508000, 0.838000, 1.278000, 2.048000, 2.818000");
+                    values("0.040130, 0.140120, 0.368120, 0.725120, 1.229120, 2.188120, 3.245120", \
+                        "0.047010, 0.147000, 0.375000, 0.732000, 1.236000, 2.195000, 3.252000", \
+                        "0.081010, 0.181000, 0.409000, 0.766000, 1.270000, 2.229000, 3.286000", \
+                        "0.177010, 0.277000, 0.505000, 0.862000, 1.366000, 2.325000, 3.382000", \
+                        "0.531010, 0.631000, 0.859000, 1.216000, 1.720000, 2.679000, 3.736000", \
+                        "1.339010, 1.439000, 1.667000, 2.024000, 2.528000, 3.487000, 4.544000", \
+                        "2.889010, 2.989000, 3.217000, 3.574000, 4.078000, 5.037000, 6.094000");
                 }
             }
             timing () {
@@ -326,46 +328,46 @@ library ("mabrik__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.064050, 0.154500, 0.355500, 0.657000, 1.059000, 1.762500, 2.466000", \
-                        "0.080250, 0.172500, 0.377500, 0.685000, 1.095000, 1.812500, 2.530000", \
-                        "0.120750, 0.217500, 0.432500, 0.755000, 1.185000, 1.937500, 2.690000", \
-                        "0.181500, 0.285000, 0.515000, 0.860000, 1.320000, 2.125000, 2.930000", \
-                        "0.303000, 0.420000, 0.680000, 1.070000, 1.590000, 2.500000, 3.410000", \
-                        "0.465000, 0.600000, 0.900000, 1.350000, 1.950000, 3.000000, 4.050000", \
-                        "0.667500, 0.825000, 1.175000, 1.700000, 2.400000, 3.625000, 4.850000");
+                    values("0.064110, 0.156540, 0.373540, 0.729040, 1.259040, 2.340540, 3.618040", \
+                        "0.081270, 0.175500, 0.396500, 0.758000, 1.296000, 2.391500, 3.683000", \
+                        "0.129770, 0.228500, 0.459500, 0.836000, 1.394000, 2.524500, 3.851000", \
+                        "0.217520, 0.323000, 0.569000, 0.968000, 1.556000, 2.739000, 4.118000", \
+                        "0.447020, 0.566000, 0.842000, 1.286000, 1.934000, 3.222000, 4.706000", \
+                        "0.865020, 1.002000, 1.318000, 1.822000, 2.550000, 3.978000, 5.602000", \
+                        "1.567520, 1.727000, 2.093000, 2.672000, 3.500000, 5.103000, 6.902000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.054050, 0.108500, 0.229500, 0.411000, 0.653000, 1.076500, 1.500000", \
-                        "0.066250, 0.122500, 0.247500, 0.435000, 0.685000, 1.122500, 1.560000", \
-                        "0.096750, 0.157500, 0.292500, 0.495000, 0.765000, 1.237500, 1.710000", \
-                        "0.142500, 0.210000, 0.360000, 0.585000, 0.885000, 1.410000, 1.935000", \
-                        "0.234000, 0.315000, 0.495000, 0.765000, 1.125000, 1.755000, 2.385000", \
-                        "0.356000, 0.455000, 0.675000, 1.005000, 1.445000, 2.215000, 2.985000", \
-                        "0.508500, 0.630000, 0.900000, 1.305000, 1.845000, 2.790000, 3.735000");
+                    values("0.054140, 0.109580, 0.238580, 0.447080, 0.753080, 1.365580, 2.076080", \
+                        "0.068260, 0.125500, 0.258500, 0.473000, 0.787000, 1.413500, 2.138000", \
+                        "0.114760, 0.176500, 0.319500, 0.549000, 0.883000, 1.544500, 2.304000", \
+                        "0.214510, 0.283000, 0.441000, 0.693000, 1.057000, 1.771000, 2.583000", \
+                        "0.522010, 0.604000, 0.792000, 1.089000, 1.513000, 2.332000, 3.249000", \
+                        "1.156010, 1.256000, 1.484000, 1.841000, 2.345000, 3.304000, 4.361000", \
+                        "2.308510, 2.431000, 2.709000, 3.141000, 3.745000, 4.879000, 6.111000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.057000, 0.192000, 0.492000, 0.942000, 1.542000, 2.592000, 3.642000", \
-                        "0.065000, 0.200000, 0.500000, 0.950000, 1.550000, 2.600000, 3.650000", \
-                        "0.085000, 0.220000, 0.520000, 0.970000, 1.570000, 2.620000, 3.670000", \
-                        "0.115000, 0.250000, 0.550000, 1.000000, 1.600000, 2.650000, 3.700000", \
-                        "0.175000, 0.310000, 0.610000, 1.060000, 1.660000, 2.710000, 3.760000", \
-                        "0.255000, 0.390000, 0.690000, 1.140000, 1.740000, 2.790000, 3.840000", \
-                        "0.355000, 0.490000, 0.790000, 1.240000, 1.840000, 2.890000, 3.940000");
+                    values("0.057050, 0.193040, 0.501040, 0.978040, 1.642040, 2.881040, 4.218040", \
+                        "0.066010, 0.202000, 0.510000, 0.987000, 1.651000, 2.890000, 4.227000", \
+                        "0.094010, 0.230000, 0.538000, 1.015000, 1.679000, 2.918000, 4.255000", \
+                        "0.151010, 0.287000, 0.595000, 1.072000, 1.736000, 2.975000, 4.312000", \
+                        "0.319010, 0.455000, 0.763000, 1.240000, 1.904000, 3.143000, 4.480000", \
+                        "0.655010, 0.791000, 1.099000, 1.576000, 2.240000, 3.479000, 4.816000", \
+                        "1.255010, 1.391000, 1.699000, 2.176000, 2.840000, 4.079000, 5.416000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.050000, 0.149000, 0.369000, 0.699000, 1.139000, 1.909000, 2.679000", \
-                        "0.054000, 0.153000, 0.373000, 0.703000, 1.143000, 1.913000, 2.683000", \
-                        "0.064000, 0.163000, 0.383000, 0.713000, 1.153000, 1.923000, 2.693000", \
-                        "0.079000, 0.178000, 0.398000, 0.728000, 1.168000, 1.938000, 2.708000", \
-                        "0.109000, 0.208000, 0.428000, 0.758000, 1.198000, 1.968000, 2.738000", \
-                        "0.149000, 0.248000, 0.468000, 0.798000, 1.238000, 2.008000, 2.778000", \
-                        "0.199000, 0.298000, 0.518000, 0.848000, 1.288000, 2.058000, 2.828000");
+                    values("0.050130, 0.150120, 0.378120, 0.735120, 1.239120, 2.198120, 3.255120", \
+                        "0.057010, 0.157000, 0.385000, 0.742000, 1.246000, 2.205000, 3.262000", \
+                        "0.091010, 0.191000, 0.419000, 0.776000, 1.280000, 2.239000, 3.296000", \
+                        "0.187010, 0.287000, 0.515000, 0.872000, 1.376000, 2.335000, 3.392000", \
+                        "0.541010, 0.641000, 0.869000, 1.226000, 1.730000, 2.689000, 3.746000", \
+                        "1.349010, 1.449000, 1.677000, 2.034000, 2.538000, 3.497000, 4.554000", \
+                        "2.899010, 2.999000, 3.227000, 3.584000, 4.088000, 5.047000, 6.104000");
                 }
             }
             timing () {
@@ -377,46 +379,46 @@ library ("mabrik__tt_025C_1v80") {
                 cell_rise ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.074050, 0.164500, 0.365500, 0.667000, 1.069000, 1.772500, 2.476000", \
-                        "0.090250, 0.182500, 0.387500, 0.695000, 1.105000, 1.822500, 2.540000", \
-                        "0.130750, 0.227500, 0.442500, 0.765000, 1.195000, 1.947500, 2.700000", \
-                        "0.191500, 0.295000, 0.525000, 0.870000, 1.330000, 2.135000, 2.940000", \
-                        "0.313000, 0.430000, 0.690000, 1.080000, 1.600000, 2.510000, 3.420000", \
-                        "0.475000, 0.610000, 0.910000, 1.360000, 1.960000, 3.010000, 4.060000", \
-                        "0.677500, 0.835000, 1.185000, 1.710000, 2.410000, 3.635000, 4.860000");
+                    values("0.074110, 0.166540, 0.383540, 0.739040, 1.269040, 2.350540, 3.628040", \
+                        "0.091270, 0.185500, 0.406500, 0.768000, 1.306000, 2.401500, 3.693000", \
+                        "0.139770, 0.238500, 0.469500, 0.846000, 1.404000, 2.534500, 3.861000", \
+                        "0.227520, 0.333000, 0.579000, 0.978000, 1.566000, 2.749000, 4.128000", \
+                        "0.457020, 0.576000, 0.852000, 1.296000, 1.944000, 3.232000, 4.716000", \
+                        "0.875020, 1.012000, 1.328000, 1.832000, 2.560000, 3.988000, 5.612000", \
+                        "1.577520, 1.737000, 2.103000, 2.682000, 3.510000, 5.113000, 6.912000");
                 }
                 cell_fall ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.064050, 0.118500, 0.239500, 0.421000, 0.663000, 1.086500, 1.510000", \
-                        "0.076250, 0.132500, 0.257500, 0.445000, 0.695000, 1.132500, 1.570000", \
-                        "0.106750, 0.167500, 0.302500, 0.505000, 0.775000, 1.247500, 1.720000", \
-                        "0.152500, 0.220000, 0.370000, 0.595000, 0.895000, 1.420000, 1.945000", \
-                        "0.244000, 0.325000, 0.505000, 0.775000, 1.135000, 1.765000, 2.395000", \
-                        "0.366000, 0.465000, 0.685000, 1.015000, 1.455000, 2.225000, 2.995000", \
-                        "0.518500, 0.640000, 0.910000, 1.315000, 1.855000, 2.800000, 3.745000");
+                    values("0.064140, 0.119580, 0.248580, 0.457080, 0.763080, 1.375580, 2.086080", \
+                        "0.078260, 0.135500, 0.268500, 0.483000, 0.797000, 1.423500, 2.148000", \
+                        "0.124760, 0.186500, 0.329500, 0.559000, 0.893000, 1.554500, 2.314000", \
+                        "0.224510, 0.293000, 0.451000, 0.703000, 1.067000, 1.781000, 2.593000", \
+                        "0.532010, 0.614000, 0.802000, 1.099000, 1.523000, 2.342000, 3.259000", \
+                        "1.166010, 1.266000, 1.494000, 1.851000, 2.355000, 3.314000, 4.371000", \
+                        "2.318510, 2.441000, 2.719000, 3.151000, 3.755000, 4.889000, 6.121000");
                 }
                 rise_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.067000, 0.202000, 0.502000, 0.952000, 1.552000, 2.602000, 3.652000", \
-                        "0.075000, 0.210000, 0.510000, 0.960000, 1.560000, 2.610000, 3.660000", \
-                        "0.095000, 0.230000, 0.530000, 0.980000, 1.580000, 2.630000, 3.680000", \
-                        "0.125000, 0.260000, 0.560000, 1.010000, 1.610000, 2.660000, 3.710000", \
-                        "0.185000, 0.320000, 0.620000, 1.070000, 1.670000, 2.720000, 3.770000", \
-                        "0.265000, 0.400000, 0.700000, 1.150000, 1.750000, 2.800000, 3.850000", \
-                        "0.365000, 0.500000, 0.800000, 1.250000, 1.850000, 2.900000, 3.950000");
+                    values("0.067050, 0.203040, 0.511040, 0.988040, 1.652040, 2.891040, 4.228040", \
+                        "0.076010, 0.212000, 0.520000, 0.997000, 1.661000, 2.900000, 4.237000", \
+                        "0.104010, 0.240000, 0.548000, 1.025000, 1.689000, 2.928000, 4.265000", \
+                        "0.161010, 0.297000, 0.605000, 1.082000, 1.746000, 2.985000, 4.322000", \
+                        "0.329010, 0.465000, 0.773000, 1.250000, 1.914000, 3.153000, 4.490000", \
+                        "0.665010, 0.801000, 1.109000, 1.586000, 2.250000, 3.489000, 4.826000", \
+                        "1.265010, 1.401000, 1.709000, 2.186000, 2.850000, 4.089000, 5.426000");
                 }
                 fall_transition ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.060000, 0.159000, 0.379000, 0.709000, 1.149000, 1.919000, 2.689000", \
-                        "0.064000, 0.163000, 0.383000, 0.713000, 1.153000, 1.923000, 2.693000", \
-                        "0.074000, 0.173000, 0.393000, 0.723000, 1.163000, 1.933000, 2.703000", \
-                        "0.089000, 0.188000, 0.408000, 0.738000, 1.178000, 1.948000, 2.718000", \
-                        "0.119000, 0.218000, 0.438000, 0.768000, 1.208000, 1.978000, 2.748000", \
-                        "0.159000, 0.258000, 0.478000, 0.808000, 1.248000, 2.018000, 2.788000", \
-                        "0.209000, 0.308000, 0.528000, 0.858000, 1.298000, 2.068000, 2.838000");
+                    values("0.060130, 0.160120, 0.388120, 0.745120, 1.249120, 2.208120, 3.265120", \
+                        "0.067010, 0.167000, 0.395000, 0.752000, 1.256000, 2.215000, 3.272000", \
+                        "0.101010, 0.201000, 0.429000, 0.786000, 1.290000, 2.249000, 3.306000", \
+                        "0.197010, 0.297000, 0.525000, 0.882000, 1.386000, 2.345000, 3.402000", \
+                        "0.551010, 0.651000, 0.879000, 1.236000, 1.740000, 2.699000, 3.756000", \
+                        "1.359010, 1.459000, 1.687000, 2.044000, 2.548000, 3.507000, 4.564000", \
+                        "2.909010, 3.009000, 3.237000, 3.594000, 4.098000, 5.057000, 6.114000");
                 }
             }
             internal_power () {
@@ -425,24 +427,24 @@ library ("mabrik__tt_025C_1v80") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.009600, 0.050100, 0.140100, 0.275100, 0.455100, 0.770100, 1.085100", \
-                        "0.010000, 0.050500, 0.140500, 0.275500, 0.455500, 0.770500, 1.085500", \
-                        "0.011000, 0.051500, 0.141500, 0.276500, 0.456500, 0.771500, 1.086500", \
-                        "0.012500, 0.053000, 0.143000, 0.278000, 0.458000, 0.773000, 1.088000", \
-                        "0.015500, 0.056000, 0.146000, 0.281000, 0.461000, 0.776000, 1.091000", \
-                        "0.019500, 0.060000, 0.150000, 0.285000, 0.465000, 0.780000, 1.095000", \
-                        "0.024500, 0.065000, 0.155000, 0.290000, 0.470000, 0.785000, 1.100000");
+                    values("0.009660, 0.052140, 0.158140, 0.347140, 0.655140, 1.348140, 2.237140", \
+                        "0.011020, 0.053500, 0.159500, 0.348500, 0.656500, 1.349500, 2.238500", \
+                        "0.020020, 0.062500, 0.168500, 0.357500, 0.665500, 1.358500, 2.247500", \
+                        "0.048520, 0.091000, 0.197000, 0.386000, 0.694000, 1.387000, 2.276000", \
+                        "0.159520, 0.202000, 0.308000, 0.497000, 0.805000, 1.498000, 2.387000", \
+                        "0.419520, 0.462000, 0.568000, 0.757000, 1.065000, 1.758000, 2.647000", \
+                        "0.924520, 0.967000, 1.073000, 1.262000, 1.570000, 2.263000, 3.152000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.007200, 0.043200, 0.123200, 0.243200, 0.403200, 0.683200, 0.963200", \
-                        "0.008000, 0.044000, 0.124000, 0.244000, 0.404000, 0.684000, 0.964000", \
-                        "0.010000, 0.046000, 0.126000, 0.246000, 0.406000, 0.686000, 0.966000", \
-                        "0.013000, 0.049000, 0.129000, 0.249000, 0.409000, 0.689000, 0.969000", \
-                        "0.019000, 0.055000, 0.135000, 0.255000, 0.415000, 0.695000, 0.975000", \
-                        "0.027000, 0.063000, 0.143000, 0.263000, 0.423000, 0.703000, 0.983000", \
-                        "0.037000, 0.073000, 0.153000, 0.273000, 0.433000, 0.713000, 0.993000");
+                    values("0.007290, 0.044280, 0.132280, 0.279280, 0.503280, 0.972280, 1.539280", \
+                        "0.010010, 0.047000, 0.135000, 0.282000, 0.506000, 0.975000, 1.542000", \
+                        "0.028010, 0.065000, 0.153000, 0.300000, 0.524000, 0.993000, 1.560000", \
+                        "0.085010, 0.122000, 0.210000, 0.357000, 0.581000, 1.050000, 1.617000", \
+                        "0.307010, 0.344000, 0.432000, 0.579000, 0.803000, 1.272000, 1.839000", \
+                        "0.827010, 0.864000, 0.952000, 1.099000, 1.323000, 1.792000, 2.359000", \
+                        "1.837010, 1.874000, 1.962000, 2.109000, 2.333000, 2.802000, 3.369000");
                 }
             }
             internal_power () {
@@ -451,24 +453,24 @@ library ("mabrik__tt_025C_1v80") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.010600, 0.051100, 0.141100, 0.276100, 0.456100, 0.771100, 1.086100", \
-                        "0.011000, 0.051500, 0.141500, 0.276500, 0.456500, 0.771500, 1.086500", \
-                        "0.012000, 0.052500, 0.142500, 0.277500, 0.457500, 0.772500, 1.087500", \
-                        "0.013500, 0.054000, 0.144000, 0.279000, 0.459000, 0.774000, 1.089000", \
-                        "0.016500, 0.057000, 0.147000, 0.282000, 0.462000, 0.777000, 1.092000", \
-                        "0.020500, 0.061000, 0.151000, 0.286000, 0.466000, 0.781000, 1.096000", \
-                        "0.025500, 0.066000, 0.156000, 0.291000, 0.471000, 0.786000, 1.101000");
+                    values("0.010660, 0.053140, 0.159140, 0.348140, 0.656140, 1.349140, 2.238140", \
+                        "0.012020, 0.054500, 0.160500, 0.349500, 0.657500, 1.350500, 2.239500", \
+                        "0.021020, 0.063500, 0.169500, 0.358500, 0.666500, 1.359500, 2.248500", \
+                        "0.049520, 0.092000, 0.198000, 0.387000, 0.695000, 1.388000, 2.277000", \
+                        "0.160520, 0.203000, 0.309000, 0.498000, 0.806000, 1.499000, 2.388000", \
+                        "0.420520, 0.463000, 0.569000, 0.758000, 1.066000, 1.759000, 2.648000", \
+                        "0.925520, 0.968000, 1.074000, 1.263000, 1.571000, 2.264000, 3.153000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.008200, 0.044200, 0.124200, 0.244200, 0.404200, 0.684200, 0.964200", \
-                        "0.009000, 0.045000, 0.125000, 0.245000, 0.405000, 0.685000, 0.965000", \
-                        "0.011000, 0.047000, 0.127000, 0.247000, 0.407000, 0.687000, 0.967000", \
-                        "0.014000, 0.050000, 0.130000, 0.250000, 0.410000, 0.690000, 0.970000", \
-                        "0.020000, 0.056000, 0.136000, 0.256000, 0.416000, 0.696000, 0.976000", \
-                        "0.028000, 0.064000, 0.144000, 0.264000, 0.424000, 0.704000, 0.984000", \
-                        "0.038000, 0.074000, 0.154000, 0.274000, 0.434000, 0.714000, 0.994000");
+                    values("0.008290, 0.045280, 0.133280, 0.280280, 0.504280, 0.973280, 1.540280", \
+                        "0.011010, 0.048000, 0.136000, 0.283000, 0.507000, 0.976000, 1.543000", \
+                        "0.029010, 0.066000, 0.154000, 0.301000, 0.525000, 0.994000, 1.561000", \
+                        "0.086010, 0.123000, 0.211000, 0.358000, 0.582000, 1.051000, 1.618000", \
+                        "0.308010, 0.345000, 0.433000, 0.580000, 0.804000, 1.273000, 1.840000", \
+                        "0.828010, 0.865000, 0.953000, 1.100000, 1.324000, 1.793000, 2.360000", \
+                        "1.838010, 1.875000, 1.963000, 2.110000, 2.334000, 2.803000, 3.370000");
                 }
             }
             internal_power () {
@@ -477,24 +479,24 @@ library ("mabrik__tt_025C_1v80") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.011600, 0.052100, 0.142100, 0.277100, 0.457100, 0.772100, 1.087100", \
-                        "0.012000, 0.052500, 0.142500, 0.277500, 0.457500, 0.772500, 1.087500", \
-                        "0.013000, 0.053500, 0.143500, 0.278500, 0.458500, 0.773500, 1.088500", \
-                        "0.014500, 0.055000, 0.145000, 0.280000, 0.460000, 0.775000, 1.090000", \
-                        "0.017500, 0.058000, 0.148000, 0.283000, 0.463000, 0.778000, 1.093000", \
-                        "0.021500, 0.062000, 0.152000, 0.287000, 0.467000, 0.782000, 1.097000", \
-                        "0.026500, 0.067000, 0.157000, 0.292000, 0.472000, 0.787000, 1.102000");
+                    values("0.011660, 0.054140, 0.160140, 0.349140, 0.657140, 1.350140, 2.239140", \
+                        "0.013020, 0.055500, 0.161500, 0.350500, 0.658500, 1.351500, 2.240500", \
+                        "0.022020, 0.064500, 0.170500, 0.359500, 0.667500, 1.360500, 2.249500", \
+                        "0.050520, 0.093000, 0.199000, 0.388000, 0.696000, 1.389000, 2.278000", \
+                        "0.161520, 0.204000, 0.310000, 0.499000, 0.807000, 1.500000, 2.389000", \
+                        "0.421520, 0.464000, 0.570000, 0.759000, 1.067000, 1.760000, 2.649000", \
+                        "0.926520, 0.969000, 1.075000, 1.264000, 1.572000, 2.265000, 3.154000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.009200, 0.045200, 0.125200, 0.245200, 0.405200, 0.685200, 0.965200", \
-                        "0.010000, 0.046000, 0.126000, 0.246000, 0.406000, 0.686000, 0.966000", \
-                        "0.012000, 0.048000, 0.128000, 0.248000, 0.408000, 0.688000, 0.968000", \
-                        "0.015000, 0.051000, 0.131000, 0.251000, 0.411000, 0.691000, 0.971000", \
-                        "0.021000, 0.057000, 0.137000, 0.257000, 0.417000, 0.697000, 0.977000", \
-                        "0.029000, 0.065000, 0.145000, 0.265000, 0.425000, 0.705000, 0.985000", \
-                        "0.039000, 0.075000, 0.155000, 0.275000, 0.435000, 0.715000, 0.995000");
+                    values("0.009290, 0.046280, 0.134280, 0.281280, 0.505280, 0.974280, 1.541280", \
+                        "0.012010, 0.049000, 0.137000, 0.284000, 0.508000, 0.977000, 1.544000", \
+                        "0.030010, 0.067000, 0.155000, 0.302000, 0.526000, 0.995000, 1.562000", \
+                        "0.087010, 0.124000, 0.212000, 0.359000, 0.583000, 1.052000, 1.619000", \
+                        "0.309010, 0.346000, 0.434000, 0.581000, 0.805000, 1.274000, 1.841000", \
+                        "0.829010, 0.866000, 0.954000, 1.101000, 1.325000, 1.794000, 2.361000", \
+                        "1.839010, 1.876000, 1.964000, 2.111000, 2.335000, 2.804000, 3.371000");
                 }
             }
             internal_power () {
@@ -503,24 +505,24 @@ library ("mabrik__tt_025C_1v80") {
                 rise_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.012600, 0.053100, 0.143100, 0.278100, 0.458100, 0.773100, 1.088100", \
-                        "0.013000, 0.053500, 0.143500, 0.278500, 0.458500, 0.773500, 1.088500", \
-                        "0.014000, 0.054500, 0.144500, 0.279500, 0.459500, 0.774500, 1.089500", \
-                        "0.015500, 0.056000, 0.146000, 0.281000, 0.461000, 0.776000, 1.091000", \
-                        "0.018500, 0.059000, 0.149000, 0.284000, 0.464000, 0.779000, 1.094000", \
-                        "0.022500, 0.063000, 0.153000, 0.288000, 0.468000, 0.783000, 1.098000", \
-                        "0.027500, 0.068000, 0.158000, 0.293000, 0.473000, 0.788000, 1.103000");
+                    values("0.012660, 0.055140, 0.161140, 0.350140, 0.658140, 1.351140, 2.240140", \
+                        "0.014020, 0.056500, 0.162500, 0.351500, 0.659500, 1.352500, 2.241500", \
+                        "0.023020, 0.065500, 0.171500, 0.360500, 0.668500, 1.361500, 2.250500", \
+                        "0.051520, 0.094000, 0.200000, 0.389000, 0.697000, 1.390000, 2.279000", \
+                        "0.162520, 0.205000, 0.311000, 0.500000, 0.808000, 1.501000, 2.390000", \
+                        "0.422520, 0.465000, 0.571000, 0.760000, 1.068000, 1.761000, 2.650000", \
+                        "0.927520, 0.970000, 1.076000, 1.265000, 1.573000, 2.266000, 3.155000");
                 }
                 fall_power ("delay_7x7") {
                     index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
                     index_2("0.005, 0.05, 0.15, 0.3, 0.5, 0.85, 1.2");
-                    values("0.010200, 0.046200, 0.126200, 0.246200, 0.406200, 0.686200, 0.966200", \
-                        "0.011000, 0.047000, 0.127000, 0.247000, 0.407000, 0.687000, 0.967000", \
-                        "0.013000, 0.049000, 0.129000, 0.249000, 0.409000, 0.689000, 0.969000", \
-                        "0.016000, 0.052000, 0.132000, 0.252000, 0.412000, 0.692000, 0.972000", \
-                        "0.022000, 0.058000, 0.138000, 0.258000, 0.418000, 0.698000, 0.978000", \
-                        "0.030000, 0.066000, 0.146000, 0.266000, 0.426000, 0.706000, 0.986000", \
-                        "0.040000, 0.076000, 0.156000, 0.276000, 0.436000, 0.716000, 0.996000");
+                    values("0.010290, 0.047280, 0.135280, 0.282280, 0.506280, 0.975280, 1.542280", \
+                        "0.013010, 0.050000, 0.138000, 0.285000, 0.509000, 0.978000, 1.545000", \
+                        "0.031010, 0.068000, 0.156000, 0.303000, 0.527000, 0.996000, 1.563000", \
+                        "0.088010, 0.125000, 0.213000, 0.360000, 0.584000, 1.053000, 1.620000", \
+                        "0.310010, 0.347000, 0.435000, 0.582000, 0.806000, 1.275000, 1.842000", \
+                        "0.830010, 0.867000, 0.955000, 1.102000, 1.326000, 1.795000, 2.362000", \
+                        "1.840010, 1.877000, 1.965000, 2.112000, 2.336000, 2.805000, 3.372000");
                 }
             }
         }
