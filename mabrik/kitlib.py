@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
@@ -156,14 +157,19 @@ def table(path: str | Path, cell: str, pin: str, kind: str, related: str | None 
 
 
 def lookup(text: str, body: str, kind: str, where: str) -> Table:
-    """The table KIND in body (a pin or timing group), on its template in the library text."""
+    """The first table KIND of a group body (a pin, timing or internal_power
+    group), on its template in the library text."""
     header = re.search(r"\b" + re.escape(kind) + r'\s*\(\s*"?([^")]*)"?\s*\)', body)
     if header is None:
         raise LibertyError(f"no {kind} in {where}")
     template = header.group(1)
-    variables = group(text, "lu_table_template", template, where)
+    try:
+        variables = group(text, "lu_table_template", template, where)
+    except LibertyError:
+        variables = group(text, "power_lut_template", template, where)
     order = re.findall(r'variable_[12]\s*:\s*"?(\w+)"?', variables)
-    if order != ["input_net_transition", "total_output_net_capacitance"]:
+    if order not in (["input_net_transition", "total_output_net_capacitance"],
+                     ["input_transition_time", "total_output_net_capacitance"]):
         raise LibertyError(f"{where}: template {template} has variables {order}")
 
     inner = group(body, kind, None, where)
@@ -172,7 +178,10 @@ def lookup(text: str, body: str, kind: str, where: str) -> Table:
     values = numbers(inner, "values", where)
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise LibertyError(f"{where}: values are not {len(slews)} by {len(loads)}")
-    if slews != sorted(slews) or loads != sorted(loads) or len(slews) < 2 or len(loads) < 2:
+    if not all(math.isfinite(v) for row in values + [slews, loads] for v in row):
+        raise LibertyError(f"{where}: holds a value that is not finite")
+    if len(slews) < 2 or len(loads) < 2 or any(b <= a for axis in (slews, loads)
+                                                for a, b in zip(axis, axis[1:])):
         raise LibertyError(f"{where}: indices are not increasing")
     return Table(slews, loads, values)
 
