@@ -46,6 +46,7 @@ STEP_PS = 2
 MAX_STEP_PS = 5
 DECK_LIMIT = 49
 STILL_NS = 1000               # transient of the leakage cross-check
+SECONDS = "_seconds"          # run time of a deck, beside its measures
 SUPPLY_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
 
 
@@ -345,6 +346,7 @@ def run(deck: Deck, folder: str, outputs_of: dict[str, list[str]],
     (path / "deck.sp").write_text(text)
     (path / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    begun = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True,
                                 text=True, env=environment)
@@ -354,7 +356,7 @@ def run(deck: Deck, folder: str, outputs_of: dict[str, list[str]],
     (path / "deck.out").write_text(output)
     if result.returncode != 0:
         raise CharacterizeError(f"{path}: ngspice exited with {result.returncode}")
-    return parsed(output, names, str(path / "deck.out"))
+    return parsed(output, names, str(path / "deck.out")) | {SECONDS: time.monotonic() - begun}
 
 
 # ---- decks of a cell ---------------------------------------------------------
@@ -396,20 +398,25 @@ def table_decks(fn: Function, corner: Corner, netlist: str) -> list[Deck]:
     return decks
 
 
-def pin_decks(fn: Function, corner: Corner, netlist: str) -> list[Deck]:
+def pin_decks(fns: list[Function], corner: Corner, netlists: dict[str, str]) -> list[Deck]:
+    """Every input edge from every side state, all cells in shared decks."""
     probes = []
-    for pin in fn.inputs:
-        others = [n for n in fn.inputs if n != pin]
-        for values in _product(len(others)):
-            side = dict(zip(others, values))
-            for vectors, state in side_vectors(fn, pin, side):
-                probes.append(Probe(fn.cell, pin, vectors, PIN_SLEW_NS, PIN_LOAD_PF,
-                                    key=(pin, tuple(side.items()), state)))
-    if not probes:
-        return []
+    for fn in fns:
+        for pin in fn.inputs:
+            others = [n for n in fn.inputs if n != pin]
+            for values in _product(len(others)):
+                side = dict(zip(others, values))
+                for vectors, state in side_vectors(fn, pin, side):
+                    probes.append(Probe(fn.cell, pin, vectors, PIN_SLEW_NS, PIN_LOAD_PF,
+                                        key=(pin, tuple(side.items()), state)))
     chunks = [probes[k:k + DECK_LIMIT] for k in range(0, len(probes), DECK_LIMIT)]
-    return [Deck(f"{fn.cell}.pins.{n}", corner, "pins", tuple(c), ((fn.cell, netlist),), (),
-                 devices(netlist)) for n, c in enumerate(chunks)]
+    decks = []
+    for number, chunk in enumerate(chunks):
+        cells = sorted({p.cell for p in chunk})
+        decks.append(Deck(f"pins.{number}", corner, "pins", tuple(chunk),
+                          tuple((c, netlists[c]) for c in cells), (),
+                          max(devices(netlists[c]) for c in cells)))
+    return decks
 
 
 def _product(count: int) -> list[tuple[int, ...]]:
@@ -489,7 +496,7 @@ def table_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple[int, int
     return points
 
 
-def pin_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple, tuple[float, float]]:
+def pin_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple[str, tuple], tuple[float, float]]:
     """Rise and fall capacitance in pF of each probe: input charge over swing."""
     vdd, result = deck.corner.vdd, {}
     for index, probe in enumerate(deck.probes):
@@ -498,7 +505,7 @@ def pin_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple, tuple[flo
         if rise <= 0 or fall <= 0:
             raise CharacterizeError(f"{deck.name}: probe {index} has an input charge of "
                                     f"{rise:.4g} and {fall:.4g} pF x V")
-        result[probe.key] = (rise, fall)
+        result[(probe.cell, probe.key)] = (rise, fall)
     return result
 
 
@@ -546,8 +553,8 @@ def collect(fns: dict[str, Function], corner: Corner, decks: list[Deck],
             sides.setdefault((probe.cell, probe.pin, probe.output, probe.sense), {})[number] = \
                 table_figures(deck, measured)
         elif deck.kind == "pins":
-            for key, value in pin_figures(deck, measured).items():
-                pins.setdefault(deck.probes[0].cell, {}).setdefault(key[0], {})[key] = value
+            for (cell, key), value in pin_figures(deck, measured).items():
+                pins.setdefault(cell, {}).setdefault(key[0], {})[key] = value
         else:
             for cell, levels, state, power in leakage_figures(deck, measured):
                 figures[cell].leakage.append((fns[cell].when(dict(levels), state), power))
@@ -594,7 +601,8 @@ def progress(total: int):
 
 def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
                  extracted: Path = EXTRACTED, workers: int = 2, scheduler: str | None = None,
-                 pool: Executor | None = None, fns: dict[str, Function] | None = None
+                 pool: Executor | None = None, fns: dict[str, Function] | None = None,
+                 times: dict[tuple[str, str], float] | None = None
                  ) -> dict[str, dict[str, Figures]]:
     fns = fns or {c: functions.load(c) for c in cells}
     netlists = {c: str((extracted / f"{c}.spice").resolve()) for c in cells}
@@ -611,7 +619,7 @@ def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
             fn = fns[cell]
             if fn.inputs and not fn.sequential:
                 decks += table_decks(fn, corner, netlists[cell])
-            decks += pin_decks(fn, corner, netlists[cell])
+        decks += pin_decks([fns[c] for c in cells], corner, netlists)
         decks += leakage_decks([fns[c] for c in cells], corner, netlists)
     decks.sort(key=lambda d: -d.cost)
 
@@ -637,6 +645,11 @@ def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
             pool.shutdown(cancel_futures=True)
         elif own:
             pool.shutdown()
+    if times is not None:
+        for deck in decks:
+            owner = deck.probes[0].cell if deck.kind == "table" else deck.kind
+            key = (deck.corner.name, owner)
+            times[key] = times.get(key, 0.0) + results[(deck.corner.name, deck.name)][SECONDS]
     return {corner.name: collect(fns, corner, [d for d in decks if d.corner == corner],
                                  {d.name: results[(corner.name, d.name)]
                                   for d in decks if d.corner == corner})
@@ -660,8 +673,9 @@ def main(argv: list[str] | None = None) -> int:
     corner_list = corners()
     try:
         begun = time.monotonic()
+        times: dict[tuple[str, str], float] = {}
         figures = characterize(cells, corner_list, arguments.runs, arguments.extracted,
-                               arguments.workers, arguments.scheduler)
+                               arguments.workers, arguments.scheduler, times=times)
         arguments.out.mkdir(parents=True, exist_ok=True)
         for corner in corner_list:
             text = liberty.library(corner, [figures[corner.name][c] for c in cells],
@@ -669,8 +683,10 @@ def main(argv: list[str] | None = None) -> int:
             path = arguments.out / Path(corner.lib).name
             path.write_text(text)
             print(f"wrote {path}")
+        for (corner, owner), seconds in sorted(times.items()):
+            print(f"core-seconds {corner:<4} {owner:<12} {seconds:6.0f}")
         print(f"characterised {len(cells)} cells at {len(corner_list)} corners "
-              f"in {time.monotonic() - begun:.0f} s")
+              f"in {time.monotonic() - begun:.0f} s, {sum(times.values()):.0f} core-seconds")
     except (CharacterizeError, functions.FunctionError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1

@@ -151,7 +151,7 @@ def test_delay_and_slew_sense_follow_the_arc():
 
 def test_c_element_pin_probes_start_from_every_held_state():
     fn = function.load("mab_c2_2")
-    deck, = ch.pin_decks(fn, TT, "x.spice")
+    deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
     keys = [p.key for p in deck.probes]
     assert ("A", (("B", 1),), 0) in keys and ("A", (("B", 1),), 1) in keys
     assert ("A", (("B", 0),), 0) in keys and ("A", (("B", 0),), 1) not in keys
@@ -162,7 +162,7 @@ def test_c_element_pin_probes_start_from_every_held_state():
 
 def test_preset_waveform_moves_one_pin_at_a_time():
     fn = function.load("mab_c2_2")
-    deck, = ch.pin_decks(fn, TT, "x.spice")
+    deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
     probe = next(p for p in deck.probes if p.key == ("A", (("B", 1),), 1))
     assert [dict(v) for v in probe.vectors] == [{"A": 1, "B": 1}, {"A": 0, "B": 1}]
     steps = ch.pin_steps(deck, probe, "A")
@@ -182,7 +182,7 @@ def test_leakage_states_hold_both_levels_where_the_inputs_disagree():
 
 def test_a_pin_missing_from_the_netlist_ports_fails():
     fn = function.load("mab_inv_4")
-    deck, = ch.pin_decks(fn, TT, "x.spice")
+    deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
     with pytest.raises(CharacterizeError, match="neither a supply nor a pin"):
         ch.instance(deck, 0, deck.probes[0], ["A", "VGND", "VNB", "VPB", "VPWR", "Z"], ["Y"])
 
