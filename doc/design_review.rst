@@ -44,7 +44,7 @@ The findings below are those of the design review of the architecture (section 1
      - mab_c2r_2 had no R to Q arc and its A and B arcs left R free, so an arc was missing and one ``when`` allowed R = 1.
      - medium
      - R to Q is a falling negative-unate arc, and every A and B arc carries !R.
-     - signoff ``liberty`` and ``arcs`` on mab_c2r_2 (characterisation and sequencing steps, not built yet). The cell itself is drawn and passes drc, lvs, lef, abutment, original and pex.
+     - The Liberty of mab_c2r_2 holds its statetable with R forcing the internal node to 0, and signoff ``logic`` passes on it at tt and ss (in CI). The R to Q arc, the A and B arcs with !R and the judgement of signoff ``liberty`` and ``arcs`` on them come with the sequencing step, and stand in the pending list until then. The cell itself is drawn and passes drc, lvs, lef, abutment, original and pex.
    * - R6
      - The Magic writer had no type for poly or tap diffusion, so gates lost their poly and tap surround became diff.
      - high
@@ -64,7 +64,7 @@ The findings below are those of the design review of the architecture (section 1
      - Characterisation of the own cells came to about 15 min on 2 workers, beyond its 12 min.
      - medium
      - KLU, decks of about 49 instances packed by size, and the kit cross-check at one grid point.
-     - Characterisation phase time printed by ``.ci/run`` (characterisation step, not built yet).
+     - Characterisation phase time printed by ``.ci/run`` and recorded in the budget document. The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5).
    * - R10
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
@@ -94,7 +94,7 @@ Later readings of the plan, the specification and the project's own figures rais
      - Liberty is made from the extracted netlist and Verilog from Liberty, so no view holds the intended function. A mab_c2p_2 drawn with A and P swapped in both CDL and layout passes LVS, and signoff ``logic`` then compares the netlist with a model of itself. The fault c2p_swap would escape the same way.
      - high
      - Each cell gets a hand-written function or statetable, taken from the cell table of the plan, as an input of the Liberty writer. It is never derived from the CDL, the layout or a simulation, and the fault patches never touch it.
-     - Not built yet, and listed as ``brief:view:function`` in the pending list. The Liberty writer of the characterisation step must read it, and the fault c2p_swap of the sequencing step must then fail signoff ``logic``.
+     - Each cell has its function source in ``cells/<cell>/cell.toml``. The Liberty writer takes the functions and statetables from it, the characteriser takes its side states from it, and the Verilog writer stops when the Liberty disagrees with it (``tests/test_verilog.py``, a wrong function and a swapped statetable row). Signoff ``logic`` passes on every cell with logic at tt and ss in CI. The fault c2p_swap comes with mab_c2p_2 in the sequencing step.
    * - S2
      - The keeper study compared mab_c2_2's input charge with the largest of maj3_2's over every pin and every level of the other inputs. That took maj3_2's pin C, which the locked row feeds back from X, and states where the output does not switch, so it gave 1.10 where the row's own measure gave 1.42 with 1.005 um and 2.0 um stacks.
      - high
