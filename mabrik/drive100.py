@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from mabrik import function as functions
 from mabrik import kitlib
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,7 +40,7 @@ class Pair:
     kit: str
     inputs: tuple[str, ...]
     output: str
-    function: Callable[[dict[str, int], int | None], int]
+    function: Behaviour
     sequence: tuple[dict[str, int], ...]
     own_ports: tuple[str, ...]
     kit_ports: tuple[str, ...]
@@ -56,24 +57,26 @@ class Pair:
         return self.output if side == "own" else self.kit_output
 
 
-def inverted(levels, state):
-    return 1 - levels["A"]
+@dataclass(frozen=True)
+class Behaviour:
+    """The output of a cell as its function source gives it."""
+    cell: str
 
+    def __call__(self, levels: dict[str, int], state: int | None) -> int:
+        source = functions.load(self.cell)
+        output = source.outputs[0]
+        if not source.sequential:
+            return source.output(output, levels)
+        held = source.next(levels, state)
+        if held is None:
+            raise BenchError(f"the first state of {self.cell} is not set by its inputs")
+        return source.output(output, levels, held)
 
-def same(levels, state):
-    return levels["A"]
-
-
-def exclusive(levels, state):
-    return levels["A"] ^ levels["B"]
-
-
-def muller(levels, state):
-    if levels["A"] == levels["B"]:
-        return levels["A"]
-    if state is None:
-        raise BenchError("the C-element's first state is not set by its inputs")
-    return state
+    @property
+    def inverting(self) -> bool:
+        source = functions.load(self.cell)
+        return len(source.inputs) == 1 and not source.sequential and \
+            functions.same_function(source.functions[source.outputs[0]], f"!{source.inputs[0]}")
 
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -88,13 +91,13 @@ C_ELEMENT = ({"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 1, "B": 1}, {"A": 0, "B":
              {"A": 0, "B": 0})
 
 PAIRS = (
-    Pair("inv_4", "mab_inv_4", "sky130_fd_sc_hd__inv_4", ("A",), "Y", inverted, ONE_INPUT,
+    Pair("inv_4", "mab_inv_4", "sky130_fd_sc_hd__inv_4", ("A",), "Y", Behaviour("mab_inv_4"), ONE_INPUT,
          ("A", *SUPPLIES, "Y"), ("A", *SUPPLIES, "Y"), "Y"),
-    Pair("buf_8", "mab_buf_8", "sky130_fd_sc_hd__buf_8", ("A",), "X", same, ONE_INPUT,
+    Pair("buf_8", "mab_buf_8", "sky130_fd_sc_hd__buf_8", ("A",), "X", Behaviour("mab_buf_8"), ONE_INPUT,
          ("A", *SUPPLIES, "X"), ("A", *SUPPLIES, "X"), "X"),
-    Pair("xor2_2", "mab_xor2_2", "sky130_fd_sc_hd__xor2_2", ("A", "B"), "X", exclusive,
+    Pair("xor2_2", "mab_xor2_2", "sky130_fd_sc_hd__xor2_2", ("A", "B"), "X", Behaviour("mab_xor2_2"),
          TWO_INPUTS, ("A", "B", *SUPPLIES, "X"), ("A", "B", *SUPPLIES, "X"), "X"),
-    Pair("c2_2", "mab_c2_2", "sky130_fd_sc_hd__maj3_2", ("A", "B"), "Q", muller, C_ELEMENT,
+    Pair("c2_2", "mab_c2_2", "sky130_fd_sc_hd__maj3_2", ("A", "B"), "Q", Behaviour("mab_c2_2"), C_ELEMENT,
          ("A", "B", *SUPPLIES, "Q"), ("A", "B", "C", *SUPPLIES, "X"), "X", fed_back=("C",)),
 )
 
@@ -403,7 +406,7 @@ def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]
         for pin, measured in sorted(kit.input_ff.items()):
             checks.append(Check("input", pair.kit, f"pin {pin}", measured,
                                 kitlib.capacitance(liberty, pair.kit, pin) * 1e3))
-        if pair.function is inverted:
+        if pair.function.inverting:
             checks.append(Check("energy", pair.kit, "per output edge, half C V squared",
                                 kit.energy_fj, 0.5 * LOAD_FF * vdd ** 2))
     return checks
