@@ -59,7 +59,7 @@ decks:
 
 check: all test signoff cross-check
 
-test: $(BUILD)/.installed
+test: extract
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && \
 	  echo "phase unit-tests $$(( $$(date +%s) - start )) s"
 
@@ -67,9 +67,11 @@ signoff: all
 	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) && \
 	  echo "phase signoff $$(( $$(date +%s) - start )) s"
 
-# The kit cells of the typical drive100 run against the kit's Liberty
+# The kit cells of the typical drive100 run against the kit's Liberty, and
+# the characteriser's figures against their second sources
 cross-check: $(BUILD)/signoff/mabrik/spec/drive100/tt/run.log
 	@start=$$(date +%s); $(PYTHON) -m mabrik.drive100 cross-check $< && \
+	  $(PYTHON) -m mabrik.crosscheck && \
 	  echo "phase cross-check $$(( $$(date +%s) - start )) s"
 
 study: $(BUILD)/.installed

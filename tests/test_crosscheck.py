@@ -98,3 +98,15 @@ def test_report_counts_misses():
 def test_no_typical_corner_fails():
     with pytest.raises(CharacterizeError, match="no typical corner"):
         cc.typical([Corner("ss", "ss", 1.6, 100, "x.lib")])
+
+
+def test_pin_capacitance_of_the_committed_liberty_against_the_hand_figure(monkeypatch):
+    netlists = cc.ch.EXTRACTED
+    assert (netlists / "mab_inv_4.spice").exists(), "run make extract first"
+    liberty = cc.ROOT / "views" / "liberty" / "mabrik__tt_025C_1v80.lib"
+    row = cc.capacitance_row(TT, liberty, netlists)
+    assert row.passed and row.unit == "fF"
+    measured = cc.kitlib.capacitance(liberty, "mab_inv_4", "A")
+    for factor in (0.5, 2.0):
+        monkeypatch.setattr(cc.kitlib, "capacitance", lambda *a, f=factor: measured * f)
+        assert not cc.capacitance_row(TT, liberty, netlists).passed
