@@ -17,7 +17,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mabrik import function as functions
+from mabrik import sizing
 from mabrik.function import Function
+from mabrik.sizing import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
@@ -54,23 +56,15 @@ class CharacterizeError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    lib: str
-
-
 def corners(path: Path = LIMITS) -> list[Corner]:
     try:
-        entries = tomllib.loads(Path(path).read_text())["corner"]
-        return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c["lib"][0])
-                for c in entries]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError,
-            ValueError) as error:
-        raise CharacterizeError(f"cannot read the corners of {path}: {error!r}") from None
+        found = list(sizing.corners(path).values())
+    except sizing.SizingError as error:
+        raise CharacterizeError(str(error)) from None
+    for corner in found:
+        if not corner.lib:
+            raise CharacterizeError(f"corner {corner.name} of {path} names no Liberty file")
+    return found
 
 
 def library_cells(path: Path = CONFIG) -> list[str]:

@@ -32,6 +32,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    lib: str = ""
 
 
 # ---- inputs ----------------------------------------------------------------
@@ -39,8 +40,8 @@ class Corner:
 def corners(path: Path = LIMITS) -> dict[str, Corner]:
     try:
         entries = tomllib.loads(Path(path).read_text())["corner"]
-        return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
-                for c in entries}
+        return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]),
+                                  c.get("lib", [""])[0]) for c in entries}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingError(f"cannot read the corners of {path}: {error!r}") from None
 

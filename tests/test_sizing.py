@@ -23,8 +23,10 @@ def printed(values: dict) -> str:
 
 def test_corners_come_from_the_limits_file():
     corners = sizing.corners()
-    assert corners["ss"] == SS
-    assert corners["tt"] == TT
+    assert corners["ss"] == sizing.Corner("ss", "ss", 1.6, 100,
+                                          "views/liberty/mabrik__ss_100C_1v60.lib")
+    assert corners["tt"] == sizing.Corner("tt", "tt", 1.8, 25,
+                                          "views/liberty/mabrik__tt_025C_1v80.lib")
 
 
 def test_garbled_limits_fail():

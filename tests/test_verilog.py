@@ -58,12 +58,17 @@ def test_every_cell_of_the_liberty_is_written(written):
 def test_delays_are_the_tables_at_the_point(written, cell, count):
     text = (written / f"{cell}.v").read_text()
     assert "0.1 ns input slew and 10 fF (0.01 pF) load" in text
+    assert_delays(text, MODELS, cell, count)
+
+
+def assert_delays(text, liberty, cell, count):
+    """Every path delay of a model is its Liberty table at 0.1 ns and 10 fF."""
     found = paths(text)
     assert len(found) == count
     for path in found:
         sense = {"+": "positive_unate", "-": "negative_unate"}[path["sense"]]
         for edge in ("rise", "fall"):
-            table = kitlib.table(MODELS, cell, path["output"], f"cell_{edge}", path["related"],
+            table = kitlib.table(liberty, cell, path["output"], f"cell_{edge}", path["related"],
                                  sense)
             assert abs(float(path[edge]) - table.at(0.1, 0.01)) <= 1e-6
 
@@ -208,15 +213,7 @@ TYPICAL = VIEWS / "liberty" / "mabrik__tt_025C_1v80.lib"
 
 @pytest.mark.parametrize("cell, count", [("mab_inv_4", 1), ("mab_buf_8", 1), ("mab_xor2_2", 4)])
 def test_committed_models_hold_the_committed_tables(cell, count):
-    text = (VIEWS / "verilog" / f"{cell}.v").read_text()
-    found = paths(text)
-    assert len(found) == count
-    for path in found:
-        sense = {"+": "positive_unate", "-": "negative_unate"}[path["sense"]]
-        for edge in ("rise", "fall"):
-            table = kitlib.table(TYPICAL, cell, path["output"], f"cell_{edge}", path["related"],
-                                 sense)
-            assert abs(float(path[edge]) - table.at(0.1, 0.01)) <= 1e-6
+    assert_delays((VIEWS / "verilog" / f"{cell}.v").read_text(), TYPICAL, cell, count)
 
 
 def test_committed_liberty_functions_are_the_function_sources():

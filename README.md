@@ -2,14 +2,15 @@
 
 Mabrik is a QA kit for standard-cell libraries, delivered with a SKY130 library of handshake cells for two-phase transition signalling. The cells sit on a tall template of 5.44 um rows (16 tracks of 0.34 um) with the site `unitmab` of 0.46 um, use `sky130_fd_pr__pfet_01v8` pull-ups and `sky130_fd_pr__nfet_01v8_lvt` pull-downs, and are sized for speed after extraction.
 
-Every view is generated from two hand-written sources for each cell, a CDL netlist and a Python layout source, by the project's own geometry core and writers. The template's numbers live in one rule file, `tech/template.toml`.
+Every view is generated from three hand-written sources for each cell, a CDL netlist, a Python layout source and a function source (`cell.toml`), by the project's own geometry core, writers and characteriser. The template's numbers live in one rule file, `tech/template.toml`.
 
 ## 1. Set-up
 
 The library is built and checked with exactly two commands, run from the project's root:
 
-    make          # installs the package (pip install -e .) once, then builds GDS, LEF and Magic views of every cell
-    make check    # runs the unit tests, then signoff run signoff/mabrik.toml
+    make          # installs the package (pip install -e .) once, then builds GDS, LEF and Magic views,
+                  # extracts every cell, characterises it and writes Liberty, Verilog and datasheets
+    make check    # runs the unit tests, then signoff run signoff/mabrik.toml and the cross-checks
 
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone.
 
@@ -19,9 +20,10 @@ The project needs the tools below on the PATH, with `PDK_ROOT` pointing at the p
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with pip | the package `mabrik`, its unit tests (pytest) and the read-back libraries gdstk and klayout |
+| Python 3.11 with pip | the package `mabrik`, its unit tests (pytest), the read-back libraries gdstk and klayout, tqdm for the characteriser's progress bar and dask.distributed for its optional scheduler |
 | `signoff` | the project's sign-off: DRC, LVS, LEF, abutment, extraction and the specification's rows |
-| ngspice | the template study and the project's own benches |
+| ngspice | the characteriser, the template study and the project's own benches |
+| Icarus Verilog and Yosys | read and simulate the Verilog models in the unit tests |
 | Magic | reads each cell's Magic view in the unit tests and writes it back as GDS |
 | sky130A in `$PDK_ROOT` | device models, DRC and LVS rules |
 
@@ -35,14 +37,14 @@ The table below gives the role of each folder.
 |---|---|
 | `mabrik/` | geometry core, template loader, device generators, GDS, LEF and Magic writers, command line |
 | `tech/` | `template.toml`, the rule file of the template |
-| `cells/<cell>/` | `<cell>.cdl` and `layout.py` |
-| `views/lef/` | committed LEF, compared with the rebuilt LEF by sign-off |
+| `cells/<cell>/` | `<cell>.cdl`, `layout.py` and `cell.toml` (pins, functions, statetable and max_capacitance) |
+| `views/` | committed LEF, Liberty (`views/liberty/`, one file per corner) and Verilog models, compared with rebuilt ones by sign-off |
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
 | `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
-| `doc/` | template, sizing, delay at 100 fF, design review and budget documents |
+| `doc/` | template, sizing, delay at 100 fF, characterisation, design review and budget documents, and a datasheet of each cell in `doc/datasheets/` |
 
-After a change to a layout source or to the rule file, `make views` copies the rebuilt LEF into `views/lef/`, where it is committed. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
+After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
 
 The studies behind the cell sizes are run apart from `make check`:
 
@@ -52,7 +54,7 @@ The studies behind the cell sizes are run apart from `make check`:
 | `make sizing` | the keeper fight of mab_c2_2 and mab_c2r_2 at ss with 30 mismatch samples | Cell sizing, sections 1 and 5 |
 | `make sweep` | every size point of mab_inv_4, mab_buf_8, mab_xor2_2 and mab_c2_2, extracted, at 100 fF beside the kit cell | Cell sizing, sections 1 to 4 |
 
-`make check` ends with a cross-check of the bench drive100, which holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3).
+`make check` ends with the cross-checks. The bench drive100 holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3), and `python3 -m mabrik.crosscheck` holds the characteriser's delay, slew, energy, leakage and pin capacitance against second sources (Characterisation, section 5).
 
 ## 4. Cells
 
