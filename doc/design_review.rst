@@ -100,3 +100,8 @@ Later readings of the plan, the specification and the project's own figures rais
      - high
      - The bench drive100 measures the row as stated, on the switching edges of A and B of a maj3_2 with X tied to C, and the keeper study no longer prints an input ratio. The stacks of mab_c2_2 were narrowed to 0.75 um and 1.5 um.
      - Spec row c2_2_input_ratio in ``signoff run`` (in CI), and the cross-check of the bench's kit input capacitances against the kit's Liberty in ``make check``.
+   * - S3
+     - While R holds Q of mab_c2r_2 at 0 with A and B both at 1, the keeper, whose gates are driven from Q, pulls the state node up against both nfet stacks. Sign-off's leakage run gave 20.9 uW at tt in the state ``A&B&R&!Q``, against at most 0.8 nW in every other state of the C-elements, so a counter held in reset with such inputs draws about 20 uW for each stage.
+     - medium
+     - Not fixed yet. The keeper can be driven from its own inverter of the state node, or R can also set the state node high, so that no state of reset makes the keeper fight. The function and the reset itself are correct in every state.
+     - Leakage state ``A&B&R&!Q`` of mab_c2r_2 in the Liberty files and in signoff ``arcs`` (in CI), Characterisation, section 4.

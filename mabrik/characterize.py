@@ -8,6 +8,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -616,6 +617,8 @@ def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
         decks += pin_decks([fns[c] for c in cells], corner, netlists)
         decks += leakage_decks([fns[c] for c in cells], corner, netlists)
     decks.sort(key=lambda d: -d.cost)
+    for corner in corner_list:
+        shutil.rmtree(Path(folder) / corner.name, ignore_errors=True)
 
     own = pool is None
     pool = pool or executor(scheduler, workers)

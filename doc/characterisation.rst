@@ -1,0 +1,116 @@
+.. ----------------------------------------------------------------------------
+.. characterisation.rst   method, run times and cross-checks of the Liberty
+.. ----------------------------------------------------------------------------
+
+================
+Characterisation
+================
+
+1. Method
+=========
+
+Every cell is characterised by ``python3 -m mabrik.characterize`` with ngspice, on the netlist that ``signoff extract`` writes to ``build/extracted/`` (Magic, coupling capacitance, no wire resistance) and with the kit's combined models (``libs.tech/combined/sky130.lib.spice``). The corners are read from the specification's limits file, and each gives one Liberty file in ``views/liberty/``.
+
+The corners are listed below.
+
+======  =======  ==========  ===========  ==============================
+Corner  Process  Supply (V)  Temperature  Liberty
+======  =======  ==========  ===========  ==============================
+tt      tt       1.80        25 C         ``mabrik__tt_025C_1v80.lib``
+ss      ss       1.60        100 C        ``mabrik__ss_100C_1v60.lib``
+======  =======  ==========  ===========  ==============================
+
+The function of each cell comes from its hand-written source ``cells/<cell>/cell.toml``: the pin directions, the function of each output, the statetable of a C-element and the max_capacitance of each switching output. The Liberty writer copies the functions and statetables from it, and the characteriser derives from it every timing arc, every side state of an arc and every still state for leakage. Nothing of it is taken from the CDL, the layout or a simulation.
+
+Each table point is one instance of the cell with its own supply source and input sources. The switching pin rises 1 ns after the presets and falls 12 ns later, while the other inputs hold the side state of the arc. The input is a straight ramp whose 20 to 80 percent time is the table's slew, so its full swing lasts the slew divided by 0.6. The quantities are measured as below.
+
+=====================  ====================================================================
+Quantity               Method
+=====================  ====================================================================
+Delay                  50 percent of the input to 50 percent of the output
+Slew                   20 to 80 percent of the output, slew derate 1.0
+Table grid             7 input slews from 0.01 to 1.5 ns by 7 loads from 0.5 fF to the output's max_capacitance, both geometric
+Internal energy        supply charge over the 12 ns after an edge times the supply, less the leakage over the window, less C V squared of the load where the output rises (pJ)
+Pin capacitance        input charge over the swing, for a 0.1 ns input into 10 fF, from every side state and held state, the largest kept for each edge
+Leakage                supply current times supply in one operating point of every still state (nW), a held state steered by a nodeset on its output
+=====================  ====================================================================
+
+An output that has not settled within 2 percent of its rail at the end of a window stops the run, as does a missing or garbled measure, a netlist that lacks the cell or whose ports differ from the function source, and a load beyond max_capacitance. No Liberty file is written after such a stop. Where the ``when`` of an arc allows several side states, each is simulated and the slowest delay of each point is kept with its own slew and energy. The cells of this release have one side state for each arc.
+
+The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. At that load and a 0.1 ns input, the ss Liberty gives rise and fall slews of 1.29 and 1.43 ns for mab_inv_4 (0.85 pF), mab_buf_8 (1.7 pF) and mab_xor2_2 (0.85 pF), and no table of these cells holds a slew above 1.46 ns. The values of mab_c2_2 (0.45 pF) and mab_c2r_2 (0.22 pF) were read off a probe run at ss that is not part of the repository, and their tables come with their arcs.
+
+2. Decks and workers
+====================
+
+A deck holds at most 49 instances and runs the KLU solver, with a 2 ps print step and a largest step of 5 ps. The timing tables of one arc and side state fill one deck. The pin capacitance probes of all cells share one deck per corner, as do the leakage states. Decks are sorted by size (instances times devices times simulated time) and submitted longest first to a ``concurrent.futures`` executor, which is a local pool of two worker processes unless a Dask scheduler is named by ``--scheduler ADDRESS``. Each ngspice process runs one thread in its own run folder under ``build/characterize/<corner>/<deck>/``. A unit test (``tests/test_dask.py``) starts a Dask ``LocalCluster`` on 127.0.0.1 and requires the Liberty of mab_inv_4 that it gives to equal the local pool's to the byte.
+
+The run times below were printed by ``make liberty`` on commit 949fa3e, pinned to two cores of an 8-core machine with ``taskset -c 6,7``. The whole phase took 374 s (739 core-seconds of ngspice), against its budget of 12 minutes. The table decks of mab_xor2_2 dominate, because the cell has four arcs of 49 points each.
+
+==================  ===============  ===============
+Deck                tt (core-s)      ss (core-s)
+==================  ===============  ===============
+mab_inv_4 tables    29               25
+mab_buf_8 tables    56               60
+mab_xor2_2 tables   222              255
+pin capacitance     34               40
+leakage             10               9
+==================  ===============  ===============
+
+Loading the models takes 6 to 11 s of each deck (total elapsed less analysis time in the ngspice logs of the same run). The pin capacitance probes of all cells therefore share one deck for each corner, which ran 34 s at tt where the five separate decks of the first run of the characteriser (before commit ef0b1e7) had taken 55 s.
+
+3. Liberty files
+================
+
+Each file begins with a comment naming its generator and states its units (ns, pF, V, nW, and pJ for internal energy), thresholds, operating conditions and templates. Every cell of the library is in both files, the tap, tie and fill cells with area, leakage and power pins only. The area of each cell is read from its LEF.
+
+The C-elements carry their statetable with the internal node IQ, their pin capacitances and the leakage of each held state (for example ``!A&B&Q``), but no timing arcs yet. Those come with the sequencing step, and their absence stands in the pending list under the items that signoff ``liberty`` and ``arcs`` print. The recovery, removal and pulse width of R on mab_c2r_2 are not simulated, which the header of each file states.
+
+The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.verilog`` from the typical Liberty. Each output is a continuous assignment, or for a C-element a sequential user-defined primitive built from the statetable rows (with a latch in its place under ``SYNTHESIS``, because Yosys reads no user-defined primitive). A ``specify`` block gives each timing arc the Liberty's cell_rise and cell_fall at 0.1 ns and 10 fF. The writer stops when a Liberty function, statetable or pin differs from the function source. The datasheets in ``doc/datasheets/`` are written by ``python3 -m mabrik.datasheet`` from the function source, the CDL, the layout and both Liberty files.
+
+4. Sign-off
+===========
+
+Sign-off simulates the Liberty again in its own decks. The figures below come from ``signoff run signoff/mabrik.toml`` on commit 51975d7, whose Liberty files are identical to those of the later commits.
+
+The checks that judge the characterisation are listed below.
+
+=======  ===============  ==========================================================================
+Check    Items passed     Remarks
+=======  ===============  ==========================================================================
+liberty  99 of 103        OpenSTA and Yosys read both files without complaint; the 4 misses are the missing arcs of mab_c2_2 and mab_c2r_2 at each corner
+logic    34 of 34         every cell with logic at tt and ss, the C-elements' statetables included
+arcs     130 of 134       largest difference 0.70 percent in delay and 4.4 percent (6 ps at most) in slew; the 4 misses are the C-elements, which have no arc to simulate
+rebuilt  47 of 47         the rebuilt Liberty, Verilog and datasheets equal the committed ones
+=======  ===============  ==========================================================================
+
+In the same run the pin capacitances lay within the range of charge over swing that ngspice gave over the side states, the energies within 2.6 percent and the leakage states within 0.03 percent of ngspice.
+
+The leakage of mab_c2r_2 in the state ``A&B&R&!Q`` is 20.9 uW at tt, against at most 0.8 nW in every other state of the C-elements. While R holds Q at 0 with both inputs at 1, the keeper, whose gates are driven from Q, pulls the state node up against both nfet stacks. The cell still resets correctly, and the finding stands in the design review (case S3).
+
+5. Cross-checks
+===============
+
+The figures that sign-off does not simulate again are compared once with a second source by ``python3 -m mabrik.crosscheck``, which ``make check`` runs after sign-off. The kit cells sky130_fd_sc_hd__inv_4 and __xor2_2 are extracted like the own cells and characterised by the same code at one point of the kit's own tables (slew index 3 and load index 3, 0.1225 ns and 16.8 fF for inv_4), and compared with the kit's typical Liberty.
+
+The cross-checks below were printed by ``python3 -m mabrik.crosscheck`` on commit 949fa3e, at tt. The error is taken over the second source.
+
+=====================================================  =============  =============  ======  =====
+Item                                                   Ours           Second         Error   Bound
+=====================================================  =============  =============  ======  =====
+inv_4 A to Y, cell_rise and cell_fall (ps)             101.5, 57.2    100.8, 58.5    2.4 %   10 %
+inv_4 A to Y, rise and fall transition (ps)            62.8, 41.7     63.1, 43.0     3.1 %   10 %
+xor2_2, 8 arcs, cell_rise and cell_fall (ps)           88 to 195      92 to 209      7.1 %   10 %
+xor2_2, 8 arcs, rise and fall transition (ps)          41 to 141      45 to 150      9.2 %   10 %
+mab_inv_4 supply energy, output rising, 0.85 pF (pJ)   2.787          2.754          1.2 %   10 %
+mab_inv_4 C V squared plus falling supply energy (pJ)  2.747          2.754          0.3 %   10 %
+mab_inv_4 leakage at !A and at A (nW)                  0.0171, 1.573  0.0171, 1.573  0.0 %   5 %
+mab_inv_4 pin A capacitance (fF)                       11.23          14.20          20.9 %  30 %
+=====================================================  =============  =============  ======  =====
+
+The error column gives the largest error of each row.
+
+The kit's slews lie 3 to 9 percent above the characteriser's, which takes a straight input ramp where the kit's characterisation used its own driver. A swapped edge of the inverter, or any figure halved or doubled, lies outside the 10 percent bound, and the unit tests in ``tests/test_crosscheck.py`` plant each of these.
+
+The energy check drives 0.85 pF from mab_inv_4 with a 10 ps input. On the rising output the supply must deliver about C V squared (2.754 pJ at 1.80 V) and on the falling output little, so an energy counted on the wrong edge or twice misses the 10 percent bound. The leakage check solves the operating point of each state of mab_inv_4 and compares it with the supply current averaged over the second half of a 1 us transient, within 5 percent. A state whose figure lies nearer the other state's transient is flagged as swapped.
+
+The pin capacitance of mab_inv_4 pin A is calculated by ``mabrik.handcalc`` from the gate area of each device on the pin times the oxide capacitance (EPSROX and TOXE of the model bin), the overlap and fringe capacitances per width (CGSO, CGDO and CF) with the drain side counted twice because the output swings the other way, and the extracted wiring capacitance of the pin, all read from the kit's model files at the corner. The hand figure is about a quarter above the measured one, because the channel charge of a device that turns on swings by 60 to 75 percent of W L Cox rather than all of it. The bound is therefore 30 percent, which a halved or doubled figure misses. Rise and fall capacitance are equal by charge conservation, so this check cannot show a swapped edge.
