@@ -64,7 +64,7 @@ The findings below are those of the design review of the architecture (section 1
      - Characterisation of the own cells came to about 15 min on 2 workers, beyond its 12 min.
      - medium
      - KLU, decks of about 49 instances packed by size, and the kit cross-check at one grid point.
-     - Characterisation phase time printed by ``.ci/run`` and recorded in the budget document. The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5).
+     - Characterisation phase time printed by ``.ci/run``: 330 s on two cores for 11 cells at tt and ss, on a clean clone of commit 9948883 (CI budget, section 1). The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5).
    * - R10
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
