@@ -17,9 +17,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mabrik import function as functions
-from mabrik import sizing
+from mabrik import sizing, study
 from mabrik.function import Function
 from mabrik.sizing import Corner
+from mabrik.study import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
@@ -97,15 +98,9 @@ def checked_load(load: float, max_capacitance: float) -> float:
 
 def ports(netlist: Path, cell: str) -> list[str]:
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise CharacterizeError(f"no netlist for {cell} ({netlist}): {error.strerror}; "
-                                f"run signoff extract first") from None
-    joined = re.sub(r"\n\s*\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.M | re.I)
-    if not match:
-        raise CharacterizeError(f"{netlist} has no subcircuit {cell}")
-    return [p for p in match.group(1).split() if "=" not in p]
+        return sizing.ports(netlist, cell)
+    except sizing.SizingError as error:
+        raise CharacterizeError(f"{error}; run signoff extract first") from None
 
 
 # ---- instances -------------------------------------------------------------
@@ -280,9 +275,10 @@ def leakage_deck(deck: Deck, outputs_of: dict[str, list[str]],
         lines.append(f"X{index} {' '.join(nets)} {cell}")
         printed.append(f"i(vp{index})")
         names.append(f"i(vp{index})")
+        # ngspice prints vectors in lower case
         for output, level in expected:
             printed.append(f"v(o{index}_{output})")
-            names.append(f"v(o{index}_{output})")
+            names.append(f"v(o{index}_{output})".lower())
             if state is not None:
                 nodesets.append(f"v(o{index}_{output})={level * vdd:g}")
     if nodesets:
@@ -291,7 +287,8 @@ def leakage_deck(deck: Deck, outputs_of: dict[str, list[str]],
         lines += [f".meas tran avg_{n.replace('(', '_').rstrip(')')} avg {n} "
                   f"from={average_ns / 2:g}n to={average_ns:g}n" for n in printed]
         lines += [f".tran {average_ns / 1000:g}n {average_ns:g}n", ".end", ""]
-        return "\n".join(lines), [f"avg_{n.replace('(', '_').rstrip(')')}" for n in printed]
+        return "\n".join(lines), [f"avg_{n.replace('(', '_').rstrip(')')}".lower()
+                                  for n in printed]
     lines += [".control", "set numdgt=12", "op"]
     lines += [f"print {name}" for name in printed]
     lines += [".endc", ".end", ""]
@@ -300,31 +297,11 @@ def leakage_deck(deck: Deck, outputs_of: dict[str, list[str]],
 
 # ---- runs ------------------------------------------------------------------
 
-ERROR = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|singular matrix|failed!",
-                   re.I | re.M)
-VALUE = re.compile(r"^\s*([\w().#]+)\s*=\s*(\S+)", re.M)
-
-
 def parsed(output: str, names: list[str], where: str) -> dict[str, float]:
-    found = ERROR.search(output)
-    if found:
-        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
-        raise CharacterizeError(f"{where}: ngspice reported: {line.strip()}")
-    values = {}
-    for name, text in VALUE.findall(output):
-        key = name.lower()
-        if key in values:
-            continue
-        try:
-            values[key] = float(text)
-        except ValueError:
-            if key in (n.lower() for n in names):
-                raise CharacterizeError(f"{where}: {name} is not a number: {text!r}") from None
-    missing = [n for n in names if n.lower() not in values]
-    if missing:
-        raise CharacterizeError(f"{where}: ngspice printed no {', '.join(missing[:3])}"
-                                + (f" and {len(missing) - 3} more" if len(missing) > 3 else ""))
-    return {n: values[n.lower()] for n in names}
+    try:
+        return study.measures(output, names)
+    except StudyError as error:
+        raise CharacterizeError(f"{where}: {error}") from None
 
 
 def run(deck: Deck, folder: str, outputs_of: dict[str, list[str]],
@@ -507,7 +484,7 @@ def leakage_figures(deck: Deck, measured: dict[str, float]) -> list[tuple[str, t
     vdd, result = deck.corner.vdd, []
     for index, (cell, levels, state, expected) in enumerate(deck.states):
         for output, level in expected:
-            seen = measured[f"v(o{index}_{output})"]
+            seen = measured[f"v(o{index}_{output})".lower()]
             if abs(seen - level * vdd) > 0.1 * vdd:
                 raise CharacterizeError(f"{deck.name}: {cell} {output} settles at {seen:.3f} V "
                                         f"in state {dict(levels)}, {state}, not at {level}")

@@ -85,13 +85,19 @@ def deck(t: Template, points) -> str:
 
 # ---- results ---------------------------------------------------------------
 
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+MEASURE = re.compile(r"^\s*([\w().#]+)\s*=\s*(\S+)", re.M)
+FAILURE = re.compile(r"failed!|^\s*error|\berror:|aborted|timestep too small|singular matrix",
+                     re.M | re.I)
 
 
 def measures(output: str, names: list[str]) -> dict[str, float]:
-    """The named measures that ngspice printed, every one of them a number."""
-    if re.search(r"failed!|^\s*error", output, re.M | re.I):
-        raise StudyError("ngspice reported an error or a failed measure")
+    """The named measures or printed values (such as i(vp0)) that ngspice
+    printed, every one of them a number. Names match in case, so that the
+    memory report's "Stack = 0 bytes" is never read as a measure stack."""
+    failure = FAILURE.search(output)
+    if failure:
+        line = output[output.rfind("\n", 0, failure.start()) + 1:output.find("\n", failure.end())]
+        raise StudyError(f"ngspice reported an error or a failed measure: {line.strip()}")
     found = {}
     for name, text in MEASURE.findall(output):
         if name in names:

@@ -195,10 +195,10 @@ def test_output_with_every_measure_is_read():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("truncated.out", "printed no"),
+    ("truncated.out", "missing measures: s_r0"),
     ("garbled.out", "not a number"),
     ("failed.out", "ngspice reported"),
-    ("empty.out", "printed no"),
+    ("empty.out", "missing measures: d_r0"),
 ])
 def test_bad_ngspice_output_stops_with_a_clear_error(case, message):
     with pytest.raises(CharacterizeError, match=message):
