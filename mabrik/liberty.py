@@ -4,10 +4,10 @@
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from mabrik import characterize as method
+from mabrik import drive100
 from mabrik.characterize import CharacterizeError, Corner, Figures
 from mabrik.function import Function
 
@@ -25,13 +25,11 @@ def number(value: float) -> str:
 def area(cell: str, folder: Path = LEF) -> float:
     path = folder / f"{cell}.lef"
     try:
-        text = path.read_text()
+        return drive100.area_um2(path.read_text(), cell)
     except OSError as error:
         raise CharacterizeError(f"no LEF for {cell} ({path}): {error.strerror}") from None
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not match:
-        raise CharacterizeError(f"{path} has no SIZE")
-    return float(match.group(1)) * float(match.group(2))
+    except drive100.BenchError as error:
+        raise CharacterizeError(f"{path}: {error}") from None
 
 
 def name(corner: Corner) -> str:

@@ -251,3 +251,12 @@ def test_liberty_header_states_thresholds_and_generator():
                  "input_threshold_pct_rise : 50;", "slew_derate_from_library : 1;",
                  'function : "1";', 'function : "0";', "cell_leakage_power : 0.5;"):
         assert line in text
+
+
+def test_area_comes_from_the_lef_and_a_missing_size_stops(tmp_path):
+    assert liberty.area("mab_inv_4") == pytest.approx(1.38 * 5.44)
+    (tmp_path / "mab_inv_4.lef").write_text("MACRO mab_inv_4\nEND mab_inv_4\n")
+    with pytest.raises(CharacterizeError, match="no SIZE of mab_inv_4"):
+        liberty.area("mab_inv_4", tmp_path)
+    with pytest.raises(CharacterizeError, match="no LEF for mab_buf_8"):
+        liberty.area("mab_buf_8", tmp_path)
