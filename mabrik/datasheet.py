@@ -166,7 +166,7 @@ def names_of(body: str, kind: str) -> list[str]:
     return re.findall(r"\b" + kind + r'\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', body)
 
 
-def statetable_of(body: str, where: str) -> tuple | None:
+def statetable_of(body: str, where: str) -> function.Statetable | None:
     header = re.search(r'\bstatetable\s*\(\s*"([^"]*)"\s*,\s*"([^"]*)"\s*\)', body)
     if header is None:
         if re.search(r"\bstatetable\s*\(", body):
@@ -175,12 +175,8 @@ def statetable_of(body: str, where: str) -> tuple | None:
     table = kitlib.attribute(kitlib.group(body, "statetable", None, where), "table")
     if table is None:
         raise DatasheetError(f"{where}: statetable holds no table")
-    rows = tuple(row_text(row) for row in table.replace("\\", " ").split(","))
-    return tuple(header.group(1).split()), header.group(2).strip(), rows
-
-
-def row_text(row: str) -> str:
-    return " ".join(row.replace(":", " : ").split())
+    return function.Statetable(tuple(header.group(1).split()), header.group(2).strip(),
+                               tuple(table.split(",")))
 
 
 def power_of(related: str, when: str | None, powers: list, where: str) -> str:
@@ -357,23 +353,13 @@ def check(cell: str, source: function.Function, views: list[View], ports: list[s
     first = views[0]
     for seen in views:
         where = f"{seen.corner.path.name}:{cell}"
-        missing = [p for p in source.pins if p not in seen.pins]
-        if missing:
-            raise DatasheetError(f"{where}: no pin {', '.join(missing)}")
-        extra = [p for p in seen.pins if p not in source.pins]
-        if extra:
-            raise DatasheetError(f"{where}: pin {', '.join(extra)} is not in the function source")
-        for name, direction in source.pins.items():
+        problem = source.disagreement({n: p.direction for n, p in seen.pins.items()},
+                                      {n: p.function for n, p in seen.pins.items()},
+                                      seen.statetable, seen.corner.path.name)
+        if problem:
+            raise DatasheetError(f"{cell}: {problem}")
+        for name in source.outputs:
             pin = seen.pins[name]
-            if pin.direction != direction:
-                raise DatasheetError(f"{where}/{name}: direction {pin.direction}, "
-                                     f"but {direction} in the function source")
-            if direction != "output":
-                continue
-            if pin.function is None or not function.same_function(pin.function,
-                                                                  source.functions[name]):
-                raise DatasheetError(f"{where}/{name}: function {pin.function!r}, but "
-                                     f"{source.functions[name]!r} in the function source")
             wanted = source.max_capacitance.get(name)
             if wanted is not None and (pin.max_capacitance is None
                                        or abs(pin.max_capacitance - wanted) > LOAD_TOLERANCE):
@@ -382,13 +368,6 @@ def check(cell: str, source: function.Function, views: list[View], ports: list[s
         if abs(seen.area - area) > AREA_TOLERANCE:
             raise DatasheetError(f"{where}: area {seen.area:g} um2, but the layout "
                                  f"has {area:.4f} um2")
-
-        table = source.statetable
-        expected = None if table is None else \
-            (table.inputs, table.internal, tuple(row_text(r) for r in table.rows))
-        if seen.statetable != expected:
-            raise DatasheetError(f"{where}: statetable {seen.statetable}, but {expected} "
-                                 "in the function source")
 
         if not source.sequential:
             arcs = source.arcs()

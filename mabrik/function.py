@@ -186,6 +186,11 @@ class Statetable:
             raise FunctionError(f"statetable rows disagree for {levels} in state {state}")
         return matches[0]
 
+    def normal_rows(self) -> tuple[str, ...]:
+        """Rows with single spaces around every symbol, for comparing tables."""
+        return tuple(" ".join(row.replace("\\", " ").replace(":", " : ").split())
+                     for row in self.rows)
+
     def liberty(self) -> str:
         return " ,\\\n".join(self.rows)
 
@@ -284,6 +289,42 @@ class Function:
                     result.append(Arc(pin, output, sense, when,
                                       tuple(tuple(sorted(s.items())) for s in sides)))
         return result
+
+    def disagreement(self, pins: dict[str, str], functions: dict[str, str | None],
+                     statetable: Statetable | None, where: str) -> str | None:
+        """How the pins, output functions and statetable of a view (named by
+        where) differ from this source, or None where they agree."""
+        def listed(found):
+            return ", ".join(f"{p} {d}" for p, d in sorted(found.items())) or "none"
+
+        if pins != self.pins:
+            return (f"pins in {where} are {listed(pins)}, and in the function source "
+                    f"{listed(self.pins)}")
+        for output, text in self.functions.items():
+            given = functions.get(output)
+            if given is None:
+                return (f"output {output} has no function in {where}, and {text!r} in its "
+                        f"function source")
+            try:
+                same = same_function(given, text)
+            except FunctionError as error:
+                return f"{output} has function {given!r} in {where}: {error}"
+            if not same:
+                return (f"{output} has function {given!r} in {where}, and {text!r} in its "
+                        f"function source")
+        ours = self.statetable
+        if (statetable is None) != (ours is None):
+            return (f"statetable in {where} {'missing' if statetable is None else 'given'}, and "
+                    f"in the function source {'given' if statetable is None else 'missing'}")
+        if ours is not None:
+            for what, given, expected in (
+                    ("inputs", statetable.inputs, ours.inputs),
+                    ("internal node", statetable.internal, ours.internal),
+                    ("rows", statetable.normal_rows(), ours.normal_rows())):
+                if given != expected:
+                    return (f"statetable {what} in {where} are {given}, and in the function "
+                            f"source {expected}")
+        return None
 
     def path(self, levels: dict[str, int], state: int | None) -> list[dict[str, int]]:
         """Input vectors, one pin changing at a time, that end at levels holding

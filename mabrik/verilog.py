@@ -154,39 +154,9 @@ def read_cell(library: Library, name: str) -> Cell:
 
 def check(cell: Cell, source: function.Function, library: str) -> None:
     """Stop where the Liberty and the function source disagree."""
-    def listed(pins):
-        return ", ".join(f"{p} {d}" for p, d in sorted(pins.items())) or "none"
-
-    if cell.pins != source.pins:
-        raise VerilogError(f"{cell.name}: pins in {library} are {listed(cell.pins)}, and in the "
-                           f"function source {listed(source.pins)}")
-
-    for output, text in source.functions.items():
-        given = cell.functions[output]
-        if given is None:
-            raise VerilogError(f"{cell.name}: output {output} has no function in {library}, and "
-                               f"{text!r} in its function source")
-        try:
-            same = function.same_function(given, text)
-        except function.FunctionError as error:
-            raise VerilogError(f"{cell.name}: {output} has function {given!r} in {library}: "
-                               f"{error}") from None
-        if not same:
-            raise VerilogError(f"{cell.name}: {output} has function {given!r} in {library}, and "
-                               f"{text!r} in its function source")
-
-    ours, theirs = cell.statetable, source.statetable
-    if (ours is None) != (theirs is None):
-        raise VerilogError(f"{cell.name}: statetable in {library} "
-                           f"{'missing' if ours is None else 'given'}, and in the function source "
-                           f"{'given' if ours is None else 'missing'}")
-    if ours is not None:
-        for what, given, expected in (("inputs", ours.inputs, theirs.inputs),
-                                      ("internal node", ours.internal, theirs.internal),
-                                      ("rows", ours.rows, rows(",".join(theirs.rows)))):
-            if given != expected:
-                raise VerilogError(f"{cell.name}: statetable {what} in {library} are {given}, and "
-                                   f"in the function source {expected}")
+    problem = source.disagreement(cell.pins, cell.functions, cell.statetable, library)
+    if problem:
+        raise VerilogError(f"{cell.name}: {problem}")
 
     inputs = set(source.inputs)
     for arc in cell.arcs:

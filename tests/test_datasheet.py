@@ -178,7 +178,7 @@ def test_missing_liberty_stops(tmp_path, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ('cell ("mab_xor2_2")', 'cell ("mab_xor2_9")', r"mab_xor2_2: no cell \(mab_xor2_2\)"),
-    ('pin ("B")', 'pin ("C")', "mab_xor2_2: .* no pin B"),
+    ('pin ("B")', 'pin ("C")', "mab_xor2_2: pins in .* are A input, C input, X output"),
     ("0.145500,", "0.14550O,", "mab_inv_4: .*cell_rise holds something other than numbers"),
     ("0.145500,", "nan,", "mab_inv_4: .*cell_rise: holds a value that is not finite"),
     (' ' * 12 + 'index_1("0.01, 0.05,', ' ' * 12 + 'index_1("0.05, 0.05,',
