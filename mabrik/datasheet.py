@@ -12,12 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from mabrik import cells, function, kitlib, template
+from mabrik import cells, characterize, function, kitlib, template
 from mabrik import layers as L
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARIES = ("mabrik__tt_025C_1v80.lib", "mabrik__ss_100C_1v60.lib")
-CORNER_NAME = re.compile(r"mabrik__([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)\.lib")
 
 SLEW  = 0.1              # ns
 LOADS = (0.01, 0.1)      # pF, then the output's max_capacitance
@@ -39,14 +37,14 @@ class DatasheetError(Exception):
 class Corner:
     name: str
     volts: float
-    celsius: int
+    celsius: float
     path: Path
     text: str
     thresholds: dict
 
     @property
     def title(self) -> str:
-        return f"{self.name} ({self.volts:.2f} V, {self.celsius} C)"
+        return f"{self.name} ({self.volts:.2f} V, {self.celsius:g} C)"
 
 
 def number(body: str, key: str, where: str, required: bool = True) -> float | None:
@@ -64,13 +62,9 @@ def number(body: str, key: str, where: str, required: bool = True) -> float | No
     return result
 
 
-def corner(path: Path) -> Corner:
-    match = CORNER_NAME.fullmatch(path.name)
-    if match is None:
-        raise DatasheetError(f"{path.name} is not named mabrik__<process>_<T>C_<V>.lib")
-    name, negative, degrees, whole, fraction = match.groups()
-    celsius = -int(degrees) if negative else int(degrees)
-    volts = int(whole) + int(fraction) / 10 ** len(fraction)
+def corner(path: Path, limits: characterize.Corner) -> Corner:
+    """One Liberty file, with the conditions of its corner in the limits file."""
+    name, volts, celsius = limits.name, limits.vdd, limits.temp
     try:
         text = kitlib.read(path)
         library = kitlib.group(text, "library", None, path.name)
@@ -87,12 +81,12 @@ def corner(path: Path) -> Corner:
         found = load.group(0) if load else None
         raise DatasheetError(f"{path.name}: capacitive_load_unit is {found!r}, not 1 pf")
 
-    # conditions named by the file
+    # conditions of the corner
     for key, expected in (("nom_voltage", volts), ("nom_temperature", celsius)):
         value = number(library, key, path.name, required=False)
         if value is not None and abs(value - expected) > 1e-6:
-            raise DatasheetError(f"{path.name}: {key} is {value:g}, but the file is named "
-                                 f"for {expected:g}")
+            raise DatasheetError(f"{path.name}: {key} is {value:g}, but corner {name} of the "
+                                 f"limits file has {expected:g}")
 
     # thresholds
     thresholds = {}
@@ -722,7 +716,11 @@ def datasheet(cell: str, corners: list[Corner], rules) -> tuple[str, str]:
 
 def write(names: list[str], liberty: Path, out: Path, rules) -> list[Path]:
     """Every datasheet is made before the first file is written."""
-    corners = [corner(Path(liberty) / name) for name in LIBRARIES]
+    try:
+        limits = characterize.corners()
+    except characterize.CharacterizeError as error:
+        raise DatasheetError(str(error)) from None
+    corners = [corner(Path(liberty) / Path(c.lib).name, c) for c in limits]
     pages = {name: datasheet(name, corners, rules) for name in names}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

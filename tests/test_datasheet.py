@@ -12,7 +12,7 @@ import pytest
 from mabrik import cells, datasheet, kitlib
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
-TYPICAL, SLOW = datasheet.LIBRARIES
+TYPICAL, SLOW = "mabrik__tt_025C_1v80.lib", "mabrik__ss_100C_1v60.lib"
 NAMES = ["mab_inv_4", "mab_xor2_2", "mab_c2_2", "mab_tap_1"]
 RULE = re.compile(r"=+( +=+)*")
 
@@ -187,6 +187,7 @@ def test_missing_liberty_stops(tmp_path, capsys):
     ("max_capacitance : 0.85;", "max_capacitance : 0.9;", "max_capacitance 0.9"),
     ("area : 7.5072;", "area : 7.0;", "area 7 um2, but the layout has 7.5072"),
     ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit is '1ps'"),
+    ("nom_voltage : 1.8;", "nom_voltage : 1.6;", "corner tt of the limits file has 1.8"),
 ])
 def test_broken_typical_liberty_stops(tmp_path, capsys, old, new, message):
     text = (CASES / TYPICAL).read_text()
