@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from mabrik import function, sizing, study
+from mabrik import sizing, study
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = study.MODELS
@@ -788,136 +788,15 @@ def pin_capacitance(netlist_path: str | Path, cell: str, pin: str, corner: str,
     return PinCapacitance(cell, pin, corner, tuple(shares), couplings)
 
 
-# ---- simulated pin capacitance ---------------------------------------------
-
-@dataclass(frozen=True)
-class Measured:
-    rise: float              # fF, input charge over the swing
-    fall: float
-
-    @property
-    def mean(self) -> float:
-        return (self.rise + self.fall) / 2
-
-
-def measurement_deck(netlist_path: Path, cell: str, pin: str, corner: sizing.Corner,
-                     models: Path = MODELS) -> tuple[str, list[str]]:
-    """The deck, and the outputs whose levels it measures."""
-    ports, _, _ = netlist(netlist_path, cell)
-    try:
-        cell_function = function.load(cell)
-    except function.FunctionError as error:
-        raise HandError(str(error)) from None
-    if cell_function.inputs != [pin]:
-        raise HandError(f"the measurement drives cells whose one input is {pin}; {cell} has "
-                        f"inputs {', '.join(cell_function.inputs)}")
-    outputs = cell_function.outputs
-    missing = [p for p in [pin] + outputs if p not in ports]
-    if missing:
-        raise HandError(f"{cell} in {netlist_path} has no port {', '.join(missing)}")
-    nets = {}
-    for port in ports:
-        if port in SUPPLIES:
-            nets[port] = "0" if port in GROUNDED else "vdd"
-        elif port == pin:
-            nets[port] = "in"
-        elif port in outputs:
-            nets[port] = f"out_{port.lower()}"
-        else:
-            raise HandError(f"{cell} has a port {port} that the measurement leaves open")
-
-    vdd, fall_at, stop = corner.vdd, START_S + EDGE_S, START_S + 2 * EDGE_S
-    lines = [f"* pin capacitance of {cell} {pin} at {corner.name}",
-             f".lib {Path(models)} {corner.process}",
-             f".include {Path(netlist_path).resolve()}",
-             f".temp {corner.temp:g}", f"Vdd vdd 0 {vdd:g}",
-             f"Vin in 0 pwl(0 0 {START_S:.6e} 0 {START_S + RAMP_S:.6e} {vdd:g} "
-             f"{fall_at:.6e} {vdd:g} {fall_at + RAMP_S:.6e} 0)",
-             f"X1 {' '.join(nets[p] for p in ports)} {cell}"]
-    for port in outputs:
-        lines.append(f"C{port.lower()} {nets[port]} 0 {LOAD_FF}f")
-    for edge, start in (("rise", START_S), ("fall", fall_at)):
-        end = start + EDGE_S
-        lines += [f".meas tran q_{edge} integ i(vin) from={start:.6e} to={end:.6e}",
-                  f".meas tran half_{edge} integ i(vin) from={start:.6e} "
-                  f"to={start + EDGE_S / 2:.6e}"]
-        for port in outputs:
-            lines.append(f".meas tran {port.lower()}_{edge} find v({nets[port]}) at={end:.6e}")
-    lines += [f".tran {STEP_S:.6e} {stop:.6e}", ".end"]
-    return "\n".join(lines) + "\n", outputs
-
-
-def measure_names(outputs: list[str]) -> list[str]:
-    return [f"{kind}_{edge}" for edge in ("rise", "fall")
-            for kind in ["q", "half"] + [o.lower() for o in outputs]]
-
-
-def charges(values: dict[str, float], outputs: list[str], vdd: float) -> Measured:
-    """Input charge over the swing of each edge, once its window holds it all.
-
-    The window's second half may add at most SETTLED of the charge, and every
-    output must end each edge at a rail, the other one than after the last.
-    """
-    missing = [n for n in measure_names(outputs) if n not in values]
-    if missing:
-        raise HandError(f"no measure {', '.join(missing)}")
-    result = {}
-    for edge, sign in (("rise", -1), ("fall", 1)):
-        # i(V) runs from the source's + node through the source, so a rising
-        # input draws a negative current from it.
-        charge, half = sign * values[f"q_{edge}"], sign * values[f"half_{edge}"]
-        if charge <= 0:
-            raise HandError(f"the {edge} edge gives back charge ({charge * 1e15:.3f} fC)")
-        if abs(charge - half) > SETTLED * charge:
-            raise HandError(f"the {edge} edge is still drawing charge at the end of its window "
-                            f"({half * 1e15:.4f} fC at half, {charge * 1e15:.4f} fC at the end)")
-        result[edge] = charge / vdd * 1e15
-    for output in outputs:
-        levels = [values[f"{output.lower()}_{edge}"] for edge in ("rise", "fall")]
-        for edge, level in zip(("rise", "fall"), levels):
-            if min(abs(level), abs(level - vdd)) > 0.02 * vdd:
-                raise HandError(f"output {output} ends the {edge} edge at {level:.3f} V, "
-                                f"off both rails")
-        if abs(levels[0] - levels[1]) < vdd / 2:
-            raise HandError(f"output {output} does not switch with the input")
-    return Measured(result["rise"], result["fall"])
-
-
-def measured_pin_capacitance(netlist_path: str | Path, cell: str, pin: str, corner: str,
-                             out: str | Path | None = None,
-                             models: str | Path = MODELS) -> Measured:
-    """Input charge over the swing of each edge of the pin, from ngspice on the
-    netlist, with every output loaded."""
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise HandError(f"no netlist {netlist_path}")
-    settings = corner_of(corner)
-    text, outputs = measurement_deck(netlist_path, cell, pin, settings, Path(models))
-    folder = Path(out) if out else ROOT / "build" / "handcalc" / f"{cell}_{pin}_{corner}"
-    try:
-        values = study.measures(study.simulate(folder, "pin", text), measure_names(outputs))
-    except study.StudyError as error:
-        raise HandError(f"{cell} {pin} at {corner}: {error}") from None
-    return charges(values, outputs, settings.vdd)
-
-
 # ---- command ---------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    measure = "--measure" in argv
-    argv = [a for a in argv if a != "--measure"]
     if len(argv) != 4:
-        print("usage: python3 -m mabrik.handcalc NETLIST CELL PIN CORNER [--measure]",
-              file=sys.stderr)
+        print("usage: python3 -m mabrik.handcalc NETLIST CELL PIN CORNER", file=sys.stderr)
         return 2
     try:
-        hand = pin_capacitance(*argv)
-        print(hand.table())
-        if measure:
-            simulated = measured_pin_capacitance(*argv)
-            print(f"simulated        {simulated.rise:8.3f} rise, {simulated.fall:.3f} fall")
-            print(f"hand / simulated {hand.total / simulated.mean:8.3f}")
+        print(pin_capacitance(*argv).table())
     except HandError as error:
         print(f"handcalc: {error}", file=sys.stderr)
         return 1

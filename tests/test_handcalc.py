@@ -27,7 +27,6 @@ CHANNEL = 1.29492            # fF, 1 x 0.15 x COX
 # the threshold and the depth of the inversion layer. The tolerance is set
 # just past that, where a hand figure halved (37 percent under) or doubled
 # still fails.
-AGREEMENT = 0.30
 
 
 def hand(cell, corner="tt", models=MODELS, netlist=CELLS, pin="A"):
@@ -222,80 +221,15 @@ def test_kit_parameters_match_ngspice(tmp_path, corner):
             assert getattr(share.model, name) == pytest.approx(values[name], rel=1e-5), name
 
 
-# ---- simulated charge ------------------------------------------------------
+# ---- mab_inv_4 as extracted -------------------------------------------------
 
-CLEAN = {"q_rise": -20.2e-15, "half_rise": -20.2e-15, "y_rise": 0.0,
-         "q_fall": 20.2e-15, "half_fall": 20.2e-15, "y_fall": 1.8}
-
-
-def charges(**changed):
-    return handcalc.charges({**CLEAN, **changed}, ["Y"], 1.8)
-
-
-def test_charge_over_the_swing():
-    measured = charges()
-    assert measured.rise == pytest.approx(20.2 / 1.8)
-    assert measured.fall == pytest.approx(20.2 / 1.8)
-    measured = charges(q_rise=-18e-15, half_rise=-18e-15)
-    assert (measured.rise, measured.fall) == (pytest.approx(10), pytest.approx(20.2 / 1.8))
-
-
-def test_charge_still_flowing_fails():
-    charges(half_fall=20.2e-15 * (1 - 0.0019))
-    with pytest.raises(HandError, match="fall edge is still drawing charge"):
-        charges(half_fall=20.2e-15 * (1 - 0.0021))
-    with pytest.raises(HandError, match="rise edge is still drawing charge"):
-        charges(half_rise=-20.2e-15 * (1 - 0.0021))
-
-
-def test_charge_given_back_fails():
-    with pytest.raises(HandError, match="rise edge gives back charge"):
-        charges(q_rise=1e-15, half_rise=1e-15)
-
-
-def test_output_off_the_rails_fails():
-    charges(y_rise=0.035)
-    with pytest.raises(HandError, match="ends the rise edge at 0.037 V"):
-        charges(y_rise=0.037)
-    with pytest.raises(HandError, match="ends the fall edge at 1.763 V"):
-        charges(y_fall=1.763)
-    with pytest.raises(HandError, match="does not switch"):
-        charges(y_fall=0.0)
-
-
-def test_missing_measure_fails():
-    values = dict(CLEAN)
-    del values["half_fall"]
-    with pytest.raises(HandError, match="no measure half_fall"):
-        handcalc.charges(values, ["Y"], 1.8)
-
-
-def test_measurement_deck():
-    corner = handcalc.corner_of("tt")
-    deck, outputs = handcalc.measurement_deck(ROOT / "cells/mab_inv_4/mab_inv_4.cdl",
-                                              "mab_inv_4", "A", corner)
-    assert outputs == ["Y"]
-    assert deck.startswith("* pin capacitance of mab_inv_4 A at tt\n")
-    assert f".lib {handcalc.MODELS} tt\n" in deck
-    assert "X1 in 0 0 vdd vdd out_y mab_inv_4\n" in deck
-    assert "Cy out_y 0 10f\n" in deck
-    assert "1.000000e-09 0 1.166667e-09 1.8 4.000000e-09 1.8 4.166667e-09 0)" in deck
-    assert ".meas tran q_fall integ i(vin) from=4.000000e-09 to=7.000000e-09\n" in deck
-    with pytest.raises(HandError, match="one input is A; mab_xor2_2 has inputs A, B"):
-        handcalc.measurement_deck(CASES / "stub_xor.spice", "mab_xor2_2", "A", corner)
-
-
-# ---- hand against ngspice on mab_inv_4 ---------------------------------------
-
-def test_hand_figure_agrees_with_ngspice(tmp_path):
+# The hand figure is held against the characteriser's pin capacitance by the
+# cross-check (tests/test_crosscheck.py and python3 -m mabrik.crosscheck).
+def test_extracted_inverter_has_four_gates_and_five_wires_on_a():
     if not EXTRACTED.is_file():
-        pytest.fail(f"no {EXTRACTED.relative_to(ROOT)}: run python3 -m mabrik build --out "
-                    f"build, then signoff extract signoff/mabrik.toml mab_inv_4")
+        pytest.fail(f"no {EXTRACTED.relative_to(ROOT)}: run make extract")
     result = handcalc.pin_capacitance(EXTRACTED, "mab_inv_4", "A", "tt")
     assert [s.device for s in result.shares] == ["X0", "X1", "X2", "X3"]
     assert len(result.couplings) == 5
-    measured = handcalc.measured_pin_capacitance(EXTRACTED, "mab_inv_4", "A", "tt", tmp_path)
-    for simulated in (measured.rise, measured.fall):
-        assert abs(result.total / simulated - 1) <= AGREEMENT
-        assert abs(2 * result.total / simulated - 1) > AGREEMENT
-        assert abs(result.total / 2 / simulated - 1) > AGREEMENT
+    assert result.total == pytest.approx(result.channel + result.overlap + result.fringe
+                                         + result.wiring + result.wiring_miller)
