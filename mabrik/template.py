@@ -18,7 +18,7 @@ class TemplateError(Exception):
 
 # ---- schema ----------------------------------------------------------------
 
-LENGTH, AREA, COUNT, TEXT, RANGE = "length", "area", "count", "text", "range"
+LENGTH, AREA, COUNT, TEXT, RANGE, NAMES = "length", "area", "count", "text", "range", "names"
 
 SCHEMA = {
     "row": {"height": LENGTH, "tracks": COUNT, "track_pitch": LENGTH, "track_offset": LENGTH},
@@ -36,6 +36,12 @@ SCHEMA = {
                 "diff_margin": LENGTH},
     "keepers": {"max_length": LENGTH, "max_stack": COUNT},
     "taps": {"cell": TEXT, "latchup_reach": LENGTH, "flow_tap_distance": LENGTH},
+    "fills": {"cells": NAMES},
+    "routing": {"tech_lef": TEXT, "bottom_layer": TEXT, "top_layer": TEXT,
+                "pin_vertical": TEXT, "pin_horizontal": TEXT,
+                **{f"met{n}_{key}": LENGTH for n in range(2, 6) for key in ("offset", "pitch")}},
+    "power": {"strap_layer": TEXT, "strap_width": LENGTH, "strap_pitch": LENGTH,
+              "strap_offset": LENGTH},
     "rules": None,  # every entry is a length
 }
 
@@ -167,6 +173,11 @@ def convert(section: str, key: str, value, kind: str, grid_nm: int | None):
                 or not all(isinstance(v, int) and not isinstance(v, bool) for v in value)
                 or value[0] > value[1]):
             raise TemplateError(f"{where}: expected [first, last] track numbers, got {value!r}")
+        return tuple(value)
+    if kind == NAMES:
+        if (not isinstance(value, list) or not value
+                or not all(isinstance(v, str) and v for v in value)):
+            raise TemplateError(f"{where}: expected a list of names, got {value!r}")
         return tuple(value)
     raise TemplateError(f"{where}: unknown kind {kind}")
 

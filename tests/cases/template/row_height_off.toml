@@ -81,6 +81,36 @@ cell              = "mab_tap_1"
 latchup_reach     = 15.0       # kit rules LU.2 and LU.3, tap contact to any diffusion
 flow_tap_distance = 14.0       # OpenROAD tapcell -distance; edge rows start at this
 
+# ---- block platform ---------------------------------------------------------
+
+[fills]
+cells = ["mab_fill_8", "mab_fill_4", "mab_fill_2", "mab_fill_1"]
+
+# li1 and met1 follow the vertical tracks and the row tracks above; the upper
+# layers keep the kit's grid so that its technology LEF applies unchanged.
+[routing]
+tech_lef       = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+bottom_layer   = "met1"
+top_layer      = "met5"
+pin_vertical   = "met2"
+pin_horizontal = "met3"
+met2_offset    = 0.23
+met2_pitch     = 0.46
+met3_offset    = 0.34
+met3_pitch     = 0.68
+met4_offset    = 0.46
+met4_pitch     = 0.92
+met5_offset    = 1.70
+met5_pitch     = 3.40
+
+# met1 follow-pins take rails.width; vertical straps join the rows and carry
+# the block's supply pins.
+[power]
+strap_layer  = "met4"
+strap_width  = 1.60
+strap_pitch  = 13.80
+strap_offset = 3.45
+
 # ---- kit rules used by the generators ---------------------------------------
 
 [rules]
