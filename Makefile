@@ -10,9 +10,10 @@ CELLS   := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 KIT     := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__xor2_2 \
            sky130_fd_sc_hd__maj3_2
 TYPICAL := $(BUILD)/liberty/mabrik__tt_025C_1v80.lib
+TECHLEF := $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('tech/template.toml', 'rb'))['routing']['tech_lef'])")
 
 .PHONY: all layout extract liberty verilog datasheets views decks check test signoff \
-        cross-check study sizing sweep clean
+        cross-check counter-sim block study sizing sweep clean
 
 # ---- views -----------------------------------------------------------------
 
@@ -55,15 +56,39 @@ views: all
 decks:
 	$(PYTHON) -m mabrik.drive100 deck > benches/drive100.sp
 
+# ---- block -----------------------------------------------------------------
+
+# The counter is placed and routed as written, on a platform written from the
+# rule file into the run folder.
+block: layout liberty
+	@start=$$(date +%s); rm -rf $(BUILD)/block && mkdir -p $(BUILD)/block && \
+	  $(PYTHON) -m mabrik.platform --out $(BUILD)/block/platform && \
+	  BLOCK_OUT=$(BUILD)/block BLOCK_BUILD=$(BUILD) openroad -exit -no_init block/flow.tcl \
+	    > $(BUILD)/block/flow.log 2>&1 || { tail -20 $(BUILD)/block/flow.log; exit 1; }; \
+	  grep "violations after detailed routing" $(BUILD)/block/flow.log && \
+	  $(PYTHON) block/stream.py $(BUILD)/block/6_final.def $(BUILD)/block/counter18.gds \
+	    --top counter18 --lef $(PDK_ROOT)/$(TECHLEF) $(BUILD)/lef/*.lef --gds $(BUILD)/gds/*.gds && \
+	  openroad -python -no_init -no_splash -exit block/figures.py $(BUILD)/block/6_final.odb && \
+	  echo "phase block $$(( $$(date +%s) - start )) s"
+
+# The models' specify delays hold the counter's delay constraints, so the
+# testbench is always compiled with -gspecify.
+counter-sim:
+	@start=$$(date +%s); mkdir -p $(BUILD)/counter18 && \
+	  iverilog -g2005 -gspecify -o $(BUILD)/counter18/sim block/counter18_tb.v block/counter18.v \
+	    views/verilog/mab_*.v && \
+	  vvp -n $(BUILD)/counter18/sim && \
+	  echo "phase counter-sim $$(( $$(date +%s) - start )) s"
+
 # ---- checks ----------------------------------------------------------------
 
-check: all test signoff cross-check
+check: all counter-sim block test signoff cross-check
 
 test: extract
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && \
 	  echo "phase unit-tests $$(( $$(date +%s) - start )) s"
 
-signoff: all
+signoff: all block
 	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) && \
 	  echo "phase signoff $$(( $$(date +%s) - start )) s"
 

@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# stream.py   merges the routed DEF with the cells' GDS
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+MAP = "sky130A/libs.tech/klayout/tech/sky130A.map"
+
+
+def merge(def_path: Path, lefs: list[Path], gds_files: list[Path], top: str) -> db.Layout:
+    for path in [def_path, *lefs, *gds_files]:
+        if not path.is_file():
+            raise SystemExit(f"stream: no file {path}")
+    options = db.LoadLayoutOptions()
+    config = options.lefdef_config
+    config.map_file = str(Path(os.environ["PDK_ROOT"]) / MAP)
+    config.lef_files = [str(path.resolve()) for path in lefs]
+    config.read_lef_with_def = False
+    layout = db.Layout()
+    layout.read(str(def_path), options)
+
+    # Macros with a FOREIGN statement come in empty, and each cell GDS read
+    # into the same layout fills the cell of its name.
+    placed = {cell.name for cell in layout.each_cell() if cell.name != top}
+    for path in gds_files:
+        layout.read(str(path))
+    empty = sorted(name for name in placed
+                   if layout.cell(name).bbox().empty())
+    if empty:
+        raise SystemExit(f"stream: no GDS for the placed cells {', '.join(empty)}")
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [top]:
+        raise SystemExit(f"stream: top cells {', '.join(tops)}, expected only {top}")
+    return layout
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(prog="python3 block/stream.py")
+    parser.add_argument("def_path", type=Path)
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--lef", type=Path, nargs="+", required=True)
+    parser.add_argument("--gds", type=Path, nargs="+", required=True)
+    args = parser.parse_args()
+    if "PDK_ROOT" not in os.environ:
+        print("stream: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    layout = merge(args.def_path, args.lef, args.gds, args.top)
+    layout.write(str(args.out))
+    print(f"stream: wrote {args.out} with {layout.cells() - 1} cells under {args.top}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
