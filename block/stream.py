@@ -12,30 +12,40 @@ import klayout.db as db
 MAP = "sky130A/libs.tech/klayout/tech/sky130A.map"
 
 
+class StreamError(Exception):
+    pass
+
+
 def merge(def_path: Path, lefs: list[Path], gds_files: list[Path], top: str) -> db.Layout:
     for path in [def_path, *lefs, *gds_files]:
         if not path.is_file():
-            raise SystemExit(f"stream: no file {path}")
+            raise StreamError(f"no file {path}")
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
     config.map_file = str(Path(os.environ["PDK_ROOT"]) / MAP)
     config.lef_files = [str(path.resolve()) for path in lefs]
     config.read_lef_with_def = False
     layout = db.Layout()
-    layout.read(str(def_path), options)
+    try:
+        layout.read(str(def_path), options)
+    except RuntimeError as error:
+        raise StreamError(f"cannot read {def_path}: {error}") from None
 
     # Macros with a FOREIGN statement come in empty, and each cell GDS read
     # into the same layout fills the cell of its name.
     placed = {cell.name for cell in layout.each_cell() if cell.name != top}
     for path in gds_files:
-        layout.read(str(path))
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise StreamError(f"cannot read {path}: {error}") from None
     empty = sorted(name for name in placed
                    if layout.cell(name).bbox().empty())
     if empty:
-        raise SystemExit(f"stream: no GDS for the placed cells {', '.join(empty)}")
+        raise StreamError(f"no GDS for the placed cells {', '.join(empty)}")
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [top]:
-        raise SystemExit(f"stream: top cells {', '.join(tops)}, expected only {top}")
+        raise StreamError(f"top cells {', '.join(tops)}, expected only {top}")
     return layout
 
 
@@ -50,8 +60,15 @@ def main() -> int:
     if "PDK_ROOT" not in os.environ:
         print("stream: PDK_ROOT is not set", file=sys.stderr)
         return 2
-    layout = merge(args.def_path, args.lef, args.gds, args.top)
-    layout.write(str(args.out))
+    try:
+        layout = merge(args.def_path, args.lef, args.gds, args.top)
+    except StreamError as error:
+        print(f"stream: {error}", file=sys.stderr)
+        return 2
+    # no timestamps, so that a rerun writes the same file
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(args.out), options)
     print(f"stream: wrote {args.out} with {layout.cells() - 1} cells under {args.top}")
     return 0
 

@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# test_block.py   counter netlist and the GDS merge of the block
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "block"
+BUILD = ROOT / "build"
+TECH_LEF = (Path(os.environ["PDK_ROOT"]) /
+            tomllib.loads((ROOT / "tech" / "template.toml").read_text())["routing"]["tech_lef"])
+LOGIC = {"mab_inv_4", "mab_buf_8", "mab_xor2_2", "mab_c2_2", "mab_c2r_2", "mab_tie_1"}
+
+
+def instances() -> dict[str, str]:
+    text = (ROOT / "block" / "counter18.v").read_text()
+    return {name: cell for cell, name in re.findall(r"^\s+(mab_\w+)\s+(\w+)\s*\(", text, re.M)}
+
+
+# ---- netlist ----------------------------------------------------------------
+
+def test_counter_uses_every_logic_cell():
+    config = tomllib.loads((ROOT / "signoff" / "mabrik.toml").read_text())
+    used = set(instances().values())
+    assert used == LOGIC
+    assert LOGIC <= set(config["library"]["cells"])
+
+
+def test_inverted_and_first_stages_are_resettable():
+    cells = instances()
+    for counter in "abc":
+        assert cells[f"{counter}_c1"] == "mab_c2r_2"
+        assert cells[f"{counter}_c2"] == "mab_c2r_2"
+        assert cells[f"{counter}_c3"] == "mab_c2_2"
+
+
+# ---- GDS merge --------------------------------------------------------------
+
+def stream(tmp_path, def_path, gds):
+    out = tmp_path / "block.gds"
+    lefs = [TECH_LEF, *sorted((BUILD / "lef").glob("*.lef"))]
+    result = subprocess.run(
+        [sys.executable, "block/stream.py", str(def_path), str(out), "--top", "tap_inv",
+         "--lef", *map(str, lefs), "--gds", *map(str, gds)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return result, out
+
+
+def test_merge_fills_placed_cells(tmp_path):
+    gds = [BUILD / "gds" / "mab_tap_1.gds", BUILD / "gds" / "mab_inv_4.gds"]
+    result, out = stream(tmp_path, CASES / "tap_inv.def", gds)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    assert [cell.name for cell in layout.top_cells()] == ["tap_inv"]
+    drawn = db.Layout()
+    drawn.read(str(BUILD / "gds" / "mab_inv_4.gds"))
+    assert layout.cell("mab_inv_4").bbox() == drawn.top_cell().bbox() != db.Box()
+    top = layout.top_cell()
+    placed = {layout.cell(i.cell_index).name: i.trans.disp.x for i in top.each_inst()}
+    assert placed == {"mab_tap_1": 0, "mab_inv_4": 460}
+    label = layout.layer(69, 5)
+    assert [s.text.string for s in top.shapes(label).each() if s.is_text()] == ["a"]
+
+
+def test_merge_refuses_missing_cell_gds(tmp_path):
+    result, out = stream(tmp_path, CASES / "tap_inv.def", [BUILD / "gds" / "mab_tap_1.gds"])
+    assert result.returncode == 2
+    assert "no GDS for the placed cells mab_inv_4" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such.def", r"no file .*no_such\.def"),
+    ("garbled.def", r"cannot read .*garbled\.def"),
+])
+def test_merge_refuses_bad_def(tmp_path, name, message):
+    path = tmp_path / name
+    if name == "garbled.def":
+        path.write_text((CASES / "tap_inv.def").read_text().replace("COMPONENTS 2 ;",
+                                                                   "COMPONENTS two ;"))
+    result, out = stream(tmp_path, path, [BUILD / "gds" / "mab_tap_1.gds"])
+    assert result.returncode == 2
+    assert re.search(message, result.stderr), result.stderr
+    assert not out.exists()
