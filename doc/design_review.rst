@@ -24,7 +24,7 @@ The findings below are those of the design review of the architecture (section 1
      - A counter stage fed through an inverter sees 1 and 0 during reset and keeps its power-up state, so its output stays x in Icarus and toggles on the wrong events in ngspice.
      - high
      - Every stage whose inputs disagree during reset is a mab_c2r_2, and the testbench checks that every output is 0 after reset.
-     - mab_c2r_2 exists, and the bench ``celement`` resets it with its inputs agreeing at 0 and at 1 and disagreeing both ways, with 30 mismatch samples at tt and ss (spec rows c2r_state_errors and c2r_state_errors_ss, in CI). The Icarus reset and event checks and the extracted counter run from reset come with the block and testbench steps, not built yet.
+     - mab_c2r_2 exists, and the bench ``celement`` resets it with its inputs agreeing at 0 and at 1 and disagreeing both ways, with 30 mismatch samples at tt and ss (spec rows c2r_state_errors and c2r_state_errors_ss, in CI). In ``block/counter18.v`` the first and second stage of each counter are mab_c2r_2. The Icarus testbench ``block/counter18_tb.v`` (``make counter-sim``, in CI) requires every output to be 0 and none x after reset, then 72 events with o8 making transitions at events 18, 36, 54 and 72 only, which it showed on commit c581730. The fault c2r_stage_unreset, which makes one such stage a mab_c2_2, failed the testbench in ``signoff run`` on commit 8e290a7 (Mod-18 event counter, section 2). The extracted counter run from reset comes with a later step, not built yet.
    * - R2
      - The rule that implants meet with equal extents fails at every tap junction of a clean library, so the own-command faults would fail on the clean copy.
      - high
@@ -39,7 +39,7 @@ The findings below are those of the design review of the architecture (section 1
      - The in-row tap pitch of 29.9 um used as OpenROAD's tap distance puts the first tap of an edge row 29.9 um in, beyond latch-up reach.
      - high
      - The rule file states a flow tap distance of 14 um apart from the in-row pitch, and the QA wells check runs on the placed rows.
-     - Unit test of both tap distances against a hand calculation (in CI); signoff ``routed`` and QA wells on the block's DEF (block and QA wells steps, not built yet).
+     - Unit test of both tap distances against a hand calculation (in CI). The block platform takes the flow distance of 14 um from the rule file (``tests/test_platform.py``, with a distance just past the reach refused). The routed counter passes signoff ``routed`` with Magic's full rules and the kit's KLayout deck in ``signoff run`` on commit 8e290a7, with its edge-row taps 13.8 um from the row start (Mod-18 event counter, section 3). QA wells on the block's database comes with the QA wells step, not built yet.
    * - R5
      - mab_c2r_2 had no R to Q arc and its A and B arcs left R free, so an arc was missing and one ``when`` allowed R = 1.
      - medium
@@ -105,3 +105,23 @@ Later readings of the plan, the specification and the project's own figures rais
      - medium
      - Not fixed yet. The keeper can be driven from its own inverter of the state node, or R can also set the state node high, so that no state of reset makes the keeper fight. The function and the reset itself are correct in every state.
      - Leakage state ``A&B&R&!Q`` of mab_c2r_2 in the Liberty files and in signoff ``arcs`` (in CI), Characterisation, section 4.
+
+3. Review of the changes after characterisation
+===============================================
+
+The plan was changed after characterisation and read again against the project as it stood. Of that review's findings, the one below concerns the counter block. The others (T1, T2 on the reset of mab_c2r_2, T4 and T5 on the QA kit, T6 on the package) are entered with the steps that build their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T3
+     - Released with A = B = 1, mab_c2r_2 raises Q, as its statetable says, so a counter stage that sees both inputs high when reset falls would emit a spurious event.
+     - medium
+     - R to Q is characterised on both edges with the sequencing step, and the counter's testbench checks that no mab_c2r_2 sees A = B = 1 when reset falls.
+     - The release check of ``block/counter18_tb.v`` on all six mab_c2r_2 of the counter, in ``make counter-sim`` (in CI), which passed on commit c581730. The R to Q arcs come with the sequencing step.

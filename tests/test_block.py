@@ -91,3 +91,55 @@ def test_merge_refuses_bad_def(tmp_path, name, message):
     assert result.returncode == 2
     assert re.search(message, result.stderr), result.stderr
     assert not out.exists()
+
+
+# ---- testbench --------------------------------------------------------------
+
+def simulate(tmp_path, old: str = "", new: str = ""):
+    netlist = (ROOT / "block" / "counter18.v").read_text()
+    if old:
+        assert netlist.count(old) == 1
+        netlist = netlist.replace(old, new)
+    path = tmp_path / "counter18.v"
+    path.write_text(netlist)
+    models = sorted(str(p) for p in (ROOT / "views" / "verilog").glob("mab_*.v"))
+    binary = tmp_path / "sim"
+    subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(binary),
+                    str(ROOT / "block" / "counter18_tb.v"), str(path), *models],
+                   check=True, capture_output=True, text=True, timeout=120)
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
+                          timeout=120)
+
+
+def toggles(text: str) -> list[int]:
+    return [int(n) for n in re.findall(r"o8 toggled at event (\d+)", text)]
+
+
+def test_testbench_passes_on_the_counter(tmp_path):
+    result = simulate(tmp_path)
+    assert result.returncode == 0, result.stdout
+    assert toggles(result.stdout) == [18, 36, 54, 72]
+    assert "counter18_tb: PASS, 72 events" in result.stdout
+
+
+def test_testbench_sees_unreset_stage(tmp_path):
+    result = simulate(tmp_path, "mab_c2r_2  a_c2    (.A(event_a_n), .B(o1_far), .R(reset), .Q(o2));",
+                      "mab_c2_2   a_c2    (.A(event_a_n), .B(o1_far), .Q(o2));")
+    assert result.returncode != 0
+    assert "o2 is x after reset" in result.stdout
+    assert "counter18_tb: FAIL" in result.stdout + result.stderr
+
+
+def test_testbench_sees_both_inputs_high_at_release(tmp_path):
+    result = simulate(tmp_path, ".A(event_a), .B(back_a)", ".A(event_a_n), .B(back_a)")
+    assert result.returncode != 0
+    assert "a_c1 sees A = B = 1 at release" in result.stdout
+
+
+def test_testbench_sees_spurious_transitions(tmp_path):
+    # Without the output buffer the second stage sees o1 before the inverted
+    # event in the models, and fires once too often.
+    result = simulate(tmp_path, ".B(o1_far)", ".B(o1)")
+    assert result.returncode != 0
+    assert re.search(r"o2 made \d+ transitions in \d+ events, expected", result.stdout)
+    assert toggles(result.stdout) != [18, 36, 54, 72]

@@ -10,7 +10,8 @@ The library is built and checked with exactly two commands, run from the project
 
     make          # installs the package (pip install -e .) once, then builds GDS, LEF and Magic views,
                   # extracts every cell, characterises it and writes Liberty, Verilog and datasheets
-    make check    # runs the unit tests, then signoff run signoff/mabrik.toml and the cross-checks
+    make check    # runs the counter testbench, places and routes the counter block, runs the unit
+                  # tests, then signoff run signoff/mabrik.toml and the cross-checks
 
 `make check` is the project's test command, and `.ci/run` calls it on a clean clone.
 
@@ -23,7 +24,8 @@ The project needs the tools below on the PATH, with `PDK_ROOT` pointing at the p
 | Python 3.11 with pip | the package `mabrik`, its unit tests (pytest), the read-back libraries gdstk and klayout, tqdm for the characteriser's progress bar and dask.distributed for its optional scheduler |
 | `signoff` | the project's sign-off: DRC, LVS, LEF, abutment, extraction and the specification's rows |
 | ngspice | the characteriser, the template study and the project's own benches |
-| Icarus Verilog and Yosys | read and simulate the Verilog models in the unit tests |
+| Icarus Verilog and Yosys | read and simulate the Verilog models in the unit tests, and run the counter testbench |
+| OpenROAD | places and routes the counter block (`make block`) and reads its database for the block's figures |
 | Magic | reads each cell's Magic view in the unit tests and writes it back as GDS |
 | sky130A in `$PDK_ROOT` | device models, DRC and LVS rules |
 
@@ -41,10 +43,13 @@ The table below gives the role of each folder.
 | `views/` | committed LEF, Liberty (`views/liberty/`, one file per corner) and Verilog models, compared with rebuilt ones by sign-off |
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
 | `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
+| `block/` | the mod-18 counter netlist and its Icarus testbench, the platform templates (`block/platform/`), the OpenROAD flow script, the GDS merge and the figures script; `block/reference/` holds a synchronous sky130_fd_sc_hd counter for comparison |
 | `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
-| `doc/` | template, sizing, delay at 100 fF, characterisation, design review and budget documents, and a datasheet of each cell in `doc/datasheets/` |
+| `doc/` | template, sizing, delay at 100 fF, characterisation, counter block, design review and budget documents, and a datasheet of each cell in `doc/datasheets/` |
 
 After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
+
+The counter block is built by `make block`. It writes the platform from the rule file into `build/block/platform` (`python3 -m mabrik.platform`), places and routes `block/counter18.v` as written with `block/flow.tcl` in OpenROAD, merges the routed DEF with the cells' GDS (`block/stream.py`), and prints the block's size, utilisation, cells and wire length. Sign-off's `routed` check judges the result. `make counter-sim` runs the counter's Icarus testbench on the committed Verilog models. The reference run of a synchronous sky130_fd_sc_hd counter through the OpenROAD flow scripts, `block/reference/run.sh`, runs outside CI (Mod-18 event counter, section 4).
 
 The studies behind the cell sizes are run apart from `make check`:
 
