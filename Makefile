@@ -65,7 +65,7 @@ block: layout liberty
 	  $(PYTHON) -m mabrik.platform --out $(BUILD)/block/platform && \
 	  BLOCK_OUT=$(BUILD)/block BLOCK_BUILD=$(BUILD) openroad -exit -no_init block/flow.tcl \
 	    > $(BUILD)/block/flow.log 2>&1 || { tail -20 $(BUILD)/block/flow.log; exit 1; }; \
-	  grep "violations after detailed routing" $(BUILD)/block/flow.log && \
+	  grep "^counter18: " $(BUILD)/block/flow.log && \
 	  $(PYTHON) block/stream.py $(BUILD)/block/6_final.def $(BUILD)/block/counter18.gds \
 	    --top counter18 --lef $(PDK_ROOT)/$(TECHLEF) $(BUILD)/lef/*.lef --gds $(BUILD)/gds/*.gds && \
 	  openroad -python -no_init -no_splash -exit block/figures.py $(BUILD)/block/6_final.odb && \

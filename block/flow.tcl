@@ -65,12 +65,17 @@ detailed_route -or_seed $seed -output_drc $out/route_drc.rpt -verbose 0
 set violations [detailed_route_num_drvs]
 puts "counter18: $violations violations after detailed routing"
 
+# Sign-off leaves antennas out of its routed check, so the flow checks them
+# against the technology LEF's ratios.
+set antennas [check_antennas -report_file $out/antenna.rpt]
+puts "counter18: $antennas nets with antenna violations"
+
 # ---- results ----------------------------------------------------------------
 
 write_db $out/6_final.odb
 write_def $out/6_final.def
 write_verilog $out/6_final.v
-if {$violations != 0} {
-    puts stderr "counter18: detailed routing left $violations violations"
+if {$violations != 0 || $antennas != 0} {
+    puts stderr "counter18: $violations routing and $antennas antenna violations"
     exit 1
 }

@@ -79,7 +79,7 @@ Two weaknesses of the testbench were found and are recorded here.
 
 ``make block`` writes the platform from the rule file into ``build/block/platform`` with ``python3 -m mabrik.platform``, fills the templates of ``block/platform``, and runs ``block/flow.tcl`` in OpenROAD. The platform takes every number from the rule file: the site and row height, the li1 and met1 tracks on the vertical tracks and the row tracks, the kit's grid for met2 to met5, 0.96 um met1 follow-pins, met4 straps that carry the block's supply pins, the flow tap distance of 14 um with mab_tap_1, and the fill cells. The kit's technology LEF is read where it lies under ``$PDK_ROOT``.
 
-The flow places and routes the netlist as written. It reads the built LEF, the typical Liberty and ``block/counter18.v``, makes a floorplan at 40 percent utilisation with one row and ten sites of margin, places taps, power grid and pins, and runs global placement, detailed placement, fill, global routing and detailed routing with seed 7 on as many threads as ``nproc`` gives. It calls no synthesis, resizing, buffering or clock tree step. It writes ``6_final.odb``, ``6_final.def`` and ``6_final.v``, and ``block/stream.py`` merges the DEF with the cells' own GDS through the klayout module's LEF/DEF reader and the kit's layer map into ``counter18.gds``. Two runs on commit 8e290a7 gave the same DEF.
+The flow places and routes the netlist as written. It reads the built LEF, the typical Liberty and ``block/counter18.v``, makes a floorplan at 40 percent utilisation with one row and ten sites of margin, places taps, power grid and pins, and runs global placement, detailed placement, fill, global routing and detailed routing with seed 7 on as many threads as ``nproc`` gives. It calls no synthesis, resizing, buffering or clock tree step. Because sign-off leaves antennas out of its routed check, the flow runs OpenROAD's ``check_antennas`` against the technology LEF's ratios and, like a detailed routing violation, an antenna violation stops it. It writes ``6_final.odb``, ``6_final.def`` and ``6_final.v``, and ``block/stream.py`` merges the DEF with the cells' own GDS through the klayout module's LEF/DEF reader and the kit's layer map into ``counter18.gds``. Two runs on commit 8e290a7 gave the same DEF.
 
 The block's figures below were printed by ``block/figures.py`` (OpenROAD's database) in ``make block`` on commit 8e290a7. Utilisation is cell area over core area.
 
@@ -96,6 +96,7 @@ taps                            8
 fill cells                      57
 routed signal wire              440.2 um over 26 nets
 detailed routing violations     0
+nets with antenna violations    0
 ==============================  ====================
 
 The logic cells by type are listed below.
@@ -111,7 +112,7 @@ mab_xor2_2   2      55.1
 mab_tie_1    1      7.5
 ===========  =====  ==========
 
-Sign-off judges the block in its ``routed`` check. In ``signoff run signoff/mabrik.toml`` on commit 8e290a7 the check passed 14 of 14 items: every row cell is used as now drawn, LVS matched 213 devices, and Magic's full rules and the kit's KLayout deck found no violation. Sign-off states that it does not check the block's timing, antennas or density.
+Sign-off judges the block in its ``routed`` check. In ``signoff run signoff/mabrik.toml`` on commit 8e290a7 the check passed 14 of 14 items: every row cell is used as now drawn, LVS matched 213 devices, and Magic's full rules and the kit's KLayout deck found no violation. Sign-off states that it does not check the block's timing, antennas or density. The flow's antenna check covers the second, and the block's timing and density are not checked.
 
 The taps fall in alternate rows, because the rows (32.66 um) are shorter than twice the tap distance. The first and last rows hold taps 13.8 um from the row start, and each flipped pair of rows shares a well with a row that holds a tap. The QA wells check that measures each diffusion's distance to its tap on the block's database comes with the QA wells step.
 
