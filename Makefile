@@ -13,7 +13,7 @@ TYPICAL := $(BUILD)/liberty/mabrik__tt_025C_1v80.lib
 TECHLEF := $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('tech/template.toml', 'rb'))['routing']['tech_lef'])")
 
 .PHONY: all layout extract liberty verilog datasheets views decks check test signoff \
-        cross-check counter-sim block study sizing sweep clean
+        cross-check counter-sim block block-sim study sizing sweep clean
 
 # ---- views -----------------------------------------------------------------
 
@@ -72,17 +72,20 @@ block: layout liberty
 	  echo "phase block $$(( $$(date +%s) - start )) s"
 
 # The models' specify delays hold the counter's delay constraints, so the
-# testbench is always compiled with -gspecify.
+# testbench is always compiled with -gspecify. block-sim runs it again on the
+# netlist that OpenROAD wrote after routing.
+TESTBENCH = mkdir -p $(BUILD)/$@ && iverilog -g2005 -gspecify -o $(BUILD)/$@/sim block/counter18_tb.v
+
 counter-sim:
-	@start=$$(date +%s); mkdir -p $(BUILD)/counter18 && \
-	  iverilog -g2005 -gspecify -o $(BUILD)/counter18/sim block/counter18_tb.v block/counter18.v \
-	    views/verilog/mab_*.v && \
-	  vvp -n $(BUILD)/counter18/sim && \
-	  echo "phase counter-sim $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(TESTBENCH) block/counter18.v views/verilog/mab_*.v && \
+	  vvp -n $(BUILD)/$@/sim && echo "phase counter-sim $$(( $$(date +%s) - start )) s"
+
+block-sim: block
+	@$(TESTBENCH) $(BUILD)/block/6_final.v views/verilog/mab_*.v && vvp -n $(BUILD)/$@/sim
 
 # ---- checks ----------------------------------------------------------------
 
-check: all counter-sim block test signoff cross-check
+check: all counter-sim block block-sim test signoff cross-check
 
 test: extract
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests && \

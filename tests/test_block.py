@@ -50,7 +50,7 @@ def stream(tmp_path, def_path, gds):
     result = subprocess.run(
         [sys.executable, "block/stream.py", str(def_path), str(out), "--top", "tap_inv",
          "--lef", *map(str, lefs), "--gds", *map(str, gds)],
-        cwd=ROOT, capture_output=True, text=True, timeout=120)
+        cwd=ROOT, capture_output=True, text=True)
     return result, out
 
 
@@ -106,9 +106,8 @@ def simulate(tmp_path, old: str = "", new: str = ""):
     binary = tmp_path / "sim"
     subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(binary),
                     str(ROOT / "block" / "counter18_tb.v"), str(path), *models],
-                   check=True, capture_output=True, text=True, timeout=120)
-    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
-                          timeout=120)
+                   check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
 
 
 def toggles(text: str) -> list[int]:

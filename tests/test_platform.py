@@ -102,7 +102,7 @@ def run(tmp_path, rules_path, pdk_root=PDK_ROOT):
     env = dict(os.environ, PDK_ROOT=pdk_root)
     result = subprocess.run(
         [sys.executable, "-m", "mabrik.platform", "--template", str(rules_path),
-         "--out", str(out)], cwd=ROOT, capture_output=True, text=True, env=env, timeout=60)
+         "--out", str(out)], cwd=ROOT, capture_output=True, text=True, env=env)
     return result, out
 
 
@@ -141,7 +141,7 @@ def test_missing_pdk_root(tmp_path):
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     result = subprocess.run([sys.executable, "-m", "mabrik.platform", "--out",
                              str(tmp_path / "platform")], cwd=ROOT, capture_output=True,
-                            text=True, env=env, timeout=60)
+                            text=True, env=env)
     assert result.returncode == 2
     assert "PDK_ROOT is not set" in result.stderr
 

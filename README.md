@@ -49,7 +49,7 @@ The table below gives the role of each folder.
 
 After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
 
-The counter block is built by `make block`. It writes the platform from the rule file into `build/block/platform` (`python3 -m mabrik.platform`), places and routes `block/counter18.v` as written with `block/flow.tcl` in OpenROAD, merges the routed DEF with the cells' GDS (`block/stream.py`), and prints the block's size, utilisation, cells and wire length. Sign-off's `routed` check judges the result. `make counter-sim` runs the counter's Icarus testbench on the committed Verilog models. The reference run of a synchronous sky130_fd_sc_hd counter through the OpenROAD flow scripts, `block/reference/run.sh`, runs outside CI (Mod-18 event counter, section 4).
+The counter block is built by `make block`. It writes the platform from the rule file into `build/block/platform` (`python3 -m mabrik.platform`), places and routes `block/counter18.v` as written with `block/flow.tcl` in OpenROAD, merges the routed DEF with the cells' GDS (`block/stream.py`), and prints the block's size, utilisation, cells and wire length. Sign-off's `routed` check judges the result. `make counter-sim` runs the counter's Icarus testbench on the committed Verilog models, and `make block-sim` runs it on the routed netlist. The reference run of a synchronous sky130_fd_sc_hd counter through the OpenROAD flow scripts, `block/reference/run.sh`, runs outside CI (Mod-18 event counter, section 4).
 
 The studies behind the cell sizes are run apart from `make check`:
 
