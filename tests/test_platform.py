@@ -11,17 +11,10 @@ from pathlib import Path
 import pytest
 
 from mabrik import platform, template
+from test_template import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ["PDK_ROOT"]
-
-
-def variant(tmp_path, old: str, new: str) -> Path:
-    text = template.DEFAULT.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def written(tmp_path, rules=None) -> dict[str, str]:
