@@ -39,8 +39,9 @@ module counter18_tb;
         end
     endgenerate
 
-    // Models that lost their delays oscillate in zero time, so the run is
-    // stopped after a count of transitions rather than left to hang.
+    // An oscillating netlist is stopped after a count of output transitions.
+    // An oscillation in zero time, as in models without their delays, never
+    // leaves its time step, which is why the testbench needs -gspecify.
     always @(outputs) begin
         activity = activity + 1;
         if (activity > LIMIT)

@@ -63,7 +63,7 @@ c_back      mab_inv_4   inverted o8, fed back to the first stage
 2. Simulation
 =============
 
-The testbench ``block/counter18_tb.v`` runs the netlist on the cells' Verilog models in Icarus, compiled with ``-gspecify`` so that the models' Liberty delays apply. It holds reset for 10 ns and requires every output to be 0, not x. At the fall of reset it requires that no mab_c2r_2 sees 1 on both inputs. It then drives 72 events, 10 ns apart, and after each one compares every output with its expected state and counts its transitions, so that a glitch fails as well as a wrong level. It prints each event on which o8 makes a transition, and it stops with an error after 1,152 output transitions in all, so that an oscillating netlist cannot run on while time advances.
+The testbench ``block/counter18_tb.v`` runs the netlist on the cells' Verilog models in Icarus, compiled with ``-gspecify`` so that the models' Liberty delays apply. It holds reset for 10 ns and requires every output to be 0, not x. At the fall of reset it requires that no mab_c2r_2 sees 1 on both inputs. It then drives 72 events, 10 ns apart, and after each one compares every output with its expected state and counts its transitions, so that a glitch fails as well as a wrong level. It prints each event on which o8 makes a transition, and it stops with an error after 1,152 output transitions in all, so that an oscillating netlist cannot run on while time advances (a unit test of a C-element fed back on itself through an inverter holds this).
 
 ``make counter-sim`` runs it in CI on the netlist as written, and ``make block-sim`` runs it again on the netlist that OpenROAD writes after routing (``build/block/6_final.v``, with its taps and fill cells), so that the placed and routed block is simulated too. On commit c581730 the first printed transitions of o8 at events 18, 36, 54 and 72 and no others, and ended with a pass.
 

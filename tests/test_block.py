@@ -95,8 +95,8 @@ def test_merge_refuses_bad_def(tmp_path, name, message):
 
 # ---- testbench --------------------------------------------------------------
 
-def simulate(tmp_path, old: str = "", new: str = ""):
-    netlist = (ROOT / "block" / "counter18.v").read_text()
+def simulate(tmp_path, old: str = "", new: str = "", netlist: str = ""):
+    netlist = netlist or (ROOT / "block" / "counter18.v").read_text()
     if old:
         assert netlist.count(old) == 1
         netlist = netlist.replace(old, new)
@@ -142,3 +142,15 @@ def test_testbench_sees_spurious_transitions(tmp_path):
     assert result.returncode != 0
     assert re.search(r"o2 made \d+ transitions in \d+ events, expected", result.stdout)
     assert toggles(result.stdout) != [18, 36, 54, 72]
+
+
+def test_testbench_stops_an_oscillation(tmp_path):
+    # a C-element fed back through an inverter on both inputs is a ring
+    netlist = (ROOT / "block" / "counter18.v").read_text()
+    for old, new in [(".A(event_a), .B(back_a)", ".A(back_a), .B(back_a)"),
+                     (".A(o3), .Y(back_a)", ".A(o1), .Y(back_a)")]:
+        assert netlist.count(old) == 1
+        netlist = netlist.replace(old, new)
+    result = simulate(tmp_path, netlist=netlist)
+    assert result.returncode != 0
+    assert "counter18_tb: FAIL, more than 1152 output transitions" in result.stdout + result.stderr
