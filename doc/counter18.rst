@@ -81,7 +81,7 @@ Two weaknesses of the testbench were found and are recorded here.
 
 The flow places and routes the netlist as written. It reads the built LEF, the typical Liberty and ``block/counter18.v``, makes a floorplan at 40 percent utilisation with one row and ten sites of margin, places taps, power grid and pins, and runs global placement, detailed placement, fill, global routing and detailed routing with seed 7 on as many threads as ``nproc`` gives. It calls no synthesis, resizing, buffering or clock tree step. Because sign-off leaves antennas out of its routed check, the flow runs OpenROAD's ``check_antennas`` against the technology LEF's ratios and, like a detailed routing violation, an antenna violation stops it. It writes ``6_final.odb``, ``6_final.def`` and ``6_final.v``, and ``block/stream.py`` merges the DEF with the cells' own GDS through the klayout module's LEF/DEF reader and the kit's layer map into ``counter18.gds``. Two runs on commit 8e290a7 gave the same DEF.
 
-The block's figures below were printed by ``block/figures.py`` (OpenROAD's database) in ``make block`` on commit 8e290a7. Utilisation is cell area over core area.
+The block's figures below were printed by the flow and by ``block/figures.py`` (OpenROAD's database) in ``make block``, in the CI run on a clean clone of commit 7b5c11b (CI budget, section 1). Utilisation is cell area over core area.
 
 ==============================  ====================
 Figure                          counter18
@@ -112,7 +112,7 @@ mab_xor2_2   2      55.1
 mab_tie_1    1      7.5
 ===========  =====  ==========
 
-Sign-off judges the block in its ``routed`` check. In ``signoff run signoff/mabrik.toml`` on commit 8e290a7 the check passed 14 of 14 items: every row cell is used as now drawn, LVS matched 213 devices, and Magic's full rules and the kit's KLayout deck found no violation. Sign-off states that it does not check the block's timing, antennas or density. The flow's antenna check covers the second, and the block's timing and density are not checked.
+Sign-off judges the block in its ``routed`` check. In ``signoff run signoff/mabrik.toml`` in the same CI run the check passed 14 of 14 items: every row cell is used as now drawn, LVS matched 213 devices, and Magic's full rules and the kit's KLayout deck found no violation. Sign-off states that it does not check the block's timing, antennas or density. The flow's antenna check covers the second, and the block's timing and density are not checked.
 
 The taps fall in alternate rows, because the rows (32.66 um) are shorter than twice the tap distance. The first and last rows hold taps 13.8 um from the row start, and each flipped pair of rows shares a well with a row that holds a tap. The QA wells check that measures each diffusion's distance to its tap on the block's database comes with the QA wells step.
 

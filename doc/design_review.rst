@@ -24,7 +24,7 @@ The findings below are those of the design review of the architecture (section 1
      - A counter stage fed through an inverter sees 1 and 0 during reset and keeps its power-up state, so its output stays x in Icarus and toggles on the wrong events in ngspice.
      - high
      - Every stage whose inputs disagree during reset is a mab_c2r_2, and the testbench checks that every output is 0 after reset.
-     - mab_c2r_2 exists, and the bench ``celement`` resets it with its inputs agreeing at 0 and at 1 and disagreeing both ways, with 30 mismatch samples at tt and ss (spec rows c2r_state_errors and c2r_state_errors_ss, in CI). In ``block/counter18.v`` the first and second stage of each counter are mab_c2r_2. The Icarus testbench ``block/counter18_tb.v`` (``make counter-sim``, in CI) requires every output to be 0 and none x after reset, then 72 events with o8 making transitions at events 18, 36, 54 and 72 only, which it showed on commit c581730. The fault c2r_stage_unreset, which makes one such stage a mab_c2_2, failed the testbench in ``signoff run`` on commit 8e290a7 (Mod-18 event counter, section 2). The extracted counter run from reset comes with a later step, not built yet.
+     - mab_c2r_2 exists, and the bench ``celement`` resets it with its inputs agreeing at 0 and at 1 and disagreeing both ways, with 30 mismatch samples at tt and ss (spec rows c2r_state_errors and c2r_state_errors_ss, in CI). In ``block/counter18.v`` the first and second stage of each counter are mab_c2r_2. The Icarus testbench ``block/counter18_tb.v`` (``make counter-sim``, in CI) requires every output to be 0 and none x after reset, then 72 events with o8 making transitions at events 18, 36, 54 and 72 only, which it showed on commit c581730. The fault c2r_stage_unreset, which makes one such stage a mab_c2_2, failed the testbench in ``signoff run`` in the CI run of commit 7b5c11b (Mod-18 event counter, section 2). The extracted counter run from reset comes with a later step, not built yet.
    * - R2
      - The rule that implants meet with equal extents fails at every tap junction of a clean library, so the own-command faults would fail on the clean copy.
      - high
@@ -39,7 +39,7 @@ The findings below are those of the design review of the architecture (section 1
      - The in-row tap pitch of 29.9 um used as OpenROAD's tap distance puts the first tap of an edge row 29.9 um in, beyond latch-up reach.
      - high
      - The rule file states a flow tap distance of 14 um apart from the in-row pitch, and the QA wells check runs on the placed rows.
-     - Unit test of both tap distances against a hand calculation (in CI). The block platform takes the flow distance of 14 um from the rule file (``tests/test_platform.py``, with a distance just past the reach refused). The routed counter passes signoff ``routed`` with Magic's full rules and the kit's KLayout deck in ``signoff run`` on commit 8e290a7, with its edge-row taps 13.8 um from the row start (Mod-18 event counter, section 3). QA wells on the block's database comes with the QA wells step, not built yet.
+     - Unit test of both tap distances against a hand calculation (in CI). The block platform takes the flow distance of 14 um from the rule file (``tests/test_platform.py``, with a distance just past the reach refused). The routed counter passes signoff ``routed`` with Magic's full rules and the kit's KLayout deck in ``signoff run`` in the CI run of commit 7b5c11b, with its edge-row taps 13.8 um from the row start (Mod-18 event counter, section 3). QA wells on the block's database comes with the QA wells step, not built yet.
    * - R5
      - mab_c2r_2 had no R to Q arc and its A and B arcs left R free, so an arc was missing and one ``when`` allowed R = 1.
      - medium
@@ -64,7 +64,7 @@ The findings below are those of the design review of the architecture (section 1
      - Characterisation of the own cells came to about 15 min on 2 workers, beyond its 12 min.
      - medium
      - KLU, decks of about 49 instances packed by size, and the kit cross-check at one grid point.
-     - Characterisation phase time printed by ``.ci/run``: 330 s on two cores for 11 cells at tt and ss, on a clean clone of commit 9948883 (CI budget, section 1). The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5).
+     - Characterisation phase time printed by ``.ci/run``: 330 s on two cores for 11 cells at tt and ss, on a clean clone of commit 9948883, and 196 s on commit 7b5c11b (CI budget, section 1). The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5).
    * - R10
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
