@@ -6,9 +6,9 @@
 # buffering or clock tree, so every instance in the layout is one of
 # block/counter18.v.
 
-set out      $::env(BLOCK_OUT)
+set out          $::env(BLOCK_OUT)
+set build        $::env(BLOCK_BUILD)
 set platform_dir $out/platform
-set build    $::env(BLOCK_BUILD)
 source $platform_dir/platform.tcl
 
 # ---- block settings ---------------------------------------------------------
