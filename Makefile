@@ -10,7 +10,6 @@ CELLS   := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(ope
 KIT     := sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__xor2_2 \
            sky130_fd_sc_hd__maj3_2
 TYPICAL := $(BUILD)/liberty/mabrik__tt_025C_1v80.lib
-TECHLEF := $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('tech/template.toml', 'rb'))['routing']['tech_lef'])")
 
 .PHONY: all layout extract liberty verilog datasheets views decks check test signoff \
         cross-check counter-sim block block-sim study sizing sweep clean
@@ -67,7 +66,7 @@ block: layout liberty
 	    > $(BUILD)/block/flow.log 2>&1 || { tail -20 $(BUILD)/block/flow.log; exit 1; }; \
 	  grep "^counter18: " $(BUILD)/block/flow.log && \
 	  $(PYTHON) block/stream.py $(BUILD)/block/6_final.def $(BUILD)/block/counter18.gds \
-	    --top counter18 --lef $(PDK_ROOT)/$(TECHLEF) $(BUILD)/lef/*.lef --gds $(BUILD)/gds/*.gds && \
+	    --top counter18 --lef $(BUILD)/lef/*.lef --gds $(BUILD)/gds/*.gds && \
 	  openroad -python -no_init -no_splash -exit block/figures.py $(BUILD)/block/6_final.odb && \
 	  echo "phase block $$(( $$(date +%s) - start )) s"
 

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from mabrik import platform, template
+
 MAP = "sky130A/libs.tech/klayout/tech/sky130A.map"
 
 
@@ -60,9 +62,12 @@ def main() -> int:
     if "PDK_ROOT" not in os.environ:
         print("stream: PDK_ROOT is not set", file=sys.stderr)
         return 2
+
+    # the technology LEF is the one the platform names
     try:
-        layout = merge(args.def_path, args.lef, args.gds, args.top)
-    except StreamError as error:
+        tech_lef = Path(platform.values(template.load(), os.environ["PDK_ROOT"])["tech_lef"])
+        layout = merge(args.def_path, [tech_lef, *args.lef], args.gds, args.top)
+    except (template.TemplateError, platform.PlatformError, StreamError) as error:
         print(f"stream: {error}", file=sys.stderr)
         return 2
     # no timestamps, so that a rerun writes the same file

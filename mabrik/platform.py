@@ -13,6 +13,7 @@ import tempfile
 from pathlib import Path
 
 from mabrik import template
+from mabrik.lef import um
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "block" / "platform"
@@ -22,10 +23,6 @@ PLACEHOLDER = re.compile(r"@([a-z0-9_]+)@")
 
 class PlatformError(Exception):
     pass
-
-
-def um(nm: int) -> str:
-    return f"{nm // 1000}.{nm % 1000:03d}"
 
 
 # ---- values ----------------------------------------------------------------

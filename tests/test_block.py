@@ -2,7 +2,6 @@
 # test_block.py   counter netlist and the GDS merge of the block
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -15,8 +14,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "block"
 BUILD = ROOT / "build"
-TECH_LEF = (Path(os.environ["PDK_ROOT"]) /
-            tomllib.loads((ROOT / "tech" / "template.toml").read_text())["routing"]["tech_lef"])
 LOGIC = {"mab_inv_4", "mab_buf_8", "mab_xor2_2", "mab_c2_2", "mab_c2r_2", "mab_tie_1"}
 
 
@@ -46,7 +43,7 @@ def test_inverted_and_first_stages_are_resettable():
 
 def stream(tmp_path, def_path, gds):
     out = tmp_path / "block.gds"
-    lefs = [TECH_LEF, *sorted((BUILD / "lef").glob("*.lef"))]
+    lefs = sorted((BUILD / "lef").glob("*.lef"))
     result = subprocess.run(
         [sys.executable, "block/stream.py", str(def_path), str(out), "--top", "tap_inv",
          "--lef", *map(str, lefs), "--gds", *map(str, gds)],
