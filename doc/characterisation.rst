@@ -31,7 +31,7 @@ Delay                  50 percent of the input to 50 percent of the output
 Slew                   20 to 80 percent of the output, slew derate 1.0
 Table grid             7 input slews from 0.01 to 1.5 ns by 7 loads from 0.5 fF to the output's max_capacitance, both geometric
 Internal energy        supply charge over the 12 ns after an edge times the supply, less the leakage over the window, less C V squared of the load where the output rises (pJ)
-Pin capacitance        input charge over the swing, for a 0.1 ns input into 10 fF, from every side state and held state, the largest kept for each edge
+Pin capacitance        input charge over the swing, for a 0.1 ns input into 10 fF, from every side state and held state with the pin low, and for a C-element with the pin high as well, the largest kept for each edge
 Leakage                supply current times supply in one operating point of every still state (nW), a held state steered by a nodeset on its output
 =====================  ====================================================================
 

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import os
 import re
 import shutil
@@ -173,10 +174,10 @@ def pin_steps(deck: Deck, probe: Probe, pin: str) -> list[tuple[float, int]]:
         steps.append((START_NS + (lead + index - 1) * PRESET_NS, vector[pin]))
     if pin == probe.pin:
         base = vectors[-1][pin]
-        if base != 0:
+        if deck.kind == "table" and base != 0:
             raise CharacterizeError(f"{probe.cell}: pin {pin} must start low in its base vector")
-        steps.append((deck.edge_ns, 1))
-        steps.append((deck.edge_ns + WINDOW_NS, 0))
+        steps.append((deck.edge_ns, 1 - base))
+        steps.append((deck.edge_ns + WINDOW_NS, base))
     return steps
 
 
@@ -209,9 +210,12 @@ def measures(deck: Deck, index: int, probe: Probe) -> dict[str, str]:
     vdd, edge, window = deck.corner.vdd, deck.edge_ns, WINDOW_NS
     middle, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
     pin = f"v(i{index}_{probe.pin})"
+    rising, falling = edge, edge + window
+    if dict(probe.vectors[-1])[probe.pin]:
+        rising, falling = falling, rising
     result = {
-        f"qi_r{index}": f"integ i(vi{index}_{probe.pin}) from={edge}n to={edge + window}n",
-        f"qi_f{index}": f"integ i(vi{index}_{probe.pin}) from={edge + window}n to={edge + 2 * window}n",
+        f"qi_r{index}": f"integ i(vi{index}_{probe.pin}) from={rising}n to={rising + window}n",
+        f"qi_f{index}": f"integ i(vi{index}_{probe.pin}) from={falling}n to={falling + window}n",
     }
     if deck.kind != "table":
         return result
@@ -332,10 +336,11 @@ def run(deck: Deck, folder: str, outputs_of: dict[str, list[str]],
 
 # ---- decks of a cell ---------------------------------------------------------
 
-def side_vectors(fn: Function, pin: str, side: dict[str, int]) -> list[tuple[tuple[tuple[str, int], ...], int | None]]:
-    """Preset routes to the base vector (pin low, side levels), one for each
-    state that the base can hold."""
-    base = {**side, pin: 0}
+def side_vectors(fn: Function, pin: str, side: dict[str, int],
+                 start: int = 0) -> list[tuple[tuple[tuple[str, int], ...], int | None]]:
+    """Preset routes to the base vector (pin at start, side levels), one for
+    each state that the base can hold."""
+    base = {**side, pin: start}
     base = {n: base[n] for n in fn.inputs}
     if not fn.sequential:
         return [((tuple(base.items()),), None)]
@@ -373,13 +378,18 @@ def pin_decks(fns: list[Function], corner: Corner, netlists: dict[str, str]) -> 
     """Every input edge from every side state, all cells in shared decks."""
     probes = []
     for fn in fns:
+        # A held state can be left by a falling pin that no rising edge of
+        # the same pin leads to (B falling with A low and Q high), so the
+        # pins of a sequential cell also start high. A combinational pin
+        # falls back to the state it rose from, with the same charge.
+        starts = (0, 1) if fn.sequential else (0,)
         for pin in fn.inputs:
             others = [n for n in fn.inputs if n != pin]
-            for values in _product(len(others)):
+            for values, start in itertools.product(_product(len(others)), starts):
                 side = dict(zip(others, values))
-                for vectors, state in side_vectors(fn, pin, side):
+                for vectors, state in side_vectors(fn, pin, side, start):
                     probes.append(Probe(fn.cell, pin, vectors, PIN_SLEW_NS, PIN_LOAD_PF,
-                                        key=(pin, tuple(side.items()), state)))
+                                        key=(pin, tuple(side.items()), state, start)))
     chunks = [probes[k:k + DECK_LIMIT] for k in range(0, len(probes), DECK_LIMIT)]
     decks = []
     for number, chunk in enumerate(chunks):

@@ -153,17 +153,39 @@ def test_c_element_pin_probes_start_from_every_held_state():
     fn = function.load("mab_c2_2")
     deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
     keys = [p.key for p in deck.probes]
-    assert ("A", (("B", 1),), 0) in keys and ("A", (("B", 1),), 1) in keys
-    assert ("A", (("B", 0),), 0) in keys and ("A", (("B", 0),), 1) not in keys
+    assert ("A", (("B", 1),), 0, 0) in keys and ("A", (("B", 1),), 1, 0) in keys
+    assert ("A", (("B", 0),), 0, 0) in keys and ("A", (("B", 0),), 1, 0) not in keys
     for probe in deck.probes:
-        state, levels = probe.key[2], dict(probe.vectors[-1])
-        assert fn.next(levels, state) == state
+        state, start, levels = probe.key[2], probe.key[3], dict(probe.vectors[-1])
+        assert fn.next(levels, state) == state and levels[probe.pin] == start
+
+
+def test_c_element_pin_falls_from_a_state_that_no_rise_of_it_reaches():
+    # B falling with A low and Q high switches Q, and B rising never leads there
+    fn = function.load("mab_c2_2")
+    deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
+    assert len(deck.probes) == 12
+    probe = next(p for p in deck.probes if p.key == ("B", (("A", 0),), 1, 1))
+    assert dict(probe.vectors[-1]) == {"A": 0, "B": 1}
+    assert ch.pin_steps(deck, probe, "B")[-2:] == [(deck.edge_ns, 0),
+                                                   (deck.edge_ns + ch.WINDOW_NS, 1)]
+    measures = ch.measures(deck, 0, probe)
+    assert f"from={deck.edge_ns}n" in measures["qi_f0"]
+    assert f"from={deck.edge_ns + ch.WINDOW_NS}n" in measures["qi_r0"]
+
+
+def test_combinational_pins_start_low_only():
+    fn = function.load("mab_xor2_2")
+    deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
+    assert sorted(p.key for p in deck.probes) == [
+        ("A", (("B", 0),), None, 0), ("A", (("B", 1),), None, 0),
+        ("B", (("A", 0),), None, 0), ("B", (("A", 1),), None, 0)]
 
 
 def test_preset_waveform_moves_one_pin_at_a_time():
     fn = function.load("mab_c2_2")
     deck, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
-    probe = next(p for p in deck.probes if p.key == ("A", (("B", 1),), 1))
+    probe = next(p for p in deck.probes if p.key == ("A", (("B", 1),), 1, 0))
     assert [dict(v) for v in probe.vectors] == [{"A": 1, "B": 1}, {"A": 0, "B": 1}]
     steps = ch.pin_steps(deck, probe, "A")
     assert steps[0] == (0.0, 1) and steps[1][1] == 0 and steps[-2:] == [
