@@ -145,8 +145,8 @@ def simulate(out: Path, name: str, text: str) -> str:
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out, capture_output=True,
-                                text=True, env=environment, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                text=True, env=environment)
+    except OSError as error:
         raise StudyError(f"ngspice did not run: {error}") from None
     (out / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
