@@ -103,11 +103,13 @@ signoff: all block
 	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG) && \
 	  echo "phase signoff $$(( $$(date +%s) - start )) s"
 
-# The kit cells of the typical drive100 run against the kit's Liberty, and
-# the characteriser's figures against their second sources
+# The kit cells of the typical drive100 run against the kit's Liberty, the
+# characteriser's figures against their second sources, and each output's
+# slew at its max_capacitance at ss against the band
 cross-check: $(BUILD)/signoff/mabrik/spec/drive100/tt/run.log
 	@start=$$(date +%s); $(PYTHON) -m mabrik.drive100 cross-check $< && \
 	  $(PYTHON) -m mabrik.crosscheck && \
+	  $(PYTHON) -m mabrik.maxcap && \
 	  echo "phase cross-check $$(( $$(date +%s) - start )) s"
 
 study: $(BUILD)/.installed
