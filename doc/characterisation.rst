@@ -37,7 +37,23 @@ Leakage                supply current times supply in one operating point of eve
 
 An output that has not settled within 2 percent of its rail at the end of a window stops the run, as does a missing or garbled measure, a netlist that lacks the cell or whose ports differ from the function source, and a load beyond max_capacitance. No Liberty file is written after such a stop. Where the ``when`` of an arc allows several side states, each is simulated and the slowest delay of each point is kept with its own slew and energy. The cells of this release have one side state for each arc.
 
-The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. At that load and a 0.1 ns input, the ss Liberty gives rise and fall slews of 1.29 and 1.43 ns for mab_inv_4 (0.85 pF), mab_buf_8 (1.7 pF) and mab_xor2_2 (0.85 pF), and no table of these cells holds a slew above 1.46 ns. The C-elements share one output inverter and both take 0.45 pF. At that load a probe run at ss on their extracted netlists, which is not part of the repository, gave 20 to 80 percent slews of 1.40 ns rising and 0.83 ns falling for mab_c2_2, and 1.41 ns and 0.83 ns for mab_c2r_2. Their tables come with their arcs.
+The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. Every switching output of the library is held to this by ``python3 -m mabrik.maxcap``, which ``make cross-check`` runs. The figure of an output is the larger of its rise and fall slew (20 to 80 percent) at max_capacitance for a 0.1 ns input, and it must lie within 1.35 to 1.65 ns.
+
+Where the ss Liberty has timing arcs to the output, the slews are read from the transition tables of every arc at the last load, interpolated linearly along the input slew, and the largest over the arcs is kept. The last load of each table and the pin's max_capacitance attribute must equal the function source. The C-elements have no arcs yet, so their output Q is simulated at ss in the deck ``benches/maxcap.sp`` on the extracted netlists, with R of mab_c2r_2 held low. A rises first and then B, so that Q rises, and both fall again in the same order. Each input is a straight ramp of 0.1 ns from 20 to 80 percent, and Q drives the max_capacitance of its function source. The check writes the models, temperature, supply, netlists and loads ahead of the deck and runs ngspice with one thread in ``build/maxcap/ss/``. A failed run, a missing or garbled measure or table, and an output that has not settled within 2 percent of its rail before each edge of B and at the end all fail the check. The tap, tie and fill cells have no switching output and are listed as such.
+
+The figures below were printed by ``python3 -m mabrik.maxcap`` on commit dae09b7.
+
+==========  ======  ====================  =========  =========  =======
+Cell        Output  max_capacitance (pF)  Rise (ns)  Fall (ns)  Source
+==========  ======  ====================  =========  =========  =======
+mab_inv_4   Y       0.85                  1.286      1.430      Liberty
+mab_buf_8   X       1.7                   1.289      1.432      Liberty
+mab_xor2_2  X       0.85                  1.291      1.433      Liberty
+mab_c2_2    Q       0.45                  1.399      0.825      deck
+mab_c2r_2   Q       0.45                  1.404      0.826      deck
+==========  ======  ====================  =========  =========  =======
+
+All 5 outputs lie within the band. No transition table of the three combinational cells in the ss Liberty holds a slew above 1.46 ns. The C-elements share one output inverter and both take 0.45 pF. Their tables come with their arcs.
 
 2. Decks and workers
 ====================
