@@ -223,6 +223,39 @@ def capacitance(path: str | Path, cell: str, pin: str) -> float:
         raise LibertyError(f"capacitance in {where} is not a number: {value!r}") from None
 
 
+def edge_capacitance(path: str | Path, cell: str, pin: str) -> tuple[float, float]:
+    """The rise_capacitance and fall_capacitance of an input pin, in pF."""
+    path = Path(path)
+    where = f"{path.name}:{cell}/{pin}"
+    pin_body = group(group(read(path), "cell", cell, path.name), "pin", pin, where)
+    found = []
+    for key in ("rise_capacitance", "fall_capacitance"):
+        value = attribute(pin_body, key)
+        if value is None:
+            raise LibertyError(f"no {key} in {where}")
+        try:
+            found.append(float(value))
+        except ValueError:
+            raise LibertyError(f"{key} in {where} is not a number: {value!r}") from None
+    return found[0], found[1]
+
+
+def power(path: str | Path, cell: str, pin: str, kind: str, related: str,
+          when: str | None = None) -> Table:
+    """A rise_power or fall_power table of an output pin's internal_power
+    group for one related pin (and one when, where the pin has several)."""
+    path = Path(path)
+    text = read(path)
+    where = f"{path.name}:{cell}/{pin}/{kind}"
+    pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
+    chosen = [body for body in groups(pin_body, "internal_power", None, where)
+              if attribute(body, "related_pin") == related and attribute(body, "when") == when]
+    if len(chosen) != 1:
+        raise LibertyError(f"{len(chosen)} internal_power groups of related_pin {related} "
+                           f"and when {when} in {where}")
+    return lookup(text, chosen[0], kind, where)
+
+
 # ---- leakage ---------------------------------------------------------------
 
 def leakage(path: str | Path, cell: str) -> dict[str, float]:

@@ -95,3 +95,42 @@ def test_leakage_in_an_unknown_unit_fails(tmp_path):
     (tmp_path / "mW.lib").write_text(text)
     with pytest.raises(kitlib.LibertyError, match="leakage_power_unit '1mW'"):
         kitlib.leakage(tmp_path / "mW.lib", "two_states")
+
+
+# ---- pin capacitance and internal energy -------------------------------------
+
+POWER = '''library (x) { cell ("c") {
+    pin ("A") { direction : input; capacitance : 0.003; rise_capacitance : 0.0031; fall_capacitance : %s; }
+    pin ("X") { direction : output;
+        internal_power () { related_pin : "A"; when : "B";
+            rise_power ("p") { index_1 ("0.1, 1"); index_2 ("0.01, 0.1"); values ("1, 2", "3, 4"); } }
+        internal_power () { related_pin : "A"; when : "!B";
+            rise_power ("p") { index_1 ("0.1, 1"); index_2 ("0.01, 0.1"); values ("5, 6", "7, 8"); } } } }
+    power_lut_template ("p") { variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; } }
+'''
+
+
+def test_rise_and_fall_capacitance_are_read_in_their_order(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(POWER % "0.0029")
+    assert kitlib.edge_capacitance(path, "c", "A") == (0.0031, 0.0029)
+
+
+@pytest.mark.parametrize("fall, message", [("", "no fall_capacitance"),
+                                           ("0.00x9", "not a number")])
+def test_missing_or_garbled_edge_capacitance_fails(tmp_path, fall, message):
+    path = tmp_path / "x.lib"
+    path.write_text(POWER % fall if fall else (POWER % "0").replace(" fall_capacitance : 0;", ""))
+    with pytest.raises(kitlib.LibertyError, match=message):
+        kitlib.edge_capacitance(path, "c", "A")
+
+
+def test_internal_power_of_each_when(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(POWER % "0.0029")
+    assert kitlib.power(path, "c", "X", "rise_power", "A", "B").values[0][0] == 1
+    assert kitlib.power(path, "c", "X", "rise_power", "A", "!B").values[1][1] == 8
+    with pytest.raises(kitlib.LibertyError, match="0 internal_power groups"):
+        kitlib.power(path, "c", "X", "rise_power", "A")
+    with pytest.raises(kitlib.LibertyError, match="no fall_power"):
+        kitlib.power(path, "c", "X", "fall_power", "A", "B")
