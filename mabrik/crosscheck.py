@@ -11,24 +11,33 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mabrik import characterize as ch
-from mabrik import function, kitlib
+from mabrik import function, kitlib, study
 from mabrik.characterize import CharacterizeError, Corner, Deck, Probe
 from mabrik.function import Function
+from mabrik.study import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBERTY = ch.MODELS.parents[2] / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_CELLS = ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__xor2_2")
 KIT_POINT = (3, 3)            # index of the kit's own slew and load
 KIT_TOLERANCE = 0.10
-ENERGY_CELL = "mab_inv_4"
-ENERGY_TOLERANCE = 0.10
-LEAKAGE_CELL = "mab_inv_4"
-LEAKAGE_TOLERANCE = 0.05
-CAPACITANCE_CELL, CAPACITANCE_PIN = "mab_inv_4", "A"
-# The channel's charge swing is about 60 to 75 percent of W L Cox, which the
-# hand figure takes whole, so it lies about a quarter above the measured one.
-CAPACITANCE_TOLERANCE = 0.30
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+ENERGY_CELL, ENERGY_PIN = "mab_buf_8", "A"
+ENERGY_POINT = (0, 0)         # fastest input into the lightest load
+ENERGY_WINDOW_NS = 6.0
+ENERGY_TOLERANCE = 0.05
+
+LEAKAGE_CELLS = ("mab_inv_4", "mab_c2_2")
+LEAKAGE_NS = 1000             # transient whose second half is averaged
+LEAKAGE_TOLERANCE = 0.05
+
+CAPACITANCE_CURRENT_UA = 2.0
+CAPACITANCE_START_NS = 1.0
+CAPACITANCE_STOP_NS = 16.0
+CAPACITANCE_LOAD_PF = 0.01
+CAPACITANCE_TOLERANCE = 0.05
+DECK_LIMIT = 49
 
 
 @dataclass(frozen=True)
@@ -103,53 +112,274 @@ def kit_rows(fn: Function, figures: dict[tuple, dict[str, float]],
     return rows
 
 
-# ---- energy against C V squared ----------------------------------------------
+# ---- decks ---------------------------------------------------------------
 
-def energy_rows(fn: Function, corner: Corner, figures: dict[str, float], load: float) -> list[Row]:
-    """Into the largest load the rising output draws about C V squared from
-    the supply, and the falling output draws little."""
-    charge = load * corner.vdd ** 2
-    rows = [Row("energy", f"{fn.cell} supply energy, output rising, {load:g} pF",
-                figures["rise_supply"], charge, ENERGY_TOLERANCE, "pJ")]
-    # the falling output is judged as an addition to the rising one
-    rows.append(Row("energy", f"{fn.cell} C V squared plus falling supply energy",
-                    charge + figures["fall_supply"], charge, ENERGY_TOLERANCE, "pJ"))
+def header(title: str, corner: Corner, netlists: dict[str, str], cells) -> list[str]:
+    # Gear integration, because the trapezoidal rule leaves a ringing supply
+    # current after an edge that the leakage samples would pick up.
+    lines = [f"* {title}", f".lib {ch.MODELS} {corner.process}", f".temp {corner.temp:g}",
+             ".option klu method=gear"]
+    lines += [f".include {netlists[c]}" for c in sorted(set(cells))]
+    return lines + [f"Vdd vdd 0 {corner.vdd:g}"]
+
+
+def connect(cell: str, ports: list[str], nets: dict[str, str]) -> str:
+    """Port list of one instance, supplies by name."""
+    supply = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+    missing = [p for p in ports if p not in nets and p not in supply]
+    if missing:
+        raise CharacterizeError(f"{cell}: port {', '.join(missing)} is neither a supply nor a "
+                                "pin of its function source")
+    return " ".join(nets.get(p) or supply[p] for p in ports)
+
+
+def simulate(folder: Path, name: str, text: str, names: list[str]) -> dict[str, float]:
+    try:
+        output = study.simulate(folder / name, name, text)
+        return study.measures(output, names)
+    except StudyError as error:
+        raise CharacterizeError(f"{folder / name}: {error}") from None
+
+
+# ---- pin capacitance by a constant current ------------------------------------
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge from a still state that the function source lists."""
+    cell: str
+    pin: str
+    levels: tuple[tuple[str, int], ...]
+    state: int | None
+
+    @property
+    def edge(self) -> str:
+        return "fall" if dict(self.levels)[self.pin] else "rise"
+
+
+def events(fn: Function) -> list[Event]:
+    return [Event(fn.cell, pin, tuple(levels.items()), state)
+            for levels, state in fn.states() for pin in fn.inputs]
+
+
+def charge_deck(corner: Corner, chosen: list[Event], fns: dict[str, Function],
+                netlists: dict[str, str], ports_of: dict[str, list[str]]) -> tuple[str, list[str]]:
+    """Each edge is driven by a constant current until the pin reaches the
+    other rail, so the pin's charge is the current times that time. The held
+    state is set by an initial condition on the output."""
+    vdd, current = corner.vdd, CAPACITANCE_CURRENT_UA * 1e-6
+    lines = header("pin charge of every input edge, driven by a constant current", corner,
+                   netlists, [e.cell for e in chosen])
+    start = CAPACITANCE_START_NS
+    lines.append(f"Vgo go 0 pwl(0 0 {start:g}n 0 {start + 0.001:g}n 1)")
+    names, conditions = [], []
+    for index, event in enumerate(chosen):
+        fn, levels = fns[event.cell], dict(event.levels)
+        nets = {p: f"s{index}_{p}" for p in fn.inputs} | {o: f"o{index}_{o}" for o in fn.outputs}
+        driven = nets[event.pin]
+        lines.append(f"* {event.cell} {event.pin} {event.edge} from {fn.when(levels, event.state)}")
+        for pin in fn.inputs:
+            if pin != event.pin:
+                lines.append(f"Vs{index}_{pin} {nets[pin]} 0 {levels[pin] * vdd:g}")
+
+        # The current dies away just past the far rail, so that the gate is
+        # not driven far beyond it once the crossing has been measured.
+        if event.edge == "rise":
+            lines.append(f"B{index} 0 {driven} I = {current:g} * v(go) * 0.5 * "
+                         f"(1 - tanh((v({driven}) - {1.1 * vdd:g}) / 0.02))")
+            names.append(f"t{index}")
+            lines.append(f".meas tran t{index} when v({driven})={vdd:g} rise=1")
+        else:
+            lines.append(f"B{index} {driven} 0 I = {current:g} * v(go) * 0.5 * "
+                         f"(1 + tanh((v({driven}) + {0.1 * vdd:g}) / 0.02))")
+            names.append(f"t{index}")
+            lines.append(f".meas tran t{index} when v({driven})=0 fall=1")
+        conditions.append(f"v({driven})={levels[event.pin] * vdd:g}")
+
+        lines.append(f"X{index} {connect(event.cell, ports_of[event.cell], nets)} {event.cell}")
+        for output in fn.outputs:
+            lines.append(f"C{index}_{output} {nets[output]} 0 {CAPACITANCE_LOAD_PF:g}p")
+            if event.state is not None:
+                conditions.append(f"v({nets[output]})={fn.output(output, levels, event.state) * vdd:g}")
+            names.append(f"e{index}_{output.lower()}")
+            lines.append(f".meas tran e{index}_{output.lower()} find v({nets[output]}) "
+                         f"at={CAPACITANCE_STOP_NS - 0.1:g}n")
+    lines.append(".ic " + " ".join(conditions))
+    lines += [f".tran 2p {CAPACITANCE_STOP_NS:g}n 0 5p", ".end", ""]
+    return "\n".join(lines), names
+
+
+def charges(corner: Corner, chosen: list[Event], fns: dict[str, Function],
+            measured: dict[str, float]) -> dict[Event, float]:
+    """Capacitance in pF of each edge; an output that has not gone where the
+    function source says stops the check."""
+    vdd, result = corner.vdd, {}
+    for index, event in enumerate(chosen):
+        fn, levels = fns[event.cell], dict(event.levels)
+        after = {**levels, event.pin: 1 - levels[event.pin]}
+        state = fn.next(after, event.state)
+        for output in fn.outputs:
+            expected = fn.output(output, after, state) * vdd
+            seen = measured[f"e{index}_{output.lower()}"]
+            if abs(seen - expected) > 0.1 * vdd:
+                raise CharacterizeError(f"{event.cell} {event.pin} {event.edge} from "
+                                        f"{fn.when(levels, event.state)}: {output} ends at "
+                                        f"{seen:.3f} V, not {expected:g} V")
+        elapsed = measured[f"t{index}"] - (CAPACITANCE_START_NS + 0.0005) * 1e-9
+        if elapsed <= 0:
+            raise CharacterizeError(f"{event.cell} {event.pin}: the pin crossed before the "
+                                    "current began")
+        result[event] = CAPACITANCE_CURRENT_UA * 1e-6 * elapsed / vdd * 1e12
+    return result
+
+
+def capacitance_rows(liberty: Path, figures: dict[Event, float]) -> list[Row]:
+    """The largest charge over swing of each pin and edge against the
+    Liberty's rise_capacitance and fall_capacitance, and their mean against
+    its capacitance."""
+    largest: dict[tuple[str, str], dict[str, float]] = {}
+    for event, value in figures.items():
+        edges = largest.setdefault((event.cell, event.pin), {})
+        edges[event.edge] = max(edges.get(event.edge, value), value)
+    rows = []
+    for (cell, pin), edges in sorted(largest.items()):
+        if set(edges) != {"rise", "fall"}:
+            raise CharacterizeError(f"{cell} {pin}: the second source has no "
+                                    f"{'rise' if 'rise' not in edges else 'fall'}")
+        rise, fall = kitlib.edge_capacitance(liberty, cell, pin)
+        mean = kitlib.capacitance(liberty, cell, pin)
+        for item, ours, other in ((f"{cell} {pin} rise", rise, edges["rise"]),
+                                  (f"{cell} {pin} fall", fall, edges["fall"]),
+                                  (f"{cell} {pin}", mean, (edges["rise"] + edges["fall"]) / 2)):
+            rows.append(Row("capacitance", item, ours * 1e3, other * 1e3,
+                            CAPACITANCE_TOLERANCE, "fF"))
     return rows
 
 
-# ---- leakage against a long transient ---------------------------------------
+# ---- internal energy: supply charge less the load's charge ---------------------
 
-def leakage_rows(fn: Function, corner: Corner, point: dict[str, float],
-                 average: dict[str, float], states: tuple) -> list[Row]:
+def energy_deck(corner: Corner, fn: Function, arc, slew: float, load: float,
+                netlist: str, ports: list[str]) -> tuple[str, list[str]]:
+    vdd, window = corner.vdd, ENERGY_WINDOW_NS
+    full = slew / 0.6                       # straight ramp, 20 to 80 percent in slew
+    first, second = 2.0, 2.0 + window
+    side = dict(arc.sides[0])
+    nets = {p: f"in_{p}" for p in fn.inputs} | {o: f"out_{o}" for o in fn.outputs}
+    lines = header(f"internal energy of {fn.cell} {arc.pin} to {arc.output}", corner,
+                   {fn.cell: netlist}, [fn.cell])
+    for pin in fn.inputs:
+        if pin == arc.pin:
+            lines.append(f"Vin {nets[pin]} 0 pwl(0 0 {first:g}n 0 {first + full:.6g}n {vdd:g} "
+                         f"{second:g}n {vdd:g} {second + full:.6g}n 0)")
+        else:
+            lines.append(f"Vside_{pin} {nets[pin]} 0 {side[pin] * vdd:g}")
+    lines.append(f"X1 {connect(fn.cell, ports, nets)} {fn.cell}")
+    for output in fn.outputs:
+        if output == arc.output:
+            lines += [f"Vload {nets[output]} loaded 0", f"Cload loaded 0 {load:g}p"]
+        else:
+            lines.append(f"C_{output} {nets[output]} 0 {load:g}p")
+    names = []
+    for tag, begin in (("up", first), ("down", second)):
+        lines.append(f".meas tran supply_{tag} integ i(vdd) from={begin:g}n to={begin + window:g}n")
+        lines.append(f".meas tran load_{tag} integ i(vload) from={begin:g}n to={begin + window:g}n")
+        names += [f"supply_{tag}", f"load_{tag}"]
+    for tag, at in (("0", first), ("1", second), ("2", second + window)):
+        lines.append(f".meas tran still_{tag} find i(vdd) at={at - 0.05:g}n")
+        names.append(f"still_{tag}")
+    lines += [f".tran 2p {second + window:g}n 0 5p", ".end", ""]
+    return "\n".join(lines), names
+
+
+def energies(corner: Corner, sense: str, measured: dict[str, float]) -> dict[str, float]:
+    """Internal energy in pJ of the output's rise and fall: the supply's
+    charge less the charge that went into the load, less leakage, times vdd."""
+    vdd, window = corner.vdd, ENERGY_WINDOW_NS * 1e-9
+    result = {}
+    for tag, before, after in (("up", "still_0", "still_1"), ("down", "still_1", "still_2")):
+        supplied = -measured[f"supply_{tag}"]
+        stored = max(measured[f"load_{tag}"], 0.0)
+        leak = -(measured[before] + measured[after]) / 2 * window
+        energy = vdd * (supplied - stored - leak) * 1e12
+        output_rises = (tag == "up") == (sense == "positive_unate")
+        result["rise" if output_rises else "fall"] = energy
+    return result
+
+
+def energy_rows(liberty: Path, fn: Function, arc, figures: dict[str, float]) -> list[Row]:
     rows = []
-    for index, (_, levels, state, _) in enumerate(states):
-        op = -point[f"i(vp{index})"] * corner.vdd * 1e9
-        transient = -average[f"avg_i_vp{index}"] * corner.vdd * 1e9
-        rows.append(Row("leakage", f"{fn.cell} {fn.when(dict(levels), state)}", op, transient,
+    for edge in ("rise", "fall"):
+        table = kitlib.power(liberty, fn.cell, arc.output, f"{edge}_power", arc.pin, arc.when)
+        i, j = ENERGY_POINT
+        rows.append(Row("energy", f"{fn.cell} {arc.pin} to {arc.output} {edge}_power "
+                        f"{table.slews[i]:g} ns {table.loads[j] * 1e3:g} fF",
+                        table.values[i][j], figures[edge], ENERGY_TOLERANCE, "pJ"))
+    return rows
+
+
+# ---- leakage: a long transient of every still state -------------------------
+
+def still_deck(corner: Corner, fns: list[Function], netlists: dict[str, str],
+               ports_of: dict[str, list[str]]) -> tuple[str, list[str], list[tuple[str, str]]]:
+    """Every still state of the function source on its own supply, a held
+    state set by an initial condition on its output."""
+    vdd = corner.vdd
+    lines = header("leakage of every still state, averaged over a transient", corner,
+                   netlists, [f.cell for f in fns])
+    names, labels, conditions = [], [], []
+    index = 0
+    for fn in fns:
+        for levels, state in fn.states():
+            nets = {p: f"s{index}_{p}" for p in fn.inputs} | \
+                   {o: f"o{index}_{o}" for o in fn.outputs}
+            supply = {p: f"vp{index}" for p in ("VPWR", "VPB")}
+            lines.append(f"Vp{index} vp{index} 0 {vdd:g}")
+            for pin in fn.inputs:
+                lines.append(f"Vs{index}_{pin} {nets[pin]} 0 {levels[pin] * vdd:g}")
+            lines.append(f"X{index} {connect(fn.cell, ports_of[fn.cell], nets | supply)} "
+                         f"{fn.cell}")
+            for output in fn.outputs:
+                if state is not None:
+                    conditions.append(f"v({nets[output]})="
+                                      f"{fn.output(output, levels, state) * vdd:g}")
+            lines.append(f".meas tran still{index} avg i(vp{index}) from={LEAKAGE_NS / 2:g}n "
+                         f"to={LEAKAGE_NS:g}n")
+            names.append(f"still{index}")
+            labels.append((fn.cell, fn.when(levels, state)))
+            index += 1
+    if conditions:
+        lines.append(".ic " + " ".join(conditions))
+    lines += [f".tran {LEAKAGE_NS / 1000:g}n {LEAKAGE_NS:g}n", ".end", ""]
+    return "\n".join(lines), names, labels
+
+
+def leakage_rows(corner: Corner, liberty: Path, labels: list[tuple[str, str]],
+                 measured: dict[str, float]) -> list[Row]:
+    rows = []
+    for index, (cell, when) in enumerate(labels):
+        states = kitlib.leakage(liberty, cell)
+        if when not in states:
+            raise kitlib.LibertyError(f"{cell} has no leakage state {when} in {liberty.name}")
+        transient = -measured[f"still{index}"] * corner.vdd * 1e9
+        rows.append(Row("leakage", f"{cell} {when}", states[when], transient,
                         LEAKAGE_TOLERANCE, "nW"))
     return rows
 
 
 def swapped(rows: list[Row]) -> list[str]:
-    """States whose figure lies nearer another state's second source."""
+    """States that miss their own second source but lie within the bound of
+    another state's; states closer than the bound can't be told apart."""
     wrong = []
     for row in rows:
-        own = abs(row.ours - row.other)
-        if any(abs(row.ours - other.other) < own for other in rows if other is not row):
-            wrong.append(row.item)
+        if row.passed:
+            continue
+        cell = row.item.split()[0]
+        for other in rows:
+            if other is row or other.item.split()[0] != cell or other.other == 0:
+                continue
+            if abs(row.ours - other.other) / abs(other.other) <= row.tolerance:
+                wrong.append(row.item)
+                break
     return wrong
-
-
-# ---- pin capacitance against gate area ---------------------------------------
-
-def capacitance_row(corner: Corner, liberty: Path, extracted: Path) -> Row:
-    from mabrik import handcalc
-
-    hand = handcalc.pin_capacitance(extracted / f"{CAPACITANCE_CELL}.spice", CAPACITANCE_CELL,
-                                    CAPACITANCE_PIN, corner.process)
-    measured = kitlib.capacitance(liberty, CAPACITANCE_CELL, CAPACITANCE_PIN) * 1e3
-    return Row("capacitance", f"{CAPACITANCE_CELL} {CAPACITANCE_PIN}", measured, hand.total,
-               CAPACITANCE_TOLERANCE, "fF")
 
 
 # ---- run ---------------------------------------------------------------------
@@ -161,50 +391,94 @@ def typical(corners: list[Corner]) -> Corner:
     raise CharacterizeError("the limits file has no typical corner")
 
 
+def packed(chosen: list, size: int = DECK_LIMIT) -> list[list]:
+    return [chosen[k:k + size] for k in range(0, len(chosen), size)]
+
+
+@dataclass
+class Second:
+    """Figures of the own decks, which the Liberty is held against."""
+    corner: Corner
+    energy: Function
+    arc: function.Arc
+    energies: dict[str, float]
+    labels: list[tuple[str, str]]
+    leakage: dict[str, float]
+    capacitances: dict[Event, float]
+
+
+def logic_cells() -> dict[str, Function]:
+    own = {c: function.load(c) for c in ch.library_cells()}
+    return {c: fn for c, fn in own.items() if fn.inputs and fn.outputs}
+
+
+def second_sources(folder: Path, extracted: Path, liberty: Path, workers: int = 2,
+                   kit: Deck | None = None, kit_cells: dict[str, Function] | None = None
+                   ) -> tuple[Second, dict[str, float] | None]:
+    """Runs the own decks at tt, and the kit deck beside them where one is given."""
+    corner = typical(ch.corners())
+    logic = logic_cells()
+    cells = {**(kit_cells or {}), **logic}
+    netlists = {c: str((extracted / f"{c}.spice").resolve()) for c in cells}
+    ports_of = {c: ch.ports(Path(netlists[c]), c) for c in cells}
+
+    energy = logic[ENERGY_CELL]
+    arc = next(a for a in energy.arcs() if a.pin == ENERGY_PIN)
+    grid = kitlib.power(liberty, ENERGY_CELL, arc.output, "rise_power", arc.pin, arc.when)
+    slew, load = grid.slews[ENERGY_POINT[0]], grid.loads[ENERGY_POINT[1]]
+    batches = packed([e for fn in logic.values() for e in events(fn)])
+    still_text, still_names, labels = still_deck(corner, [logic[c] for c in LEAKAGE_CELLS],
+                                                 netlists, ports_of)
+    decks = {"energy": energy_deck(corner, energy, arc, slew, load, netlists[ENERGY_CELL],
+                                   ports_of[ENERGY_CELL]),
+             "leakage": (still_text, still_names)}
+    for number, batch in enumerate(batches):
+        decks[f"charge.{number}"] = charge_deck(corner, batch, logic, netlists, ports_of)
+
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        kit_run = None
+        if kit is not None:
+            kit_run = pool.submit(ch.run, kit, str(folder), {c: f.outputs for c, f in
+                                                             cells.items()}, ports_of)
+        futures = {name: pool.submit(simulate, folder / corner.name, name, text, names)
+                   for name, (text, names) in decks.items()}
+        measured = {name: future.result() for name, future in futures.items()}
+        kit_measured = kit_run.result() if kit_run else None
+
+    capacitances = {}
+    for number, batch in enumerate(batches):
+        capacitances |= charges(corner, batch, logic, measured[f"charge.{number}"])
+    second = Second(corner, energy, arc, energies(corner, arc.sense, measured["energy"]),
+                    labels, measured["leakage"], capacitances)
+    return second, kit_measured
+
+
+def own_rows(liberty: Path, second: Second) -> list[Row]:
+    rows = energy_rows(liberty, second.energy, second.arc, second.energies)
+    leakage = leakage_rows(second.corner, liberty, second.labels, second.leakage)
+    rows += leakage
+    for item in swapped(leakage):
+        rows.append(Row("leakage", f"{item} nearer another state", 0, 0, 0, "", wrong=True))
+    return rows + capacitance_rows(liberty, second.capacitances)
+
+
 def run_all(folder: Path, extracted: Path, liberty: Path, workers: int = 2) -> list[Row]:
     corner = typical(ch.corners())
     kit = {c: kit_function(c) for c in KIT_CELLS}
-    energy = function.load(ENERGY_CELL)
-    leak = function.load(LEAKAGE_CELL)
-    cells = {**kit, ENERGY_CELL: energy, LEAKAGE_CELL: leak}
-    netlists = {c: str((extracted / f"{c}.spice").resolve()) for c in cells}
-    ports_of = {c: ch.ports(Path(netlists[c]), c) for c in cells}
-    outputs_of = {c: f.outputs for c, f in cells.items()}
-
+    netlists = {c: str((extracted / f"{c}.spice").resolve()) for c in kit}
     probes = []
     for cell, fn in kit.items():
         slew, load = kit_point(cell, fn)
         probes += point_probes(fn, slew, load)
-    largest = energy.max_capacitance[energy.outputs[0]]
-    probes += point_probes(energy, ch.slews()[0], largest)
     point = Deck("crosscheck.points", corner, "table", tuple(probes),
-                 tuple((c, netlists[c]) for c in cells))
-    operating, = ch.leakage_decks([leak], corner, netlists)
-    still = Deck("crosscheck.still", corner, "still", (), operating.netlists, operating.states)
-    operating = Deck("crosscheck.leakage", corner, "leakage", (), operating.netlists,
-                     operating.states)
+                 tuple((c, netlists[c]) for c in kit))
+    second, measured = second_sources(folder, extracted, liberty, workers, point, kit)
 
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {d.name: pool.submit(ch.run, d, str(folder), outputs_of, ports_of)
-                   for d in (point, operating, still)}
-        results = {name: future.result() for name, future in futures.items()}
-
-    figures = ch.table_figures(point, results[point.name])
+    figures = ch.table_figures(point, measured)
     rows = []
     for cell, fn in kit.items():
         rows += kit_rows(fn, {k: v for k, v in figures.items() if k[0] == cell})
-    energy_key = next(p.key for p in probes if p.cell == ENERGY_CELL)
-    rows += energy_rows(energy, corner, figures[energy_key], largest)
-    leakage = leakage_rows(leak, corner, results[operating.name], results[still.name],
-                           operating.states)
-    rows += leakage
-    for item in swapped(leakage):
-        rows.append(Row("leakage", f"{item} nearer another state", 0, 0, 0, "", wrong=True))
-    try:
-        rows.append(capacitance_row(corner, liberty, extracted))
-    except ImportError as error:
-        raise CharacterizeError(f"no hand calculation of pin capacitance: {error}") from None
-    return rows
+    return rows + own_rows(liberty, second)
 
 
 def report(rows: list[Row]) -> str:

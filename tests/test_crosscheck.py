@@ -2,6 +2,8 @@
 # test_crosscheck.py   comparisons of the characteriser's second sources
 # ----------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from mabrik import crosscheck as cc
@@ -36,6 +38,8 @@ def test_kit_inverter_at_its_own_point_agrees_and_a_swapped_edge_does_not():
     rows = cc.kit_rows(fn, kit_figures(fn, 0.1008018, 0.05854, 0.06312, 0.04299))
     assert [r.item.split()[-1] for r in rows] == list(cc.FIGURES)
     assert rows[0].other == pytest.approx(100.8018)
+    assert all(r.passed for r in rows)
+    assert [r.ours for r in rows] == pytest.approx([r.other for r in rows], rel=1e-3)
     swapped = cc.kit_rows(fn, kit_figures(fn, 0.05854, 0.1008018, 0.04299, 0.06312))
     assert not any(r.passed for r in swapped)
 
@@ -53,40 +57,156 @@ def test_kit_cell_missing_from_the_liberty_fails():
         cc.kit_function("nokit__inv_4")
 
 
-def test_energy_into_a_known_load_is_c_v_squared():
-    fn = function.load("mab_inv_4")
-    good = cc.energy_rows(fn, TT, {"rise_supply": 0.85 * 1.8 ** 2 * 1.03, "fall_supply": 0.05},
-                          0.85)
-    assert all(r.passed for r in good)
-    # the load charged on the falling edge, or counted twice
-    swapped = cc.energy_rows(fn, TT, {"rise_supply": 0.05, "fall_supply": 0.85 * 1.8 ** 2},
-                             0.85)
-    doubled = cc.energy_rows(fn, TT, {"rise_supply": 2 * 0.85 * 1.8 ** 2, "fall_supply": 0.0},
-                             0.85)
-    assert not all(r.passed for r in swapped) and not all(r.passed for r in doubled)
+# ---- own decks ----------------------------------------------------------------
+
+LIBERTY = cc.ROOT / "views" / "liberty" / "mabrik__tt_025C_1v80.lib"
 
 
-def leakage_case(first_op, second_op, first_average, second_average):
-    fn = function.load("mab_inv_4")
-    states = tuple(("mab_inv_4", tuple(levels.items()), state, ())
-                   for levels, state in fn.states())
-    point = {"i(vp0)": -first_op / 1.8e9, "i(vp1)": -second_op / 1.8e9}
-    average = {"avg_i_vp0": -first_average / 1.8e9, "avg_i_vp1": -second_average / 1.8e9}
-    return cc.leakage_rows(fn, TT, point, average, states)
+def event(cell, pin, edge, state=None, **levels):
+    fn = function.load(cell)
+    base = {n: levels.get(n, 0) for n in fn.inputs} | {pin: 0 if edge == "rise" else 1}
+    return cc.Event(cell, pin, tuple(base.items()), state)
+
+
+def test_events_come_from_the_still_states_of_the_function_source():
+    fn = function.load("mab_c2_2")
+    found = cc.events(fn)
+    assert len(found) == 12
+    assert event("mab_c2_2", "B", "fall", 1, A=0) in found
+    assert event("mab_c2_2", "B", "fall", 0, A=1) not in found
+    assert [e.edge for e in cc.events(function.load("mab_inv_4"))] == ["rise", "fall"]
+
+
+def test_charge_deck_sets_the_held_state_and_pushes_the_right_way():
+    fn = function.load("mab_c2_2")
+    chosen = [event("mab_c2_2", "B", "rise", 0, A=1), event("mab_c2_2", "B", "fall", 1, A=0)]
+    ports = {"mab_c2_2": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+    text, names = cc.charge_deck(TT, chosen, {"mab_c2_2": fn}, {"mab_c2_2": "x.spice"}, ports)
+    assert names == ["t0", "e0_q", "t1", "e1_q"]
+    assert "B0 0 s0_B I = 2e-06" in text and "B1 s1_B 0 I = 2e-06" in text
+    assert ".ic v(s0_B)=0 v(o0_Q)=0 v(s1_B)=1.8 v(o1_Q)=1.8" in text
+    assert "when v(s0_B)=1.8 rise=1" in text and "when v(s1_B)=0 fall=1" in text
+    assert "X0 s0_A s0_B 0 0 vdd vdd o0_Q mab_c2_2" in text
+
+
+def test_charge_is_current_times_time_over_the_swing():
+    fn = function.load("mab_c2_2")
+    chosen = [event("mab_c2_2", "B", "rise", 0, A=1)]
+    # 2 uA for 3.4 ns over 1.8 V is 3.778 fF by hand
+    measured = {"t0": (1.0005 + 3.4) * 1e-9, "e0_q": 1.8}
+    (value,) = cc.charges(TT, chosen, {"mab_c2_2": fn}, measured).values()
+    assert value == pytest.approx(2e-6 * 3.4e-9 / 1.8 * 1e12) and value == pytest.approx(0.003778, rel=1e-3)
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({"t0": 4.4e-9, "e0_q": 0.0}, "Q ends at 0.000 V, not 1.8 V"),
+    ({"t0": 0.5e-9, "e0_q": 1.8}, "crossed before the current began"),
+])
+def test_an_edge_that_went_wrong_stops_the_check(measured, message):
+    fn = function.load("mab_c2_2")
+    with pytest.raises(CharacterizeError, match=message):
+        cc.charges(TT, [event("mab_c2_2", "B", "rise", 0, A=1)], {"mab_c2_2": fn}, measured)
+
+
+def figures_of(rise_values, fall_values, cell="mab_c2_2", pin="B"):
+    states = iter((0, 1, 0))
+    found = {}
+    for value in rise_values:
+        found[event(cell, pin, "rise", next(states), A=1)] = value
+    states = iter((1, 0, 1))
+    for value in fall_values:
+        found[event(cell, pin, "fall", next(states), A=0)] = value
+    return found
+
+
+@pytest.mark.parametrize("order", [(0.002447, 0.003797), (0.003797, 0.002447)])
+def test_the_largest_charge_of_each_edge_is_taken_in_either_order(order):
+    rows = cc.capacitance_rows(LIBERTY, figures_of(order, tuple(reversed(order))))
+    assert [r.item for r in rows] == ["mab_c2_2 B rise", "mab_c2_2 B fall", "mab_c2_2 B"]
+    assert [r.other for r in rows] == pytest.approx([3.797, 3.797, 3.797])
+    assert all(r.passed for r in rows)
+
+
+def test_a_pin_without_one_of_its_edges_fails():
+    with pytest.raises(CharacterizeError, match="has no fall"):
+        cc.capacitance_rows(LIBERTY, figures_of((0.0038,), ()))
+
+
+def test_capacitance_just_past_its_bound_fails():
+    rise, fall = cc.kitlib.edge_capacitance(LIBERTY, "mab_c2_2", "B")
+    inside = cc.capacitance_rows(LIBERTY, figures_of((rise / 1.0499,), (fall / 0.9501,)))
+    past = cc.capacitance_rows(LIBERTY, figures_of((rise / 1.0501,), (fall / 0.9499,)))
+    assert [r.passed for r in inside[:2]] == [True, True]
+    assert [r.passed for r in past[:2]] == [False, False]
+
+
+def test_energy_is_supply_charge_less_the_load_charge_by_hand():
+    # 30.4389 fC from the supply, 0.9048 fC into the load and 1.3 nA of
+    # leakage over 6 ns: 1.8 V * (30.4389 - 0.9048 - 0.0078) fC = 53.15 fJ
+    measured = {"supply_up": -30.4389e-15, "load_up": 0.9048e-15,
+                "supply_down": -40.0089e-15, "load_down": -0.9139e-15,
+                "still_0": -1.3e-9, "still_1": -1.3e-9, "still_2": -1.3e-9}
+    positive = cc.energies(TT, "positive_unate", measured)
+    assert positive["rise"] == pytest.approx(0.05314, abs=1e-5)
+    assert positive["fall"] == pytest.approx(0.07200, abs=1e-5)
+    negative = cc.energies(TT, "negative_unate", measured)
+    assert negative == {"rise": positive["fall"], "fall": positive["rise"]}
+
+
+def energy_case(rise, fall):
+    fn = function.load("mab_buf_8")
+    arc, = fn.arcs()
+    return cc.energy_rows(LIBERTY, fn, arc, {"rise": rise, "fall": fall})
+
+
+def test_energy_rows_read_the_liberty_at_its_first_point():
+    rows = energy_case(0.05336, 0.0719)
+    assert [r.ours for r in rows] == pytest.approx([0.05335712, 0.07189946])
+    assert all(r.passed for r in rows)
+    assert not any(r.passed for r in energy_case(0.0719, 0.05336))
+    assert all(r.passed for r in energy_case(0.05335712 / 1.0499, 0.07189946 / 0.9501))
+    assert not any(r.passed for r in energy_case(0.05335712 / 1.0501, 0.07189946 / 0.9499))
+
+
+def leakage_case(first, second):
+    average = {"still0": -first / 1.8e9, "still1": -second / 1.8e9}
+    return cc.leakage_rows(TT, LIBERTY, [("mab_inv_4", "!A"), ("mab_inv_4", "A")], average)
 
 
 def test_leakage_rows_compare_each_state_with_its_own_transient():
-    rows = leakage_case(0.017, 1.57, 0.0171, 1.571)
+    rows = leakage_case(0.0171, 1.571)
     assert [r.item for r in rows] == ["mab_inv_4 !A", "mab_inv_4 A"]
     assert all(r.passed for r in rows) and cc.swapped(rows) == []
 
 
-@pytest.mark.parametrize("order", [(0.017, 1.57), (1.57, 0.017)])
-def test_swapped_leakage_states_are_caught_in_either_order(order):
+@pytest.mark.parametrize("order", [(0.0171, 1.571), (1.571, 0.0171)])
+def test_swapped_leakage_states_are_caught_in_either_order(tmp_path, order):
     low, high = order
-    rows = leakage_case(high, low, low, high)
+    planted = tmp_path / "planted.lib"
+    text = LIBERTY.read_text()
+    planted.write_text(text.replace("value : 0.01706717;", "value : @;")
+                       .replace("value : 1.572886;", "value : 0.01706717;")
+                       .replace("value : @;", "value : 1.572886;"))
+    average = {"still0": -low / 1.8e9, "still1": -high / 1.8e9}
+    labels = [("mab_inv_4", "!A"), ("mab_inv_4", "A")]
+    if low > high:
+        labels.reverse()
+    rows = cc.leakage_rows(TT, planted, labels, average)
     assert not any(r.passed for r in rows)
     assert sorted(cc.swapped(rows)) == ["mab_inv_4 !A", "mab_inv_4 A"]
+
+
+def test_states_closer_than_the_bound_are_not_called_swapped():
+    rows = [cc.Row("leakage", "c !A&B", 0.80, 0.70, 0.05, "nW"),
+            cc.Row("leakage", "c A&!B", 0.797, 0.797, 0.05, "nW")]
+    assert cc.swapped(rows) == ["c !A&B"]
+    rows[0] = cc.Row("leakage", "c !A&B", 0.60, 0.70, 0.05, "nW")
+    assert cc.swapped(rows) == []
+
+
+def test_a_state_missing_from_the_liberty_fails():
+    with pytest.raises(cc.kitlib.LibertyError, match="no leakage state A&B"):
+        cc.leakage_rows(TT, LIBERTY, [("mab_inv_4", "A&B")], {"still0": -1e-9})
 
 
 def test_report_counts_misses():
@@ -100,13 +220,74 @@ def test_no_typical_corner_fails():
         cc.typical([Corner("ss", "ss", 1.6, 100, "x.lib")])
 
 
-def test_pin_capacitance_of_the_committed_liberty_against_the_hand_figure(monkeypatch):
-    netlists = cc.ch.EXTRACTED
-    assert (netlists / "mab_inv_4.spice").exists(), "run make extract first"
-    liberty = cc.ROOT / "views" / "liberty" / "mabrik__tt_025C_1v80.lib"
-    row = cc.capacitance_row(TT, liberty, netlists)
-    assert row.passed and row.unit == "fF"
-    measured = cc.kitlib.capacitance(liberty, "mab_inv_4", "A")
-    for factor in (0.5, 2.0):
-        monkeypatch.setattr(cc.kitlib, "capacitance", lambda *a, f=factor: measured * f)
-        assert not cc.capacitance_row(TT, liberty, netlists).passed
+# ---- planted Liberty files against the own decks -----------------------------
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    assert (cc.ch.EXTRACTED / "mab_c2_2.spice").exists(), "run make extract first"
+    found, _ = cc.second_sources(tmp_path_factory.mktemp("second"), cc.ch.EXTRACTED, LIBERTY)
+    return found
+
+
+def planted(tmp_path, changes):
+    """A copy of the typical Liberty with (cell, group, key, factor or value)
+    changes, each on the first such key after the group's opening."""
+    text = LIBERTY.read_text()
+    for cell, group, key, change in changes:
+        start = text.index(f'cell ("{cell}")')
+        start = text.index(group, start)
+        match = re.compile(re.escape(key) + r'\s*:?\s*\(?\s*\\?\s*"?([-0-9.e]+)').search(text, start)
+        value = float(match.group(1))
+        new = change(value) if callable(change) else change
+        text = text[:match.start(1)] + f"{new:.7g}" + text[match.end(1):]
+    path = tmp_path / "planted.lib"
+    path.write_text(text)
+    return path
+
+
+def missed(rows):
+    return sorted(r.item for r in rows if not r.passed)
+
+
+def test_the_committed_liberty_agrees_with_the_own_decks(second):
+    rows = cc.own_rows(LIBERTY, second)
+    assert missed(rows) == []
+    assert len([r for r in rows if r.check == "capacitance"]) == 27
+
+
+def test_inverter_pin_at_1_6_times_fails(tmp_path, second):
+    every = planted(tmp_path, [("mab_inv_4", 'pin ("A")', key, lambda v: v * 1.6)
+                               for key in ("capacitance", "rise_capacitance", "fall_capacitance")])
+    assert missed(cc.own_rows(every, second)) == ["mab_inv_4 A", "mab_inv_4 A fall",
+                                                  "mab_inv_4 A rise"]
+    mean = planted(tmp_path, [("mab_inv_4", 'pin ("A")', "capacitance", 0.01796)])
+    assert missed(cc.own_rows(mean, second)) == ["mab_inv_4 A"]
+
+
+def test_c_element_pin_at_1_3_times_fails(tmp_path, second):
+    path = planted(tmp_path, [("mab_c2_2", 'pin ("B")', "fall_capacitance", lambda v: v * 1.3)])
+    assert missed(cc.own_rows(path, second)) == ["mab_c2_2 B fall"]
+    path = planted(tmp_path, [("mab_c2_2", 'pin ("A")', "rise_capacitance", lambda v: v / 1.3)])
+    assert missed(cc.own_rows(path, second)) == ["mab_c2_2 A rise"]
+
+
+@pytest.mark.parametrize("rise, fall, misses", [
+    # the characteriser before its pins started high, and the same swapped
+    (0.003755294, 0.002909572, ["mab_c2_2 B fall"]),
+    (0.002909572, 0.003755294, ["mab_c2_2 B rise"]),
+])
+def test_c_element_pin_that_misses_its_switching_fall_fails(tmp_path, second, rise, fall, misses):
+    path = planted(tmp_path, [("mab_c2_2", 'pin ("B")', "rise_capacitance", rise),
+                              ("mab_c2_2", 'pin ("B")', "fall_capacitance", fall)])
+    assert missed(cc.own_rows(path, second)) == misses
+
+
+def test_swapped_or_doubled_internal_energy_fails(tmp_path, second):
+    rise = cc.kitlib.power(LIBERTY, "mab_buf_8", "X", "rise_power", "A").values[0][0]
+    fall = cc.kitlib.power(LIBERTY, "mab_buf_8", "X", "fall_power", "A").values[0][0]
+    swapped = planted(tmp_path, [("mab_buf_8", "rise_power", "values", fall),
+                                 ("mab_buf_8", "fall_power", "values", rise)])
+    names = ["mab_buf_8 A to X fall_power 0.01 ns 0.5 fF", "mab_buf_8 A to X rise_power 0.01 ns 0.5 fF"]
+    assert missed(cc.own_rows(swapped, second)) == names
+    doubled = planted(tmp_path, [("mab_buf_8", "fall_power", "values", lambda v: v * 2)])
+    assert missed(cc.own_rows(doubled, second)) == names[:1]
