@@ -108,27 +108,107 @@ The leakage of mab_c2r_2 as first drawn was 20.9 uW at tt in the state ``A&B&R&!
 5. Cross-checks
 ===============
 
-The figures that sign-off does not simulate again are compared once with a second source by ``python3 -m mabrik.crosscheck``, which ``make check`` runs after sign-off. The kit cells sky130_fd_sc_hd__inv_4 and __xor2_2 are extracted like the own cells and characterised by the same code at one point of the kit's own tables (slew index 3 and load index 3, 0.1225 ns and 16.8 fF for inv_4), and compared with the kit's typical Liberty.
+The figures that sign-off does not simulate again, or judges only loosely, are compared once with a second source by ``python3 -m mabrik.crosscheck``, which ``make check`` runs after sign-off. Sign-off holds pin capacitance and the sum of rise and fall energy only within a factor of 1.35, so each own bound below is set to catch a factor of 1.3 and a swapped edge. Every second source is an own deck at tt on the extracted netlist, written apart from the characteriser's decks, and runs with Gear integration, because the trapezoidal rule leaves a ringing supply current after an edge that a leakage sample would pick up.
 
-The cross-checks below were printed by ``python3 -m mabrik.crosscheck`` on commit 949fa3e, at tt. The error is taken over the second source.
+The checks are listed below. The error is taken over the second source.
 
-=====================================================  =============  =============  ======  =====
-Item                                                   Ours           Second         Error   Bound
-=====================================================  =============  =============  ======  =====
-inv_4 A to Y, cell_rise and cell_fall (ps)             101.5, 57.2    100.8, 58.5    2.4 %   10 %
-inv_4 A to Y, rise and fall transition (ps)            62.8, 41.7     63.1, 43.0     3.1 %   10 %
-xor2_2, 8 arcs, cell_rise and cell_fall (ps)           88 to 195      92 to 209      7.1 %   10 %
-xor2_2, 8 arcs, rise and fall transition (ps)          41 to 141      45 to 150      9.2 %   10 %
-mab_inv_4 supply energy, output rising, 0.85 pF (pJ)   2.787          2.754          1.2 %   10 %
-mab_inv_4 C V squared plus falling supply energy (pJ)  2.747          2.754          0.3 %   10 %
-mab_inv_4 leakage at !A and at A (nW)                  0.0171, 1.573  0.0171, 1.573  0.0 %   5 %
-mab_inv_4 pin A capacitance (fF)                       11.23          14.20          20.9 %  30 %
-=====================================================  =============  =============  ======  =====
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 34 10 16
 
-The error column gives the largest error of each row.
+   * - Check
+     - Ours
+     - Second source
+     - Bound
+     - Smallest error caught
+   * - kit
+     - delay and slew of sky130_fd_sc_hd__inv_4 and __xor2_2, characterised by the same code at one point of the kit's tables (slew index 3 and load index 3, 0.1225 ns and 16.8 fF for inv_4)
+     - the kit's typical Liberty at the same point
+     - 10 %
+     - a swapped edge, half or double
+   * - capacitance
+     - rise_capacitance and fall_capacitance of every input pin of every cell with logic, and their mean (``capacitance``)
+     - for each edge, the largest over the still states of the function source of the time that a 2 uA current takes to carry the pin from one rail to the other, times the current, over the swing
+     - 5 %
+     - a factor of 1.053 or 0.95
+   * - energy
+     - rise_power and fall_power of mab_buf_8, A to X, at the first point of the table (0.01 ns, 0.5 fF)
+     - supply charge less the charge into the load, less leakage, times the supply, in a 6 ns window after each edge
+     - 5 %
+     - a factor of 1.053 or 0.95, and a swap of rise and fall, which lie 35 % apart
+   * - leakage
+     - every state of mab_inv_4 and mab_c2_2
+     - supply current averaged over the second half of a 1 us transient, with the states taken from the function source
+     - 5 %
+     - a factor of 1.053, and two swapped states that lie more than 5 % apart
+   * - maxcap
+     - larger of the rise and fall slew at max_capacitance at ss for a 0.1 ns input (section 1)
+     - the ss Liberty's transition tables, or for the C-elements the deck ``benches/maxcap.sp``
+     - 1.35 to 1.65 ns
+     - about 15 % too much load (18 % for the C-elements), or 4 to 6 % too little
 
-The kit's slews lie 3 to 9 percent above the characteriser's, which takes a straight input ramp where the kit's characterisation used its own driver. A swapped edge of the inverter, or any figure halved or doubled, lies outside the 10 percent bound, and the unit tests in ``tests/test_crosscheck.py`` plant each of these.
+The two bounds of the maxcap row are scaled from the table figures, because the slew grows nearly in proportion to the load, and were not simulated.
 
-The energy check drives 0.85 pF from mab_inv_4 with a 10 ps input. On the rising output the supply must deliver about C V squared (2.754 pJ at 1.80 V) and on the falling output little, so an energy counted on the wrong edge or twice misses the 10 percent bound. The leakage check solves the operating point of each state of mab_inv_4 and compares it with the supply current averaged over the second half of a 1 us transient, within 5 percent. A state whose figure lies nearer the other state's transient is flagged as swapped.
+The figures below were printed by ``python3 -m mabrik.crosscheck`` on commit aed632d, at tt.
 
-The pin capacitance of mab_inv_4 pin A is calculated by ``mabrik.handcalc`` from the gate area of each device on the pin times the oxide capacitance (EPSROX and TOXE of the model bin), the overlap and fringe capacitances per width (CGSO, CGDO and CF) with the drain side counted twice because the output swings the other way, and the extracted wiring capacitance of the pin, all read from the kit's model files at the corner. The hand figure is about a quarter above the measured one, because the channel charge of a device that turns on swings by 60 to 75 percent of W L Cox rather than all of it. The bound is therefore 30 percent, which a halved or doubled figure misses. Rise and fall capacitance are equal by charge conservation, so this check cannot show a swapped edge.
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 10 10
+
+   * - Item
+     - Ours
+     - Second
+     - Error
+     - Bound
+   * - inv_4 A to Y, cell_rise and cell_fall (ps)
+     - 101.5, 57.1
+     - 100.8, 58.5
+     - 2.4 %
+     - 10 %
+   * - inv_4 A to Y, rise and fall transition (ps)
+     - 62.8, 41.6
+     - 63.1, 43.0
+     - 3.3 %
+     - 10 %
+   * - xor2_2, 8 arcs, cell_rise and cell_fall (ps)
+     - 88 to 195
+     - 92 to 209
+     - 7.1 %
+     - 10 %
+   * - xor2_2, 8 arcs, rise and fall transition (ps)
+     - 41 to 141
+     - 45 to 150
+     - 9.3 %
+     - 10 %
+   * - mab_buf_8 A to X, rise_power and fall_power (pJ)
+     - 0.05336, 0.0719
+     - 0.05315, 0.0720
+     - 0.4 %
+     - 5 %
+   * - leakage, 2 states of mab_inv_4 and 6 of mab_c2_2 (nW)
+     - 0.0171 to 1.573
+     - 0.0171 to 1.573
+     - 0.0 %
+     - 5 %
+   * - pin capacitance, 9 pins, each edge and the mean (fF)
+     - 2.02 to 11.28
+     - 2.02 to 11.27
+     - 1.1 %
+     - 5 %
+
+The maxcap figures are those of section 1.
+
+The error column gives the largest error of each row. The kit's slews lie 3 to 9 percent above the characteriser's, which takes a straight input ramp where the kit's characterisation used its own driver.
+
+The constant-current deck sets each still state of the function source by initial conditions on the pins and on a held output, and ends when the output has gone where the function source says, so that a state applied under the wrong ``when`` or an edge taken from the wrong side shows up as a wrong charge. Its first run found that the characteriser had started every pin low. The falling edge of B that switches Q of a C-element (A low, Q high) is reached by no rising edge of B, so the Liberty of commit 14f47b6 gave B of mab_c2_2 a fall capacitance of 2.91 fF where the deck gave 3.78 fF, 23 percent more. The pins of a C-element now also start high (section 1). After that change no pin of the library has rise and fall capacitances more than 0.8 percent apart, so a swap of the two can no longer be told apart, and it would change no delay.
+
+The unit tests in ``tests/test_crosscheck.py`` run the own decks once and hold copies of the typical Liberty, each changed by the test, against them:
+
+* pin A of mab_inv_4 at 1.6 times, in all three attributes and in ``capacitance`` alone (17.96 fF),
+* a capacitance of mab_c2_2 at 1.3 times and at 1/1.3,
+* B of mab_c2_2 with the rise and fall capacitances of commit 14f47b6 (3.76 and 2.91 fF), as read and swapped,
+* rise_power and fall_power of mab_buf_8 swapped at the checked point, and fall_power doubled.
+
+Each must miss exactly the rows it changes, and the committed Liberty must pass every row.
+
+The hand calculation of pin capacitance (``python3 -m mabrik.handcalc``) stays as a figure of the design documents. For mab_inv_4 pin A it gives 14.24 fF (10.75 fF of channel, 2.50 fF of overlap, 0.24 fF of fringe and 0.75 fF of wiring), 26 percent above the characterised 11.27 fF, because the channel charge of a device that turns on swings by 60 to 75 percent of W L Cox rather than all of it. The channel term alone lies nearer the measured figure than the whole, so the hand figure does not confirm the overlap, fringe and wiring terms.
