@@ -69,7 +69,7 @@ The findings below are those of the design review of the architecture (section 1
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
      - Keepers are long-channel (L up to 1 um) or stacked, stated in the rule file, and sized at ss with 30 mismatch samples.
-     - The keepers of mab_c2_2 and mab_c2r_2 are 0.42 um by 1.0 um, stated in the rule file and checked by its loader. ``make sizing`` on commit f8e2a7b gave least margins of 583.2 mV (mab_c2_2) and 586.2 mV (mab_c2r_2) at ss over 30 mismatch samples (Cell sizing, sections 1.3 and 5.3). Spec rows c2_state_errors, c2_state_errors_ss and c2_2_input_ratio pass in ``signoff run`` (in CI), the last at 1.17 at tt and 1.18 at ss.
+     - The keepers of mab_c2_2 and mab_c2r_2 are 0.42 um by 1.0 um, stated in the rule file and checked by its loader. Both cells are drawn with input stacks of 0.70 um (nfet) and 1.66 um (pfet). The two keeper fights of ``make sizing`` (``python3 -m mabrik keeper --cell mab_c2_2`` and ``--cell mab_c2r_2``) gave least margins of 583.2 mV (mab_c2_2) and 586.2 mV (mab_c2r_2) at ss over 30 mismatch samples on commit 14f47b6, as on commit f8e2a7b (Cell sizing, sections 1.3 and 5.3). Spec rows c2_state_errors, c2_state_errors_ss and c2_2_input_ratio pass in ``signoff run`` (in CI). The last read 1.165 at tt and 1.184 at ss in ``signoff sim signoff/mabrik.toml drive100 --corner tt --samples 0`` and the same command with ``--corner ss``, run on commit 14f47b6.
    * - R11
      - A 50 ns hold cannot show leakage, because an unkept node droops only 5 mV in that time.
      - medium
@@ -98,8 +98,8 @@ Later readings of the plan, the specification and the project's own figures rais
    * - S2
      - The keeper study compared mab_c2_2's input charge with the largest of maj3_2's over every pin and every level of the other inputs. That took maj3_2's pin C, which the locked row feeds back from X, and states where the output does not switch, so it gave 1.10 where the row's own measure gave 1.42 with 1.005 um and 2.0 um stacks.
      - high
-     - The bench drive100 measures the row as stated, on the switching edges of A and B of a maj3_2 with X tied to C, and the keeper study no longer prints an input ratio. The stacks of mab_c2_2 were narrowed to 0.75 um and 1.5 um.
-     - Spec row c2_2_input_ratio in ``signoff run`` (in CI), and the cross-check of the bench's kit input capacitances against the kit's Liberty in ``make check``.
+     - The bench drive100 measures the row as stated, on the switching edges of A and B of a maj3_2 with X tied to C, and the keeper study no longer prints an input ratio. The stacks of mab_c2_2 were narrowed to 0.70 um (nfet) and 1.66 um (pfet), and its output inverter took a second nfet finger (Cell sizing, section 1.2). mab_c2r_2 has the same stacks.
+     - Spec row c2_2_input_ratio in ``signoff run`` (in CI), and the cross-check of the bench's kit input capacitances against the kit's Liberty in ``make check``. The row read 1.165 at tt and 1.184 at ss, and the project's own row c2r_2_input_ratio 1.173 at tt and 1.193 at ss, in ``signoff sim signoff/mabrik.toml drive100 --corner tt --samples 0`` and the same command with ``--corner ss``, run on commit 14f47b6. ``tests/test_c2.py`` (in CI) holds the drawn stacks of mab_c2_2 to the device table and the chosen sweep point of Cell sizing, section 1.
    * - S3
      - While R holds Q of mab_c2r_2 at 0 with A and B both at 1, the keeper, whose gates are driven from Q, pulls the state node up against both nfet stacks. Sign-off's leakage run gave 20.9 uW at tt in the state ``A&B&R&!Q``, against at most 0.8 nW in every other state of the C-elements, so a counter held in reset with such inputs draws about 20 uW for each stage.
      - medium
