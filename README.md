@@ -44,7 +44,7 @@ The table below gives the role of each folder.
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
 | `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
 | `block/` | the mod-18 counter netlist and its Icarus testbench, the platform templates (`block/platform/`), the OpenROAD flow script, the GDS merge, the figures script and the pin-access probe; `block/reference/` holds a synchronous sky130_fd_sc_hd counter for comparison |
-| `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
+| `tests/` | unit tests, `cases/` (inputs the project writes) and `faults/` (deliberate test bugs). Files taken from elsewhere go in `fixtures/`, which does not exist yet because no test uses such a file |
 | `doc/` | template, sizing, delay at 100 fF, characterisation, counter block, design review and budget documents, and a datasheet of each cell in `doc/datasheets/` |
 
 After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
@@ -64,7 +64,7 @@ The studies behind the cell sizes are run apart from `make check`:
 
 ## 4. Cells
 
-The cells built so far are listed below.
+The cells built so far are listed below. The sites are the widths of the LEF macros that `python3 -m mabrik build --out build` wrote on commit 14f47b6, which equal those in `views/lef/`.
 
 | Cell | Function | Sites |
 |---|---|---|
@@ -72,7 +72,7 @@ The cells built so far are listed below.
 | mab_buf_8 | X = A | 8 |
 | mab_xor2_2 | X = A ^ B (merger) | 11 |
 | mab_c2_2 | Muller C-element: Q follows A and B when they agree and holds while they disagree | 9 |
-| mab_c2r_2 | as mab_c2_2, and Q = 0 while R = 1 | 9 |
+| mab_c2r_2 | as mab_c2_2, and Q = 0 while R = 1 | 13 |
 | mab_tie_1 | HI = 1, LO = 0 | 3 |
 | mab_tap_1 | ntap to VPWR, ptap to VGND | 1 |
 | mab_fill_1, _2, _4, _8 | rails, wells and implants | 1, 2, 4, 8 |
