@@ -20,13 +20,8 @@ EXTRACTED = ROOT / "build" / "extracted" / "mab_inv_4.spice"
 # Hand figures of the small case, W = 1 um and L = 0.15 um in the wide bin
 COX = 8.63283                # fF/um2, 3.9 x 8.8541878e-12 F/m / 4e-9 m
 CHANNEL = 1.29492            # fF, 1 x 0.15 x COX
-
-# At tt the hand figure of mab_inv_4 pin A reads 26.5 percent above
-# ngspice's, nearly all of it from the channel term: the gate charge swing of
-# each device is 59 (nfet) and 76 (pfet) percent of W*L*Cox, short of it by
-# the threshold and the depth of the inversion layer. The tolerance is set
-# just past that, where a hand figure halved (37 percent under) or doubled
-# still fails.
+EPSILON_0 = 8.8541878128e-12 # F/m
+SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
 
 def hand(cell, corner="tt", models=MODELS, netlist=CELLS, pin="A"):
@@ -223,13 +218,57 @@ def test_kit_parameters_match_ngspice(tmp_path, corner):
 
 # ---- mab_inv_4 as extracted -------------------------------------------------
 
+def extracted_on(path: Path, cell: str, pin: str) -> tuple[dict, dict]:
+    """Gates and wiring capacitors on a pin, read from the netlist apart from handcalc."""
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends", path.read_text(), re.M | re.S)
+    if body is None:
+        raise LookupError(f"no subcircuit {cell} in {path}")
+    gates, wiring = {}, {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if line.startswith("X") and len(words) > 5 and words[2] == pin:
+            sizes = dict(w.split("=") for w in words[6:])
+            gates[words[0]] = (words[1], words[3], float(sizes["w"]), float(sizes["l"]))
+        elif line.startswith("C") and len(words) == 4 and pin in words[1:3]:
+            other = words[2] if words[1] == pin else words[1]
+            wiring[other] = wiring.get(other, 0.0) + float(words[3]) * 1e15
+    return gates, wiring
+
+
 # The hand figure is held against the characteriser's pin capacitance by the
 # cross-check (tests/test_crosscheck.py and python3 -m mabrik.crosscheck).
 def test_extracted_inverter_has_four_gates_and_five_wires_on_a():
     if not EXTRACTED.is_file():
         pytest.fail(f"no {EXTRACTED.relative_to(ROOT)}: run make extract")
     result = handcalc.pin_capacitance(EXTRACTED, "mab_inv_4", "A", "tt")
-    assert [s.device for s in result.shares] == ["X0", "X1", "X2", "X3"]
-    assert len(result.couplings) == 5
-    assert result.total == pytest.approx(result.channel + result.overlap + result.fringe
-                                         + result.wiring + result.wiring_miller)
+    gates, wiring = extracted_on(EXTRACTED, "mab_inv_4", "A")
+    assert [s.device for s in result.shares] == sorted(gates) == ["X0", "X1", "X2", "X3"]
+    assert sorted(c.wire.other for c in result.couplings) == sorted(wiring) \
+        == ["VGND", "VNB", "VPB", "VPWR", "Y"]
+
+    # gate terms by hand from each device's model card
+    expected = 0.0
+    for share in result.shares:
+        drain, source, w, l = gates[share.device]
+        assert (share.drain, share.source, share.w, share.l) == (drain, source, w, l)
+        model = share.model
+        cox = model.epsrox * EPSILON_0 / model.toxe * 1e3
+        source_factor = 1 if source in SUPPLIES else 2
+        drain_factor = 1 if drain in SUPPLIES else 2
+        expected += w * l * cox
+        expected += w * (source_factor * (model.cgso + model.cf)
+                         + drain_factor * (model.cgdo + model.cf)) * 1e9
+
+    # wiring, Y swinging against A and so counted twice
+    assert result.wiring == pytest.approx(sum(wiring.values()), rel=1e-9)
+    assert result.wiring_miller == pytest.approx(wiring["Y"], rel=1e-9)
+    expected += sum(wiring.values()) + wiring["Y"]
+
+    assert result.total == pytest.approx(expected, rel=1e-6)
+
+
+def test_extracted_reader_fails_on_a_missing_cell(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A Y\nCw0 A Y 1e-16\n.ends other\n")
+    with pytest.raises(LookupError, match="no subcircuit mab_inv_4"):
+        extracted_on(path, "mab_inv_4", "A")
