@@ -267,8 +267,13 @@ def test_extracted_inverter_has_four_gates_and_five_wires_on_a():
     assert result.total == pytest.approx(expected, rel=1e-6)
 
 
-def test_extracted_reader_fails_on_a_missing_cell(tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(".subckt other A Y\nCw0 A Y 1e-16\n.ends other\n")
-    with pytest.raises(LookupError, match="no subcircuit mab_inv_4"):
+@pytest.mark.parametrize("text, error", [
+    (".subckt other A Y\nCw0 A Y 1e-16\n.ends other\n", LookupError),
+    (".subckt mab_inv_4 A Y\nCw0 A Y 1e-1O\n.ends mab_inv_4\n", ValueError),
+    (".subckt mab_inv_4 A Y\nX0 Y A 0 0 nfet l=0.15\n.ends mab_inv_4\n", KeyError),
+])
+def test_extracted_reader_fails_on_missing_or_garbled_netlists(tmp_path, text, error):
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    with pytest.raises(error):
         extracted_on(path, "mab_inv_4", "A")
