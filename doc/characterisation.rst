@@ -88,7 +88,7 @@ The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.veri
 4. Sign-off
 ===========
 
-Sign-off simulates the Liberty again in its own decks. The figures below come from ``signoff run signoff/mabrik.toml`` on commit 51975d7. Its Liberty files differ from the present ones only in the C-elements' output Q, which was then a plain ``function``, and signoff ``liberty`` and ``logic`` give the same counts on the present files.
+Sign-off simulates the Liberty again in its own decks. The figures below come from ``signoff run signoff/mabrik.toml`` on commit aed632d, whose Liberty files are the present ones.
 
 The checks that judge the characterisation are listed below.
 
@@ -97,11 +97,11 @@ Check    Items passed     Remarks
 =======  ===============  ==========================================================================
 liberty  99 of 103        OpenSTA and Yosys read both files without complaint; the 4 misses are the missing arcs of mab_c2_2 and mab_c2r_2 at each corner
 logic    34 of 34         every cell with logic at tt and ss, the C-elements' statetables included
-arcs     130 of 134       largest difference 0.70 percent in delay and 4.4 percent (6 ps at most) in slew; the 4 misses are the C-elements, which have no arc to simulate
+arcs     130 of 134       largest difference 0.70 percent in delay and 4.4 percent (7 ps at most) in slew; the 4 misses are the C-elements, which have no arc to simulate
 rebuilt  47 of 47         the rebuilt Liberty, Verilog and datasheets equal the committed ones
 =======  ===============  ==========================================================================
 
-In the same run the pin capacitances lay within the range of charge over swing that ngspice gave over the side states, the energies within 2.6 percent and the leakage states within 0.03 percent of ngspice.
+In the same run the energies lay within 2.6 percent of ngspice, and the leakage states agreed with it in the four digits printed. Sign-off holds pin capacitance within a factor of 1.35 of the range of charge over swing that its own decks give. The capacitances of B of the C-elements lie up to 0.5 percent above that range, and B of mab_xor2_2 (8.72 fF) 7 percent above it (8.10 to 8.15 fF), where the cross-check's own deck gives 8.74 and 8.76 fF for its rise and fall (section 5).
 
 The leakage of mab_c2r_2 as first drawn was 20.9 uW at tt in the state ``A&B&R&!Q``, where its keeper pulled the state node up against both nfet stacks (design review, finding S3). In the redrawn cell a series nfet cuts the stack during reset, and its largest leakage state is 0.83 nW at tt and 3.84 nW at ss (Cell sizing, section 5.4).
 
