@@ -9,7 +9,7 @@ Delay at 100 fF
 1. Bench
 ========
 
-Each drive cell of the library is compared with the sky130_fd_sc_hd cell of the same function and drive. Both are extracted by ``signoff extract`` with the same settings (Magic, coupling capacitance, no wire resistance), both drive 100 fF, and both are fed from ideal sources with a 100 ps ramp between 20 and 80 percent of the supply. A delay is taken between the 50 percent points of input and output, and the figure of a cell is the mean of its rise and fall delays. The C-element is compared with a sky130_fd_sc_hd__maj3_2 whose output X is tied back to its input C, which makes it a C-element of A and B.
+Each drive cell of the library is compared with the sky130_fd_sc_hd cell of the same function and drive. Both are extracted by ``signoff extract`` with the same settings (Magic, coupling capacitance, no wire resistance), both drive 100 fF, and both are fed from ideal sources with a 100 ps ramp between 20 and 80 percent of the supply. A delay is taken between the 50 percent points of input and output, and the figure of a cell is the mean of its rise and fall delays. Each C-element is compared with a sky130_fd_sc_hd__maj3_2 whose output X is tied back to its input C, which makes it a C-element of A and B.
 
 The pairs are listed below.
 
@@ -20,6 +20,7 @@ mab_inv_4      sky130_fd_sc_hd__inv_4              A rising and falling
 mab_buf_8      sky130_fd_sc_hd__buf_8              A rising and falling
 mab_xor2_2     sky130_fd_sc_hd__xor2_2             A and B, each rising and falling with the other at 0 and at 1
 mab_c2_2       sky130_fd_sc_hd__maj3_2, X to C     A and B, each as the last input to rise and to fall
+mab_c2r_2      sky130_fd_sc_hd__maj3_2, X to C     as mab_c2_2, with R tied low
 =============  ==================================  ====================================================
 
 The input capacitance of a pin is the charge that its source delivers over a switching edge, divided by the supply, averaged over the pin's edges. Where a cell has two inputs the larger one is compared. The switching energy is the charge drawn from the cell's own supply over the whole sequence, times the supply, divided by the number of output edges. Every edge is given 6 ns before the next one starts.
@@ -29,25 +30,29 @@ The deck ``benches/drive100.sp`` is written by ``make decks`` (``python3 -m mabr
 2. Results
 ==========
 
-The results are given below. They come from the runs of the bench in ``signoff run signoff/mabrik.toml`` on commit ace4d64, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the table was printed by ``python3 -m mabrik.drive100 table`` from the logs of those runs. Ratios are own over kit, and the area of a kit cell is that of its LEF macro.
+The results are given below. They come from the runs of the bench in ``signoff run signoff/mabrik.toml`` on commit aed632d, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the table was printed by ``python3 -m mabrik.drive100 table`` from the logs of those runs. Ratios are own over kit, and the area of a kit cell is that of its LEF macro.
 
 ==================================  ======  =========  =========  =========  =====  =============  ========  =========  ===========  ==========
 Cell                                Corner  Rise (ps)  Fall (ps)  Mean (ps)  Ratio  Slew r/f (ps)  Cin (fF)  Cin ratio  Energy (fJ)  Area (um2)
 ==================================  ======  =========  =========  =========  =====  =============  ========  =========  ===========  ==========
-mab_inv_4                           tt      127.7      128.0      127.8      0.687  124 / 119      11.22     1.169      173.3        7.51
-mab_inv_4                           ss      155.3      177.6      166.5      0.661  157 / 174      11.08     1.180      137.5        7.51
+mab_inv_4                           tt      127.7      128.0      127.9      0.688  124 / 119      11.27     1.174      173.3        7.51
+mab_inv_4                           ss      155.4      177.7      166.5      0.661  157 / 174      11.13     1.185      137.5        7.51
 sky130_fd_sc_hd__inv_4              tt      245.8      126.1      186.0             273 / 111      9.60                 172.7        6.26
 sky130_fd_sc_hd__inv_4              ss      327.1      176.9      252.0             374 / 170      9.40                 137.0        6.26
-mab_buf_8                           tt      127.6      139.8      133.7      0.721  67 / 65        8.56      1.166      227.6        20.02
-mab_buf_8                           ss      173.7      183.3      178.5      0.695  88 / 95        8.46      1.176      181.1        20.02
+mab_buf_8                           tt      127.7      139.8      133.7      0.721  67 / 65        8.60      1.171      227.6        20.02
+mab_buf_8                           ss      173.8      183.3      178.5      0.695  88 / 95        8.50      1.182      181.1        20.02
 sky130_fd_sc_hd__buf_8              tt      185.7      185.4      185.6             143 / 68       7.34                 220.8        15.01
 sky130_fd_sc_hd__buf_8              ss      258.6      255.1      256.9             198 / 103      7.19                 175.6        15.01
-mab_xor2_2                          tt      233.3      222.8      228.0      0.379  128 / 123      8.34      0.903      213.0        27.53
-mab_xor2_2                          ss      327.7      314.9      321.3      0.363  168 / 181      8.26      0.913      169.4        27.53
+mab_xor2_2                          tt      233.3      222.9      228.1      0.379  128 / 123      8.40      0.909      213.0        27.53
+mab_xor2_2                          ss      327.8      315.0      321.4      0.363  168 / 181      8.31      0.919      169.4        27.53
 sky130_fd_sc_hd__xor2_2             tt      868.0      335.5      601.7             1087 / 302     9.24                 181.8        16.27
 sky130_fd_sc_hd__xor2_2             ss      1255.3     515.1      885.2             1552 / 488     9.05                 144.1        16.27
 mab_c2_2                            tt      291.3      326.6      309.0      0.538  265 / 159      3.75      1.165      212.8        22.52
 mab_c2_2                            ss      405.1      427.2      416.2      0.480  344 / 224      3.71      1.184      166.8        22.52
+sky130_fd_sc_hd__maj3_2 (fed back)  tt      579.3      570.3      574.8             559 / 275      3.22                 190.7        11.26
+sky130_fd_sc_hd__maj3_2 (fed back)  ss      867.4      866.1      866.8             770 / 419      3.13                 150.9        11.26
+mab_c2r_2                           tt      321.6      337.3      329.5      0.573  269 / 161      3.78      1.173      214.4        32.53
+mab_c2r_2                           ss      459.2      442.0      450.6      0.520  352 / 227      3.73      1.193      168.0        32.53
 sky130_fd_sc_hd__maj3_2 (fed back)  tt      579.3      570.3      574.8             559 / 275      3.22                 190.7        11.26
 sky130_fd_sc_hd__maj3_2 (fed back)  ss      867.4      866.1      866.8             770 / 419      3.13                 150.9        11.26
 ==================================  ======  =========  =========  =========  =====  =============  ========  =========  ===========  ==========
@@ -57,17 +62,19 @@ Every own cell is faster than its kit cell at both corners, and each input stays
 =====================  ==========  =========  ======================
 Row                    Value       Corner     Limit (stretch goal)
 =====================  ==========  =========  ======================
-inv_4_delay_ratio      0.687       tt         1.0 (0.8)
+inv_4_delay_ratio      0.688       tt         1.0 (0.8)
 buf_8_delay_ratio      0.721       tt         1.0 (0.8)
 xor2_2_delay_ratio     0.379       tt         1.0 (0.6)
 c2_2_delay_ratio       0.538       tt         1.0 (0.6)
-inv_4_input_ratio      1.180       ss         1.25
-buf_8_input_ratio      1.176       ss         1.25
-xor2_2_input_ratio     0.913       ss         1.25
+c2r_2_delay_ratio      0.573       tt         1.0 (0.6)
+inv_4_input_ratio      1.185       ss         1.25
+buf_8_input_ratio      1.182       ss         1.25
+xor2_2_input_ratio     0.919       ss         1.25
 c2_2_input_ratio       1.184       ss         1.25
+c2r_2_input_ratio      1.193       ss         1.25
 =====================  ==========  =========  ======================
 
-The own cells are taller than the kit's, so they take 1.2 to 2.0 times the area. The kit's inv_4 and xor2_2 rise slowly because their pull-ups are ``sky130_fd_pr__pfet_01v8_hvt`` devices of 1 um, and the xor2_2 pulls X up through two of them in series. mab_c2_2 is compared with a maj3_2 whose C input loads X, so the kit side of that pair is slower than maj3_2's own Liberty by the feedback load. The energy per output edge is 1.07 to 1.41 times half of C V squared of the load. The rest is charge of the cell's own nodes and short-circuit current, which is largest in the two-stage cells.
+The own cells are taller than the kit's, so they take 1.2 to 2.0 times the area, and mab_c2r_2, which carries its reset stage beside the C-element, 2.9 times that of maj3_2. The kit's inv_4 and xor2_2 rise slowly because their pull-ups are ``sky130_fd_pr__pfet_01v8_hvt`` devices of 1 um, and the xor2_2 pulls X up through two of them in series. The C-elements are compared with a maj3_2 whose C input loads X, so the kit side of that pair is slower than maj3_2's own Liberty by the feedback load. The energy per output edge is 1.07 to 1.41 times half of C V squared of the load. The rest is charge of the cell's own nodes and short-circuit current, which is largest in the two-stage cells.
 
 3. Cross-check against the kit's Liberty
 ========================================
@@ -85,14 +92,14 @@ energy of sky130_fd_sc_hd__inv_4    10 percent   half of C V squared of the 100 
 
 The slews are held to 20 percent because the kit's transitions of buf_8 read about 15 percent above those of the extracted netlist. A factor of 2 or an exchanged rise and fall is still caught, because the rise and fall slews of these cells differ by 2 to 4 times. Unit tests plant both errors in a recorded log.
 
-The typical run on commit ace4d64 passed all 39 comparisons. The extremes of each kind are given below, as measured over the Liberty value.
+The typical run on commit aed632d passed all 49 comparisons. The edges and pins of the fed-back maj3_2 are compared twice, once for each C-element pair. The extremes of each kind are given below, as measured over the Liberty value.
 
 ======================  ======  ==========================================  ==========================================
 Figure                  Count   Lowest                                      Highest
 ======================  ======  ==========================================  ==========================================
-delay                   16      0.905, buf_8, A to X rise                   1.080, maj3_2 fed back, B to X rise
-slew                    16      0.849, buf_8, A to X fall                   1.077, maj3_2 fed back, B to X rise
-input capacitance       6       0.949, maj3_2, pin A                        1.078, maj3_2, pin B
+delay                   20      0.905, buf_8, A to X rise                   1.080, maj3_2 fed back, B to X rise
+slew                    20      0.849, buf_8, A to X fall                   1.077, maj3_2 fed back, B to X rise
+input capacitance       8       0.949, maj3_2, pin A                        1.078, maj3_2, pin B
 energy                  1       1.066, inv_4                                1.066, inv_4
 ======================  ======  ==========================================  ==========================================
 
