@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import handcalc
+from mabrik import handcalc, kitlib
 from mabrik.handcalc import HandError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -235,8 +235,19 @@ def extracted_on(path: Path, cell: str, pin: str) -> tuple[dict, dict]:
     return gates, wiring
 
 
-# The hand figure is held against the characteriser's pin capacitance by the
-# cross-check (tests/test_crosscheck.py and python3 -m mabrik.crosscheck).
+def test_hand_figure_keeps_its_stated_agreement_with_the_liberty():
+    # Characterisation, section 5: 14.24 fF by hand, 26 percent above the
+    # characterised 11.27 fF, and the channel term alone nearer to it
+    if not EXTRACTED.is_file():
+        pytest.fail(f"no {EXTRACTED.relative_to(ROOT)}: run make extract")
+    result = handcalc.pin_capacitance(EXTRACTED, "mab_inv_4", "A", "tt")
+    liberty = ROOT / "views" / "liberty" / "mabrik__tt_025C_1v80.lib"
+    measured = kitlib.capacitance(liberty, "mab_inv_4", "A") * 1e3
+    assert result.total == pytest.approx(14.24, abs=0.01)
+    assert 1.25 <= result.total / measured <= 1.27
+    assert abs(result.channel - measured) < abs(result.total - measured)
+
+
 def test_extracted_inverter_has_four_gates_and_five_wires_on_a():
     if not EXTRACTED.is_file():
         pytest.fail(f"no {EXTRACTED.relative_to(ROOT)}: run make extract")

@@ -56,7 +56,7 @@ def test_tap_pitch():
 def test_flow_tap_distance_within_reach():
     rules = template.load()
     assert rules.taps.flow_tap_distance == 14000
-    assert 14000 + 170 <= 15000
+    assert rules.taps.flow_tap_distance + rules.tap_contact_width <= rules.taps.latchup_reach
 
 
 @pytest.mark.parametrize("reach, sites", [("15.095", 66), ("15.090", 65), ("15.1", 66)])
