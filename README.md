@@ -60,7 +60,7 @@ The studies behind the cell sizes are run apart from `make check`:
 | `make sweep` | every size point of mab_inv_4, mab_buf_8, mab_xor2_2, mab_c2_2 and mab_c2r_2, extracted, at 100 fF beside the kit cell | Cell sizing, sections 1 to 5 |
 | `make pin-access` | OpenROAD's access points of every signal pin on two rows of every cell, in both orientations | The unitmab template, section 1 |
 
-`make check` ends with the cross-checks. The bench drive100 holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3), and `python3 -m mabrik.crosscheck` holds the characteriser's delay, slew, energy, leakage and pin capacitance against second sources (Characterisation, section 5).
+`make check` ends with the cross-checks. The bench drive100 holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3), `python3 -m mabrik.crosscheck` holds the characteriser's delay, slew, energy, leakage and pin capacitance against second sources, and `python3 -m mabrik.maxcap` holds each output's slew at max_capacitance at ss within its band (Characterisation, sections 1 and 5).
 
 ## 4. Cells
 
