@@ -48,18 +48,12 @@ class Corner:
 
 
 def number(body: str, key: str, where: str, required: bool = True) -> float | None:
-    value = kitlib.attribute(body, key)
-    if value is None:
-        if required:
-            raise DatasheetError(f"no {key} in {where}")
+    if not required and kitlib.attribute(body, key) is None:
         return None
     try:
-        result = float(value)
-    except ValueError:
-        raise DatasheetError(f"{key} in {where} is not a number: {value!r}") from None
-    if not math.isfinite(result):
-        raise DatasheetError(f"{key} in {where} is not finite: {value!r}")
-    return result
+        return kitlib.number(body, key, where)
+    except kitlib.LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def corner(path: Path, limits: characterize.Corner) -> Corner:

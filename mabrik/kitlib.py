@@ -209,35 +209,35 @@ def lookup(text: str, body: str, kind: str, where: str) -> Table:
     return Table(slews, loads, values)
 
 
+def number(body: str, key: str, where: str) -> float:
+    """A simple attribute that must be a finite number."""
+    value = attribute(body, key)
+    if value is None:
+        raise LibertyError(f"no {key} in {where}")
+    try:
+        result = float(value)
+    except ValueError:
+        raise LibertyError(f"{key} in {where} is not a number: {value!r}") from None
+    if not math.isfinite(result):
+        raise LibertyError(f"{key} in {where} is not finite: {value!r}")
+    return result
+
+
+def pin_group(path: Path, cell: str, pin: str) -> tuple[str, str]:
+    where = f"{path.name}:{cell}/{pin}"
+    return group(group(read(path), "cell", cell, path.name), "pin", pin, where), where
+
+
 def capacitance(path: str | Path, cell: str, pin: str) -> float:
     """The capacitance attribute of an input pin, in pF."""
-    path = Path(path)
-    where = f"{path.name}:{cell}/{pin}"
-    pin_body = group(group(read(path), "cell", cell, path.name), "pin", pin, where)
-    value = attribute(pin_body, "capacitance")
-    if value is None:
-        raise LibertyError(f"no capacitance in {where}")
-    try:
-        return float(value)
-    except ValueError:
-        raise LibertyError(f"capacitance in {where} is not a number: {value!r}") from None
+    body, where = pin_group(Path(path), cell, pin)
+    return number(body, "capacitance", where)
 
 
 def edge_capacitance(path: str | Path, cell: str, pin: str) -> tuple[float, float]:
     """The rise_capacitance and fall_capacitance of an input pin, in pF."""
-    path = Path(path)
-    where = f"{path.name}:{cell}/{pin}"
-    pin_body = group(group(read(path), "cell", cell, path.name), "pin", pin, where)
-    found = []
-    for key in ("rise_capacitance", "fall_capacitance"):
-        value = attribute(pin_body, key)
-        if value is None:
-            raise LibertyError(f"no {key} in {where}")
-        try:
-            found.append(float(value))
-        except ValueError:
-            raise LibertyError(f"{key} in {where} is not a number: {value!r}") from None
-    return found[0], found[1]
+    body, where = pin_group(Path(path), cell, pin)
+    return number(body, "rise_capacitance", where), number(body, "fall_capacitance", where)
 
 
 def power(path: str | Path, cell: str, pin: str, kind: str, related: str,

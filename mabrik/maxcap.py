@@ -6,9 +6,7 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -112,16 +110,7 @@ def liberty_arcs(path: Path, cell: str, output: str) -> list[tuple[str, str]]:
 
 def liberty_max_capacitance(path: Path, cell: str, output: str) -> float:
     body, where = pin(path, cell, output)
-    value = kitlib.attribute(body, "max_capacitance")
-    if value is None:
-        raise LibertyError(f"no max_capacitance in {where}")
-    try:
-        number = float(value)
-    except ValueError:
-        raise LibertyError(f"max_capacitance in {where} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise LibertyError(f"max_capacitance in {where} is not finite")
-    return number
+    return kitlib.number(body, "max_capacitance", where)
 
 
 def at_input_slew(table: kitlib.Table) -> float:
@@ -207,20 +196,10 @@ def deck_text(fns: dict[str, Function], corner: Corner, extracted: Path,
 
 
 def run_deck(text: str, folder: Path) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(ch.SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, env=environment)
-    except OSError as error:
-        raise MaxcapError(f"ngspice did not run: {error}") from None
-    output = result.stdout + result.stderr
-    (folder / "deck.out").write_text(output)
-    if result.returncode != 0:
-        raise MaxcapError(f"{folder}: ngspice exited with {result.returncode}")
-    return output
+        return study.simulate(folder, "deck", text)
+    except StudyError as error:
+        raise MaxcapError(f"{folder}: {error}") from None
 
 
 def deck_rows(output: str, cells: list[Function], corner: Corner) -> list[Row]:
