@@ -55,6 +55,8 @@ mab_c2r_2   Q       0.45                  1.404      0.826      deck
 
 All 5 outputs lie within the band. No transition table of the three combinational cells in the ss Liberty holds a slew above 1.46 ns. The C-elements share one output inverter and both take 0.45 pF. Their tables come with their arcs.
 
+The output inverter of the C-elements has the two nfets of mab_inv_4 and one of its two pfets, so their slews at 0.45 pF are compared by hand with mab_inv_4's ss tables at the same load and input: the fall slew of mab_inv_4 (0.760 ns) and twice its rise slew (1.368 ns). The deck reads 8.6 and 2.3 percent above these figures for mab_c2_2, because the state node drives the output inverter more slowly than a 0.1 ns ramp. ``tests/test_maxcap.py`` holds the recorded deck run within 12 percent of the hand figures, which a swapped edge, a halved or a doubled slew misses.
+
 2. Decks and workers
 ====================
 

@@ -174,3 +174,36 @@ def test_the_deck_gives_the_c_elements_slews_within_the_band(tmp_path):
     rows, _ = mc.check(["mab_c2_2", "mab_c2r_2"], LIBERTY, runs=tmp_path)
     assert [(r.cell, r.source) for r in rows] == [("mab_c2_2", "deck"), ("mab_c2r_2", "deck")]
     assert all(r.passed for r in rows), mc.report(rows, [])
+
+
+# ---- deck against the inverter tables ----------------------------------------
+
+# Q of a C-element is driven by the two nfets of mab_inv_4 and one of its two
+# pfets, so at the same load its fall slew is about that of mab_inv_4, and its
+# rise slew about twice. The state node drives the output more slowly than a
+# 0.1 ns ramp, so the deck reads 2 to 9 percent above these figures, and the
+# bound is 12 percent.
+HAND_BOUND = 0.12
+
+
+def by_hand(load):
+    from mabrik import kitlib
+    tables = {name: kitlib.table(LIBERTY, "mab_inv_4", "Y", name, "A", "negative_unate")
+              for name in mc.TRANSITIONS}
+    return (2 * tables["rise_transition"].at(mc.INPUT_SLEW_NS, load),
+            tables["fall_transition"].at(mc.INPUT_SLEW_NS, load))
+
+
+def near(figure, hand):
+    return abs(figure - hand) / hand <= HAND_BOUND
+
+
+def test_c_element_slews_of_the_recorded_deck_run_agree_with_the_inverter_by_hand():
+    for row in mc.deck_rows(MEASURES.read_text(), celements(), SS):
+        rise, fall = by_hand(row.max_capacitance)
+        assert rise == pytest.approx(1.368, abs=0.002) and fall == pytest.approx(0.760, abs=0.002)
+        assert near(row.rise, rise) and near(row.fall, fall), row
+        # swapped edges, or either figure doubled or halved, lie outside the bound
+        assert not near(row.fall, rise) and not near(row.rise, fall)
+        for factor in (0.5, 2.0):
+            assert not near(row.rise * factor, rise) and not near(row.fall * factor, fall)
