@@ -32,7 +32,7 @@ The keeper has the least width that the lvt model accepts and the longest gate t
 1.2 Sweep
 ---------
 
-The sweep is run as section 2.2 describes for every swept cell, against a sky130_fd_sc_hd__maj3_2 with X tied back to C. The points and their results at both corners are given below, from ``make sweep`` on commit f63914d. Every point is 9 sites wide.
+The sweep is run as section 2.2 describes for every swept cell, against a sky130_fd_sc_hd__maj3_2 with X tied back to C. The points and their results at both corners are given below, from ``make sweep`` on commit 2b60276. Every point is 9 sites wide.
 
 The columns give the stack widths, the finger counts of the output nfet and pfet, the delays at tt, and the delay and input ratios to the fed-back maj3_2 at both corners.
 
@@ -46,7 +46,7 @@ chosen  0.7      1.66     2/1      291.3         326.6         0.538     0.480  
 4       0.84     1.5      1/1      265.9         456.4         0.628     0.556     1.159     1.177
 5       0.75     1.75     1/1      274.7         415.0         0.600     0.538     1.220     1.240
 6       0.75     1.5      1/1      273.1         455.3         0.634     0.563     1.120     1.138
-7       0.7      1.4      1/1      277.3         477.7         0.657     0.581     1.061     1.078
+7       0.7      1.4      1/1      277.3         477.7         0.657     0.581     1.062     1.078
 8       0.75     1.5      2/1      284.7         353.1         0.555     0.491     1.120     1.138
 9       0.75     1.5      2/2      216.6         423.2         0.557     0.495     1.120     1.138
 10      0.75     1.75     2/1      286.3         315.4         0.523     0.467     1.220     1.240
@@ -145,20 +145,20 @@ chosen  2        1.005    3.365     3      7.51
 kit     4        0.65     1.00 hvt  5      6.26
 ======  =======  =======  ========  =====  ==========
 
-The results at tt are given below. They were printed by ``make sweep`` on commit f63914d, as were all figures of sections 2 to 4.
+The results at tt are given below. They were printed by ``make sweep`` on commit 2b60276, as were all figures of sections 2 to 4.
 
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
-chosen    127.8      127.7      128.0      123.6           118.9           11.22     0.687        1.169
-1         212.9      209.3      216.4      242.7           233.6           5.68      1.145        0.591
-2         100.5      101.5      99.4       87.8            84.5            16.78     0.540        1.748
-3         86.0       87.7       84.3       70.5            67.8            22.32     0.463        2.325
-4         137.6      137.1      138.1      137.4           131.6           10.14     0.740        1.056
-5         149.6      148.3      150.9      153.8           147.8           9.06      0.804        0.944
-6         137.8      148.8      126.9      154.1           118.4           9.68      0.741        1.008
-7         115.0      115.1      114.9      106.7           102.5           13.53     0.618        1.410
-8         129.6      128.6      130.7      125.6           121.9           11.35     0.697        1.182
+chosen    127.9      127.7      128.0      123.6           118.9           11.27     0.688        1.174
+1         212.9      209.3      216.5      242.8           233.6           5.73      1.145        0.596
+2         100.5      101.5      99.4       87.9            84.5            16.83     0.540        1.753
+3         86.0       87.7       84.3       70.5            67.8            22.37     0.463        2.330
+4         137.7      137.2      138.2      137.4           131.6           10.18     0.740        1.060
+5         149.6      148.4      150.9      153.8           147.8           9.10      0.805        0.948
+6         137.9      148.8      126.9      154.1           118.4           9.73      0.741        1.013
+7         115.0      115.2      114.9      106.7           102.5           13.57     0.618        1.414
+8         129.6      128.6      130.7      125.6           121.9           11.39     0.697        1.187
 kit       186.0      245.8      126.1      273.1           110.6           9.60      1.000        1.000
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 
@@ -167,22 +167,22 @@ The results at ss are given below.
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
-chosen    166.5      155.3      177.6      157.4           174.4           11.08     0.661        1.180
-1         283.7      260.7      306.6      310.8           345.0           5.61      1.126        0.597
-2         128.8      121.4      136.1      109.1           119.8           16.57     0.511        1.764
-3         108.7      103.5      113.9      85.1            91.9            22.04     0.431        2.346
-4         180.2      167.0      193.3      175.1           195.2           10.02     0.715        1.066
-5         197.5      181.2      213.8      196.0           222.3           8.95      0.784        0.952
-6         178.9      181.9      175.9      196.4           173.5           9.55      0.710        1.017
-7         149.6      138.6      160.5      134.1           151.7           13.37     0.594        1.423
-8         171.3      155.8      186.7      159.4           186.2           11.20     0.680        1.193
+chosen    166.5      155.4      177.7      157.4           174.4           11.13     0.661        1.185
+1         283.7      260.8      306.7      310.8           345.0           5.66      1.126        0.602
+2         128.8      121.5      136.1      109.1           119.8           16.62     0.511        1.769
+3         108.7      103.5      113.9      85.1            91.9            22.09     0.431        2.352
+4         180.2      167.0      193.4      175.1           195.2           10.06     0.715        1.071
+5         197.5      181.2      213.8      196.0           222.3           8.99      0.784        0.957
+6         178.9      181.9      176.0      196.4           173.5           9.60      0.710        1.022
+7         149.6      138.7      160.5      134.1           151.7           13.41     0.594        1.427
+8         171.3      155.8      186.8      159.4           186.2           11.25     0.680        1.198
 kit       252.0      327.1      176.9      373.8           169.7           9.39      1.000        1.000
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 
 2.3 Choice
 ----------
 
-The chosen point is the fastest one that keeps its input within the limit at both corners. Its mean delay is 0.687 times the kit cell's at tt and 0.661 at ss, inside the stretch goal. Its input ratio of 1.180 at ss leaves less than 6 percent to the limit, so the cell cannot grow.
+The chosen point is the fastest one that keeps its input within the limit at both corners. Its mean delay is 0.688 times the kit cell's at tt and 0.661 at ss, inside the stretch goal. Its input ratio of 1.185 at ss leaves room for only 5.5 percent more input capacitance, so the cell cannot grow.
 
 A third full finger (point 2) would save 27 ps at tt but raise the input ratio to 1.75 and more. Three fingers trimmed to about the chosen gate area (point 8) draw slightly more input charge, are 2 ps slower at tt and 5 ps slower at ss, and take one more site. Trimming both devices (points 4 and 5) or the pfet alone (point 6) lowers the input capacitance by 10 to 19 percent and costs 8 to 17 percent of speed at tt. Point 6 also splits rise and fall by 22 ps at tt. None of these is needed while the chosen point meets its limit, so two full fingers are kept.
 
@@ -236,16 +236,16 @@ The kit cell's devices are 0.65 um nfets and 1.00 um ``sky130_fd_pr__pfet_01v8_h
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
-chosen    133.7      127.6      139.8      66.9            64.8            8.56      0.721        1.166
-1         154.6      148.8      160.5      69.8            67.8            5.70      0.833        0.777
-2         155.6      148.8      162.4      87.1            84.4            5.70      0.839        0.777
-3         159.2      153.9      164.5      62.1            60.1            5.70      0.858        0.777
-4         165.0      160.1      169.8      57.6            55.5            5.70      0.889        0.777
-5         122.8      116.0      129.5      65.8            63.6            11.28     0.662        1.535
-6         122.3      116.2      128.5      55.7            54.0            11.27     0.659        1.535
-7         178.9      174.0      183.7      74.7            72.2            4.08      0.964        0.556
-8         136.7      130.9      142.5      67.3            65.1            8.03      0.737        1.093
-9         135.0      129.5      140.4      57.6            55.8            8.56      0.727        1.166
+chosen    133.7      127.7      139.8      66.9            64.8            8.60      0.721        1.171
+1         154.7      148.8      160.5      69.8            67.8            5.75      0.833        0.783
+2         155.7      148.9      162.5      87.2            84.4            5.75      0.839        0.783
+3         159.2      153.9      164.5      62.1            60.1            5.75      0.858        0.783
+4         165.0      160.2      169.8      57.7            55.5            5.75      0.889        0.783
+5         122.8      116.0      129.6      65.8            63.6            11.32     0.662        1.542
+6         122.3      116.2      128.5      55.7            54.0            11.32     0.659        1.542
+7         178.9      174.1      183.8      74.7            72.2            4.13      0.964        0.562
+8         136.7      130.9      142.6      67.3            65.1            8.08      0.737        1.100
+9         135.0      129.5      140.5      57.6            55.8            8.60      0.728        1.171
 kit       185.6      185.7      185.4      143.5           68.5            7.34      1.000        1.000
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 
@@ -254,23 +254,23 @@ The results at ss are given below.
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 Point     Mean (ps)  Rise (ps)  Fall (ps)  Slew rise (ps)  Slew fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
-chosen    178.5      173.7      183.3      88.0            94.8            8.46      0.695        1.176
-1         206.9      202.3      211.5      93.0            98.4            5.63      0.805        0.784
-2         208.3      200.9      215.8      114.0           124.0           5.63      0.811        0.784
-3         213.3      210.3      216.3      84.2            86.3            5.63      0.831        0.783
-4         221.4      219.5      223.3      79.1            78.6            5.63      0.862        0.783
-5         163.6      156.7      170.6      85.6            93.4            11.14     0.637        1.549
-6         162.3      157.0      167.6      73.3            78.8            11.13     0.632        1.549
-7         242.5      242.3      242.7      101.9           103.6           4.03      0.944        0.561
-8         182.8      178.8      186.9      88.9            95.2            7.93      0.712        1.103
-9         180.1      177.2      183.1      77.1            81.0            8.45      0.701        1.176
+chosen    178.5      173.8      183.3      88.0            94.8            8.50      0.695        1.182
+1         206.9      202.4      211.5      93.0            98.4            5.68      0.806        0.790
+2         208.4      201.0      215.8      114.0           124.0           5.68      0.811        0.790
+3         213.4      210.4      216.4      84.2            86.3            5.68      0.831        0.790
+4         221.5      219.6      223.4      79.1            78.6            5.68      0.862        0.790
+5         163.7      156.7      170.6      85.6            93.4            11.18     0.637        1.556
+6         162.3      157.0      167.6      73.3            78.8            11.18     0.632        1.555
+7         242.6      242.5      242.7      101.9           103.6           4.08      0.944        0.567
+8         182.9      178.9      186.9      88.9            95.2            7.98      0.712        1.109
+9         180.1      177.2      183.1      77.1            81.0            8.50      0.701        1.182
 kit       256.9      258.6      255.1      197.9           103.2           7.19      1.000        1.000
 ========  =========  =========  =========  ==============  ==============  ========  ===========  ===========
 
 3.3 Choice
 ----------
 
-The first stage sets the speed of the cell. Three to six second-stage fingers change the mean delay by no more than 15 ps at either corner, and four is the fastest. A single full first finger (point 1) meets the delay limit with ratios of 0.833 at tt and 0.805 at ss but misses the stretch goal of 0.8 at both corners. Two full first fingers (point 5) save another 11 ps, but their input ratio of 1.54 is over the limit.
+The first stage sets the speed of the cell. Three to six second-stage fingers change the mean delay by no more than 15 ps at either corner, and four is the fastest. A single full first finger (point 1) meets the delay limit with ratios of 0.833 at tt and 0.806 at ss but misses the stretch goal of 0.8 at both corners. Two full first fingers (point 5) save another 11 ps, but their input ratio of 1.54 is over the limit.
 
 The chosen point trims the two first-stage fingers to 0.755 um and 2.525 um. Its delay ratio is 0.721 at tt and 0.695 at ss, inside the stretch goal, and its input ratio is 1.17 and 1.18. It costs one site over point 1. Trimming further (point 8) saves 6 percent of input charge for 3 ps at tt, and a fifth second-stage finger (point 9) gains nothing for two more sites.
 
@@ -320,30 +320,30 @@ The results at both corners are given below. The input capacitance is that of th
 ========  ======  =========  =========  =========  ========  ===========  ===========
 Point     Corner  Mean (ps)  Rise (ps)  Fall (ps)  Cin (fF)  Delay ratio  Input ratio
 ========  ======  =========  =========  =========  ========  ===========  ===========
-chosen    tt      228.0      233.3      222.8      8.35      0.379        0.903
-1         tt      221.2      228.5      214.0      8.35      0.368        0.903
-2         tt      233.8      246.1      221.5      7.79      0.389        0.843
-3         tt      225.4      226.7      224.1      8.90      0.375        0.963
-4         tt      231.7      223.6      239.9      7.40      0.385        0.801
-5         tt      242.6      258.7      226.5      7.79      0.403        0.843
-6         tt      236.7      234.8      238.6      6.85      0.393        0.741
+chosen    tt      228.1      233.3      222.9      8.40      0.379        0.909
+1         tt      221.3      228.5      214.1      8.40      0.368        0.909
+2         tt      233.9      246.2      221.6      7.84      0.389        0.849
+3         tt      225.5      226.8      224.2      8.95      0.375        0.969
+4         tt      231.8      223.6      240.0      7.46      0.385        0.807
+5         tt      242.6      258.7      226.5      7.84      0.403        0.848
+6         tt      236.8      234.9      238.7      6.90      0.393        0.747
 kit       tt      601.7      868.0      335.5      9.24      1.000        1.000
-chosen    ss      321.3      327.7      314.9      8.26      0.363        0.913
-1         ss      313.4      326.1      300.8      8.26      0.354        0.913
-2         ss      329.3      345.7      313.0      7.71      0.372        0.852
-3         ss      317.8      318.8      316.8      8.81      0.359        0.974
-4         ss      325.3      312.5      338.1      7.32      0.367        0.810
-5         ss      347.3      373.3      321.3      7.72      0.392        0.853
-6         ss      332.2      328.1      336.2      6.77      0.375        0.749
+chosen    ss      321.4      327.8      315.0      8.31      0.363        0.919
+1         ss      313.5      326.2      300.9      8.31      0.354        0.919
+2         ss      329.4      345.8      313.1      7.76      0.372        0.858
+3         ss      317.9      318.9      316.9      8.86      0.359        0.980
+4         ss      325.4      312.6      338.2      7.38      0.368        0.815
+5         ss      347.4      373.4      321.4      7.77      0.392        0.859
+6         ss      332.3      328.3      336.3      6.83      0.375        0.754
 kit       ss      885.2      1255.3     515.1      9.05      1.000        1.000
 ========  ======  =========  =========  =========  ========  ===========  ===========
 
 4.3 Choice
 ----------
 
-The output stage sets most of the delay, so the sizes of the two gates move the mean delay by no more than 7 percent. A third output finger (point 1) is 3 percent faster for two more sites and was not taken. Narrower gate pfets (point 6) cut the input capacitance by 18 percent for 4 percent of speed, which is the choice to take if a later cell needs a lighter merger input. The chosen point is 0.38 times the kit cell's delay at tt and 0.36 at ss, inside the stretch goal of 0.6, with an input ratio under 1.0.
+The output stage sets most of the delay, so the sizes of the two gates change the mean delay of the chosen point by at most 6.4 percent at tt and 8.1 percent at ss. A third output finger (point 1) is 3 percent faster for two more sites and was not taken. Narrower gate pfets (point 6) cut the input capacitance by 18 percent for 4 percent of speed, which is the choice to take if a later cell needs a lighter merger input. The chosen point is 0.38 times the kit cell's delay at tt and 0.36 at ss, inside the stretch goal of 0.6, with an input ratio under 1.0.
 
-The kit's xor2_2 rises slowly (867 ps at tt) because its output gate pulls X up through two series levels of 1 um ``sky130_fd_pr__pfet_01v8_hvt`` devices, as its extracted netlist shows, where the own cell drives X from an inverter.
+The kit's xor2_2 rises slowly (868 ps at tt) because its output gate pulls X up through two series levels of 1 um ``sky130_fd_pr__pfet_01v8_hvt`` devices, as its extracted netlist shows, where the own cell drives X from an inverter.
 
 5. mab_c2r_2
 ============
@@ -377,7 +377,7 @@ The reset pfet drains into ``qn`` at the top of the row, and ``qn`` reaches the 
 5.2 Sweep
 ---------
 
-The sweep of section 2.2 was run on mab_c2r_2 with R held at 0, against the same fed-back maj3_2 as mab_c2_2. The rows c2r_2_delay_ratio (at most 1.0) and c2r_2_input_ratio (at most 1.25) are the project's own, beside those of mab_c2_2. The points and their results are given below, from ``python3 -m mabrik sweep mab_c2r_2`` on commit f8e2a7b. Every point is 13 sites wide.
+The sweep of section 2.2 was run on mab_c2r_2 with R held at 0, against the same fed-back maj3_2 as mab_c2_2. The rows c2r_2_delay_ratio (at most 1.0) and c2r_2_input_ratio (at most 1.25) are the project's own, beside those of mab_c2_2. The points and their results are given below, from ``make sweep`` on commit 2b60276. Every point is 13 sites wide.
 
 The columns give the widths of the stack nfets, the stack pfets and the series nfet, the delays at tt, and the delay and input ratios to the fed-back maj3_2 at both corners.
 
