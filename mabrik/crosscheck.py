@@ -200,9 +200,10 @@ def charge_deck(corner: Corner, chosen: list[Event], fns: dict[str, Function],
             lines.append(f"C{index}_{output} {nets[output]} 0 {CAPACITANCE_LOAD_PF:g}p")
             if event.state is not None:
                 conditions.append(f"v({nets[output]})={fn.output(output, levels, event.state) * vdd:g}")
-            names.append(f"e{index}_{output.lower()}")
-            lines.append(f".meas tran e{index}_{output.lower()} find v({nets[output]}) "
-                         f"at={CAPACITANCE_STOP_NS - 0.1:g}n")
+            for tag, at in (("b", start - 0.05), ("e", CAPACITANCE_STOP_NS - 0.1)):
+                names.append(f"{tag}{index}_{output.lower()}")
+                lines.append(f".meas tran {tag}{index}_{output.lower()} find v({nets[output]}) "
+                             f"at={at:g}n")
     lines.append(".ic " + " ".join(conditions))
     lines += [f".tran 2p {CAPACITANCE_STOP_NS:g}n 0 5p", ".end", ""]
     return "\n".join(lines), names
@@ -210,20 +211,23 @@ def charge_deck(corner: Corner, chosen: list[Event], fns: dict[str, Function],
 
 def charges(corner: Corner, chosen: list[Event], fns: dict[str, Function],
             measured: dict[str, float]) -> dict[Event, float]:
-    """Capacitance in pF of each edge; an output that has not gone where the
-    function source says stops the check."""
+    """Capacitance in pF of each edge; an output that did not hold its state
+    before the edge, or has not gone where the function source says after
+    it, stops the check."""
     vdd, result = corner.vdd, {}
     for index, event in enumerate(chosen):
         fn, levels = fns[event.cell], dict(event.levels)
         after = {**levels, event.pin: 1 - levels[event.pin]}
         state = fn.next(after, event.state)
         for output in fn.outputs:
-            expected = fn.output(output, after, state) * vdd
-            seen = measured[f"e{index}_{output.lower()}"]
-            if abs(seen - expected) > 0.1 * vdd:
-                raise CharacterizeError(f"{event.cell} {event.pin} {event.edge} from "
-                                        f"{fn.when(levels, event.state)}: {output} ends at "
-                                        f"{seen:.3f} V, not {expected:g} V")
+            for tag, word, expected in (
+                    ("b", "starts", fn.output(output, levels, event.state) * vdd),
+                    ("e", "ends", fn.output(output, after, state) * vdd)):
+                seen = measured[f"{tag}{index}_{output.lower()}"]
+                if abs(seen - expected) > 0.1 * vdd:
+                    raise CharacterizeError(f"{event.cell} {event.pin} {event.edge} from "
+                                            f"{fn.when(levels, event.state)}: {output} {word} "
+                                            f"at {seen:.3f} V, not {expected:g} V")
         elapsed = measured[f"t{index}"] - (CAPACITANCE_START_NS + 0.0005) * 1e-9
         if elapsed <= 0:
             raise CharacterizeError(f"{event.cell} {event.pin}: the pin crossed before the "
@@ -319,13 +323,14 @@ def energy_rows(liberty: Path, fn: Function, arc, figures: dict[str, float]) -> 
 # ---- leakage: a long transient of every still state -------------------------
 
 def still_deck(corner: Corner, fns: list[Function], netlists: dict[str, str],
-               ports_of: dict[str, list[str]]) -> tuple[str, list[str], list[tuple[str, str]]]:
+               ports_of: dict[str, list[str]]) -> tuple[str, list[str], list[tuple[str, str]],
+                                                        list[tuple[str, float]]]:
     """Every still state of the function source on its own supply, a held
     state set by an initial condition on its output."""
     vdd = corner.vdd
     lines = header("leakage of every still state, averaged over a transient", corner,
                    netlists, [f.cell for f in fns])
-    names, labels, conditions = [], [], []
+    names, labels, conditions, expected = [], [], [], []
     index = 0
     for fn in fns:
         for levels, state in fn.states():
@@ -338,9 +343,13 @@ def still_deck(corner: Corner, fns: list[Function], netlists: dict[str, str],
             lines.append(f"X{index} {connect(fn.cell, ports_of[fn.cell], nets | supply)} "
                          f"{fn.cell}")
             for output in fn.outputs:
+                level = fn.output(output, levels, state) * vdd
                 if state is not None:
-                    conditions.append(f"v({nets[output]})="
-                                      f"{fn.output(output, levels, state) * vdd:g}")
+                    conditions.append(f"v({nets[output]})={level:g}")
+                name = f"held{index}_{output.lower()}"
+                lines.append(f".meas tran {name} find v({nets[output]}) at={LEAKAGE_NS - 1:g}n")
+                names.append(name)
+                expected.append((name, level))
             lines.append(f".meas tran still{index} avg i(vp{index}) from={LEAKAGE_NS / 2:g}n "
                          f"to={LEAKAGE_NS:g}n")
             names.append(f"still{index}")
@@ -349,7 +358,15 @@ def still_deck(corner: Corner, fns: list[Function], netlists: dict[str, str],
     if conditions:
         lines.append(".ic " + " ".join(conditions))
     lines += [f".tran {LEAKAGE_NS / 1000:g}n {LEAKAGE_NS:g}n", ".end", ""]
-    return "\n".join(lines), names, labels
+    return "\n".join(lines), names, labels, expected
+
+
+def held(corner: Corner, expected: list[tuple[str, float]], measured: dict[str, float]) -> None:
+    """Every output of the leakage transient still at its state's level."""
+    for name, level in expected:
+        if abs(measured[name] - level) > 0.1 * corner.vdd:
+            raise CharacterizeError(f"leakage transient: {name} is at {measured[name]:.3f} V, "
+                                    f"not {level:g} V")
 
 
 def leakage_rows(corner: Corner, liberty: Path, labels: list[tuple[str, str]],
@@ -427,8 +444,8 @@ def second_sources(folder: Path, extracted: Path, liberty: Path, workers: int = 
     grid = kitlib.power(liberty, ENERGY_CELL, arc.output, "rise_power", arc.pin, arc.when)
     slew, load = grid.slews[ENERGY_POINT[0]], grid.loads[ENERGY_POINT[1]]
     batches = packed([e for fn in logic.values() for e in events(fn)])
-    still_text, still_names, labels = still_deck(corner, [logic[c] for c in LEAKAGE_CELLS],
-                                                 netlists, ports_of)
+    still_text, still_names, labels, levels = still_deck(
+        corner, [logic[c] for c in LEAKAGE_CELLS], netlists, ports_of)
     decks = {"energy": energy_deck(corner, energy, arc, slew, load, netlists[ENERGY_CELL],
                                    ports_of[ENERGY_CELL]),
              "leakage": (still_text, still_names)}
@@ -445,6 +462,7 @@ def second_sources(folder: Path, extracted: Path, liberty: Path, workers: int = 
         measured = {name: future.result() for name, future in futures.items()}
         kit_measured = kit_run.result() if kit_run else None
 
+    held(corner, levels, measured["leakage"])
     capacitances = {}
     for number, batch in enumerate(batches):
         capacitances |= charges(corner, batch, logic, measured[f"charge.{number}"])

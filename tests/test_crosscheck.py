@@ -82,7 +82,7 @@ def test_charge_deck_sets_the_held_state_and_pushes_the_right_way():
     chosen = [event("mab_c2_2", "B", "rise", 0, A=1), event("mab_c2_2", "B", "fall", 1, A=0)]
     ports = {"mab_c2_2": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]}
     text, names = cc.charge_deck(TT, chosen, {"mab_c2_2": fn}, {"mab_c2_2": "x.spice"}, ports)
-    assert names == ["t0", "e0_q", "t1", "e1_q"]
+    assert names == ["t0", "b0_q", "e0_q", "t1", "b1_q", "e1_q"]
     assert "B0 0 s0_B I = 2e-06" in text and "B1 s1_B 0 I = 2e-06" in text
     assert ".ic v(s0_B)=0 v(o0_Q)=0 v(s1_B)=1.8 v(o1_Q)=1.8" in text
     assert "when v(s0_B)=1.8 rise=1" in text and "when v(s1_B)=0 fall=1" in text
@@ -93,14 +93,15 @@ def test_charge_is_current_times_time_over_the_swing():
     fn = function.load("mab_c2_2")
     chosen = [event("mab_c2_2", "B", "rise", 0, A=1)]
     # 2 uA for 3.4 ns over 1.8 V is 3.778 fF by hand
-    measured = {"t0": (1.0005 + 3.4) * 1e-9, "e0_q": 1.8}
+    measured = {"t0": (1.0005 + 3.4) * 1e-9, "b0_q": 0.0, "e0_q": 1.8}
     (value,) = cc.charges(TT, chosen, {"mab_c2_2": fn}, measured).values()
     assert value == pytest.approx(2e-6 * 3.4e-9 / 1.8 * 1e12) and value == pytest.approx(0.003778, rel=1e-3)
 
 
 @pytest.mark.parametrize("measured, message", [
-    ({"t0": 4.4e-9, "e0_q": 0.0}, "Q ends at 0.000 V, not 1.8 V"),
-    ({"t0": 0.5e-9, "e0_q": 1.8}, "crossed before the current began"),
+    ({"t0": 4.4e-9, "b0_q": 0.0, "e0_q": 0.0}, "Q ends at 0.000 V, not 1.8 V"),
+    ({"t0": 4.4e-9, "b0_q": 1.8, "e0_q": 1.8}, "Q starts at 1.800 V, not 0 V"),
+    ({"t0": 0.5e-9, "b0_q": 0.0, "e0_q": 1.8}, "crossed before the current began"),
 ])
 def test_an_edge_that_went_wrong_stops_the_check(measured, message):
     fn = function.load("mab_c2_2")
@@ -202,6 +203,19 @@ def test_states_closer_than_the_bound_are_not_called_swapped():
     assert cc.swapped(rows) == ["c !A&B"]
     rows[0] = cc.Row("leakage", "c !A&B", 0.60, 0.70, 0.05, "nW")
     assert cc.swapped(rows) == []
+
+
+def test_still_deck_holds_each_state_and_a_lost_state_fails():
+    fn = function.load("mab_c2_2")
+    ports = {"mab_c2_2": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+    text, names, labels, expected = cc.still_deck(TT, [fn], {"mab_c2_2": "x.spice"}, ports)
+    assert labels[2] == ("mab_c2_2", "!A&B&Q") and expected[2] == ("held2_q", 1.8)
+    assert "v(o2_Q)=1.8" in text.splitlines()[-3] and names[:2] == ["held0_q", "still0"]
+    measured = {name: level for name, level in expected}
+    cc.held(TT, expected, measured)
+    measured["held2_q"] = 0.3
+    with pytest.raises(CharacterizeError, match="held2_q is at 0.300 V, not 1.8 V"):
+        cc.held(TT, expected, measured)
 
 
 def test_a_state_missing_from_the_liberty_fails():
