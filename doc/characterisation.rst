@@ -202,7 +202,7 @@ The maxcap figures are those of section 1.
 
 The error column gives the largest error of each row. The kit's slews lie 3 to 9 percent above the characteriser's, which takes a straight input ramp where the kit's characterisation used its own driver.
 
-The constant-current deck sets each still state of the function source by initial conditions on the pins and on a held output. The check stops unless the output holds that state before the edge and has gone where the function source says after it, so that no edge is measured from a state other than the one it names. Its first run found that the characteriser had started every pin low. The falling edge of B that switches Q of a C-element (A low, Q high) is reached by no rising edge of B, so the Liberty of commit 14f47b6 gave B of mab_c2_2 a fall capacitance of 2.91 fF where the deck gave 3.78 fF, 23 percent more. The pins of a C-element now also start high (section 1). After that change no pin of the library has rise and fall capacitances more than 0.8 percent apart, so a swap of the two can no longer be told apart, and would move the load on a driver by less than 1 percent of the pin.
+The constant-current deck sets each still state of the function source by initial conditions on the pins and on a held output. The check stops unless the output holds that state before the edge and has gone where the function source says after it, so that no edge is measured from a state other than the one it names. Its first run found that the characteriser had started every pin low. The falling edge of B that switches Q of a C-element (A low, Q high) is reached by no rising edge of B, so the Liberty of commit 14f47b6 gave B of mab_c2_2 a fall capacitance of 2.91 fF where the deck gave 3.78 fF, 23 percent more. The pins of a C-element now also start high (section 1). After that change no pin of the library has rise and fall capacitances more than 1.5 percent apart (A of the C-elements at tt), so a swap of the two can no longer be told apart within the 5 percent bound, and would move the load on a driver by less than 1.5 percent of the pin.
 
 The unit tests in ``tests/test_crosscheck.py`` run the own decks once and hold copies of the typical Liberty, each changed by the test, against them:
 
