@@ -109,7 +109,8 @@ def ports(netlist: Path, cell: str) -> list[str]:
 @dataclass(frozen=True)
 class Probe:
     """One instance: a state reached through presets, then one pin rising
-    and falling, with a load on every output."""
+    and falling, with a load on every output. A statetable arc moves its
+    pin once, from the level in the base vector."""
     cell: str
     pin: str | None
     vectors: tuple[tuple[tuple[str, int], ...], ...]   # presets, the last is the base
@@ -118,6 +119,32 @@ class Probe:
     output: str | None = None
     sense: str | None = None
     key: tuple = ()
+    edge: str | None = None                             # output edge of a statetable arc
+    levels: tuple[tuple[str, tuple[int, ...]], ...] = ()   # outputs before and after each edge
+
+    @property
+    def moves(self) -> int:
+        return 1 if self.edge else 2
+
+
+def expected_levels(fn: Function, vectors, pin: str, moves: int
+                    ) -> tuple[tuple[str, tuple[int, ...]], ...]:
+    """Each output of the function source after the presets and after each
+    move of the pin."""
+    steps = [dict(v) for v in vectors]
+    state = None
+    for vector in steps:
+        state = fn.next(vector, state)
+    if fn.sequential and state is None:
+        raise CharacterizeError(f"{fn.cell}: the presets {steps} leave the state unknown")
+    base = steps[-1]
+    flipped = {**base, pin: 1 - base[pin]}
+    seen = [(base, state)]
+    for levels in (flipped, base)[:moves]:
+        state = fn.next(levels, state)
+        seen.append((levels, state))
+    return tuple((o, tuple(fn.output(o, levels, held) for levels, held in seen))
+                 for o in fn.outputs if fn.functions[o] not in ("0", "1"))
 
 
 @dataclass(frozen=True)
@@ -146,7 +173,7 @@ class Deck:
 
     @property
     def stop_ns(self) -> float:
-        return self.edge_ns + 2 * WINDOW_NS
+        return self.edge_ns + max((p.moves for p in self.probes), default=2) * WINDOW_NS
 
 
 def ramp(slew: float) -> float:
@@ -174,10 +201,11 @@ def pin_steps(deck: Deck, probe: Probe, pin: str) -> list[tuple[float, int]]:
         steps.append((START_NS + (lead + index - 1) * PRESET_NS, vector[pin]))
     if pin == probe.pin:
         base = vectors[-1][pin]
-        if deck.kind == "table" and base != 0:
+        if deck.kind == "table" and not probe.edge and base != 0:
             raise CharacterizeError(f"{probe.cell}: pin {pin} must start low in its base vector")
         steps.append((deck.edge_ns, 1 - base))
-        steps.append((deck.edge_ns + WINDOW_NS, base))
+        if probe.moves == 2:
+            steps.append((deck.edge_ns + WINDOW_NS, base))
     return steps
 
 
@@ -206,31 +234,47 @@ def instance(deck: Deck, index: int, probe: Probe, cell_ports: list[str], output
     return lines
 
 
+def edges(deck: Deck, probe: Probe) -> list[tuple[str, float, str]]:
+    """Tag (the pin's edge), start and output edge of each measured edge."""
+    start = dict(probe.vectors[-1])[probe.pin]
+    moves = ("rise", "fall") if start == 0 else ("fall", "rise")
+    if probe.edge:
+        return [(moves[0][0], deck.edge_ns, probe.edge)]
+    outputs = ("rise", "fall") if probe.sense == "positive_unate" else ("fall", "rise")
+    return [(move[0], deck.edge_ns + k * WINDOW_NS, output)
+            for k, (move, output) in enumerate(zip(moves, outputs))]
+
+
 def measures(deck: Deck, index: int, probe: Probe) -> dict[str, str]:
     vdd, edge, window = deck.corner.vdd, deck.edge_ns, WINDOW_NS
     middle, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
     pin = f"v(i{index}_{probe.pin})"
-    rising, falling = edge, edge + window
-    if dict(probe.vectors[-1])[probe.pin]:
-        rising, falling = falling, rising
-    result = {
-        f"qi_r{index}": f"integ i(vi{index}_{probe.pin}) from={rising}n to={rising + window}n",
-        f"qi_f{index}": f"integ i(vi{index}_{probe.pin}) from={falling}n to={falling + window}n",
-    }
+    result = {}
+
+    # outputs held before the edge and settled after each
+    for output, _ in probe.levels:
+        for k in range(probe.moves + 1):
+            result[f"y{k}_{output.lower()}{index}"] = \
+                f"find v(o{index}_{output}) at={edge + k * window - 0.05:.6g}n"
+
     if deck.kind != "table":
+        rising, falling = edge, edge + window
+        if dict(probe.vectors[-1])[probe.pin]:
+            rising, falling = falling, rising
+        result[f"qi_r{index}"] = f"integ i(vi{index}_{probe.pin}) from={rising}n to={rising + window}n"
+        result[f"qi_f{index}"] = f"integ i(vi{index}_{probe.pin}) from={falling}n to={falling + window}n"
         return result
     out = f"v(o{index}_{probe.output})"
-    first, second = ("rise", "fall") if probe.sense == "positive_unate" else ("fall", "rise")
-    for tag, trigger, target, start in (("r", "rise", first, edge), ("f", "fall", second, edge + window)):
+    for tag, start, target in edges(deck, probe):
+        trigger = "rise" if tag == "r" else "fall"
         begin, end = (low, high) if target == "rise" else (high, low)
         result[f"d_{tag}{index}"] = (f"trig {pin} val={middle:g} {trigger}=1 td={start}n "
                                      f"targ {out} val={middle:g} {target}=1 td={start}n")
         result[f"s_{tag}{index}"] = (f"trig {out} val={begin:g} {target}=1 td={start}n "
                                      f"targ {out} val={end:g} {target}=1 td={start}n")
         result[f"q_{tag}{index}"] = f"integ i(vp{index}) from={start}n to={start + window}n"
-        result[f"v_{tag}{index}"] = f"find {out} at={start + window - 0.05}n"
-    for tag, at in (("0", edge), ("1", edge + window), ("2", edge + 2 * window)):
-        result[f"l_{tag}{index}"] = f"find i(vp{index}) at={at - 0.05}n"
+    for k in range(probe.moves + 1):
+        result[f"l_{k}{index}"] = f"find i(vp{index}) at={edge + k * window - 0.05:.6g}n"
     return result
 
 
@@ -359,16 +403,35 @@ def devices(netlist: str) -> int:
         return 1
 
 
+def arc_vectors(fn: Function, arc, number: int) -> tuple[tuple[tuple[str, int], ...], ...]:
+    """Presets of one side of an arc; a statetable arc starts from its own state."""
+    side = dict(arc.sides[number])
+    if arc.edge is None:
+        (vectors, _), = side_vectors(fn, arc.pin, side)
+        return vectors
+    base = {**side, arc.pin: arc.start}
+    base = {n: base[n] for n in fn.inputs}
+    state = arc.states[number]
+    if fn.next(base, state) != state:
+        raise CharacterizeError(f"{fn.cell}: {fn.when(base, state)} is no still state, so the "
+                                f"{arc.edge} of {arc.output} from {arc.pin} cannot start there")
+    try:
+        return tuple(tuple(v.items()) for v in fn.path(base, state))
+    except functions.FunctionError as error:
+        raise CharacterizeError(str(error)) from None
+
+
 def table_decks(fn: Function, corner: Corner, netlist: str) -> list[Deck]:
     decks = []
     for arc in fn.arcs():
         grid_loads = loads(fn.max_capacitance[arc.output])
-        for number, side in enumerate(arc.sides):
-            (vectors, _), = side_vectors(fn, arc.pin, dict(side))
+        for number in range(len(arc.sides)):
+            vectors = arc_vectors(fn, arc, number)
+            levels = expected_levels(fn, vectors, arc.pin, 1 if arc.edge else 2)
             probes = tuple(Probe(fn.cell, arc.pin, vectors, s, checked_load(c, grid_loads[-1]),
-                                 arc.output, arc.sense, (i, j))
+                                 arc.output, arc.sense, (i, j), arc.edge, levels)
                            for i, s in enumerate(slews()) for j, c in enumerate(grid_loads))
-            tag = arc.sense.split("_")[0]
+            tag = arc.sense.split("_")[0] + (f".{arc.edge}" if arc.edge else "")
             decks.append(Deck(f"{fn.cell}.{arc.pin}.{arc.output}.{tag}.{number}", corner,
                               "table", probes, ((fn.cell, netlist),), (), devices(netlist)))
     return decks
@@ -389,7 +452,8 @@ def pin_decks(fns: list[Function], corner: Corner, netlists: dict[str, str]) -> 
                 side = dict(zip(others, values))
                 for vectors, state in side_vectors(fn, pin, side, start):
                     probes.append(Probe(fn.cell, pin, vectors, PIN_SLEW_NS, PIN_LOAD_PF,
-                                        key=(pin, tuple(side.items()), state, start)))
+                                        key=(pin, tuple(side.items()), state, start),
+                                        levels=expected_levels(fn, vectors, pin, 2)))
     chunks = [probes[k:k + DECK_LIMIT] for k in range(0, len(probes), DECK_LIMIT)]
     decks = []
     for number, chunk in enumerate(chunks):
@@ -424,13 +488,14 @@ class Arcs:
     power: dict[str, list[list[float]]]        # rise_power fall_power
     slews: list[float]
     loads: list[float]
+    when: str | None = None
 
 
 @dataclass
 class Figures:
     cell: str
     corner: Corner
-    arcs: dict[tuple, Arcs] = field(default_factory=dict)     # (pin, output, sense) -> tables
+    arcs: dict[tuple, Arcs] = field(default_factory=dict)     # (pin, output, sense, edge) -> tables
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> rise, fall
     leakage: list[tuple[str, float]] = field(default_factory=list)              # when, nW
 
@@ -444,26 +509,33 @@ def worst(values: dict, largest: bool = True):
     return key, values[key]
 
 
+def held_levels(deck: Deck, index: int, probe: Probe, measured: dict[str, float]) -> None:
+    """Stop where an output misses its level before the edge or after one."""
+    vdd = deck.corner.vdd
+    for output, levels in probe.levels:
+        for k, level in enumerate(levels):
+            seen = measured[f"y{k}_{output.lower()}{index}"]
+            if abs(seen - level * vdd) > SETTLED * vdd:
+                when = "before its edge" if k == 0 else f"{WINDOW_NS} ns after edge {k}"
+                raise CharacterizeError(f"{deck.name}: probe {index} ({probe.cell} "
+                                        f"{dict(probe.vectors[-1])}) has {output} at {seen:.3f} V "
+                                        f"{when}, where its function source gives {level}")
+
+
 def table_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple[int, int], dict[str, float]]:
     """Delays and slews in ns and internal energies in pJ of each probe."""
     vdd, window = deck.corner.vdd, WINDOW_NS * 1e-9
     points = {}
     for index, probe in enumerate(deck.probes):
         get = lambda name: measured[f"{name}{index}"]
-        rising_first = probe.sense == "positive_unate"
-        levels = (1.0, 0.0) if rising_first else (0.0, 1.0)
-        for tag, level in zip(("r", "f"), levels):
-            if abs(get(f"v_{tag}") - level * vdd) > SETTLED * vdd:
-                raise CharacterizeError(f"{deck.name}: probe {index} has not settled "
-                                        f"{WINDOW_NS} ns after its edge")
+        held_levels(deck, index, probe, measured)
         figures = {}
-        for tag, leak_before, leak_after, output_rises in (("r", "l_0", "l_1", rising_first),
-                                                            ("f", "l_1", "l_2", not rising_first)):
-            leak = -(get(leak_before) + get(leak_after)) / 2 * vdd * window
+        for k, (tag, _, edge) in enumerate(edges(deck, probe)):
+            output_rises = edge == "rise"
+            leak = -(get(f"l_{k}") + get(f"l_{k + 1}")) / 2 * vdd * window
             energy = -get(f"q_{tag}") * vdd - leak
             if output_rises:
                 energy -= probe.load * 1e-12 * vdd ** 2
-            edge = "rise" if output_rises else "fall"
             figures[f"cell_{edge}"] = get(f"d_{tag}") * 1e9
             figures[f"{edge}_transition"] = get(f"s_{tag}") * 1e9
             figures[f"{edge}_power"] = energy * 1e12
@@ -481,6 +553,7 @@ def pin_figures(deck: Deck, measured: dict[str, float]) -> dict[tuple[str, tuple
     """Rise and fall capacitance in pF of each probe: input charge over swing."""
     vdd, result = deck.corner.vdd, {}
     for index, probe in enumerate(deck.probes):
+        held_levels(deck, index, probe, measured)
         rise = -measured[f"qi_r{index}"] / vdd * 1e12
         fall = measured[f"qi_f{index}"] / vdd * 1e12
         if rise <= 0 or fall <= 0:
@@ -506,12 +579,13 @@ def leakage_figures(deck: Deck, measured: dict[str, float]) -> list[tuple[str, t
 def slowest(by_side: dict[int, dict[tuple[int, int], dict[str, float]]]) -> dict[str, list[list[float]]]:
     """Tables of an arc whose when allows several side states: at each point
     and edge, the slowest state's delay with its own slew and energy."""
-    tables = {name: [[0.0] * GRID for _ in range(GRID)]
-              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                           "rise_power", "fall_power")}
+    first = next(iter(by_side.values()))[(0, 0)]
+    found = [e for e in ("rise", "fall") if f"cell_{e}" in first]
+    tables = {f"{kind}": [[0.0] * GRID for _ in range(GRID)]
+              for edge in found for kind in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power")}
     for i in range(GRID):
         for j in range(GRID):
-            for edge in ("rise", "fall"):
+            for edge in found:
                 number, delay = worst({n: points[(i, j)][f"cell_{edge}"]
                                        for n, points in by_side.items()})
                 chosen = by_side[number][(i, j)]
@@ -531,20 +605,25 @@ def collect(fns: dict[str, Function], corner: Corner, decks: list[Deck],
         if deck.kind == "table":
             probe = deck.probes[0]
             number = int(deck.name.rsplit(".", 1)[1])
-            sides.setdefault((probe.cell, probe.pin, probe.output, probe.sense), {})[number] = \
-                table_figures(deck, measured)
+            sides.setdefault((probe.cell, probe.pin, probe.output, probe.sense, probe.edge),
+                             {})[number] = table_figures(deck, measured)
         elif deck.kind == "pins":
             for (cell, key), value in pin_figures(deck, measured).items():
                 pins.setdefault(cell, {}).setdefault(key[0], {})[key] = value
         else:
             for cell, levels, state, power in leakage_figures(deck, measured):
                 figures[cell].leakage.append((fns[cell].when(dict(levels), state), power))
-    for (cell, pin, output, sense), by_side in sides.items():
+    for (cell, pin, output, sense, edge), by_side in sides.items():
         tables = slowest(by_side)
-        figures[cell].arcs[(pin, output, sense)] = Arcs(
+        arc = next(a for a in fns[cell].arcs()
+                   if (a.pin, a.output, a.sense, a.edge) == (pin, output, sense, edge))
+        if sorted(by_side) != list(range(len(arc.sides))):
+            raise CharacterizeError(f"{cell} at {corner.name}: {pin} to {output} {sense} "
+                                    f"{edge or ''} has {len(by_side)} of {len(arc.sides)} sides")
+        figures[cell].arcs[(pin, output, sense, edge)] = Arcs(
             {k: v for k, v in tables.items() if not k.endswith("power")},
             {k: v for k, v in tables.items() if k.endswith("power")}, slews(),
-            loads(fns[cell].max_capacitance[output]))
+            loads(fns[cell].max_capacitance[output]), arc.when)
     for cell, by_pin in pins.items():
         for pin, by_key in by_pin.items():
             _, rise = worst({k: v[0] for k, v in by_key.items()})
@@ -598,7 +677,7 @@ def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
     for corner in corner_list:
         for cell in cells:
             fn = fns[cell]
-            if fn.inputs and not fn.sequential:
+            if fn.inputs:
                 decks += table_decks(fn, corner, netlists[cell])
         decks += pin_decks([fns[c] for c in cells], corner, netlists)
         decks += leakage_decks([fns[c] for c in cells], corner, netlists)

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from mabrik import cells, characterize, function, kitlib, template
+from mabrik import cells, characterize, function, kitlib, liberty, template
 from mabrik import layers as L
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -358,17 +358,16 @@ def check(cell: str, source: function.Function, views: list[View], ports: list[s
             raise DatasheetError(f"{where}: area {seen.area:g} um2, but the layout "
                                  f"has {area:.4f} um2")
 
-        if not source.sequential:
-            arcs = source.arcs()
-            for arc in arcs:
-                found = [a for a in seen.arcs if (a.output, a.related, a.sense)
-                         == (arc.output, arc.pin, arc.sense) and agree(a.when, arc.when)]
-                if len(found) != 1:
-                    raise DatasheetError(f"{where}: {len(found)} timing groups for {arc.pin} "
-                                         f"to {arc.output} {arc.sense} when {arc.when or 'any'}")
-            if len(seen.arcs) != len(arcs):
-                raise DatasheetError(f"{where}: {len(seen.arcs)} timing groups, but the "
-                                     f"function has {len(arcs)} arcs")
+        arcs = source.arcs()
+        for arc in arcs:
+            found = [a for a in seen.arcs if (a.output, a.related, a.sense)
+                     == (arc.output, arc.pin, arc.sense) and agree(a.when, arc.when)]
+            if len(found) != 1:
+                raise DatasheetError(f"{where}: {len(found)} timing groups for {arc.pin} "
+                                     f"to {arc.output} {arc.sense} when {arc.when or 'any'}")
+        if len(seen.arcs) != len(arcs):
+            raise DatasheetError(f"{where}: {len(seen.arcs)} timing groups, but the "
+                                 f"function has {len(arcs)} arcs")
         for arc in seen.arcs:
             if seen.pins[arc.output].max_capacitance is None:
                 raise DatasheetError(f"{where}/{arc.output}: no max_capacitance")
@@ -397,18 +396,6 @@ def check(cell: str, source: function.Function, views: list[View], ports: list[s
     missing = [p for p in source.pins if p not in ports]
     if missing:
         raise DatasheetError(f"{cell}.cdl: no port {', '.join(missing)}")
-
-
-def resets(source: function.Function) -> list[str]:
-    """Inputs of a statetable that set the state alone, whatever the others do."""
-    found = []
-    if source.statetable is None:
-        return found
-    for given, now, after in source.statetable.parsed():
-        fixed = [n for s, n in zip(given, source.statetable.inputs) if s != "-"]
-        if len(fixed) == 1 and now == "-" and after != "N" and fixed[0] not in found:
-            found.append(fixed[0])
-    return found
 
 
 # ---- text ------------------------------------------------------------------
@@ -507,10 +494,7 @@ def describe_timing(cell: str, source: function.Function, views: list[View]) -> 
     if not source.pins:
         return ["The cell has no signal pins, so it has no timing arcs.\n"]
     if not first.arcs:
-        if source.sequential:
-            parts.append("No timing arcs are given for this cell yet, because the arcs of "
-                         "the C-elements are added with the sequencing step.\n")
-        elif all(source.functions[p] in ("0", "1") for p in source.outputs):
+        if all(source.functions[p] in ("0", "1") for p in source.outputs):
             parts.append("The outputs are constant, so the cell has no timing arcs.\n")
         else:
             raise DatasheetError(f"{cell}: no timing groups")
@@ -534,6 +518,9 @@ def describe_timing(cell: str, source: function.Function, views: list[View]) -> 
         parts.append("The figures of each arc are given below. Rise and fall name the output "
                      "edge, and the energy is the sum of the arc's rise and fall internal "
                      "energy.\n")
+        if source.sequential:
+            parts.append("An arc of the statetable switches the output on one edge only, the "
+                         "one that its when allows, so the other edge is given as a dash.\n")
         rows = []
         for index, arc in enumerate(first.arcs, 1):
             for seen in views:
@@ -544,8 +531,8 @@ def describe_timing(cell: str, source: function.Function, views: list[View]) -> 
                                 + [fixed(v, 4) for v in values])
         parts.append(grid(["Arc", "Corner", "Load (pF)", "Rise (ns)", "Fall (ns)",
                            "Rise slew (ns)", "Fall slew (ns)", "Energy (pJ)"], rows))
-    for pin in resets(source):
-        parts.append(f"Recovery, removal and pulse width of {pin} are not simulated.\n")
+    for pin in source.resets():
+        parts.append(" ".join(liberty.reset_note(source, pin)) + "\n")
     return parts
 
 

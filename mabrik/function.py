@@ -204,6 +204,15 @@ class Arc:
     sense: str                      # positive_unate or negative_unate
     when: str | None
     sides: tuple[tuple[tuple[str, int], ...], ...]   # levels of the other inputs
+    edge: str | None = None         # output edge of a statetable arc, rise or fall
+    states: tuple[int, ...] = ()    # state held before the edge, one for each side
+
+    @property
+    def start(self) -> int:
+        """Level of the pin before the arc's first edge."""
+        if self.edge is None:
+            return 0
+        return int((self.edge == "rise") != (self.sense == "positive_unate"))
 
 
 @dataclass(frozen=True)
@@ -255,6 +264,17 @@ class Function:
                     result.append((levels, state))
         return result
 
+    def resets(self) -> list[str]:
+        """Inputs of a statetable that set the state alone, whatever the others do."""
+        found = []
+        if self.statetable is None:
+            return found
+        for given, now, after in self.statetable.parsed():
+            fixed = [n for s, n in zip(given, self.statetable.inputs) if s != "-"]
+            if len(fixed) == 1 and now == "-" and after != "N" and fixed[0] not in found:
+                found.append(fixed[0])
+        return found
+
     def when(self, levels: dict[str, int], state: int | None = None) -> str:
         terms = [n if levels[n] else f"!{n}" for n in self.inputs if n in levels]
         if state is not None:
@@ -263,9 +283,10 @@ class Function:
         return "&".join(terms)
 
     def arcs(self) -> list[Arc]:
-        """Combinational arcs: for each pin and output, one arc a sense."""
+        """Combinational arcs: for each pin and output, one arc a sense.
+        Statetable arcs: one arc for each sense and output edge."""
         if self.sequential:
-            raise FunctionError(f"{self.cell}: arcs of a statetable come with sequencing")
+            return self.state_arcs()
         result = []
         for output in self.outputs:
             expression = Expression(self.functions[output])
@@ -288,6 +309,40 @@ class Function:
                             else self.when(sides[0])
                     result.append(Arc(pin, output, sense, when,
                                       tuple(tuple(sorted(s.items())) for s in sides)))
+        return result
+
+    def state_arcs(self) -> list[Arc]:
+        """Every single-pin edge from a still state that moves an output, grouped
+        by sense and output edge. The when lists the side levels that switch;
+        it is left out where the edge switches the output from every side
+        state that can hold the output at its starting level."""
+        result = []
+        held = self.states()
+        for output in self.outputs:
+            for pin in self.inputs:
+                others = [n for n in self.inputs if n != pin]
+                found: dict[tuple[str, str], list[tuple[dict[str, int], int]]] = {}
+                for levels, state in held:
+                    moved = {**levels, pin: 1 - levels[pin]}
+                    before = self.output(output, levels, state)
+                    after = self.output(output, moved, self.next(moved, state))
+                    if before == after:
+                        continue
+                    sense = "positive_unate" if moved[pin] == after else "negative_unate"
+                    side = {n: levels[n] for n in others}
+                    found.setdefault((sense, "rise" if after else "fall"), []).append((side, state))
+                for (sense, edge), switching in sorted(found.items(),
+                                                       key=lambda k: (k[0][0], k[0][1] != "rise")):
+                    start = int((edge == "rise") != (sense == "positive_unate"))
+                    could = [({n: levels[n] for n in others}, state) for levels, state in held
+                             if levels[pin] == start
+                             and self.output(output, levels, state) == int(edge == "fall")]
+                    when = None
+                    if len(could) != len(switching):
+                        when = " | ".join(self.when(side) for side, _ in switching)
+                    result.append(Arc(pin, output, sense, when,
+                                      tuple(tuple(sorted(s.items())) for s, _ in switching),
+                                      edge, tuple(state for _, state in switching)))
         return result
 
     def disagreement(self, pins: dict[str, str], functions: dict[str, str | None],

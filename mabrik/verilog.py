@@ -72,8 +72,8 @@ class Arc:
     output: str
     sense: str
     when: str | None
-    rise: float                     # ns, cell_rise at SLEW and LOAD
-    fall: float                     # ns, cell_fall at SLEW and LOAD
+    rise: float | None              # ns, cell_rise at SLEW and LOAD
+    fall: float | None              # ns, cell_fall at SLEW and LOAD
 
 
 @dataclass(frozen=True)
@@ -136,6 +136,9 @@ def read_cell(library: Library, name: str) -> Cell:
                 delays = []
                 for edge in ("cell_rise", "cell_fall"):
                     edge_where = f"{pin_where}/{one}{condition}/{edge}"
+                    if not re.search(r"\b" + edge + r"\s*\(", timing_body):
+                        delays.append(None)
+                        continue
                     delays.append(kitlib.lookup(library.text, timing_body, edge, edge_where)
                                   .at(SLEW, LOAD))
                     # Verilog has no negative path delay, so such a table is refused
@@ -143,6 +146,9 @@ def read_cell(library: Library, name: str) -> Cell:
                     if delays[-1] < 0:
                         raise VerilogError(f"{edge_where} is {delays[-1]:.6f} ns at {SLEW} ns and "
                                            f"{LOAD} pF, and a path delay cannot be negative")
+                if delays == [None, None]:
+                    raise VerilogError(f"{pin_where}/{one}{condition}: timing group has neither "
+                                       "cell_rise nor cell_fall")
                 arcs.append(Arc(one, pin, sense, when, *delays))
     return Cell(name, pins, functions, statetable, arcs)
 
@@ -232,7 +238,29 @@ def latch(cell: Cell) -> list[str]:
     return lines
 
 
+def paths(arcs: list[Arc]) -> list[Arc]:
+    """Arcs as specify paths. A statetable cell gives each edge of a pin its own
+    timing group, each with the side levels that let that edge switch; such a
+    pair becomes one path without a condition, because the pin's edge alone
+    decides which delay applies."""
+    result, groups = [], {}
+    for arc in arcs:
+        groups.setdefault((arc.related, arc.output, arc.sense), []).append(arc)
+    for (related, output, sense), group in groups.items():
+        if all(a.rise is not None and a.fall is not None for a in group):
+            result += group
+            continue
+        rises = [a.rise for a in group if a.rise is not None]
+        falls = [a.fall for a in group if a.fall is not None]
+        if len(group) != 2 or len(rises) != 1 or len(falls) != 1:
+            raise VerilogError(f"{related} to {output} {sense}: {len(group)} timing groups give "
+                               f"{len(rises)} cell_rise and {len(falls)} cell_fall, not one each")
+        result.append(Arc(related, output, sense, None, rises[0], falls[0]))
+    return result
+
+
 def specify(arcs: list[Arc]) -> list[str]:
+    arcs = paths(arcs)
     conditions = [f"if ({expression(a.when)}) " if a.when else "" for a in arcs]
     width = max(len(c) for c in conditions)
     lines = [f"    // cell_rise and cell_fall at {SLEW:g} ns input slew and "
@@ -278,10 +306,10 @@ def model(cell: str, liberty: str | Path | Library, source: function.Function) -
 
     switching = [o for o in source.outputs if source.functions[o] not in ("0", "1")]
     if found.arcs:
-        lines += [""] + specify(found.arcs)
-    elif switching and table is not None:
-        lines += ["", f"    // {library.name} holds no arcs of the statetable yet, so there is no "
-                  "specify block.", "    // They come with the sequencing step."]
+        try:
+            lines += [""] + specify(found.arcs)
+        except VerilogError as error:
+            raise VerilogError(f"{cell}: {error}") from None
     elif switching:
         raise VerilogError(f"{cell}: {', '.join(switching)} switch, and {library.name} has no "
                            "timing group for them")

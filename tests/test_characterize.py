@@ -84,12 +84,13 @@ def fake_table(deck: Deck, delay_ns: float) -> dict[str, float]:
     supply charge."""
     vdd, result = deck.corner.vdd, {}
     for index, probe in enumerate(deck.probes):
-        rising = probe.sense == "positive_unate"
         result |= {f"d_r{index}": delay_ns * 1e-9, f"d_f{index}": delay_ns * 1e-9 / 2,
                    f"s_r{index}": 0.1e-9, f"s_f{index}": 0.1e-9,
                    f"q_r{index}": 0.0, f"q_f{index}": 0.0,
-                   f"v_r{index}": vdd if rising else 0.0, f"v_f{index}": 0.0 if rising else vdd,
                    f"l_0{index}": 0.0, f"l_1{index}": 0.0, f"l_2{index}": 0.0}
+        for output, levels in probe.levels:
+            for k, level in enumerate(levels):
+                result[f"y{k}_{output.lower()}{index}"] = level * vdd
     return result
 
 
@@ -132,8 +133,8 @@ def test_an_unsettled_output_stops_the_run():
     fn = Function("inv", {"A": "input", "Y": "output"}, {"Y": "!A"}, None, {"Y": 0.1})
     deck = ch.table_decks(fn, TT, "x.spice")[0]
     measured = fake_table(deck, 0.1)
-    measured["v_r0"] = 0.9
-    with pytest.raises(CharacterizeError, match="not settled"):
+    measured["y1_y0"] = 0.9
+    with pytest.raises(CharacterizeError, match="Y at 0.900 V 12.0 ns after edge 1"):
         ch.table_figures(deck, measured)
 
 
@@ -147,6 +148,82 @@ def test_delay_and_slew_sense_follow_the_arc():
     assert figures["cell_rise"] == pytest.approx(0.2)
     text = "\n".join(ch.measures(deck, 0, deck.probes[0]).values())
     assert "rise=1 td=1.0n targ v(o0_Y) val=0.9 fall=1" in text
+
+
+def test_c_element_arc_decks_move_the_last_input_once_from_its_state():
+    fn = function.load("mab_c2_2")
+    decks = {d.name: d for d in ch.table_decks(fn, TT, "x.spice")}
+    assert sorted(decks) == ["mab_c2_2.A.Q.positive.fall.0", "mab_c2_2.A.Q.positive.rise.0",
+                             "mab_c2_2.B.Q.positive.fall.0", "mab_c2_2.B.Q.positive.rise.0"]
+    deck = decks["mab_c2_2.A.Q.positive.fall.0"]
+    probe = deck.probes[0]
+    assert [dict(v) for v in probe.vectors] == [{"A": 1, "B": 1}, {"A": 1, "B": 0}]
+    assert probe.levels == (("Q", (1, 0)),)
+    assert ch.pin_steps(deck, probe, "A")[-1] == (deck.edge_ns, 0)
+    assert deck.stop_ns == deck.edge_ns + ch.WINDOW_NS
+    text = "\n".join(ch.measures(deck, 0, probe).values())
+    assert f"fall=1 td={deck.edge_ns}n targ v(o0_Q) val=0.9 fall=1" in text
+    assert "d_r0" not in ch.measures(deck, 0, probe)
+
+
+def test_c_element_arc_gives_only_its_own_edge():
+    fn = function.load("mab_c2_2")
+    deck = next(d for d in ch.table_decks(fn, TT, "x.spice") if d.name.endswith("rise.0"))
+    figures = ch.table_figures(deck, fake_table(deck, 0.3))[(0, 0)]
+    assert figures["cell_rise"] == pytest.approx(0.3)
+    assert "cell_fall" not in figures and "fall_power" not in figures
+    tables = ch.slowest({0: ch.table_figures(deck, fake_table(deck, 0.3))})
+    assert sorted(tables) == ["cell_rise", "rise_power", "rise_transition"]
+
+
+def test_reset_fall_takes_the_slowest_of_the_three_states_holding_one():
+    fn = function.load("mab_c2r_2")
+    decks = [d for d in ch.table_decks(fn, TT, "x.spice") if ".R.Q.negative.fall." in d.name]
+    assert len(decks) == 3
+    for deck in decks:
+        probe = deck.probes[0]
+        assert dict(probe.vectors[-1])["R"] == 0 and probe.levels == (("Q", (1, 0)),)
+    for order in ((0.2, 0.5, 0.3), (0.5, 0.3, 0.2)):
+        by_side = {}
+        for deck, delay in zip(decks, order):
+            measured = fake_table(deck, 0.0)
+            for index in range(len(deck.probes)):
+                measured[f"d_r{index}"] = delay * 1e-9
+            by_side[int(deck.name.rsplit(".", 1)[1])] = ch.table_figures(deck, measured)
+        assert ch.slowest(by_side)["cell_fall"][3][3] == pytest.approx(0.5)
+
+
+def test_a_preset_that_leaves_the_wrong_state_stops_the_run():
+    fn = function.load("mab_c2_2")
+    deck = next(d for d in ch.table_decks(fn, TT, "x.spice") if d.name.endswith("fall.0"))
+    measured = fake_table(deck, 0.3)
+    measured["y0_q5"] = 0.0
+    with pytest.raises(CharacterizeError, match="Q at 0.000 V before its edge"):
+        ch.table_figures(deck, measured)
+    pins, = ch.pin_decks([fn], TT, {fn.cell: "x.spice"})
+    measured = {f"qi_{e}{i}": (-1e-15 if e == "r" else 1e-15) for i in range(12) for e in "rf"}
+    for index, probe in enumerate(pins.probes):
+        for output, levels in probe.levels:
+            for k, level in enumerate(levels):
+                measured[f"y{k}_q{index}"] = level * 1.8
+    assert len(ch.pin_figures(pins, measured)) == 12
+    index = next(i for i, p in enumerate(pins.probes) if p.key == ("B", (("A", 0),), 1, 1))
+    measured[f"y0_q{index}"] = 0.0
+    with pytest.raises(CharacterizeError, match="before its edge"):
+        ch.pin_figures(pins, measured)
+
+
+def test_a_state_that_no_input_sequence_reaches_is_refused():
+    # every row holds, so no vector sets the state and no preset reaches it
+    holding = Function("hold", {"A": "input", "Q": "output"}, {"Q": "IQ"},
+                       function.Statetable(("A",), "IQ", ("L : - : N", "H : - : N")), {"Q": 0.1})
+    arc = function.Arc("A", "Q", "positive_unate", None, ((),), "rise", (0,))
+    with pytest.raises(CharacterizeError, match="no input sequence reaches"):
+        ch.arc_vectors(holding, arc, 0)
+    c_element = function.load("mab_c2_2")
+    moving = function.Arc("A", "Q", "positive_unate", "B", ((("B", 0),),), "rise", (1,))
+    with pytest.raises(CharacterizeError, match="no still state"):
+        ch.arc_vectors(c_element, moving, 0)
 
 
 def test_c_element_pin_probes_start_from_every_held_state():

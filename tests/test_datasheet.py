@@ -107,10 +107,22 @@ def test_each_arc_of_the_xor_has_its_own_row(pages):
                                      ["B", "X", "negative_unate", "A"]]
 
 
-def test_c_element_says_it_has_no_arcs_yet(pages):
-    text = (pages / "mab_c2_2.rst").read_text()
-    assert "No timing arcs are given for this cell yet" in text
-    assert not any(h[:2] == ("Arc", "Corner") for h in tables(text))
+def test_c_element_arcs_give_one_edge_each(pages):
+    found = tables((pages / "mab_c2_2.rst").read_text())
+    assert found[("Arc", "From", "To", "Sense", "When")] == [
+        ["1", "A", "Q", "positive_unate", "B"], ["2", "A", "Q", "positive_unate", "!B"],
+        ["3", "B", "Q", "positive_unate", "A"], ["4", "B", "Q", "positive_unate", "!A"]]
+    rows = found[("Arc", "Corner", "Load (pF)", "Rise (ns)", "Fall (ns)", "Rise slew (ns)",
+                  "Fall slew (ns)", "Energy (pJ)")]
+    # arc 1 at tt: 0.1 + 0.3 s + 2 c + 0.5 s c + 0.02 s^2 + 0.1 c^2, at 0.1 pF on the
+    # load axis and midway between the slews 0.05 and 0.15 ns
+    rise = sum(0.1 + 0.3 * s + 2 * 0.1 + 0.5 * s * 0.1 + 0.02 * s * s + 0.1 * 0.01
+               for s in (0.05, 0.15)) / 2
+    first = next(r for r in rows if r[:3] == ["1", "tt", "0.100"])
+    assert float(first[3]) == pytest.approx(rise, abs=6e-5)
+    assert first[4] == "-" and first[6] == "-"
+    second = next(r for r in rows if r[:3] == ["2", "tt", "0.100"])
+    assert second[3] == "-" and second[5] == "-" and float(second[4]) > 0
 
 
 # ---- function --------------------------------------------------------------

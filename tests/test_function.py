@@ -86,6 +86,37 @@ def test_xor_arcs_carry_their_side_in_when():
                     ("B", "positive_unate"): "!A", ("B", "negative_unate"): "A"}
 
 
+def test_c_element_arcs_switch_on_the_input_that_arrives_last():
+    arcs = [(a.pin, a.sense, a.edge, a.when, a.states) for a in function.load("mab_c2_2").arcs()]
+    assert arcs == [("A", "positive_unate", "rise", "B", (0,)),
+                    ("A", "positive_unate", "fall", "!B", (1,)),
+                    ("B", "positive_unate", "rise", "A", (0,)),
+                    ("B", "positive_unate", "fall", "!A", (1,))]
+
+
+def test_reset_arcs_fall_from_every_state_holding_one_and_rise_only_with_both_inputs():
+    arcs = {(a.pin, a.edge): a for a in function.load("mab_c2r_2").arcs()}
+    assert sorted(arcs) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise"),
+                            ("R", "fall"), ("R", "rise")]
+    assert arcs[("A", "rise")].when == "B&!R" and arcs[("B", "fall")].when == "!A&!R"
+    fall = arcs[("R", "fall")]
+    assert fall.sense == "negative_unate" and fall.when is None and fall.start == 0
+    assert [dict(s) for s in fall.sides] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    assert fall.states == (1, 1, 1)
+    rise = arcs[("R", "rise")]
+    assert rise.when == "A&B" and rise.start == 1 and rise.states == (0,)
+
+
+def test_arc_of_a_state_that_some_side_holds_without_switching_keeps_its_when():
+    # A latch passes D only while G is high, so D's arcs name G
+    latch = function.Function("latch", {"D": "input", "G": "input", "Q": "output"}, {"Q": "IQ"},
+                              Statetable(("D", "G"), "IQ", ("L H : - : L", "H H : - : H",
+                                                            "- L : - : N")), {"Q": 0.1})
+    arcs = {(a.pin, a.edge): a.when for a in latch.arcs()}
+    assert arcs[("D", "rise")] == "G" and arcs[("D", "fall")] == "G"
+    assert arcs[("G", "rise")] == "D"
+
+
 def test_c_element_leakage_states_name_the_output():
     whens = [function.load("mab_c2_2").when(levels, state)
              for levels, state in function.load("mab_c2_2").states()]

@@ -108,7 +108,48 @@ def test_statetable_becomes_a_primitive(written):
     assert rows == [("? ? 1", "?", "0"), ("0 0 0", "?", "0"), ("1 1 0", "?", "1"),
                     ("0 1 0", "?", "-"), ("1 0 0", "?", "-")]
     assert "assign Q = IQ;" in text
-    assert "endspecify" not in text and "sequencing step" in text
+
+
+@pytest.mark.parametrize("cell", ["mab_c2_2", "mab_c2r_2"])
+def test_statetable_edges_of_a_pin_become_one_path(written, cell):
+    # each edge of a pin has its own timing group, with the side levels that let it switch
+    found = {}
+    pin_body = kitlib.group(kitlib.group(MODELS.read_text(), "cell", cell, "case"), "pin", "Q",
+                            "case")
+    for body in kitlib.groups(pin_body, "timing", None, "case"):
+        related = kitlib.attribute(body, "related_pin")
+        for edge in ("rise", "fall"):
+            if f"cell_{edge}" in body:
+                table = kitlib.lookup(MODELS.read_text(), body, f"cell_{edge}", "case")
+                found.setdefault(related, {})[edge] = table.at(0.1, 0.01)
+    simulated = paths(preprocessed(written / f"{cell}.v"))
+    assert [(p["related"], p["condition"]) for p in simulated] == [(r, None) for r in found]
+    for path in simulated:
+        assert float(path["rise"]) == pytest.approx(found[path["related"]]["rise"], abs=1e-6)
+        assert float(path["fall"]) == pytest.approx(found[path["related"]]["fall"], abs=1e-6)
+    senses = {p["related"]: p["sense"] for p in simulated}
+    assert senses == ({"A": "+", "B": "+"} if cell == "mab_c2_2" else
+                      {"A": "+", "B": "+", "R": "-"})
+
+
+def test_two_groups_of_one_edge_stop():
+    text = MODELS.read_text()
+    start = text.index('cell ("mab_c2_2")')
+    fall = text.index('when : "!B"', start)
+    end = text.index("fall_transition", fall)
+    text = text[:fall] + text[fall:end].replace("cell_fall", "cell_rise") + text[end:]
+    with pytest.raises(verilog.VerilogError,
+                       match="mab_c2_2: A to Q positive_unate: 2 timing groups give 2 cell_rise "
+                             "and 0 cell_fall"):
+        verilog.model("mab_c2_2", text, function.load("mab_c2_2"))
+
+
+def test_group_without_delay_tables_stops():
+    text = MODELS.read_text()
+    start = text.index('when : "!B"', text.index('cell ("mab_c2_2")'))
+    text = text[:start] + text[start:].replace("cell_fall", "nothing_fall", 1)
+    with pytest.raises(verilog.VerilogError, match="neither cell_rise nor cell_fall"):
+        verilog.model("mab_c2_2", text, function.load("mab_c2_2"))
 
 
 # ---- disagreement and bad input --------------------------------------------

@@ -606,6 +606,182 @@ library ("mabrik__ss_100C_1v60") {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "B";
+                sdf_cond : "B";
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.163030, 0.213242, 0.273662, 0.354502, 0.558002, 0.763502, 1.075502", \
+                        "0.175178, 0.225890, 0.286910, 0.368550, 0.574050, 0.781550, 1.096550", \
+                        "0.205827, 0.257790, 0.320310, 0.403950, 0.614450, 0.826950, 1.149450", \
+                        "0.252553, 0.306390, 0.371160, 0.457800, 0.675800, 0.895800, 1.229550", \
+                        "0.348703, 0.406290, 0.475560, 0.568200, 0.801200, 1.036200, 1.392450", \
+                        "0.482503, 0.545090, 0.620360, 0.721000, 0.974000, 1.229000, 1.615250", \
+                        "0.658753, 0.727590, 0.810360, 0.921000, 1.199000, 1.479000, 1.902750");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.054526, 0.129801, 0.220461, 0.341901, 0.648301, 0.958701, 1.431801", \
+                        "0.062630, 0.138305, 0.229445, 0.351525, 0.659525, 0.971525, 1.447025", \
+                        "0.083030, 0.159705, 0.252045, 0.375725, 0.687725, 1.003725, 1.485225", \
+                        "0.114005, 0.192180, 0.286320, 0.412400, 0.730400, 1.052400, 1.542900", \
+                        "0.177305, 0.258480, 0.356220, 0.487100, 0.817100, 1.151100, 1.659600", \
+                        "0.264505, 0.349680, 0.452220, 0.589500, 0.935500, 1.285500, 1.818000", \
+                        "0.378005, 0.468180, 0.576720, 0.722000, 1.088000, 1.458000, 2.020500");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "B";
+                rise_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.045200, 0.045703, 0.046309, 0.047123, 0.049186, 0.051289, 0.054519", \
+                        "0.045603, 0.046109, 0.046719, 0.047538, 0.049613, 0.051728, 0.054975", \
+                        "0.046625, 0.047138, 0.047757, 0.048588, 0.050693, 0.052838, 0.056130", \
+                        "0.048195, 0.048719, 0.049351, 0.050200, 0.052350, 0.054540, 0.057900", \
+                        "0.051469, 0.052016, 0.052675, 0.053560, 0.055800, 0.058080, 0.061575", \
+                        "0.056115, 0.056692, 0.057387, 0.058320, 0.060680, 0.063080, 0.066755", \
+                        "0.062373, 0.062987, 0.063727, 0.064720, 0.067230, 0.069780, 0.073680");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "!B";
+                sdf_cond : "!B";
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.178530, 0.231242, 0.294662, 0.379502, 0.593002, 0.808502, 1.135502", \
+                        "0.190677, 0.243890, 0.307910, 0.393550, 0.609050, 0.826550, 1.156550", \
+                        "0.221328, 0.275790, 0.341310, 0.428950, 0.649450, 0.871950, 1.209450", \
+                        "0.268053, 0.324390, 0.392160, 0.482800, 0.710800, 0.940800, 1.289550", \
+                        "0.364202, 0.424290, 0.496560, 0.593200, 0.836200, 1.081200, 1.452450", \
+                        "0.498003, 0.563090, 0.641360, 0.746000, 1.009000, 1.274000, 1.675250", \
+                        "0.674253, 0.745590, 0.831360, 0.946000, 1.234000, 1.524000, 1.962750");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.058776, 0.136551, 0.230211, 0.355651, 0.672051, 0.992451, 1.480551", \
+                        "0.066880, 0.145055, 0.239195, 0.365275, 0.683275, 1.005275, 1.495775", \
+                        "0.087280, 0.166455, 0.261795, 0.389475, 0.711475, 1.037475, 1.533975", \
+                        "0.118255, 0.198930, 0.296070, 0.426150, 0.754150, 1.086150, 1.591650", \
+                        "0.181555, 0.265230, 0.365970, 0.500850, 0.840850, 1.184850, 1.708350", \
+                        "0.268755, 0.356430, 0.461970, 0.603250, 0.959250, 1.319250, 1.866750", \
+                        "0.382255, 0.474930, 0.586470, 0.735750, 1.111750, 1.491750, 2.069250");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "!B";
+                fall_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.046200, 0.046703, 0.047309, 0.048123, 0.050186, 0.052289, 0.055519", \
+                        "0.046603, 0.047109, 0.047719, 0.048538, 0.050613, 0.052728, 0.055975", \
+                        "0.047625, 0.048138, 0.048757, 0.049588, 0.051693, 0.053838, 0.057130", \
+                        "0.049195, 0.049719, 0.050351, 0.051200, 0.053350, 0.055540, 0.058900", \
+                        "0.052469, 0.053016, 0.053675, 0.054560, 0.056800, 0.059080, 0.062575", \
+                        "0.057115, 0.057692, 0.058387, 0.059320, 0.061680, 0.064080, 0.067755", \
+                        "0.063373, 0.063987, 0.064727, 0.065720, 0.068230, 0.070780, 0.074680");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "A";
+                sdf_cond : "A";
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.194030, 0.249242, 0.315662, 0.404502, 0.628002, 0.853502, 1.195502", \
+                        "0.206177, 0.261890, 0.328910, 0.418550, 0.644050, 0.871550, 1.216550", \
+                        "0.236828, 0.293790, 0.362310, 0.453950, 0.684450, 0.916950, 1.269450", \
+                        "0.283553, 0.342390, 0.413160, 0.507800, 0.745800, 0.985800, 1.349550", \
+                        "0.379702, 0.442290, 0.517560, 0.618200, 0.871200, 1.126200, 1.512450", \
+                        "0.513502, 0.581090, 0.662360, 0.771000, 1.044000, 1.319000, 1.735250", \
+                        "0.689753, 0.763590, 0.852360, 0.971000, 1.269000, 1.569000, 2.022750");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.063026, 0.143301, 0.239961, 0.369401, 0.695801, 1.026201, 1.529301", \
+                        "0.071130, 0.151805, 0.248945, 0.379025, 0.707025, 1.039025, 1.544525", \
+                        "0.091530, 0.173205, 0.271545, 0.403225, 0.735225, 1.071225, 1.582725", \
+                        "0.122505, 0.205680, 0.305820, 0.439900, 0.777900, 1.119900, 1.640400", \
+                        "0.185805, 0.271980, 0.375720, 0.514600, 0.864600, 1.218600, 1.757100", \
+                        "0.273005, 0.363180, 0.471720, 0.617000, 0.983000, 1.353000, 1.915500", \
+                        "0.386505, 0.481680, 0.596220, 0.749500, 1.135500, 1.525500, 2.118000");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "A";
+                rise_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.047200, 0.047703, 0.048309, 0.049123, 0.051186, 0.053289, 0.056519", \
+                        "0.047603, 0.048109, 0.048719, 0.049538, 0.051613, 0.053728, 0.056975", \
+                        "0.048625, 0.049138, 0.049757, 0.050588, 0.052693, 0.054838, 0.058130", \
+                        "0.050195, 0.050719, 0.051351, 0.052200, 0.054350, 0.056540, 0.059900", \
+                        "0.053469, 0.054016, 0.054675, 0.055560, 0.057800, 0.060080, 0.063575", \
+                        "0.058115, 0.058692, 0.059387, 0.060320, 0.062680, 0.065080, 0.068755", \
+                        "0.064373, 0.064987, 0.065727, 0.066720, 0.069230, 0.071780, 0.075680");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "!A";
+                sdf_cond : "!A";
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.209530, 0.267242, 0.336662, 0.429502, 0.663002, 0.898502, 1.255502", \
+                        "0.221677, 0.279890, 0.349910, 0.443550, 0.679050, 0.916550, 1.276550", \
+                        "0.252328, 0.311790, 0.383310, 0.478950, 0.719450, 0.961950, 1.329450", \
+                        "0.299053, 0.360390, 0.434160, 0.532800, 0.780800, 1.030800, 1.409550", \
+                        "0.395203, 0.460290, 0.538560, 0.643200, 0.906200, 1.171200, 1.572450", \
+                        "0.529002, 0.599090, 0.683360, 0.796000, 1.079000, 1.364000, 1.795250", \
+                        "0.705253, 0.781590, 0.873360, 0.996000, 1.304000, 1.614000, 2.082750");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.067276, 0.150051, 0.249711, 0.383151, 0.719551, 1.059951, 1.578051", \
+                        "0.075380, 0.158555, 0.258695, 0.392775, 0.730775, 1.072775, 1.593275", \
+                        "0.095780, 0.179955, 0.281295, 0.416975, 0.758975, 1.104975, 1.631475", \
+                        "0.126755, 0.212430, 0.315570, 0.453650, 0.801650, 1.153650, 1.689150", \
+                        "0.190055, 0.278730, 0.385470, 0.528350, 0.888350, 1.252350, 1.805850", \
+                        "0.277255, 0.369930, 0.481470, 0.630750, 1.006750, 1.386750, 1.964250", \
+                        "0.390755, 0.488430, 0.605970, 0.763250, 1.159250, 1.559250, 2.166750");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "!A";
+                fall_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.048200, 0.048703, 0.049309, 0.050123, 0.052186, 0.054289, 0.057519", \
+                        "0.048603, 0.049109, 0.049719, 0.050538, 0.052613, 0.054728, 0.057975", \
+                        "0.049625, 0.050138, 0.050757, 0.051588, 0.053693, 0.055838, 0.059130", \
+                        "0.051195, 0.051719, 0.052351, 0.053200, 0.055350, 0.057540, 0.060900", \
+                        "0.054469, 0.055016, 0.055675, 0.056560, 0.058800, 0.061080, 0.064575", \
+                        "0.059115, 0.059692, 0.060387, 0.061320, 0.063680, 0.066080, 0.069755", \
+                        "0.065373, 0.065987, 0.066727, 0.067720, 0.070230, 0.072780, 0.076680");
+                }
+            }
         }
     }
     cell ("mab_tap_1") {

@@ -606,6 +606,182 @@ library ("mabrik__tt_025C_1v80") {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "B";
+                sdf_cond : "B";
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.113030, 0.163242, 0.223662, 0.304502, 0.508002, 0.713502, 1.025502", \
+                        "0.125177, 0.175890, 0.236910, 0.318550, 0.524050, 0.731550, 1.046550", \
+                        "0.155828, 0.207790, 0.270310, 0.353950, 0.564450, 0.776950, 1.099450", \
+                        "0.202552, 0.256390, 0.321160, 0.407800, 0.625800, 0.845800, 1.179550", \
+                        "0.298703, 0.356290, 0.425560, 0.518200, 0.751200, 0.986200, 1.342450", \
+                        "0.432503, 0.495090, 0.570360, 0.671000, 0.924000, 1.179000, 1.565250", \
+                        "0.608753, 0.677590, 0.760360, 0.871000, 1.149000, 1.429000, 1.852750");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.042026, 0.117301, 0.207961, 0.329401, 0.635801, 0.946201, 1.419301", \
+                        "0.050130, 0.125805, 0.216945, 0.339025, 0.647025, 0.959025, 1.434525", \
+                        "0.070530, 0.147205, 0.239545, 0.363225, 0.675225, 0.991225, 1.472725", \
+                        "0.101505, 0.179680, 0.273820, 0.399900, 0.717900, 1.039900, 1.530400", \
+                        "0.164805, 0.245980, 0.343720, 0.474600, 0.804600, 1.138600, 1.647100", \
+                        "0.252005, 0.337180, 0.439720, 0.577000, 0.923000, 1.273000, 1.805500", \
+                        "0.365505, 0.455680, 0.564220, 0.709500, 1.075500, 1.445500, 2.008000");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "B";
+                rise_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.030200, 0.030703, 0.031309, 0.032123, 0.034186, 0.036289, 0.039519", \
+                        "0.030603, 0.031109, 0.031719, 0.032538, 0.034613, 0.036728, 0.039975", \
+                        "0.031625, 0.032138, 0.032757, 0.033588, 0.035693, 0.037838, 0.041130", \
+                        "0.033195, 0.033719, 0.034351, 0.035200, 0.037350, 0.039540, 0.042900", \
+                        "0.036469, 0.037016, 0.037675, 0.038560, 0.040800, 0.043080, 0.046575", \
+                        "0.041115, 0.041692, 0.042387, 0.043320, 0.045680, 0.048080, 0.051755", \
+                        "0.047373, 0.047987, 0.048727, 0.049720, 0.052230, 0.054780, 0.058680");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "!B";
+                sdf_cond : "!B";
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.123530, 0.176242, 0.239662, 0.324502, 0.538002, 0.753502, 1.080502", \
+                        "0.135677, 0.188890, 0.252910, 0.338550, 0.554050, 0.771550, 1.101550", \
+                        "0.166327, 0.220790, 0.286310, 0.373950, 0.594450, 0.816950, 1.154450", \
+                        "0.213053, 0.269390, 0.337160, 0.427800, 0.655800, 0.885800, 1.234550", \
+                        "0.309202, 0.369290, 0.441560, 0.538200, 0.781200, 1.026200, 1.397450", \
+                        "0.443003, 0.508090, 0.586360, 0.691000, 0.954000, 1.219000, 1.620250", \
+                        "0.619252, 0.690590, 0.776360, 0.891000, 1.179000, 1.469000, 1.907750");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.045026, 0.122801, 0.216461, 0.341901, 0.658301, 0.978701, 1.466801", \
+                        "0.053130, 0.131305, 0.225445, 0.351525, 0.669525, 0.991525, 1.482025", \
+                        "0.073530, 0.152705, 0.248045, 0.375725, 0.697725, 1.023725, 1.520225", \
+                        "0.104505, 0.185180, 0.282320, 0.412400, 0.740400, 1.072400, 1.577900", \
+                        "0.167805, 0.251480, 0.352220, 0.487100, 0.827100, 1.171100, 1.694600", \
+                        "0.255005, 0.342680, 0.448220, 0.589500, 0.945500, 1.305500, 1.853000", \
+                        "0.368505, 0.461180, 0.572720, 0.722000, 1.098000, 1.478000, 2.055500");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "!B";
+                fall_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.031200, 0.031703, 0.032309, 0.033123, 0.035186, 0.037289, 0.040519", \
+                        "0.031603, 0.032109, 0.032719, 0.033538, 0.035613, 0.037728, 0.040975", \
+                        "0.032625, 0.033138, 0.033757, 0.034588, 0.036693, 0.038838, 0.042130", \
+                        "0.034195, 0.034719, 0.035351, 0.036200, 0.038350, 0.040540, 0.043900", \
+                        "0.037469, 0.038016, 0.038675, 0.039560, 0.041800, 0.044080, 0.047575", \
+                        "0.042115, 0.042692, 0.043387, 0.044320, 0.046680, 0.049080, 0.052755", \
+                        "0.048373, 0.048987, 0.049727, 0.050720, 0.053230, 0.055780, 0.059680");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "A";
+                sdf_cond : "A";
+                cell_rise ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.134029, 0.189242, 0.255662, 0.344502, 0.568002, 0.793502, 1.135502", \
+                        "0.146177, 0.201890, 0.268910, 0.358550, 0.584050, 0.811550, 1.156550", \
+                        "0.176827, 0.233790, 0.302310, 0.393950, 0.624450, 0.856950, 1.209450", \
+                        "0.223553, 0.282390, 0.353160, 0.447800, 0.685800, 0.925800, 1.289550", \
+                        "0.319703, 0.382290, 0.457560, 0.558200, 0.811200, 1.066200, 1.452450", \
+                        "0.453503, 0.521090, 0.602360, 0.711000, 0.984000, 1.259000, 1.675250", \
+                        "0.629753, 0.703590, 0.792360, 0.911000, 1.209000, 1.509000, 1.962750");
+                }
+                rise_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.048026, 0.128301, 0.224961, 0.354401, 0.680801, 1.011201, 1.514301", \
+                        "0.056130, 0.136805, 0.233945, 0.364025, 0.692025, 1.024025, 1.529525", \
+                        "0.076530, 0.158205, 0.256545, 0.388225, 0.720225, 1.056225, 1.567725", \
+                        "0.107505, 0.190680, 0.290820, 0.424900, 0.762900, 1.104900, 1.625400", \
+                        "0.170805, 0.256980, 0.360720, 0.499600, 0.849600, 1.203600, 1.742100", \
+                        "0.258005, 0.348180, 0.456720, 0.602000, 0.968000, 1.338000, 1.900500", \
+                        "0.371505, 0.466680, 0.581220, 0.734500, 1.120500, 1.510500, 2.103000");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "A";
+                rise_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.032200, 0.032703, 0.033309, 0.034123, 0.036186, 0.038289, 0.041519", \
+                        "0.032603, 0.033109, 0.033719, 0.034538, 0.036613, 0.038728, 0.041975", \
+                        "0.033625, 0.034138, 0.034757, 0.035588, 0.037693, 0.039838, 0.043130", \
+                        "0.035195, 0.035719, 0.036351, 0.037200, 0.039350, 0.041540, 0.044900", \
+                        "0.038469, 0.039016, 0.039675, 0.040560, 0.042800, 0.045080, 0.048575", \
+                        "0.043115, 0.043692, 0.044387, 0.045320, 0.047680, 0.050080, 0.053755", \
+                        "0.049373, 0.049987, 0.050727, 0.051720, 0.054230, 0.056780, 0.060680");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                when : "!A";
+                sdf_cond : "!A";
+                cell_fall ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.144530, 0.202242, 0.271662, 0.364502, 0.598002, 0.833502, 1.190502", \
+                        "0.156677, 0.214890, 0.284910, 0.378550, 0.614050, 0.851550, 1.211550", \
+                        "0.187327, 0.246790, 0.318310, 0.413950, 0.654450, 0.896950, 1.264450", \
+                        "0.234052, 0.295390, 0.369160, 0.467800, 0.715800, 0.965800, 1.344550", \
+                        "0.330203, 0.395290, 0.473560, 0.578200, 0.841200, 1.106200, 1.507450", \
+                        "0.464003, 0.534090, 0.618360, 0.731000, 1.014000, 1.299000, 1.730250", \
+                        "0.640253, 0.716590, 0.808360, 0.931000, 1.239000, 1.549000, 2.017750");
+                }
+                fall_transition ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.051026, 0.133801, 0.233461, 0.366901, 0.703301, 1.043701, 1.561801", \
+                        "0.059130, 0.142305, 0.242445, 0.376525, 0.714525, 1.056525, 1.577025", \
+                        "0.079530, 0.163705, 0.265045, 0.400725, 0.742725, 1.088725, 1.615225", \
+                        "0.110505, 0.196180, 0.299320, 0.437400, 0.785400, 1.137400, 1.672900", \
+                        "0.173805, 0.262480, 0.369220, 0.512100, 0.872100, 1.236100, 1.789600", \
+                        "0.261005, 0.353680, 0.465220, 0.614500, 0.990500, 1.370500, 1.948000", \
+                        "0.374505, 0.472180, 0.589720, 0.747000, 1.143000, 1.543000, 2.150500");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "!A";
+                fall_power ("delay_7x7") {
+                    index_1("0.01, 0.05, 0.15, 0.3, 0.6, 1, 1.5");
+                    index_2("0.005, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45");
+                    values("0.033200, 0.033703, 0.034309, 0.035123, 0.037186, 0.039289, 0.042519", \
+                        "0.033603, 0.034109, 0.034719, 0.035538, 0.037613, 0.039728, 0.042975", \
+                        "0.034625, 0.035138, 0.035757, 0.036588, 0.038693, 0.040838, 0.044130", \
+                        "0.036195, 0.036719, 0.037351, 0.038200, 0.040350, 0.042540, 0.045900", \
+                        "0.039469, 0.040016, 0.040675, 0.041560, 0.043800, 0.046080, 0.049575", \
+                        "0.044115, 0.044692, 0.045387, 0.046320, 0.048680, 0.051080, 0.054755", \
+                        "0.050373, 0.050987, 0.051727, 0.052720, 0.055230, 0.057780, 0.061680");
+                }
+            }
         }
     }
     cell ("mab_tap_1") {
