@@ -132,6 +132,9 @@ def test_testbench_sees_both_inputs_high_at_release(tmp_path):
     assert "a_c1 sees A = B = 1 at release" in result.stdout
 
 
+@pytest.mark.xfail(strict=True, reason="with the C-elements' own specify delays the second "
+                   "stage sees the inverted event before o1 even without the output buffer, so "
+                   "this plant no longer fires a spurious transition in the models")
 def test_testbench_sees_spurious_transitions(tmp_path):
     # Without the output buffer the second stage sees o1 before the inverted
     # event in the models, and fires once too often.
@@ -139,6 +142,19 @@ def test_testbench_sees_spurious_transitions(tmp_path):
     assert result.returncode != 0
     assert re.search(r"o2 made \d+ transitions in \d+ events, expected", result.stdout)
     assert toggles(result.stdout) != [18, 36, 54, 72]
+
+
+def test_testbench_sees_a_late_inverted_event(tmp_path):
+    # Three buffers ahead of the inverter delay the inverted event past o1_far,
+    # so the second stage of counter A fires once too often.
+    chain = ("    wire slow_0, slow_1, slow_2;\n"
+             "    mab_buf_8  slow0 (.A(event_a), .X(slow_0));\n"
+             "    mab_buf_8  slow1 (.A(slow_0), .X(slow_1));\n"
+             "    mab_buf_8  slow2 (.A(slow_1), .X(slow_2));\n"
+             "    mab_inv_4  a_inv   (.A(slow_2), .Y(event_a_n));")
+    result = simulate(tmp_path, "    mab_inv_4  a_inv   (.A(event_a), .Y(event_a_n));", chain)
+    assert result.returncode != 0
+    assert re.search(r"o2 made \d+ transitions in \d+ events, expected", result.stdout)
 
 
 def test_testbench_stops_an_oscillation(tmp_path):

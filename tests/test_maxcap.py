@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import function
+from mabrik import function, kitlib
 from mabrik import maxcap as mc
 from mabrik.characterize import Corner
 from mabrik.function import Function
@@ -17,7 +17,6 @@ from mabrik.kitlib import LibertyError
 SS = Corner("ss", "ss", 1.6, 100, "views/liberty/mabrik__ss_100C_1v60.lib")
 LIBERTY = mc.ROOT / SS.lib
 FIRST_AFTER_INV = '    cell ("mab_buf_8")'
-MEASURES = Path(__file__).parent / "cases" / "maxcap" / "measures.out"
 INV_FIGURE = 1.429504
 
 
@@ -26,13 +25,13 @@ INV_FIGURE = 1.429504
 @pytest.mark.parametrize("figure, passed", [(1.351, True), (1.349, False),
                                             (1.649, True), (1.651, False)])
 def test_a_figure_just_past_either_edge_of_the_band_fails(figure, passed):
-    assert mc.Row("c", "Y", 0.85, 0.5, figure, "Liberty").passed is passed
-    assert mc.Row("c", "Y", 0.85, figure, 0.5, "Liberty").passed is passed
+    assert mc.Row("c", "Y", 0.85, 0.5, figure).passed is passed
+    assert mc.Row("c", "Y", 0.85, figure, 0.5).passed is passed
 
 
 def test_the_larger_of_rise_and_fall_is_the_figure_in_either_order():
-    assert mc.Row("c", "Y", 0.85, 1.2, 1.7, "deck").figure == 1.7
-    assert mc.Row("c", "Y", 0.85, 1.7, 1.2, "deck").figure == 1.7
+    assert mc.Row("c", "Y", 0.85, 1.2, 1.7).figure == 1.7
+    assert mc.Row("c", "Y", 0.85, 1.7, 1.2).figure == 1.7
 
 
 def test_the_largest_slews_over_two_arcs_in_either_order():
@@ -41,6 +40,14 @@ def test_the_largest_slews_over_two_arcs_in_either_order():
     assert mc.largest(arcs[::-1]) == (1.5, 1.4)
     with pytest.raises(mc.MaxcapError):
         mc.largest([])
+
+
+def test_one_edge_arcs_of_a_statetable_take_the_largest_of_each_edge():
+    arcs = [(1.2, None), (None, 0.8), (1.4, None), (None, 0.9)]
+    assert mc.largest(arcs) == (1.4, 0.9)
+    assert mc.largest(arcs[::-1]) == (1.4, 0.9)
+    with pytest.raises(mc.MaxcapError, match="largest fall"):
+        mc.largest([(1.2, None), (1.4, None)])
 
 
 def test_cells_without_a_switching_output_are_listed():
@@ -58,11 +65,11 @@ def test_cells_without_a_switching_output_are_listed():
 # ---- committed and planted Liberty -----------------------------------------
 
 def test_the_committed_ss_liberty_passes():
-    rows, plain = mc.check(["mab_inv_4", "mab_buf_8", "mab_xor2_2"], LIBERTY)
-    assert [(r.cell, r.source, r.passed) for r in rows] == [
-        ("mab_inv_4", "Liberty", True), ("mab_buf_8", "Liberty", True),
-        ("mab_xor2_2", "Liberty", True)]
-    assert rows[0].figure == pytest.approx(INV_FIGURE, abs=1e-6) and plain == []
+    rows, plain = mc.check(None, LIBERTY)
+    assert [(r.cell, r.passed) for r in rows] == [
+        ("mab_inv_4", True), ("mab_buf_8", True), ("mab_xor2_2", True), ("mab_c2_2", True),
+        ("mab_c2r_2", True)]
+    assert rows[0].figure == pytest.approx(INV_FIGURE, abs=1e-6) and len(plain) == 6
 
 
 def planted(tmp_path, change):
@@ -140,54 +147,17 @@ def test_a_missing_liberty_fails_with_a_message(tmp_path, capsys):
     assert "maxcap: no Liberty file" in capsys.readouterr().err
 
 
-# ---- deck ------------------------------------------------------------------
-
-def celements():
-    return [function.load("mab_c2_2"), function.load("mab_c2r_2")]
-
-
-def test_deck_measures_give_a_row_for_each_c_element():
-    rows = mc.deck_rows(MEASURES.read_text(), celements(), SS)
-    assert [(r.cell, r.output, r.source, r.passed) for r in rows] == [
-        ("mab_c2_2", "Q", "deck", True), ("mab_c2r_2", "Q", "deck", True)]
-    assert rows[1].rise == pytest.approx(1.40442) and rows[1].fall == pytest.approx(0.8263368)
-
-
-@pytest.mark.parametrize("change", [
-    lambda t: re.sub(r"(?m)^c2r_2_fall .*\n", "", t),
-    lambda t: t.replace("1.404420e-09", "1.4O4420e-09"),
-])
-def test_a_missing_or_garbled_measure_fails(change):
-    with pytest.raises(mc.MaxcapError, match="deck: "):
-        mc.deck_rows(change(MEASURES.read_text()), celements(), SS)
-
-
-def test_an_output_that_did_not_switch_fails():
-    text = MEASURES.read_text().replace("1.600006e+00", "3.200000e-01")
-    rows = mc.deck_rows(text, celements(), SS)
-    assert not rows[0].passed and rows[0].remark == "Q at 0.320 V after rising"
-    assert rows[1].passed
-
-
-def test_the_deck_gives_the_c_elements_slews_within_the_band(tmp_path):
-    assert (mc.ch.EXTRACTED / "mab_c2_2.spice").exists(), "run make extract first"
-    rows, _ = mc.check(["mab_c2_2", "mab_c2r_2"], LIBERTY, runs=tmp_path)
-    assert [(r.cell, r.source) for r in rows] == [("mab_c2_2", "deck"), ("mab_c2r_2", "deck")]
-    assert all(r.passed for r in rows), mc.report(rows, [])
-
-
-# ---- deck against the inverter tables ----------------------------------------
+# ---- C-elements against the inverter tables ----------------------------------
 
 # Q of a C-element is driven by the two nfets of mab_inv_4 and one of its two
 # pfets, so at the same load its fall slew is about that of mab_inv_4, and its
 # rise slew about twice. The state node drives the output more slowly than a
-# 0.1 ns ramp, so the deck reads 2 to 9 percent above these figures, and the
-# bound is 12 percent.
+# 0.1 ns ramp, so the A and B arcs read a few percent above these figures, and
+# the bound is 12 percent.
 HAND_BOUND = 0.12
 
 
 def by_hand(load):
-    from mabrik import kitlib
     tables = {name: kitlib.table(LIBERTY, "mab_inv_4", "Y", name, "A", "negative_unate")
               for name in mc.TRANSITIONS}
     return (2 * tables["rise_transition"].at(mc.INPUT_SLEW_NS, load),
@@ -198,12 +168,35 @@ def near(figure, hand):
     return abs(figure - hand) / hand <= HAND_BOUND
 
 
-def test_c_element_slews_of_the_recorded_deck_run_agree_with_the_inverter_by_hand():
-    for row in mc.deck_rows(MEASURES.read_text(), celements(), SS):
-        rise, fall = by_hand(row.max_capacitance)
-        assert rise == pytest.approx(1.368, abs=0.002) and fall == pytest.approx(0.760, abs=0.002)
-        assert near(row.rise, rise) and near(row.fall, fall), row
-        # swapped edges, or either figure doubled or halved, lie outside the bound
-        assert not near(row.fall, rise) and not near(row.rise, fall)
-        for factor in (0.5, 2.0):
-            assert not near(row.rise * factor, rise) and not near(row.fall * factor, fall)
+def input_arcs(cell):
+    """Largest rise and fall slew at max_capacitance over the A and B arcs."""
+    arcs = [a for a in mc.liberty_arcs(LIBERTY, cell, "Q") if a[0] in ("A", "B")]
+    text = kitlib.read(LIBERTY)
+    rises, falls = [], []
+    for _, _, _, body in arcs:
+        for name, found in (("rise_transition", rises), ("fall_transition", falls)):
+            if name + " (" in body:
+                found.append(mc.at_input_slew(kitlib.lookup(text, body, name, cell)))
+    return max(rises), max(falls)
+
+
+@pytest.mark.parametrize("cell", ["mab_c2_2", "mab_c2r_2"])
+def test_c_element_slews_at_max_capacitance_agree_with_the_inverter_by_hand(cell):
+    rise, fall = by_hand(function.load(cell).max_capacitance["Q"])
+    assert rise == pytest.approx(1.368, abs=0.002) and fall == pytest.approx(0.760, abs=0.002)
+    table_rise, table_fall = input_arcs(cell)
+    assert near(table_rise, rise) and near(table_fall, fall), (table_rise, table_fall)
+    # swapped edges, or either figure doubled or halved, lie outside the bound
+    assert not near(table_fall, rise) and not near(table_rise, fall)
+    for factor in (0.5, 2.0):
+        assert not near(table_rise * factor, rise) and not near(table_fall * factor, fall)
+
+
+def test_a_c_element_arc_other_than_the_function_source_fails(tmp_path):
+    text = LIBERTY.read_text()
+    start = text.index("timing () {", text.index('cell ("mab_c2_2")'))
+    at = text.index('when : "B";', start)
+    path = tmp_path / LIBERTY.name
+    path.write_text(text[:at] + 'when : "!A";' + text[at + len('when : "B";'):])
+    with pytest.raises(LibertyError, match="mab_c2_2/Q has the arcs"):
+        mc.check(["mab_c2_2"], path)
