@@ -72,6 +72,14 @@ Vb_c2r_2_kit b_c2r_2_kit 0 pwl(0 0 7.000000e-09 0 7.166667e-09 {vdd} 1.900000e-0
 Xc2r_2_kit a_c2r_2_kit b_c2r_2_kit out_c2r_2_kit 0 0 vpwr_c2r_2_kit vpwr_c2r_2_kit out_c2r_2_kit sky130_fd_sc_hd__maj3_2
 Cc2r_2_kit out_c2r_2_kit 0 100f
 
+* ---- mab_c2r_2, R switched -------------------------------------------------
+Vvpwr_c2r_2_reset vpwr_c2r_2_reset 0 {vdd}
+Va_c2r_2_reset a_c2r_2_reset 0 pwl(0 {vdd} 3.700000e-08 {vdd} 3.716667e-08 0)
+Vb_c2r_2_reset b_c2r_2_reset 0 pwl(0 {vdd} 1.300000e-08 {vdd} 1.316667e-08 0 3.100000e-08 0 3.116667e-08 {vdd})
+Vr_c2r_2_reset r_c2r_2_reset 0 pwl(0 0 1.000000e-09 0 1.166667e-09 {vdd} 7.000000e-09 {vdd} 7.166667e-09 0 1.900000e-08 0 1.916667e-08 {vdd} 2.500000e-08 {vdd} 2.516667e-08 0 4.300000e-08 0 4.316667e-08 {vdd})
+Xc2r_2_reset a_c2r_2_reset b_c2r_2_reset r_c2r_2_reset 0 0 vpwr_c2r_2_reset vpwr_c2r_2_reset out_c2r_2_reset mab_c2r_2
+Cc2r_2_reset out_c2r_2_reset 0 100f
+
 * ---- measures --------------------------------------------------------------
 .meas tran inv_4_own_d1 trig v(a_inv_4_own) val={vdd/2} rise=1 td=1.000000e-09 targ v(out_inv_4_own) val={vdd/2} fall=1 td=1.000000e-09
 .meas tran inv_4_own_s1 trig v(out_inv_4_own) val={0.8*vdd} fall=1 td=1.000000e-09 targ v(out_inv_4_own) val={0.2*vdd} fall=1 td=1.000000e-09
@@ -203,6 +211,24 @@ Cc2r_2_kit out_c2r_2_kit 0 100f
 .meas tran c2r_2_kit_s8 trig v(out_c2r_2_kit) val={0.8*vdd} fall=1 td=4.300000e-08 targ v(out_c2r_2_kit) val={0.2*vdd} fall=1 td=4.300000e-08
 .meas tran c2r_2_kit_q8 integ i(va_c2r_2_kit) from=4.300000e-08 to=4.900000e-08
 .meas tran c2r_2_kit_supply integ i(vvpwr_c2r_2_kit) from=1.000000e-09 to=4.900000e-08
+.meas tran c2r_2_reset_h0 find v(out_c2r_2_reset) at=9.000000e-10
+.meas tran c2r_2_reset_d1 trig v(r_c2r_2_reset) val={vdd/2} rise=1 td=1.000000e-09 targ v(out_c2r_2_reset) val={vdd/2} fall=1 td=1.000000e-09
+.meas tran c2r_2_reset_q1 integ i(vr_c2r_2_reset) from=1.000000e-09 to=7.000000e-09
+.meas tran c2r_2_reset_h1 find v(out_c2r_2_reset) at=6.900000e-09
+.meas tran c2r_2_reset_d2 trig v(r_c2r_2_reset) val={vdd/2} fall=1 td=7.000000e-09 targ v(out_c2r_2_reset) val={vdd/2} rise=1 td=7.000000e-09
+.meas tran c2r_2_reset_q2 integ i(vr_c2r_2_reset) from=7.000000e-09 to=1.300000e-08
+.meas tran c2r_2_reset_h2 find v(out_c2r_2_reset) at=1.290000e-08
+.meas tran c2r_2_reset_h3 find v(out_c2r_2_reset) at=1.890000e-08
+.meas tran c2r_2_reset_d4 trig v(r_c2r_2_reset) val={vdd/2} rise=1 td=1.900000e-08 targ v(out_c2r_2_reset) val={vdd/2} fall=1 td=1.900000e-08
+.meas tran c2r_2_reset_q4 integ i(vr_c2r_2_reset) from=1.900000e-08 to=2.500000e-08
+.meas tran c2r_2_reset_h4 find v(out_c2r_2_reset) at=2.490000e-08
+.meas tran c2r_2_reset_q5 integ i(vr_c2r_2_reset) from=2.500000e-08 to=3.100000e-08
+.meas tran c2r_2_reset_h5 find v(out_c2r_2_reset) at=3.090000e-08
+.meas tran c2r_2_reset_h6 find v(out_c2r_2_reset) at=3.690000e-08
+.meas tran c2r_2_reset_h7 find v(out_c2r_2_reset) at=4.290000e-08
+.meas tran c2r_2_reset_d8 trig v(r_c2r_2_reset) val={vdd/2} rise=1 td=4.300000e-08 targ v(out_c2r_2_reset) val={vdd/2} fall=1 td=4.300000e-08
+.meas tran c2r_2_reset_q8 integ i(vr_c2r_2_reset) from=4.300000e-08 to=4.900000e-08
+.meas tran c2r_2_reset_h8 find v(out_c2r_2_reset) at=4.890000e-08
 
 .tran 1p 4.900000e-08
 .end

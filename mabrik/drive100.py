@@ -108,6 +108,50 @@ PAIRS = (
 )
 
 
+# ---- reset -----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Reset:
+    """An own cell alone, whose reset pin is switched among the inputs of its pair."""
+    name: str
+    pair: Pair
+    pin: str
+    sequence: tuple[dict[str, int], ...]
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return (*self.pair.inputs, self.pin)
+
+    @property
+    def function(self) -> Behaviour:
+        return self.pair.function
+
+    def held(self, levels: dict[str, int]) -> dict[str, int]:
+        return levels
+
+    def state(self, edge: Edge) -> str:
+        """The other inputs before an edge, such as ab10."""
+        before = self.sequence[edge.index - 1]
+        return "".join(p.lower() for p in self.pair.inputs) + \
+            "".join(str(before[p]) for p in self.pair.inputs)
+
+
+# Q is set by A = B = 1, then held at 1 through B falling and through A
+# falling, and R rises from each of the three states.
+C_ELEMENT_RESET = ({"A": 1, "B": 1, "R": 0}, {"A": 1, "B": 1, "R": 1}, {"A": 1, "B": 1, "R": 0},
+                   {"A": 1, "B": 0, "R": 0}, {"A": 1, "B": 0, "R": 1}, {"A": 1, "B": 0, "R": 0},
+                   {"A": 1, "B": 1, "R": 0}, {"A": 0, "B": 1, "R": 0}, {"A": 0, "B": 1, "R": 1})
+
+RESETS = (
+    Reset("c2r_2_reset", next(p for p in PAIRS if p.name == "c2r_2"), "R", C_ELEMENT_RESET),
+)
+LEVEL_LEAD_S = 0.1e-9         # output levels are read this long before the next edge
+
+
+def resets_of(pairs) -> tuple[Reset, ...]:
+    return tuple(r for r in RESETS if r.pair in pairs)
+
+
 # ---- edges -----------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -221,6 +265,48 @@ def measures(pair: Pair, side: str) -> list[str]:
     return lines
 
 
+def reset_instance(reset: Reset, ports: tuple[str, ...] | None = None) -> list[str]:
+    name, pair = reset.name, reset.pair
+    supply = f"vpwr_{name}"
+    nets = {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply,
+            pair.output: f"out_{name}"}
+    for pin in reset.inputs:
+        nets[pin] = f"{pin.lower()}_{name}"
+    ports = pair.own_ports if ports is None else ports
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"{pair.own} has ports {', '.join(missing)} that the bench leaves open")
+
+    lines = [f"V{supply} {supply} 0 {{vdd}}"]
+    for pin in reset.inputs:
+        levels = [step[pin] for step in reset.sequence]
+        lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {wave(levels)}")
+    lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {pair.own}")
+    lines.append(f"C{name} out_{name} 0 {LOAD_FF}f")
+    return lines
+
+
+def reset_measures(reset: Reset) -> list[str]:
+    """Delay of every edge of the reset pin that moves the output, the pin's
+    charge at each of its edges, and the output level before every edge and
+    at the end."""
+    name = reset.name
+    output, pin, source = f"out_{name}", f"{reset.pin.lower()}_{name}", f"v{reset.pin.lower()}_{name}"
+    lines = [f".meas tran {name}_h0 find v({output}) at={START_S - LEVEL_LEAD_S:.6e}"]
+    for edge in edges(reset):
+        window = f"td={edge.time:.6e}"
+        if edge.pin == reset.pin:
+            if edge.switches:
+                into, out = ("rise" if edge.rising else "fall"), ("rise" if edge.output else "fall")
+                lines.append(f".meas tran {name}_d{edge.index} trig v({pin}) val={{vdd/2}} {into}=1 "
+                             f"{window} targ v({output}) val={{vdd/2}} {out}=1 {window}")
+            lines.append(f".meas tran {name}_q{edge.index} integ i({source}) "
+                         f"from={edge.time:.6e} to={edge.time + PERIOD_S:.6e}")
+        lines.append(f".meas tran {name}_h{edge.index} find v({output}) "
+                     f"at={edge.time + PERIOD_S - LEVEL_LEAD_S:.6e}")
+    return lines
+
+
 def deck(pairs=PAIRS, own_ports: dict[str, tuple[str, ...]] | None = None) -> str:
     lines = [
         "* drive100: own cells beside sky130_fd_sc_hd cells at 100 fF",
@@ -236,11 +322,18 @@ def deck(pairs=PAIRS, own_ports: dict[str, tuple[str, ...]] | None = None) -> st
             lines += ["", f"* ---- {pair.cell(side)} " + "-" * (70 - len(pair.cell(side)))]
             ports = (own_ports or {}).get(pair.own) if side == "own" else None
             lines += instance(pair, side, ports)
+    resets = resets_of(pairs)
+    for reset in resets:
+        title = f"{reset.pair.own}, {reset.pin} switched"
+        lines += ["", f"* ---- {title} " + "-" * (70 - len(title))]
+        lines += reset_instance(reset, (own_ports or {}).get(reset.pair.own))
     lines += ["", "* ---- measures " + "-" * 62]
     for pair in pairs:
         for side in SIDES:
             lines += measures(pair, side)
-    lines += ["", f".tran 1p {stop(pairs):.6e}", ".end"]
+    for reset in resets:
+        lines += reset_measures(reset)
+    lines += ["", f".tran 1p {stop((*pairs, *resets)):.6e}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -357,6 +450,99 @@ def figures(log: str, vdd: float, pairs=PAIRS) -> dict[str, float]:
             result[f"{prefix}_energy_fj"] = figures_of.energy_fj
         result[f"{pair.name}_ratio"] = own.delay_ps / kit.delay_ps
         result[f"{pair.name}_cin_ratio"] = own.largest_input[1] / kit.largest_input[1]
+    return result
+
+
+# ---- reset figures ---------------------------------------------------------
+
+def reset_names(reset: Reset) -> list[str]:
+    result = [f"{reset.name}_h0"]
+    for edge in edges(reset):
+        if edge.pin == reset.pin and edge.switches:
+            result.append(f"{reset.name}_d{edge.index}")
+        if edge.pin == reset.pin:
+            result.append(f"{reset.name}_q{edge.index}")
+        result.append(f"{reset.name}_h{edge.index}")
+    return result
+
+
+@dataclass(frozen=True)
+class ResetSide:
+    fall_ps: dict[str, float]     # by the state of the other inputs, such as ab10
+    rise_ps: dict[str, float]
+    input_ff: float
+
+    @staticmethod
+    def slowest(delays: dict[str, float]) -> tuple[str, float]:
+        state = max(sorted(delays), key=lambda s: delays[s])
+        return state, delays[state]
+
+    @property
+    def slowest_fall(self) -> tuple[str, float]:
+        return self.slowest(self.fall_ps)
+
+    @property
+    def slowest_rise(self) -> tuple[str, float]:
+        return self.slowest(self.rise_ps)
+
+
+def reset_side(reset: Reset, values: dict[str, float], vdd: float) -> ResetSide:
+    name = reset.name
+    found = edges(reset)
+    level = reset.function(reset.sequence[0], None)
+    expected = [(0, level)]
+    for edge in found:
+        level = edge.output if edge.switches else level
+        expected.append((edge.index, level))
+    for index, level in expected:
+        seen = values[f"{name}_h{index}"]
+        if abs(seen - level * vdd) > 0.1 * vdd:
+            place = "before the first edge" if index == 0 else f"after edge {index}"
+            raise BenchError(f"{name}: {reset.pair.output} at {seen:.3f} V {place}, "
+                             f"not {level * vdd:g} V")
+
+    falls, rises, charges = {}, {}, {True: [], False: []}
+    for edge in found:
+        if edge.pin != reset.pin:
+            continue
+        if edge.switches:
+            delay = values[f"{name}_d{edge.index}"]
+            if not 0 < delay < PERIOD_S - RAMP_S:
+                raise BenchError(f"{name} edge {edge.index}: delay {delay:.4g} s lies outside "
+                                 f"the edge's period")
+            (rises if edge.output else falls)[reset.state(edge)] = delay * 1e12
+        charge = values[f"{name}_q{edge.index}"] * (-1 if edge.rising else 1)
+        if charge <= 0:
+            raise BenchError(f"{name} edge {edge.index}: pin {reset.pin} gives back charge "
+                             f"({charge * 1e15:.3f} fC)")
+        charges[edge.rising].append(charge / vdd * 1e15)
+
+    # The pin has more rising than falling edges, so each direction is
+    # averaged first, to weigh them as equally as the pairs' pins do.
+    if not falls or not rises or not all(charges.values()):
+        raise BenchError(f"{name} needs edges of {reset.pin} in both directions that move "
+                         f"{reset.pair.output} both ways")
+    return ResetSide(falls, rises, (mean(charges[True]) + mean(charges[False])) / 2)
+
+
+def reset_figures(log: str, vdd: float, resets=RESETS) -> dict[str, float]:
+    """The reset pin's delays and charge, each against the mean delay and the
+    kit's largest input of the reset's pair in the same log."""
+    values = printed(log, [n for reset in resets for n in reset_names(reset)])
+    result = {}
+    for reset in resets:
+        own, kit = sides(log, vdd, reset.pair)
+        found = reset_side(reset, values, vdd)
+        prefix = reset.name
+        for state, delay in sorted(found.fall_ps.items()):
+            result[f"{prefix}_fall_{state}_ps"] = delay
+        for state, delay in sorted(found.rise_ps.items()):
+            result[f"{prefix}_rise_{state}_ps"] = delay
+        result[f"{prefix}_fall_ps"] = found.slowest_fall[1]
+        result[f"{prefix}_rise_ps"] = found.slowest_rise[1]
+        result[f"{prefix}_cin_{reset.pin.lower()}_ff"] = found.input_ff
+        result[f"{prefix}_ratio"] = found.slowest_fall[1] / own.delay_ps
+        result[f"{prefix}_cin_ratio"] = found.input_ff / kit.largest_input[1]
     return result
 
 
@@ -512,7 +698,7 @@ def post() -> dict[str, float]:
         raise BenchError("SIGNOFF_VDD is not a number") from None
     if not math.isfinite(vdd) or vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD {vdd} is not a supply")
-    return figures(text, vdd)
+    return figures(text, vdd) | reset_figures(text, vdd)
 
 
 def main(argv: list[str] | None = None) -> int:
