@@ -356,3 +356,148 @@ def test_kit_inverter_holds_five_percent_of_its_liberty():
               if c.kind == "delay"]
     assert len(checks) == 2
     assert all(abs(c.measured / c.expected - 1) <= 0.05 for c in checks)
+
+
+# ---- reset of mab_c2r_2 ----------------------------------------------------
+
+RESET = drive100.RESETS[0]
+RESET_LOG = (CASES / "drive100" / "reset_tt.out").read_text()
+
+
+def test_reset_follows_the_statetable():
+    assert [(e.pin, e.rising, e.output) for e in drive100.edges(RESET)] == [
+        ("R", True, 0), ("R", False, 1), ("B", False, None), ("R", True, 0),
+        ("R", False, None), ("B", True, 1), ("A", False, None), ("R", True, 0)]
+    falls = [RESET.state(e) for e in drive100.edges(RESET) if e.pin == "R" and e.output == 0]
+    assert falls == ["ab11", "ab10", "ab01"]
+
+
+def test_reset_drives_r_on_its_own_instance():
+    lines = drive100.reset_instance(RESET)
+    assert "Xc2r_2_reset a_c2r_2_reset b_c2r_2_reset r_c2r_2_reset 0 0 vpwr_c2r_2_reset " \
+           "vpwr_c2r_2_reset out_c2r_2_reset mab_c2r_2" in lines
+    assert "Cc2r_2_reset out_c2r_2_reset 0 100f" in lines
+    assert "Xc2r_2_reset" not in drive100.deck(BUILT)
+    with pytest.raises(drive100.BenchError, match="mab_c2r_2 has ports S that the bench leaves open"):
+        drive100.reset_instance(RESET, ("A", "B", "S", *drive100.SUPPLIES, "Q"))
+
+
+def test_reset_keeps_the_length_of_the_run():
+    assert drive100.stop((*drive100.PAIRS, RESET)) == drive100.stop()
+
+
+def test_reset_figures_of_a_typical_run():
+    result = drive100.reset_figures(RESET_LOG, 1.8)
+    assert result["c2r_2_reset_fall_ab11_ps"] == pytest.approx(887.0759, abs=1e-3)
+    assert result["c2r_2_reset_fall_ab10_ps"] == pytest.approx(797.8483, abs=1e-3)
+    assert result["c2r_2_reset_fall_ab01_ps"] == pytest.approx(820.0548, abs=1e-3)
+    assert result["c2r_2_reset_fall_ps"] == result["c2r_2_reset_fall_ab11_ps"]
+    assert result["c2r_2_reset_rise_ps"] == pytest.approx(404.9823, abs=1e-3)
+
+
+def test_reset_ratios_against_hand_values():
+    result = drive100.reset_figures(RESET_LOG, 1.8)
+    # the fall from A = B = 1 over the mean of c2r_2_own_d2, d4, d6 and d8
+    mean = (327.0736 + 334.8960 + 316.1149 + 339.7229) / 4
+    assert result["c2r_2_reset_ratio"] == pytest.approx(887.0759 / mean, rel=1e-6)
+    # R's three rises and two falls weigh equally; B is the kit's larger pin
+    r = ((3.64122 + 3.64121 + 3.64122) / 3 + (3.64124 + 3.63905) / 2) / 2 / 1.8
+    b = (5.80963 + 5.78475) / 2 / 1.8
+    assert result["c2r_2_reset_cin_r_ff"] == pytest.approx(r, rel=1e-6)
+    assert result["c2r_2_reset_cin_ratio"] == pytest.approx(r / b, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("ab11", "ab10", "ab01"), ("ab01", "ab10", "ab11")])
+def test_slowest_state_in_both_orders(order):
+    delays = {"ab11": 800.0, "ab10": 900.0, "ab01": 850.0}
+    side = drive100.ResetSide({s: delays[s] for s in order}, {"ab11": 400.0}, 2.0)
+    assert side.slowest_fall == ("ab10", 900.0)
+
+
+def test_slowest_state_of_the_log_moves_with_its_delay():
+    # edge 4 is R rising from A = 1, B = 0
+    log = with_value("c2r_2_reset_d4", "9.0e-10", RESET_LOG)
+    result = drive100.reset_figures(log, 1.8)
+    assert result["c2r_2_reset_fall_ps"] == pytest.approx(900.0)
+    assert result["c2r_2_reset_fall_ab11_ps"] == pytest.approx(887.0759, abs=1e-3)
+
+
+def test_state_whose_output_does_not_fall_fails():
+    # Q still high after R rose from A = 1, B = 0
+    with pytest.raises(drive100.BenchError, match="Q at 1.800 V after edge 4, not 0 V"):
+        drive100.reset_figures(with_value("c2r_2_reset_h4", "1.8", RESET_LOG), 1.8)
+    log = RESET_LOG.replace("c2r_2_reset_d4      =  7.978483e-10 targ=  1.988118e-08 trig=  "
+                            "1.908334e-08", "c2r_2_reset_d4 failed!")
+    with pytest.raises(drive100.BenchError, match="failed measure"):
+        drive100.reset_figures(log, 1.8)
+
+
+def test_level_just_past_a_tenth_of_the_supply_fails():
+    drive100.reset_figures(with_value("c2r_2_reset_h4", "0.179", RESET_LOG), 1.8)
+    with pytest.raises(drive100.BenchError, match="after edge 4"):
+        drive100.reset_figures(with_value("c2r_2_reset_h4", "0.181", RESET_LOG), 1.8)
+    drive100.reset_figures(with_value("c2r_2_reset_h0", "1.621", RESET_LOG), 1.8)
+    with pytest.raises(drive100.BenchError, match="before the first edge"):
+        drive100.reset_figures(with_value("c2r_2_reset_h0", "1.619", RESET_LOG), 1.8)
+
+
+def test_lost_held_state_fails():
+    # Q must hold 1 after B falls with A = 1, before R rises again
+    with pytest.raises(drive100.BenchError, match="Q at 0.000 V after edge 3, not 1.8 V"):
+        drive100.reset_figures(with_value("c2r_2_reset_h3", "0", RESET_LOG), 1.8)
+
+
+def test_reset_delay_just_past_the_period_fails():
+    limit = drive100.PERIOD_S - drive100.RAMP_S
+    drive100.reset_figures(with_value("c2r_2_reset_d8", f"{limit * 0.999:.6e}", RESET_LOG), 1.8)
+    with pytest.raises(drive100.BenchError, match="edge 8: delay .* outside the edge's period"):
+        drive100.reset_figures(with_value("c2r_2_reset_d8", f"{limit * 1.001:.6e}", RESET_LOG),
+                               1.8)
+
+
+def test_missing_reset_measure_fails():
+    log = re.sub(r"(?m)^c2r_2_reset_q5\s*=.*\n", "", RESET_LOG)
+    with pytest.raises(drive100.BenchError, match="lacks 1 measures, the first c2r_2_reset_q5"):
+        drive100.reset_figures(log, 1.8)
+
+
+def test_garbled_reset_measure_fails():
+    with pytest.raises(drive100.BenchError, match="c2r_2_reset_d1 is not a number"):
+        drive100.reset_figures(with_value("c2r_2_reset_d1", "8.8x-10", RESET_LOG), 1.8)
+
+
+def test_reset_pin_giving_back_charge_fails():
+    # edge 5 is R falling, which must draw a positive current
+    with pytest.raises(drive100.BenchError, match="edge 5: pin R gives back charge"):
+        drive100.reset_figures(with_value("c2r_2_reset_q5", "-3.6e-15", RESET_LOG), 1.8)
+
+
+def test_reset_that_never_releases_q_fails():
+    # R falls only where Q holds 0, and B sets Q afterwards
+    sequence = ({"A": 1, "B": 1, "R": 0}, {"A": 1, "B": 1, "R": 1}, {"A": 1, "B": 0, "R": 1},
+                {"A": 1, "B": 0, "R": 0}, {"A": 1, "B": 1, "R": 0})
+    reset = replace(RESET, sequence=sequence)
+    values = {"c2r_2_reset_h0": 1.8, "c2r_2_reset_d1": 8e-10, "c2r_2_reset_q1": -3.6e-15,
+              "c2r_2_reset_h1": 0.0, "c2r_2_reset_h2": 0.0, "c2r_2_reset_q3": 3.6e-15,
+              "c2r_2_reset_h3": 0.0, "c2r_2_reset_h4": 1.8}
+    assert sorted(drive100.reset_names(reset)) == sorted(values)
+    with pytest.raises(drive100.BenchError, match="needs edges of R in both directions"):
+        drive100.reset_side(reset, values, 1.8)
+
+
+def test_reset_figures_need_the_pair_in_the_same_log():
+    log = re.sub(r"(?m)^c2r_2_own_d6\s*=.*\n", "", RESET_LOG)
+    with pytest.raises(drive100.BenchError, match="the first c2r_2_own_d6"):
+        drive100.reset_figures(log, 1.8)
+
+
+def test_post_prints_the_reset_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(RESET_LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert drive100.main(["post"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["c2r_2_reset_ratio"] == "2.6926"
+    assert printed["c2r_2_reset_cin_ratio"] == "0.6280"
+    assert printed["c2r_2_ratio"] == "0.5732"
+
