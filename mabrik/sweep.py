@@ -9,11 +9,11 @@ import re
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from mabrik import cells, drive100, gds, sizing, study
-from mabrik.drive100 import BenchError, Pair, Side
+from mabrik.drive100 import BenchError, Pair, ResetSide, Side
 from mabrik.sizing import Corner, SizingError
 from mabrik.study import StudyError
 
@@ -65,7 +65,8 @@ def pair_of(name: str) -> Pair:
 
 
 def limits(cell: str, paths: tuple[Path, ...] = (LIMITS, CONFIG)) -> dict[str, float]:
-    """Delay and input ratios of the specification for a cell, by its rows' names.
+    """Delay and input ratios of the specification for a cell, by its rows' names,
+    and those of its reset pin where it has such rows.
 
     The locked limits hold the rows of the drive cells and mab_c2_2, the sign-off
     configuration those that the project added for mab_c2r_2.
@@ -76,9 +77,14 @@ def limits(cell: str, paths: tuple[Path, ...] = (LIMITS, CONFIG)) -> dict[str, f
         for path in paths:
             rows.update({row["name"]: row
                          for row in tomllib.loads(Path(path).read_text()).get("spec", [])})
-        return {"delay": float(rows[f"{short}_delay_ratio"]["max"]),
-                "stretch": float(rows[f"{short}_delay_stretch"]["max"]),
-                "input": float(rows[f"{short}_input_ratio"]["max"])}
+        bounds = {"delay": float(rows[f"{short}_delay_ratio"]["max"]),
+                  "stretch": float(rows[f"{short}_delay_stretch"]["max"]),
+                  "input": float(rows[f"{short}_input_ratio"]["max"])}
+        for key in ("delay", "input"):
+            row = rows.get(f"{short}_reset_{key}_ratio")
+            if row is not None:
+                bounds[f"reset_{key}"] = float(row["max"])
+        return bounds
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SweepError(f"no limits for {cell} in {', '.join(map(str, paths))}: "
                          f"{error!r}") from None
@@ -159,8 +165,10 @@ def kit_sites(cell: str, path: Path = KIT_LEF) -> float:
 
 # ---- simulation ------------------------------------------------------------
 
-def simulate(netlist: Path, pair: Pair, kit: Path, corner: Corner, out: Path) -> tuple[Side, Side]:
-    """The cell beside its kit cell in the drive100 deck of their pair."""
+def simulate(netlist: Path, pair: Pair, kit: Path, corner: Corner,
+             out: Path) -> tuple[Side, Side, ResetSide | None]:
+    """The cell beside its kit cell in the drive100 deck of their pair, and the
+    cell alone with its reset pin switched where the bench has that."""
     try:
         ports = tuple(sizing.ports(netlist, pair.own))
         body = drive100.deck([pair], {pair.own: ports}).split("\n", 1)[1]
@@ -168,7 +176,12 @@ def simulate(netlist: Path, pair: Pair, kit: Path, corner: Corner, out: Path) ->
                                False)[:-1]
         text = "\n".join(header + [f".include {kit.resolve()}", f".param vdd={corner.vdd:g}", body])
         log = study.simulate(out, "drive100", text)
-        return drive100.sides(log, corner.vdd, pair)
+        own, kit_side = drive100.sides(log, corner.vdd, pair)
+        reset = None
+        for found in drive100.resets_of([pair]):
+            values = drive100.printed(log, drive100.reset_names(found))
+            reset = drive100.reset_side(found, values, corner.vdd)
+        return own, kit_side, reset
     except (SizingError, StudyError, BenchError) as error:
         raise SweepError(f"{pair.own} at {corner.name}: {error}") from None
 
@@ -181,6 +194,7 @@ class Result:
     sizes: dict
     sites: float
     corners: dict[str, Side]
+    resets: dict[str, ResetSide] = field(default_factory=dict)
 
 
 def ratios(own: Result, kit: Result) -> dict[str, tuple[float, float]]:
@@ -191,6 +205,18 @@ def ratios(own: Result, kit: Result) -> dict[str, tuple[float, float]]:
     return {name: (side.delay_ps / kit.corners[name].delay_ps,
                    side.largest_input[1] / kit.corners[name].largest_input[1])
             for name, side in own.corners.items()}
+
+
+def reset_ratios(own: Result, kit: Result) -> dict[str, tuple[float, float]]:
+    """Slowest fall of the output on the reset pin over the point's own mean
+    delay, and the reset pin's input over the kit cell's largest, at each corner."""
+    missing = sorted(set(own.resets) ^ set(own.corners))
+    if missing:
+        raise SweepError(f"point {own.label} has no reset run at {missing}")
+    ratios(own, kit)
+    return {name: (reset.slowest_fall[1] / own.corners[name].delay_ps,
+                   reset.input_ff / kit.corners[name].largest_input[1])
+            for name, reset in own.resets.items()}
 
 
 def best(results: list[Result], kit: Result, input_limit: float) -> Result:
@@ -235,7 +261,9 @@ def run(name: str, t, corners: list[Corner], out: Path, extracted: Path,
         done = {key: future.result() for key, future in futures.items()}
 
     results = [Result(p.label, p.sizes, widths[p.label],
-                      {c.name: done[(p.label, c.name)][0] for c in corners}) for p in tried]
+                      {c.name: done[(p.label, c.name)][0] for c in corners},
+                      {c.name: done[(p.label, c.name)][2] for c in corners
+                       if done[(p.label, c.name)][2] is not None}) for p in tried]
     kit = Result("kit", {}, kit_width,
                  {c.name: done[(tried[0].label, c.name)][1] for c in corners})
     return results, kit
@@ -252,6 +280,13 @@ def verdict(result: Result, kit: Result, bounds: dict[str, float]) -> tuple[list
         if cin > bounds["input"]:
             met = False
             lines.append(f"  input ratio over its limit at {corner} by {cin - bounds['input']:.3f}")
+    if "reset_delay" in bounds or "reset_input" in bounds:
+        for corner, (delay, cin) in reset_ratios(result, kit).items():
+            for word, value, key in (("delay", delay, "reset_delay"), ("input", cin, "reset_input")):
+                if key in bounds and value > bounds[key]:
+                    met = False
+                    lines.append(f"  reset {word} ratio over its limit at {corner} by "
+                                 f"{value - bounds[key]:.3f}")
     return lines, met
 
 
@@ -278,13 +313,25 @@ def report(pair: Pair, results: list[Result], kit: Result, corners: list[Corner]
             lines.append(f"  {result.label:<7}{f.delay_ps:9.1f}{f.rise_ps:9.1f}{f.fall_ps:9.1f}"
                          f"{f.rise_slew_ps:10.1f}{f.fall_slew_ps:10.1f}{cin:8.3f}{pin:>5}"
                          f"{f.delay_ps / k.delay_ps:10.3f}{cin / k.largest_input[1]:9.3f}")
+        if any(corner.name in r.resets for r in results):
+            lines.append(f"  {'point':<7}{'reset_fall_ps':>14}{'state':>7}{'reset_rise_ps':>14}"
+                         f"{'cin_reset_fF':>13}{'fall/mean':>10}{'cin/kit':>9}")
+            for result in results:
+                reset = result.resets[corner.name]
+                state, fall = reset.slowest_fall
+                delay, cin = reset_ratios(result, kit)[corner.name]
+                lines.append(f"  {result.label:<7}{fall:14.1f}{state:>7}"
+                             f"{reset.slowest_rise[1]:14.1f}{reset.input_ff:13.3f}{delay:10.3f}"
+                             f"{cin:9.3f}")
 
     chosen = results[0]
     problems, met = verdict(chosen, kit, bounds)
     slower = max(ratios(chosen, kit).items(), key=lambda item: (item[1][0], item[0]))
+    resets = "".join(f", reset {word} limit {bounds[f'reset_{word}']:g}"
+                     for word in ("delay", "input") if f"reset_{word}" in bounds)
     lines.append(f"chosen point: delay ratio {slower[1][0]:.3f} at {slower[0]} "
                  f"(limit {bounds['delay']:g}, stretch {bounds['stretch']:g}), input limit "
-                 f"{bounds['input']:g}: {'met' if met else 'not met'}")
+                 f"{bounds['input']:g}{resets}: {'met' if met else 'not met'}")
     lines += problems
     if slower[1][0] > bounds["stretch"]:
         lines.append(f"  stretch goal missed by {slower[1][0] - bounds['stretch']:.3f}")

@@ -192,6 +192,56 @@ def test_stretch_just_past_its_goal_is_printed_but_passes():
     assert met and "stretch goal" not in text
 
 
+# ---- reset pin -------------------------------------------------------------
+
+RESET_BOUNDS = {**BOUNDS, "reset_delay": 1.0, "reset_input": 1.25}
+
+
+def with_reset(label, fall, cin_reset, mean=90.0):
+    reset = drive100.ResetSide({"ab11": fall, "ab10": fall - 50.0}, {"ab11": 400.0}, cin_reset)
+    base = result(label, mean, 10.0)
+    return sweep.Result(label, {}, 13, base.corners, {"tt": reset, "ss": reset})
+
+
+def test_reset_limits_come_from_the_configuration():
+    assert sweep.limits("mab_c2r_2") == {"delay": 1.0, "stretch": 0.6, "input": 1.25,
+                                         "reset_delay": 1.0, "reset_input": 1.25}
+
+
+def test_reset_delay_just_past_its_limit():
+    problems, met = sweep.verdict(with_reset("chosen", 90.01, 5.0), KIT, RESET_BOUNDS)
+    assert not met and problems == ["  reset delay ratio over its limit at tt by 0.000",
+                                    "  reset delay ratio over its limit at ss by 0.000"]
+    assert sweep.verdict(with_reset("chosen", 89.99, 5.0), KIT, RESET_BOUNDS) == ([], True)
+
+
+def test_reset_input_just_past_its_limit():
+    problems, met = sweep.verdict(with_reset("chosen", 80.0, 12.501), KIT, RESET_BOUNDS)
+    assert not met and "reset input ratio over its limit at tt" in problems[0]
+    assert sweep.verdict(with_reset("chosen", 80.0, 12.499), KIT, RESET_BOUNDS)[1]
+
+
+def test_reset_ratio_uses_the_slowest_state_and_the_points_own_mean():
+    ratios = sweep.reset_ratios(with_reset("1", 180.0, 5.0, mean=120.0), KIT)
+    assert ratios["tt"] == pytest.approx((180.0 / 120.0, 5.0 / 10.0))
+
+
+def test_reset_run_missing_at_a_corner_fails():
+    point = with_reset("chosen", 80.0, 5.0)
+    point = sweep.Result("chosen", {}, 13, point.corners, {"tt": point.resets["tt"]})
+    with pytest.raises(sweep.SweepError, match="no reset run at \\['ss'\\]"):
+        sweep.verdict(point, KIT, RESET_BOUNDS)
+
+
+def test_report_lists_the_reset_of_every_point():
+    pair = sweep.pair_of("mab_c2r_2")
+    points = [with_reset("chosen", 85.0, 5.0), with_reset("1", 270.0, 4.0)]
+    text, met = sweep.report(pair, points, KIT, [TT, SS], RESET_BOUNDS)
+    assert met and "reset delay limit 1, reset input limit 1.25: met" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith("  1 ")]
+    assert ["1", "270.0", "ab11", "400.0", "4.000", "3.000", "0.400"] in rows
+
+
 def test_corners_must_agree():
     own = sweep.Result("chosen", {}, 3, {"tt": KIT.corners["tt"]})
     with pytest.raises(sweep.SweepError, match="differ in corners"):
@@ -254,8 +304,10 @@ def test_chosen_point_simulates_as_the_bench(extracted, tmp_path):
     # The sweep's run of the chosen mab_inv_4 must give the figures of the
     # bench's own run on the netlist that signoff extract wrote.
     sweep.variant("mab_inv_4", RULES, sweep.Point("chosen", {}, {}), tmp_path)
-    own, kit = sweep.simulate(sweep.extract(tmp_path, "mab_inv_4"), INVERTER,
-                              extracted / "sky130_fd_sc_hd__inv_4.spice", TT, tmp_path / "tt")
+    own, kit, reset = sweep.simulate(sweep.extract(tmp_path, "mab_inv_4"), INVERTER,
+                                     extracted / "sky130_fd_sc_hd__inv_4.spice", TT,
+                                     tmp_path / "tt")
+    assert reset is None
     log = (ROOT / "tests" / "cases" / "drive100" / "five_pairs_tt.out").read_text()
     bench = drive100.figures(log, 1.8)
     assert own.rise_ps == pytest.approx(bench["inv_4_own_rise_ps"], rel=0.01)
