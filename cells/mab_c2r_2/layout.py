@@ -18,6 +18,16 @@ SWEEP = [
     {"series_nfet_width": 700},
     {"stack_nfet_width": 840, "series_nfet_width": 840},
     {"stack_nfet_width": 840, "stack_pfet_width": 1500},
+    {"reset_pfet_width": 420, "inverter_nfet_width": 420, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 840, "inverter_nfet_width": 420, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 840, "inverter_nfet_width": 840, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 1000, "inverter_nfet_width": 420, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 1000, "inverter_nfet_width": 840, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 1260, "inverter_nfet_width": 420, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 1260, "inverter_nfet_width": 840, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 1260, "inverter_nfet_width": 840, "inverter_pfet_width": 840},
+    {"reset_pfet_width": 1435, "inverter_nfet_width": 420, "inverter_pfet_width": 420},
+    {"reset_pfet_width": 1435, "inverter_nfet_width": 840, "inverter_pfet_width": 420},
 ]
 
 # The reset stage takes the sites left of the stacks of mab_c2_2, so that the
