@@ -11,8 +11,8 @@ NAME = "mab_c2r_2"
 
 # widths of the input stacks, the reset devices and the R inverter in nm
 SIZES = {"stack_nfet_width": 700, "stack_pfet_width": 1660,
-         "series_nfet_width": 1005, "reset_pfet_width": 420,
-         "inverter_nfet_width": 420, "inverter_pfet_width": 420}
+         "series_nfet_width": 1005, "reset_pfet_width": 1260,
+         "inverter_nfet_width": 840, "inverter_pfet_width": 420}
 SWEEP = [
     {"stack_nfet_width": 1005, "stack_pfet_width": 2000},
     {"series_nfet_width": 700},

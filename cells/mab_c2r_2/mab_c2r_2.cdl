@@ -4,11 +4,11 @@
 
 .SUBCKT mab_c2r_2 A B R VGND VNB VPB VPWR Q
 * R inverter
-XMNI rb R VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMNI rb R VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 XMPI rb R VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * reset: rb cuts the nfet stack and sets qn
 XMNS sg rb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.005 l=0.15
-XMPS qn rb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPS qn rb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 * input stacks into the state node
 XMNA sn A sg VNB sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15
 XMNB qn B sn VNB sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15
