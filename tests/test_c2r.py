@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import kitlib
+from mabrik import cells, kitlib, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cells" / "mab_c2r_2" / "mab_c2r_2.cdl"
+
+LAYOUT = cells.source("mab_c2r_2")
 
 # largest leakage of any state in nW, at each corner's committed Liberty
 LEAKAGE_NW = {"mabrik__tt_025C_1v80.lib": 10, "mabrik__ss_100C_1v60.lib": 50}
@@ -35,3 +37,9 @@ def test_every_leakage_state_under_its_limit(library, limit):
     assert len(states) == 10
     worst = max(states, key=states.get)
     assert states[worst] < limit, f"{worst} leaks {states[worst]:.1f} nW"
+
+
+@pytest.mark.parametrize("point", LAYOUT.SWEEP, ids=repr)
+def test_every_sweep_point_builds(point):
+    assert set(point) <= set(LAYOUT.SIZES)
+    LAYOUT.build(template.load(), **point)

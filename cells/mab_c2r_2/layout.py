@@ -13,8 +13,11 @@ NAME = "mab_c2r_2"
 SIZES = {"stack_nfet_width": 700, "stack_pfet_width": 1660,
          "series_nfet_width": 1005, "reset_pfet_width": 1260,
          "inverter_nfet_width": 840, "inverter_pfet_width": 420}
+# The stacks as first drawn leave room for a reset pfet of at most 1.095 um,
+# so that point keeps the reset stage it was first drawn with.
 SWEEP = [
-    {"stack_nfet_width": 1005, "stack_pfet_width": 2000},
+    {"stack_nfet_width": 1005, "stack_pfet_width": 2000, "reset_pfet_width": 420,
+     "inverter_nfet_width": 420, "inverter_pfet_width": 420},
     {"series_nfet_width": 700},
     {"stack_nfet_width": 840, "series_nfet_width": 840},
     {"stack_nfet_width": 840, "stack_pfet_width": 1500},
