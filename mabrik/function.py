@@ -313,9 +313,12 @@ class Function:
 
     def state_arcs(self) -> list[Arc]:
         """Every single-pin edge from a still state that moves an output, grouped
-        by sense and output edge. The when lists the side levels that switch;
-        it is left out where the edge switches the output from every side
-        state that can hold the output at its starting level."""
+        by sense and output edge, with the side levels that switch in its when.
+
+        The when stays even where the arc switches from every side state that
+        can hold the output at its starting level, because OpenSTA drops an arc
+        without a when wherever a conditional arc between the same pins is
+        enabled (R to Q fall of mab_c2r_2 beside its rise when A&B)."""
         result = []
         held = self.states()
         for output in self.outputs:
@@ -333,13 +336,7 @@ class Function:
                     found.setdefault((sense, "rise" if after else "fall"), []).append((side, state))
                 for (sense, edge), switching in sorted(found.items(),
                                                        key=lambda k: (k[0][0], k[0][1] != "rise")):
-                    start = int((edge == "rise") != (sense == "positive_unate"))
-                    could = [({n: levels[n] for n in others}, state) for levels, state in held
-                             if levels[pin] == start
-                             and self.output(output, levels, state) == int(edge == "fall")]
-                    when = None
-                    if len(could) != len(switching):
-                        when = " | ".join(self.when(side) for side, _ in switching)
+                    when = " | ".join(self.when(side) for side, _ in switching)
                     result.append(Arc(pin, output, sense, when,
                                       tuple(tuple(sorted(s.items())) for s, _ in switching),
                                       edge, tuple(state for _, state in switching)))

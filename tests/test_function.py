@@ -100,7 +100,8 @@ def test_reset_arcs_fall_from_every_state_holding_one_and_rise_only_with_both_in
                             ("R", "fall"), ("R", "rise")]
     assert arcs[("A", "rise")].when == "B&!R" and arcs[("B", "fall")].when == "!A&!R"
     fall = arcs[("R", "fall")]
-    assert fall.sense == "negative_unate" and fall.when is None and fall.start == 0
+    assert fall.sense == "negative_unate" and fall.start == 0
+    assert fall.when == "!A&B | A&!B | A&B"
     assert [dict(s) for s in fall.sides] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
     assert fall.states == (1, 1, 1)
     rise = arcs[("R", "rise")]
