@@ -22,7 +22,7 @@ ss      ss       1.60        100 C        ``mabrik__ss_100C_1v60.lib``
 
 The function of each cell comes from its hand-written source ``cells/<cell>/cell.toml``: the pin directions, the function of each output, the statetable of a C-element and the max_capacitance of each switching output. The Liberty writer copies the functions and statetables from it, and the characteriser derives from it every timing arc, every side state of an arc and every still state for leakage. Nothing of it is taken from the CDL, the layout or a simulation.
 
-Each table point is one instance of the cell with its own supply source and input sources. The switching pin rises 1 ns after the presets and falls 12 ns later, while the other inputs hold the side state of the arc. The input is a straight ramp whose 20 to 80 percent time is the table's slew, so its full swing lasts the slew divided by 0.6. The quantities are measured as below.
+Each table point is one instance of the cell with its own supply source and input sources. The switching pin of a combinational arc rises 1 ns after the presets and falls 12 ns later, while the other inputs hold the side state of the arc. The input is a straight ramp whose 20 to 80 percent time is the table's slew, so its full swing lasts the slew divided by 0.6. The quantities are measured as below.
 
 =====================  ====================================================================
 Quantity               Method
@@ -35,7 +35,22 @@ Pin capacitance        input charge over the swing, for a 0.1 ns input into 10 f
 Leakage                supply current times supply in one operating point of every still state (nW), a held state steered by a nodeset on its output
 =====================  ====================================================================
 
-An output that has not settled within 2 percent of its rail at the end of a window stops the run, as does a missing or garbled measure, a netlist that lacks the cell or whose ports differ from the function source, and a load beyond max_capacitance. No Liberty file is written after such a stop. Where the ``when`` of an arc allows several side states, each is simulated and the slowest delay of each point is kept with its own slew and energy. The cells of this release have one side state for each arc.
+Every output of an instance is read 50 ps before the edge and at the end of each window, and one that lies more than 2 percent of the supply from the level that the function source gives stops the run. A preset that leaves the wrong state is therefore never measured as the state it names. A missing or garbled measure, a netlist that lacks the cell or whose ports differ from the function source, and a load beyond max_capacitance stop the run as well. No Liberty file is written after such a stop. Where the ``when`` of an arc allows several side states, each is simulated and the slowest delay of each point is kept with its own slew and energy.
+
+The arcs of a C-element are derived from its statetable. Every still state is taken in turn, each input is moved once, and every move that changes the output is an arc instance. The instances are grouped by pin, timing sense and output edge, so each arc switches the output on one edge only, and it is written as a timing group of its own with only that edge's delay, transition and energy tables. The ``when`` of an arc lists the side levels from which it switches. It is given even where the arc switches the output from every side state that can hold the output at its starting level, because OpenSTA drops an arc without a ``when`` wherever a conditional arc between the same pins is enabled. The R to Q fall of mab_c2r_2 without a ``when`` found no path with A and B tied high, beside the enabled rise ``when A&B``, in the chain test of section 5. Each side state is reached by presets that move one pin at a time from a vector that sets the state alone (``Function.path``), and a state that no such sequence reaches is refused. The pin then moves once, from the level at which the arc starts. The arcs of this release are listed below.
+
+=========  ====  ======  ==============  =================  ====================================
+Cell       Pin   Q edge  Sense           When               Side states simulated
+=========  ====  ======  ==============  =================  ====================================
+mab_c2_2   A, B  rise    positive_unate  B, A               the other input at 1, Q at 0
+mab_c2_2   A, B  fall    positive_unate  !B, !A             the other input at 0, Q at 1
+mab_c2r_2  A, B  rise    positive_unate  B&!R, A&!R         the other input at 1, R at 0, Q at 0
+mab_c2r_2  A, B  fall    positive_unate  !B&!R, !A&!R       the other input at 0, R at 0, Q at 1
+mab_c2r_2  R     rise    negative_unate  A&B                A = B = 1, Q at 0 (the release)
+mab_c2r_2  R     fall    negative_unate  !A&B | A&!B | A&B  the three states that hold Q at 1
+=========  ====  ======  ==============  =================  ====================================
+
+The input that arrives last switches a C-element, so the arcs of A and B name the other input at the agreeing level. R rising forces Q low from every state that holds Q at 1 (A = B = 1, and A and B disagreeing with Q at 1), so the ``when`` of that arc names all three, and its tables are the slowest of the three states. R falling raises Q only with A = B = 1, which the counter keeps out of use (design review, finding T3), and the arc is characterised so that timing tools can see it.
 
 The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. Every switching output of the library is held to this by ``python3 -m mabrik.maxcap``, which ``make cross-check`` runs. The figure of an output is the larger of its rise and fall slew (20 to 80 percent) at max_capacitance for a 0.1 ns input, and it must lie within 1.35 to 1.65 ns.
 
@@ -81,11 +96,13 @@ Loading the models takes 6 to 11 s of each deck (total elapsed less analysis tim
 
 Each file begins with a comment naming its generator and states its units (ns, pF, V, nW, and pJ for internal energy), thresholds, operating conditions and templates. Every cell of the library is in both files, the tap, tie and fill cells with area, leakage and power pins only. The area of each cell is read from its LEF.
 
-The C-elements carry their statetable with the internal node IQ, their pin capacitances and the leakage of each held state (for example ``!A&B&Q``), but no timing arcs yet. Those come with the sequencing step, and their absence stands in the pending list under the items that signoff ``liberty`` and ``arcs`` print. The recovery, removal and pulse width of R on mab_c2r_2 are not simulated, which the header of each file states.
+The C-elements carry their statetable with the internal node IQ, their pin capacitances, the leakage of each held state (for example ``!A&B&Q``) and the arcs of section 1, each a ``combinational`` timing group with its ``when`` (also given as ``sdf_cond``) and an ``internal_power`` group of the same ``when``. The kit's own statetable cells give their arcs as combinational timing groups too (sky130_fd_sc_hd__dlclkp, CLK to GCLK).
+
+The recovery and removal of R on mab_c2r_2 are not simulated. An edge of A or B that would switch Q after the release leaves the same state whether it comes before or after R falls, because a release with A = B = 1 raises Q itself (the R to Q rise arc). The order does matter for an edge that makes A and B disagree just after a release with both high, and that release is kept out of use by the counter (design review, finding T3). The least pulse width of R is not simulated either, because it depends on the load of Q, which drives the keeper, and a Liberty pulse-width constraint has no load index. The header of each file and the datasheet of mab_c2r_2 state both.
 
 The output Q of each C-element is given as ``state_function : "IQ"`` with ``internal_node : "IQ"``, the form of the kit's statetable cells, because ABC stops on a plain ``function`` that names an internal node. The project's Liberty readers refuse that plain form too.
 
-The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.verilog`` from the typical Liberty. Each output is a continuous assignment, or for a C-element a sequential user-defined primitive built from the statetable rows (with a latch in its place under ``SYNTHESIS``, because Yosys reads no user-defined primitive). A ``specify`` block gives each timing arc the Liberty's cell_rise and cell_fall at 0.1 ns and 10 fF, with the timing sense as the path's polarity (``+=>`` or ``-=>``). Yosys parses polarity only with ``-specify``, so under ``SYNTHESIS``, which every Yosys read defines, the same paths and delays are given without polarity. Icarus defines no such macro and takes the polar paths, with their delays in force under ``-gspecify``. The writer stops when a Liberty function, statetable or pin differs from the function source. The datasheets in ``doc/datasheets/`` are written by ``python3 -m mabrik.datasheet`` from the function source, the CDL, the layout and both Liberty files.
+The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.verilog`` from the typical Liberty. Each output is a continuous assignment, or for a C-element a sequential user-defined primitive built from the statetable rows (with a latch in its place under ``SYNTHESIS``, because Yosys reads no user-defined primitive). A ``specify`` block gives each timing arc the Liberty's cell_rise and cell_fall at 0.1 ns and 10 fF, with the timing sense as the path's polarity (``+=>`` or ``-=>``). The two one-edge arcs of a C-element pin become one path without a condition, with the rise of one and the fall of the other, because the direction of the pin's edge alone decides which of them can switch Q. Yosys parses polarity only with ``-specify``, so under ``SYNTHESIS``, which every Yosys read defines, the same paths and delays are given without polarity. Icarus defines no such macro and takes the polar paths, with their delays in force under ``-gspecify``. The writer stops when a Liberty function, statetable or pin differs from the function source. The datasheets in ``doc/datasheets/`` are written by ``python3 -m mabrik.datasheet`` from the function source, the CDL, the layout and both Liberty files.
 
 4. Sign-off
 ===========

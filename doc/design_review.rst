@@ -139,7 +139,7 @@ The plan was changed after characterisation and read again against the project a
 4. Review of the own checks after characterisation
 ==================================================
 
-The project's own checks were read and run again against the characterised library. Three of them were looser than the figure that they judge, and the second source written for the first of them found a fault in the characteriser itself.
+The project's own checks were read and run again against the characterised library. Three of them were looser than the figure that they judge, and the second source written for the first of them found a fault in the characteriser itself. These findings are numbered V1 to V6, so that the letter U stays with the review of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -150,32 +150,32 @@ The project's own checks were read and run again against the characterised libra
      - Severity
      - Fix
      - Covered by
-   * - U1
+   * - V1
      - The cross-check of pin capacitance held the hand figure within 30 percent, so a Liberty with pin A of mab_inv_4 at 1.6 times its value passed, and a swapped rise and fall capacitance could not be seen on a pin whose two are equal.
      - medium
      - Each edge of every input pin is held within 5 percent of an own deck that carries the pin from rail to rail with a constant current, from every still state of the function source. The hand figure stays a document figure with its own agreement.
      - ``python3 -m mabrik.crosscheck`` in ``make check`` (in CI), and planted Liberty copies in ``tests/test_crosscheck.py`` (Characterisation, section 5).
-   * - U2
+   * - V2
      - The characteriser started every pin low, so the falling edge of B that switches Q of a C-element (A low, Q high) was never simulated. The Liberty of commit 14f47b6 gave B of mab_c2_2 a fall capacitance of 2.91 fF where that edge takes 3.78 fF, and a timing run would load the driver of B 0.85 fF short.
      - medium
      - The pins of a sequential cell also start high, and each edge keeps the largest charge over all its states.
      - The capacitance rows of U1, which read 0.6 percent for B falling after the change, and a planted copy with the old values, which must miss.
-   * - U3
+   * - V3
      - The energy cross-check judged the whole supply energy into 0.85 pF, of which C V squared of the load is 98.8 percent, and never read rise_power or fall_power, which sign-off judges only as their sum. An internal energy of zero or double passed.
      - medium
      - rise_power and fall_power of mab_buf_8 at the first point of the table (0.01 ns, 0.5 fF) are each held within 5 percent of an own deck's supply charge less the load's charge.
      - ``python3 -m mabrik.crosscheck`` (in CI), with a swapped and a doubled copy planted in the tests.
-   * - U4
+   * - V4
      - No own check held max_capacitance to its definition, and the C-elements' 0.45 pF came from a probe run outside the repository.
      - medium
-     - ``python3 -m mabrik.maxcap`` holds the larger output slew at max_capacitance at ss within 1.35 to 1.65 ns, from the ss Liberty or, for outputs without arcs, from the committed deck ``benches/maxcap.sp``.
+     - ``python3 -m mabrik.maxcap`` holds the larger output slew at max_capacitance at ss within 1.35 to 1.65 ns, from the transition tables of the ss Liberty. Until the C-elements had arcs, their slews came from a committed deck, which went with the sequencing step.
      - ``make cross-check`` (in CI) and ``tests/test_maxcap.py`` with a value 20 percent past the band.
-   * - U5
+   * - V5
      - The leakage cross-check took the states of both of its sources from the characteriser, so a state applied under the wrong ``when`` agreed with itself.
      - low
      - The transient takes its states from the function source, and the Liberty's leakage of each ``when`` is held against it.
      - ``python3 -m mabrik.crosscheck`` (in CI), with swapped states planted in the tests.
-   * - U6
+   * - V6
      - R10 and S2 quoted stacks of 0.75 and 1.5 um, the test of mab_c2_2 named an old size point as the drawn one, and Delay at 100 fF left out mab_c2r_2.
      - low
      - The figures were brought to the drawn cells, each naming its run.
