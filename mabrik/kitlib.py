@@ -209,6 +209,23 @@ def lookup(text: str, body: str, kind: str, where: str) -> Table:
     return Table(slews, loads, values)
 
 
+def arc_table(path: str | Path, cell: str, pin: str, kind: str, related: str,
+              when: str | None = None) -> Table:
+    """A delay or transition table of the one timing group of an output pin
+    with the related pin and when asked for; no when asks for the group
+    that has none."""
+    path = Path(path)
+    text = read(path)
+    where = f"{path.name}:{cell}/{pin}/{kind}"
+    pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
+    chosen = [body for body in groups(pin_body, "timing", None, where)
+              if attribute(body, "related_pin") == related and attribute(body, "when") == when]
+    if len(chosen) != 1:
+        raise LibertyError(f"{len(chosen)} timing groups of related_pin {related} and when "
+                           f"{when or 'none'} in {where}")
+    return lookup(text, chosen[0], kind, where)
+
+
 def number(body: str, key: str, where: str) -> float:
     """A simple attribute that must be a finite number."""
     value = attribute(body, key)

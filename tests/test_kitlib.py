@@ -134,3 +134,43 @@ def test_internal_power_of_each_when(tmp_path):
         kitlib.power(path, "c", "X", "rise_power", "A")
     with pytest.raises(kitlib.LibertyError, match="no fall_power"):
         kitlib.power(path, "c", "X", "fall_power", "A", "B")
+
+
+# ---- timing groups of a statetable cell --------------------------------------
+
+ARCS = '''library (x) { cell ("c2r") {
+    pin ("Q") { direction : output;
+        timing () { related_pin : "A"; when : "B";
+            cell_rise ("d") { index_1 ("0.1, 1"); index_2 ("0.01, 0.1"); values ("1, 2", "3, 4"); } }
+        timing () { related_pin : "A"; when : "!B";
+            cell_fall ("d") { index_1 ("0.1, 1"); index_2 ("0.01, 0.1"); values ("5, 6", "7, 8"); } }
+        timing () { related_pin : "R"; when : "A&B";
+            cell_rise ("d") { index_1 ("0.1, 1"); index_2 ("0.01, 0.1"); values ("9, 9", "9, 9"); } }
+        timing () { related_pin : "R";
+            cell_fall ("d") { index_1 ("0.1, 1"); index_2 ("0.01, 0.1"); values ("2, 3", "4, %s"); } } } }
+    lu_table_template ("d") { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; } }
+'''
+
+
+def test_arc_table_of_each_when_and_of_the_group_without_one(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(ARCS % "5")
+    assert kitlib.arc_table(path, "c2r", "Q", "cell_rise", "A", "B").values[1][1] == 4
+    assert kitlib.arc_table(path, "c2r", "Q", "cell_fall", "A", "!B").values[0][0] == 5
+    assert kitlib.arc_table(path, "c2r", "Q", "cell_fall", "R").values[1][1] == 5
+    assert kitlib.arc_table(path, "c2r", "Q", "cell_rise", "R", "A&B").values[0][0] == 9
+
+
+def test_arc_table_missing_twice_given_or_without_its_kind_fails(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(ARCS % "5")
+    with pytest.raises(kitlib.LibertyError, match="0 timing groups of related_pin A and when none"):
+        kitlib.arc_table(path, "c2r", "Q", "cell_rise", "A")
+    with pytest.raises(kitlib.LibertyError, match="no cell_rise in x.lib:c2r/Q/cell_rise"):
+        kitlib.arc_table(path, "c2r", "Q", "cell_rise", "A", "!B")
+    path.write_text((ARCS % "5").replace('when : "!B"', 'when : "B"'))
+    with pytest.raises(kitlib.LibertyError, match="2 timing groups of related_pin A and when B"):
+        kitlib.arc_table(path, "c2r", "Q", "cell_rise", "A", "B")
+    path.write_text(ARCS % "5x")
+    with pytest.raises(kitlib.LibertyError, match="something other than numbers"):
+        kitlib.arc_table(path, "c2r", "Q", "cell_fall", "R")
