@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -38,6 +39,13 @@ CAPACITANCE_STOP_NS = 16.0
 CAPACITANCE_LOAD_PF = 0.01
 CAPACITANCE_TOLERANCE = 0.05
 DECK_LIMIT = 49
+
+ARCS = (("mab_c2_2", "A", "rise"), ("mab_c2r_2", "R", "fall"))
+ARC_POINT = (3, 3)            # slew and load in the middle of the grid
+ARC_EDGE_NS = 2.0
+ARC_STOP_NS = 8.0
+ARC_TOLERANCE = 0.05
+HELD = 0.1                    # share of the supply an output may lie off its rail
 
 
 @dataclass(frozen=True)
@@ -133,9 +141,16 @@ def connect(cell: str, ports: list[str], nets: dict[str, str]) -> str:
     return " ".join(nets.get(p) or supply[p] for p in ports)
 
 
-def simulate(folder: Path, name: str, text: str, names: list[str]) -> dict[str, float]:
+def transcript(folder: Path, name: str, text: str) -> str:
     try:
-        output = study.simulate(folder / name, name, text)
+        return study.simulate(folder / name, name, text)
+    except StudyError as error:
+        raise CharacterizeError(f"{folder / name}: {error}") from None
+
+
+def simulate(folder: Path, name: str, text: str, names: list[str]) -> dict[str, float]:
+    output = transcript(folder, name, text)
+    try:
         return study.measures(output, names)
     except StudyError as error:
         raise CharacterizeError(f"{folder / name}: {error}") from None
@@ -320,6 +335,162 @@ def energy_rows(liberty: Path, fn: Function, arc, figures: dict[str, float]) -> 
     return rows
 
 
+# ---- C-element arcs at one table point ----------------------------------------
+
+@dataclass(frozen=True)
+class Switch:
+    """One output edge of a C-element arc, from one held state."""
+    cell: str
+    pin: str
+    output: str
+    edge: str                                  # of the output
+    when: str | None                           # of the arc's timing group
+    levels: tuple[tuple[str, int], ...]        # inputs before the edge
+    start: str                                 # held state, as a Liberty when
+    slew: float                                # ns
+    load: float                                # pF
+
+    @property
+    def arc(self) -> str:
+        return f"{self.cell} {self.pin} to {self.output}"
+
+
+def switches(liberty: Path, fns: dict[str, Function]) -> list[Switch]:
+    """Every held state of each arc in ARCS that the function source lists,
+    at ARC_POINT of the arc's delay table."""
+    chosen = []
+    for cell, pin, edge in ARCS:
+        fn = fns[cell]
+        arc = next((a for a in fn.arcs() if a.pin == pin and a.edge == edge), None)
+        if arc is None:
+            raise CharacterizeError(f"{cell}: its function source has no {edge} of the output "
+                                    f"from {pin}")
+        table = kitlib.arc_table(liberty, cell, arc.output, f"cell_{edge}", pin, arc.when)
+        slew, load = table.slews[ARC_POINT[0]], table.loads[ARC_POINT[1]]
+        for side, state in zip(arc.sides, arc.states):
+            levels = {**dict(side), pin: arc.start}
+            levels = {n: levels[n] for n in fn.inputs}
+            chosen.append(Switch(cell, pin, arc.output, edge, arc.when, tuple(levels.items()),
+                                 fn.when(levels, state), slew, load))
+    return chosen
+
+
+def arc_names(count: int) -> list[str]:
+    return [f"{tag}{index}" for index in range(count)
+            for tag in ("before", "after", "pin", "middle", "low", "high")]
+
+
+def arc_deck(corner: Corner, chosen: list[Switch], netlists: dict[str, str],
+             ports_of: dict[str, list[str]]) -> tuple[str, list[str]]:
+    """Each switch on its own instance, the held state set by an initial
+    condition on the output, then one straight ramp of the pin."""
+    vdd, edge_at = corner.vdd, ARC_EDGE_NS
+    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    lines = header("C-element arcs at one table point, from each held state", corner,
+                   netlists, [s.cell for s in chosen])
+    conditions = []
+    for index, switch in enumerate(chosen):
+        levels = dict(switch.levels)
+        nets = {p: f"a{index}_{p}" for p in levels} | {switch.output: f"q{index}"}
+        lines.append(f"* {switch.arc} {switch.edge} from {switch.start}")
+        for pin, level in levels.items():
+            if pin == switch.pin:
+                full = switch.slew / 0.6
+                lines.append(f"V{index}_{pin} {nets[pin]} 0 pwl(0 {level * vdd:g} "
+                             f"{edge_at:g}n {level * vdd:g} {edge_at + full:.6g}n "
+                             f"{(1 - level) * vdd:g})")
+            else:
+                lines.append(f"V{index}_{pin} {nets[pin]} 0 {level * vdd:g}")
+        lines.append(f"X{index} {connect(switch.cell, ports_of[switch.cell], nets)} {switch.cell}")
+        lines.append(f"C{index} q{index} 0 {switch.load:g}p")
+        conditions.append(f"v(q{index})={vdd if switch.edge == 'fall' else 0:g}")
+
+        pin_edge = "fall" if levels[switch.pin] else "rise"
+        output, edge = f"v(q{index})", switch.edge
+        lines += [f".meas tran before{index} find {output} at={edge_at - 0.05:g}n",
+                  f".meas tran after{index} find {output} at={ARC_STOP_NS - 0.1:g}n",
+                  f".meas tran pin{index} when v({nets[switch.pin]})={middle:g} {pin_edge}=1",
+                  f".meas tran middle{index} when {output}={middle:g} {edge}=1 td={edge_at:g}n",
+                  f".meas tran low{index} when {output}={low:g} {edge}=1 td={edge_at:g}n",
+                  f".meas tran high{index} when {output}={high:g} {edge}=1 td={edge_at:g}n"]
+    lines.append(".ic " + " ".join(conditions))
+    lines += [f".tran 2p {ARC_STOP_NS:g}n 0 5p", ".end", ""]
+    return "\n".join(lines), arc_names(len(chosen))
+
+
+def held_before(corner: Corner, chosen: list[Switch], measured: dict[str, float]) -> None:
+    for index, switch in enumerate(chosen):
+        level = corner.vdd if switch.edge == "fall" else 0.0
+        seen = measured.get(f"before{index}")
+        if seen is not None and abs(seen - level) > HELD * corner.vdd:
+            raise CharacterizeError(f"{switch.arc} {switch.edge} from {switch.start}: "
+                                    f"{switch.output} is at {seen:.3f} V before the edge, "
+                                    f"not {level:g} V")
+
+
+def arc_measures(corner: Corner, chosen: list[Switch], output: str) -> dict[str, float]:
+    """The measures of the arc deck. Where ngspice failed one, an output that
+    did not hold its state is named first, because the missed crossing
+    follows from it."""
+    try:
+        return study.measures(output, arc_names(len(chosen)))
+    except StudyError as error:
+        printed = {}
+        for name, text in study.MEASURE.findall(output):
+            try:
+                printed[name] = float(text)
+            except ValueError:
+                pass
+        held_before(corner, chosen, printed)
+        raise CharacterizeError(f"C-element arcs: {error}") from None
+
+
+def arc_figures(corner: Corner, chosen: list[Switch], measured: dict[str, float]
+                ) -> dict[Switch, tuple[float, float]]:
+    """Delay and slew in ns of each switch; an output off its rail before
+    the edge or at the end, or a crossing ahead of the edge, stops the check."""
+    vdd, begun, result = corner.vdd, ARC_EDGE_NS * 1e-9, {}
+    held_before(corner, chosen, measured)
+    for index, switch in enumerate(chosen):
+        level = vdd if switch.edge == "rise" else 0.0
+        seen = measured[f"after{index}"]
+        if abs(seen - level) > HELD * vdd:
+            raise CharacterizeError(f"{switch.arc} {switch.edge} from {switch.start}: "
+                                    f"{switch.output} is at {seen:.3f} V at the end, "
+                                    f"not {level:g} V")
+        times = {tag: measured[f"{tag}{index}"] for tag in ("pin", "middle", "low", "high")}
+        early = [tag for tag, at in times.items() if at <= begun]
+        if early:
+            raise CharacterizeError(f"{switch.arc} {switch.edge} from {switch.start}: "
+                                    f"{', '.join(early)} crossed before the edge began")
+        result[switch] = ((times["middle"] - times["pin"]) * 1e9,
+                          abs(times["high"] - times["low"]) * 1e9)
+    return result
+
+
+def arc_rows(liberty: Path, figures: dict[Switch, tuple[float, float]]) -> list[Row]:
+    """Delay and slew of the slowest held state of each arc against the
+    Liberty at the simulated point."""
+    by_arc: dict[tuple, list[Switch]] = {}
+    for switch in figures:
+        key = (switch.cell, switch.pin, switch.output, switch.edge, switch.when)
+        by_arc.setdefault(key, []).append(switch)
+    rows, (i, j) = [], ARC_POINT
+    for (cell, pin, output, edge, when), chosen in by_arc.items():
+        slowest = max(chosen, key=lambda s: figures[s][0])
+        for kind, value in zip((f"cell_{edge}", f"{edge}_transition"), figures[slowest]):
+            table = kitlib.arc_table(liberty, cell, output, kind, pin, when)
+            if not (math.isclose(table.slews[i], slowest.slew, rel_tol=1e-6)
+                    and math.isclose(table.loads[j], slowest.load, rel_tol=1e-6)):
+                raise kitlib.LibertyError(
+                    f"{liberty.name}:{cell}/{output}/{kind} of {pin} has {table.slews[i]:g} ns "
+                    f"and {table.loads[j]:g} pF at {ARC_POINT}, where {slowest.slew:g} ns "
+                    f"and {slowest.load:g} pF were simulated")
+            rows.append(Row("arc", f"{slowest.arc} {kind} from {slowest.start}",
+                            table.values[i][j] * 1e3, value * 1e3, ARC_TOLERANCE, "ps"))
+    return rows
+
+
 # ---- leakage: a long transient of every still state -------------------------
 
 def still_deck(corner: Corner, fns: list[Function], netlists: dict[str, str],
@@ -422,6 +593,7 @@ class Second:
     labels: list[tuple[str, str]]
     leakage: dict[str, float]
     capacitances: dict[Event, float]
+    arcs: dict[Switch, tuple[float, float]]
 
 
 def logic_cells() -> dict[str, Function]:
@@ -444,6 +616,8 @@ def second_sources(folder: Path, extracted: Path, liberty: Path, workers: int = 
     grid = kitlib.power(liberty, ENERGY_CELL, arc.output, "rise_power", arc.pin, arc.when)
     slew, load = grid.slews[ENERGY_POINT[0]], grid.loads[ENERGY_POINT[1]]
     batches = packed([e for fn in logic.values() for e in events(fn)])
+    chosen = switches(liberty, logic)
+    arc_text, _ = arc_deck(corner, chosen, netlists, ports_of)
     still_text, still_names, labels, levels = still_deck(
         corner, [logic[c] for c in LEAKAGE_CELLS], netlists, ports_of)
     decks = {"energy": energy_deck(corner, energy, arc, slew, load, netlists[ENERGY_CELL],
@@ -459,15 +633,18 @@ def second_sources(folder: Path, extracted: Path, liberty: Path, workers: int = 
                                                              cells.items()}, ports_of)
         futures = {name: pool.submit(simulate, folder / corner.name, name, text, names)
                    for name, (text, names) in decks.items()}
+        arc_run = pool.submit(transcript, folder / corner.name, "arcs", arc_text)
         measured = {name: future.result() for name, future in futures.items()}
+        arc_output = arc_run.result()
         kit_measured = kit_run.result() if kit_run else None
 
     held(corner, levels, measured["leakage"])
     capacitances = {}
     for number, batch in enumerate(batches):
         capacitances |= charges(corner, batch, logic, measured[f"charge.{number}"])
+    arcs = arc_figures(corner, chosen, arc_measures(corner, chosen, arc_output))
     second = Second(corner, energy, arc, energies(corner, arc.sense, measured["energy"]),
-                    labels, measured["leakage"], capacitances)
+                    labels, measured["leakage"], capacitances, arcs)
     return second, kit_measured
 
 
@@ -477,7 +654,8 @@ def own_rows(liberty: Path, second: Second) -> list[Row]:
     rows += leakage
     for item in swapped(leakage):
         rows.append(Row("leakage", f"{item} nearer another state", 0, 0, 0, "", wrong=True))
-    return rows + capacitance_rows(liberty, second.capacitances)
+    rows += capacitance_rows(liberty, second.capacitances)
+    return rows + arc_rows(liberty, second.arcs)
 
 
 def run_all(folder: Path, extracted: Path, liberty: Path, workers: int = 2) -> list[Row]:
@@ -500,11 +678,11 @@ def run_all(folder: Path, extracted: Path, liberty: Path, workers: int = 2) -> l
 
 
 def report(rows: list[Row]) -> str:
-    lines = [f"{'check':<12} {'item':<48} {'ours':>10} {'other':>10} {'error':>7} {'limit':>6}"]
+    lines = [f"{'check':<12} {'item':<54} {'ours':>10} {'other':>10} {'error':>7} {'limit':>6}"]
     for row in rows:
         error = f"{row.error * 100:6.1f}%" if row.other else "   n/a"
         mark = "" if row.passed else "  MISS"
-        lines.append(f"{row.check:<12} {row.item:<48} {row.ours:>10.4g} {row.other:>10.4g} "
+        lines.append(f"{row.check:<12} {row.item:<54} {row.ours:>10.4g} {row.other:>10.4g} "
                      f"{error} {row.tolerance * 100:5.0f}% {row.unit}{mark}")
     missed = sum(1 for r in rows if not r.passed)
     lines.append(f"{len(rows) - missed} of {len(rows)} within tolerance")

@@ -234,6 +234,120 @@ def test_no_typical_corner_fails():
         cc.typical([Corner("ss", "ss", 1.6, 100, "x.lib")])
 
 
+# ---- C-element arcs at one table point -------------------------------------------
+
+def test_switches_are_the_held_states_of_each_arc_at_the_middle_of_the_grid():
+    chosen = cc.switches(LIBERTY, cc.logic_cells())
+    assert [(s.arc, s.edge, s.start) for s in chosen] == [
+        ("mab_c2_2 A to Q", "rise", "!A&B&!Q"), ("mab_c2r_2 R to Q", "fall", "!A&B&!R&Q"),
+        ("mab_c2r_2 R to Q", "fall", "A&!B&!R&Q"), ("mab_c2r_2 R to Q", "fall", "A&B&!R&Q")]
+    table = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "cell_fall", "R")
+    assert {(s.slew, s.load) for s in chosen[1:]} == {(table.slews[3], table.loads[3])}
+    assert [s.when for s in chosen] == ["B", None, None, None]
+
+
+def test_arc_deck_sets_each_held_state_and_ramps_one_pin():
+    chosen = cc.switches(LIBERTY, cc.logic_cells())[:2]
+    ports = {"mab_c2_2": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+             "mab_c2r_2": ["A", "B", "R", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+    text, names = cc.arc_deck(TT, chosen, {"mab_c2_2": "c2.spice", "mab_c2r_2": "c2r.spice"},
+                              ports)
+    assert names[:6] == ["before0", "after0", "pin0", "middle0", "low0", "high0"]
+    assert len(names) == 12
+    assert "V0_A a0_A 0 pwl(0 0 2n 0 2.20412n 1.8)" in text and "V0_B a0_B 0 1.8" in text
+    assert "V1_R a1_R 0 pwl(0 0 2n 0 2.20412n 1.8)" in text and "V1_A a1_A 0 0" in text
+    assert "X1 a1_A a1_B a1_R 0 0 vdd vdd q1 mab_c2r_2" in text
+    assert ".ic v(q0)=0 v(q1)=1.8" in text
+    assert ".meas tran middle0 when v(q0)=0.9 rise=1 td=2n" in text
+    assert ".meas tran high1 when v(q1)=1.44 fall=1 td=2n" in text
+
+
+def arc_case(**changes):
+    """Measures of one A to Q rise of mab_c2_2: the pin crosses the middle
+    at 2.102 ns and Q at 2.250, 2.215 and 2.284 ns."""
+    measured = {"before0": 0.0, "after0": 1.8, "pin0": 2.102e-9, "middle0": 2.250e-9,
+                "low0": 2.215e-9, "high0": 2.284e-9}
+    return {k: changes.get(k.rstrip("0"), v) for k, v in measured.items()}
+
+
+def test_arc_delay_and_slew_by_hand():
+    chosen = cc.switches(LIBERTY, cc.logic_cells())[:1]
+    (delay, slew), = cc.arc_figures(TT, chosen, arc_case()).values()
+    assert delay == pytest.approx(0.148) and slew == pytest.approx(0.069)
+    assert cc.arc_figures(TT, chosen, arc_case(before=0.179, after=1.621))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"before": 0.181}, "Q is at 0.181 V before the edge, not 0 V"),
+    ({"after": 1.619}, "Q is at 1.619 V at the end, not 1.8 V"),
+    ({"middle": 1.99e-9, "low": 1.98e-9}, "middle, low crossed before the edge began"),
+])
+def test_an_arc_edge_that_went_wrong_stops_the_check(changes, message):
+    chosen = cc.switches(LIBERTY, cc.logic_cells())[:1]
+    with pytest.raises(CharacterizeError, match=re.escape("mab_c2_2 A to Q rise from !A&B&!Q: "
+                                                          + message)):
+        cc.arc_figures(TT, chosen, arc_case(**changes))
+
+
+def printed(measured, **lines):
+    text = {k: f"{k:<20}=  {v:e}" for k, v in measured.items()} | lines
+    return "\n".join(v for v in text.values() if v) + "\n"
+
+
+@pytest.mark.parametrize("lines, message", [
+    ({"middle0": "middle0             =  2.2O5e-09"}, "measure middle0 is not a number"),
+    ({"high0": ""}, "missing measures: high0"),
+    ({"high0": " .meas tran high0 when v(q0)=1.44 rise=1 td=2n failed!"},
+     "a failed measure: .meas tran high0"),
+    ({"before0": "before0             =  1.79e+00",
+      "middle0": " .meas tran middle0 when v(q0)=0.9 rise=1 td=2n failed!"},
+     "Q is at 1.790 V before the edge, not 0 V"),
+])
+def test_garbled_missing_or_failed_arc_measures_fail(lines, message):
+    chosen = cc.switches(LIBERTY, cc.logic_cells())[:1]
+    assert cc.arc_measures(TT, chosen, printed(arc_case())) == pytest.approx(arc_case())
+    with pytest.raises(CharacterizeError, match=re.escape(message)):
+        cc.arc_measures(TT, chosen, printed(arc_case(), **lines))
+
+
+def reset_case(delays, slews=(0.12, 0.13, 0.14)):
+    chosen = cc.switches(LIBERTY, cc.logic_cells())[1:]
+    return chosen, dict(zip(chosen, zip(delays, slews)))
+
+
+@pytest.mark.parametrize("delays", [(0.50, 0.54, 0.63), (0.63, 0.54, 0.50), (0.54, 0.63, 0.50)])
+def test_the_slowest_held_state_is_taken_in_any_order(delays):
+    chosen, figures = reset_case(delays)
+    rows = cc.arc_rows(LIBERTY, figures)
+    slowest = chosen[delays.index(0.63)]
+    assert [r.item for r in rows] == [f"mab_c2r_2 R to Q {kind} from {slowest.start}"
+                                      for kind in ("cell_fall", "fall_transition")]
+    assert [r.other for r in rows] == pytest.approx([630, figures[slowest][1] * 1e3])
+
+
+def test_arc_figures_just_past_their_bound_fail():
+    delay = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "cell_fall", "R").values[3][3]
+    slew = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "fall_transition", "R").values[3][3]
+    for factor, passed in ((1.0499, True), (0.9501, True), (1.0501, False), (0.9499, False)):
+        _, figures = reset_case((0.1, delay / factor, 0.2), (0.3, slew / factor, 0.4))
+        assert [r.passed for r in cc.arc_rows(LIBERTY, figures)] == [passed, passed]
+
+
+def test_arc_rows_of_a_moved_point_or_a_missing_group_fail(tmp_path):
+    chosen, figures = reset_case((0.5, 0.6, 0.7))
+    moved = {cc.Switch(**{**s.__dict__, "load": 0.02}): v for s, v in figures.items()}
+    with pytest.raises(cc.kitlib.LibertyError, match=r"0.015 pF at \(3, 3\), where 0.122475 ns "
+                                                    r"and 0.02 pF were simulated"):
+        cc.arc_rows(LIBERTY, moved)
+    path = tmp_path / "no_when.lib"
+    path.write_text(LIBERTY.read_text().replace('when : "A&B";', 'when : "A";'))
+    figures = {cc.Switch(**{**s.__dict__, "edge": "rise", "when": "A&B"}): v
+               for s, v in figures.items()}
+    with pytest.raises(cc.kitlib.LibertyError,
+                       match="0 timing groups of related_pin R and when A&B"):
+        cc.arc_rows(path, figures)
+
+
 # ---- planted Liberty files against the own decks -----------------------------
 
 @pytest.fixture(scope="module")
@@ -267,6 +381,7 @@ def test_the_committed_liberty_agrees_with_the_own_decks(second):
     rows = cc.own_rows(LIBERTY, second)
     assert missed(rows) == []
     assert len([r for r in rows if r.check == "capacitance"]) == 27
+    assert len([r for r in rows if r.check == "arc"]) == 4
 
 
 def test_inverter_pin_at_1_6_times_fails(tmp_path, second):
@@ -305,3 +420,62 @@ def test_swapped_or_doubled_internal_energy_fails(tmp_path, second):
     assert missed(cc.own_rows(swapped, second)) == names
     doubled = planted(tmp_path, [("mab_buf_8", "fall_power", "values", lambda v: v * 2)])
     assert missed(cc.own_rows(doubled, second)) == names[:1]
+
+
+def arc_values(text, cell, related, when, kind):
+    """Start and end of the values of one table of a timing group."""
+    body = cc.kitlib.group(text, "cell", cell, "planted")
+    offset = text.index(body)
+    for timing in cc.kitlib.groups(body, "timing", None, cell):
+        if (cc.kitlib.attribute(timing, "related_pin"), cc.kitlib.attribute(timing, "when")) \
+                == (related, when):
+            table = cc.kitlib.group(timing, kind, None, cell)
+            values = re.search(r"values\s*\((.*?)\)\s*;", table, re.S)
+            start = offset + body.index(timing) + timing.index(table) + values.start(1)
+            return start, start + len(values.group(1))
+    raise AssertionError(f"{cell} has no timing group of {related} when {when}")
+
+
+def arcs_planted(tmp_path, changes):
+    """A copy of the typical Liberty in which each table (cell, related,
+    when, kind) is scaled by a factor or takes the values of another table
+    (related, when, kind) of the same cell."""
+    text = LIBERTY.read_text()
+    for (cell, related, when, kind), change in changes:
+        start, end = arc_values(text, cell, related, when, kind)
+        if isinstance(change, tuple):
+            first, last = arc_values(text, cell, *change)
+            new = text[first:last]
+        else:
+            new = re.sub(r"\d[\d.]*(?:e-?\d+)?", lambda m: f"{float(m.group()) * change:.7g}",
+                         text[start:end])
+        assert new != text[start:end]
+        text = text[:start] + new + text[end:]
+    path = tmp_path / "arcs.lib"
+    path.write_text(text)
+    return path
+
+
+def arc_items(second, *kinds):
+    return sorted(r.item for r in cc.arc_rows(LIBERTY, second.arcs)
+                  if r.item.split(" from ")[0].endswith(kinds))
+
+
+def test_doubled_c_element_cell_rise_fails(tmp_path, second):
+    path = arcs_planted(tmp_path, [(("mab_c2_2", "A", "B", "cell_rise"), 2.0)])
+    assert missed(cc.own_rows(path, second)) == arc_items(second, "A to Q cell_rise")
+
+
+def test_c_element_rise_tables_exchanged_for_the_fall_tables_fail(tmp_path, second):
+    path = arcs_planted(tmp_path, [
+        (("mab_c2_2", "A", "B", "cell_rise"), ("A", "!B", "cell_fall")),
+        (("mab_c2_2", "A", "B", "rise_transition"), ("A", "!B", "fall_transition"))])
+    assert missed(cc.own_rows(path, second)) == arc_items(second, "A to Q cell_rise",
+                                                          "A to Q rise_transition")
+
+
+@pytest.mark.parametrize("fall, rise", [("cell_fall", "cell_rise"),
+                                        ("fall_transition", "rise_transition")])
+def test_reset_fall_table_replaced_by_the_release_rise_table_fails(tmp_path, second, fall, rise):
+    path = arcs_planted(tmp_path, [(("mab_c2r_2", "R", None, fall), ("R", "A&B", rise))])
+    assert missed(cc.own_rows(path, second)) == arc_items(second, f"R to Q {fall}")
