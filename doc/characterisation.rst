@@ -143,6 +143,11 @@ The checks are listed below. The error is taken over the second source.
      - supply current averaged over the second half of a 1 us transient, with the states taken from the function source and each output still at its level at the end
      - 5 %
      - a factor of 1.053, and two swapped states that lie more than 5 % apart
+   * - arc
+     - delay and slew of A to Q rise of mab_c2_2 and of R to Q fall of mab_c2r_2 at one table point (section 5.1)
+     - the same edges simulated from each held state, with the slowest state of R to Q kept
+     - 5 %
+     - a factor of 1.053 or 0.95, and the rise tables in place of the fall tables or the reverse
    * - maxcap
      - larger of the rise and fall slew at max_capacitance at ss for a 0.1 ns input (section 1)
      - the ss Liberty's transition tables, or for the C-elements the deck ``benches/maxcap.sp``
@@ -214,3 +219,41 @@ The unit tests in ``tests/test_crosscheck.py`` run the own decks once and hold c
 Each must miss exactly the rows it changes, and the committed Liberty must pass every row.
 
 The hand calculation of pin capacitance (``python3 -m mabrik.handcalc``) stays as a figure of the design documents. For mab_inv_4 pin A it gives 14.24 fF (10.75 fF of channel, 2.50 fF of overlap, 0.24 fF of fringe and 0.75 fF of wiring), 26 percent above the characterised 11.27 fF, because the channel charge of a device that turns on swings by 60 to 75 percent of W L Cox rather than all of it. The channel term alone lies nearer the measured figure than the whole, so the hand figure does not confirm the overlap, fringe and wiring terms.
+
+5.1 Timing arcs of the C-elements
+---------------------------------
+
+The own deck of the arcs simulates two arcs at tt on the extracted netlists: A to Q rise of mab_c2_2 from ``!A&B&!Q``, and R to Q fall of mab_c2r_2 from each of the three states that hold Q high (``!A&B&!R&Q``, ``A&!B&!R&Q`` and ``A&B&!R&Q``). Every state has its own instance, is set by an initial condition on Q and is left by one straight ramp of the pin. The check stops unless Q lies within 10 percent of the supply of its rail 50 ps before the edge and 6 ns after it, and no crossing may come before the edge. The slowest state of R to Q is compared, because the Liberty keeps the slowest.
+
+Both arcs are compared at slew index 3 and load index 3 (0.1225 ns and 15 fF). A grid point is taken so that the Liberty value is a simulated figure and no interpolation enters the comparison, and this one lies inside both axes, as the kit check's point does. Delay and slew must agree within 5 percent.
+
+The figures below were printed by ``python3 -m mabrik.crosscheck --liberty views/liberty/mabrik__tt_025C_1v80.lib`` on commit 6a55280, at tt, with a typical Liberty that holds the C-element arcs in place of the committed file, which has none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 14 14 14 14
+
+   * - Arc
+     - Held state
+     - Delay, Liberty (ps)
+     - Delay, own deck (ps)
+     - Slew, Liberty (ps)
+     - Slew, own deck (ps)
+   * - mab_c2_2 A to Q rise
+     - ``!A&B&!Q``
+     - 147.3
+     - 148.2
+     - 68.71
+     - 68.84
+   * - mab_c2r_2 R to Q fall
+     - ``A&B&!R&Q``, the slowest
+     - 631.6
+     - 631.5
+     - 126.3
+     - 126.3
+
+The largest error is 0.6 percent, in the delay of A to Q. The unit tests hold changed copies of the typical Liberty against one run of the deck: the cell_rise of A to Q ``when "B"`` doubled, the rise tables of A to Q replaced by its fall tables (``when "!B"``), and the cell_fall or the fall_transition of R to Q replaced by the rise table of R to Q (``when "A&B"``). Each copy must miss exactly the rows it changes. The tests read every expected figure from the Liberty, so they hold for a Liberty whose reset path has been resized.
+
+OpenSTA reads the same arcs in ``tests/test_sta.py``, which times a chain of mab_buf_8, the C-element and mab_buf_8 from a 0.1 ns input ramp into a 15 fF load. The other pins of the C-element are tied by constant nets (``1'b1`` and ``1'b0``), which OpenSTA honours for ``when``, so with B tied high a falling input finds no path through A of mab_c2_2. Each stage delay of the C-elements must equal the bilinear lookup of the table of its arc at the slew and load that OpenSTA reports. The mab_c2_2 chain is also simulated in one ngspice transient of the extracted cells with the same ramp and load and no wiring, and OpenSTA must lie within 5 percent of it on the whole chain and on the C-element stage. A copy of the Liberty with every cell_rise of mab_c2_2 doubled misses both.
+
+OpenSTA takes an arc without a ``when`` as the default of the arcs with a ``when`` between the same pins, and disables it wherever one of them is enabled. The R to Q fall of mab_c2r_2 is such a default beside the R to Q rise ``when "A&B"``. With A and B tied high, which is the slowest state of the reset, no path from R rising to Q falling is found, and the test keeps this chain as an expected failure. With A high and B low, or A low and B high, the fall is timed.
