@@ -194,13 +194,9 @@ def doubled_cell_rise(tmp_path: Path, cell: str) -> Path:
 
 # ---- paths through each C-element ----------------------------------------------
 
-BOTH_HIGH = pytest.mark.xfail(strict=True, reason=(
-    "OpenSTA takes the R to Q arc without a when as the default of the arc when A&B, and "
-    "disables it while A&B is true by constants, so R rising finds no path to Q falling"))
-
-
-@pytest.mark.parametrize("chain", ["c2_a", "c2r_a", "c2r_r_a", "c2r_r_b",
-                                   pytest.param("c2r_r_both", marks=BOTH_HIGH)])
+# With A and B tied high the R to Q fall stands beside the enabled rise when A&B.
+# OpenSTA drops an arc without a when in that case, so the fall carries its own.
+@pytest.mark.parametrize("chain", ["c2_a", "c2r_a", "c2r_r_a", "c2r_r_b", "c2r_r_both"])
 def test_sta_times_a_rising_input_through_each_c_element(tmp_path, chain):
     cell, pin, _ = CHAINS[chain]
     arc = expected_arc(chain)

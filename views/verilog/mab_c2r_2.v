@@ -65,8 +65,20 @@ module mab_c2r_2 (
 
     assign Q = IQ;
 
-    // mabrik__tt_025C_1v80.lib holds no arcs of the statetable yet, so there is no specify block.
-    // They come with the sequencing step.
+    // cell_rise and cell_fall at 0.1 ns input slew and 10 fF (0.01 pF) load
+    // Yosys defines SYNTHESIS and parses path polarity only with -specify,
+    // so it takes the same paths without polarity.
+    specify
+`ifdef SYNTHESIS
+        (A => Q) = (0.161233, 0.218808);
+        (B => Q) = (0.172294, 0.214588);
+        (R => Q) = (0.276258, 0.171717);
+`else
+        (A +=> Q) = (0.161233, 0.218808);
+        (B +=> Q) = (0.172294, 0.214588);
+        (R -=> Q) = (0.276258, 0.171717);
+`endif
+    endspecify
 
 endmodule
 `endcelldefine
