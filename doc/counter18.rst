@@ -27,7 +27,7 @@ o7, o8     output     counter C, o8 makes a transition on every eighteenth event
 
 Reset holds event_in at 0. A stage whose inputs disagree in that state would keep its power-up state, so every such stage is a mab_c2r_2 (design review, finding R1). These are the first and second stage of each counter. The third stage sees 0 on both inputs during reset and is a mab_c2_2. When reset falls, no mab_c2r_2 sees 1 on both inputs, so none raises Q on release (design review, finding T3).
 
-The thesis requires the path from the event input through C-element i to the second input of element i + 1 to be slower than the direct path from the event input to the first input of element i + 1. The inverted event reaches the second element through one mab_inv_4, and the first output reaches it through a mab_buf_8 that also drives the output wire. The constraint is therefore met by the buffer delay alone, whatever the delay of the C-element. This matters in the Verilog models, where the C-elements have no delay until their arcs are characterised.
+The thesis requires the path from the event input through C-element i to the second input of element i + 1 to be slower than the direct path from the event input to the first input of element i + 1. The inverted event reaches the second element through one mab_inv_4, and the first output reaches it through a mab_buf_8 that also drives the output wire. The margin is therefore the delay of the C-element and the buffer, less that of the inverter, and the buffer alone would meet the constraint (section 2 gives the figures).
 
 The instances and their roles are listed below.
 
@@ -65,14 +65,23 @@ c_back      mab_inv_4   inverted o8, fed back to the first stage
 
 The testbench ``block/counter18_tb.v`` runs the netlist on the cells' Verilog models in Icarus, compiled with ``-gspecify`` so that the models' Liberty delays apply. It holds reset for 10 ns and requires every output to be 0, not x. At the fall of reset it requires that no mab_c2r_2 sees 1 on both inputs. It then drives 72 events, 10 ns apart, and after each one compares every output with its expected state and counts its transitions, so that a glitch fails as well as a wrong level. It prints each event on which o8 makes a transition, and it stops with an error after 1,152 output transitions in all, so that an oscillating netlist cannot run on while time advances (a unit test of a C-element fed back on itself through an inverter holds this).
 
-``make counter-sim`` runs it in CI on the netlist as written, and ``make block-sim`` runs it again on the netlist that OpenROAD writes after routing (``build/block/6_final.v``, with its taps and fill cells), so that the placed and routed block is simulated too. On commit c581730 the first printed transitions of o8 at events 18, 36, 54 and 72 and no others, and ended with a pass.
+``make counter-sim`` runs it in CI on the netlist as written, and ``make block-sim`` runs it again on the netlist that OpenROAD writes after routing (``build/block/6_final.v``, with its taps and fill cells), so that the placed and routed block is simulated too. On commit c581730, before the C-elements had delays, the first printed transitions of o8 at events 18, 36, 54 and 72 and no others, and ended with a pass. With the models of commit 1e38c89, which carry the C-elements' delays, ``make counter-sim`` printed the same four events and passed.
 
 The deliberate test bug ``tests/faults/c2r_stage_unreset.patch`` replaces the second stage of counter A by a mab_c2_2, which has no reset. It is the fault ``c2r_stage_unreset`` in the sign-off configuration. In the sign-off run of section 3 the testbench failed on it, because o2 and everything after it stayed x.
 
-Two weaknesses of the testbench were found and are recorded here.
+Two weaknesses of the testbench were found, and the race margin in simulation is given, below.
 
 * Compiled without ``-gspecify``, the models have no delay, the modulo-2 counter oscillates in zero time, and vvp never leaves that time step. No count in the testbench can stop it, so the make target always compiles with ``-gspecify``.
-* The C-elements have no specify delays yet, so the race margin in simulation is the buffer delay less the inverter delay (49 ps on either edge, from the typical Liberty at 0.1 ns and 10 fF). A netlist without the output buffers (o1 straight into the second stage) fails the testbench with spurious transitions, which the testbench reports.
+* The models carry the C-elements' specify delays, so the race margin at each second stage is the first stage's A to Q delay plus the buffer delay, less the inverter delay. The margins are given below, from the specify blocks of the models written from the typical Liberty of commit 1e38c89 (0.1 ns and 10 fF).
+
+  =======  ==================  ================  =================  ========
+  Event    mab_c2r_2 A to Q    mab_buf_8 A to X  mab_inv_4 A to Y   Margin
+  =======  ==================  ================  =================  ========
+  rising   161.2 ps (Q rises)  84.8 ps           35.8 ps (Y falls)  210.3 ps
+  falling  218.8 ps (Q falls)  93.4 ps           43.7 ps (Y rises)  268.5 ps
+  =======  ==================  ================  =================  ========
+
+* A netlist without the output buffers (o1 straight into the second stage) failed the testbench with spurious transitions while the C-elements had no delay. With their delays it passes, because the margin without the buffer is still 125.4 ps rising and 175.1 ps falling. The unit test of that case is kept and marked as an expected failure, and a second case that delays the inverted event of counter A by three mab_buf_8 fails the testbench with a spurious transition of o2.
 
 3. Place and route
 ==================
