@@ -236,14 +236,16 @@ def test_no_typical_corner_fails():
 
 # ---- C-element arcs at one table point -------------------------------------------
 
+RESET_FALL = "!A&B | A&!B | A&B"              # when of R to Q fall: every state that holds Q at 1
+
 def test_switches_are_the_held_states_of_each_arc_at_the_middle_of_the_grid():
     chosen = cc.switches(LIBERTY, cc.logic_cells())
     assert [(s.arc, s.edge, s.start) for s in chosen] == [
         ("mab_c2_2 A to Q", "rise", "!A&B&!Q"), ("mab_c2r_2 R to Q", "fall", "!A&B&!R&Q"),
         ("mab_c2r_2 R to Q", "fall", "A&!B&!R&Q"), ("mab_c2r_2 R to Q", "fall", "A&B&!R&Q")]
-    table = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "cell_fall", "R")
+    table = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "cell_fall", "R", RESET_FALL)
     assert {(s.slew, s.load) for s in chosen[1:]} == {(table.slews[3], table.loads[3])}
-    assert [s.when for s in chosen] == ["B", None, None, None]
+    assert [s.when for s in chosen] == ["B", RESET_FALL, RESET_FALL, RESET_FALL]
 
 
 def test_arc_deck_sets_each_held_state_and_ramps_one_pin():
@@ -326,10 +328,14 @@ def test_the_slowest_held_state_is_taken_in_any_order(delays):
 
 
 def test_arc_figures_just_past_their_bound_fail():
-    delay = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "cell_fall", "R").values[3][3]
-    slew = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "fall_transition", "R").values[3][3]
+    delay = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "cell_fall", "R",
+                                RESET_FALL).values[3][3]
+    slew = cc.kitlib.arc_table(LIBERTY, "mab_c2r_2", "Q", "fall_transition", "R",
+                               RESET_FALL).values[3][3]
     for factor, passed in ((1.0499, True), (0.9501, True), (1.0501, False), (0.9499, False)):
-        _, figures = reset_case((0.1, delay / factor, 0.2), (0.3, slew / factor, 0.4))
+        # the middle state is the slowest, whatever the table's own delay
+        _, figures = reset_case((delay / 3, delay / factor, delay / 2),
+                                (slew / 3, slew / factor, slew / 2))
         assert [r.passed for r in cc.arc_rows(LIBERTY, figures)] == [passed, passed]
 
 
@@ -477,5 +483,5 @@ def test_c_element_rise_tables_exchanged_for_the_fall_tables_fail(tmp_path, seco
 @pytest.mark.parametrize("fall, rise", [("cell_fall", "cell_rise"),
                                         ("fall_transition", "rise_transition")])
 def test_reset_fall_table_replaced_by_the_release_rise_table_fails(tmp_path, second, fall, rise):
-    path = arcs_planted(tmp_path, [(("mab_c2r_2", "R", None, fall), ("R", "A&B", rise))])
+    path = arcs_planted(tmp_path, [(("mab_c2r_2", "R", RESET_FALL, fall), ("R", "A&B", rise))])
     assert missed(cc.own_rows(path, second)) == arc_items(second, f"R to Q {fall}")
