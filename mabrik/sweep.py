@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -219,17 +220,28 @@ def reset_ratios(own: Result, kit: Result) -> dict[str, tuple[float, float]]:
             for name, reset in own.resets.items()}
 
 
-def best(results: list[Result], kit: Result, input_limit: float) -> Result:
+def best(results: list[Result], kit: Result, input_limit: float,
+         reset_limits: dict[str, float] | None = None) -> Result:
     """The fastest point at its slower corner among those within the input limit at
-    every corner; fewer sites decide a tie."""
+    every corner, and within the reset limits where they are given; fewer sites
+    decide a tie."""
+    reset_limits = reset_limits or {}
     candidates = []
     for result in results:
         found = ratios(result, kit)
-        if all(cin <= input_limit for _, cin in found.values()):
-            candidates.append((max(delay for delay, _ in found.values()), result.sites,
-                               result.label, result))
+        if not all(cin <= input_limit for _, cin in found.values()):
+            continue
+        if reset_limits:
+            reset = reset_ratios(result, kit).values()
+            if any(delay > reset_limits.get("reset_delay", math.inf)
+                   or cin > reset_limits.get("reset_input", math.inf) for delay, cin in reset):
+                continue
+        candidates.append((max(delay for delay, _ in found.values()), result.sites,
+                           result.label, result))
     if not candidates:
-        raise SweepError(f"no point keeps its input within {input_limit:g} times the kit cell's")
+        limits = " and the reset limits" if reset_limits else ""
+        raise SweepError(f"no point keeps its input within {input_limit:g} times the kit "
+                         f"cell's{limits}")
     return min(candidates, key=lambda c: c[:3])[3]
 
 
@@ -335,11 +347,13 @@ def report(pair: Pair, results: list[Result], kit: Result, corners: list[Corner]
     lines += problems
     if slower[1][0] > bounds["stretch"]:
         lines.append(f"  stretch goal missed by {slower[1][0] - bounds['stretch']:.3f}")
+    reset_limits = {k: v for k, v in bounds.items() if k.startswith("reset_")}
+    within = "the input and reset limits" if reset_limits else "the input limit"
     try:
-        winner = best(results, kit, bounds["input"])
+        winner = best(results, kit, bounds["input"], reset_limits)
         worst = max(delay for delay, _ in ratios(winner, kit).values())
-        lines.append(f"fastest point within the input limit: {winner.label} "
+        lines.append(f"fastest point within {within}: {winner.label} "
                      f"(delay ratio {worst:.3f} at its slower corner)")
     except SweepError as error:
-        lines.append(f"fastest point within the input limit: none, {error}")
+        lines.append(f"fastest point within {within}: none, {error}")
     return "\n".join(lines), met

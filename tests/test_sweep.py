@@ -233,11 +233,29 @@ def test_reset_run_missing_at_a_corner_fails():
         sweep.verdict(point, KIT, RESET_BOUNDS)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_point_just_past_a_reset_limit_is_skipped_in_both_orders(order):
+    points = [with_reset("slow reset", 90.01, 5.0, mean=80.0),
+              with_reset("within", 89.99, 5.0, mean=90.0)]
+    chosen = sweep.best([points[i] for i in order], KIT, 1.25, RESET_BOUNDS)
+    assert chosen.label == "within"
+    assert sweep.best([points[i] for i in order], KIT, 1.25).label == "slow reset"
+    points = [with_reset("wide reset", 50.0, 12.501, mean=80.0),
+              with_reset("within", 50.0, 12.499, mean=90.0)]
+    assert sweep.best([points[i] for i in order], KIT, 1.25, RESET_BOUNDS).label == "within"
+
+
+def test_no_point_within_the_reset_limits():
+    with pytest.raises(sweep.SweepError, match="and the reset limits"):
+        sweep.best([with_reset("slow", 200.0, 5.0)], KIT, 1.25, RESET_BOUNDS)
+
+
 def test_report_lists_the_reset_of_every_point():
     pair = sweep.pair_of("mab_c2r_2")
     points = [with_reset("chosen", 85.0, 5.0), with_reset("1", 270.0, 4.0)]
     text, met = sweep.report(pair, points, KIT, [TT, SS], RESET_BOUNDS)
     assert met and "reset delay limit 1, reset input limit 1.25: met" in text
+    assert "fastest point within the input and reset limits: chosen" in text
     rows = [line.split() for line in text.splitlines() if line.startswith("  1 ")]
     assert ["1", "270.0", "ab11", "400.0", "4.000", "3.000", "0.400"] in rows
 
