@@ -25,6 +25,8 @@ mab_c2r_2      sky130_fd_sc_hd__maj3_2, X to C     as mab_c2_2, with R tied low
 
 The input capacitance of a pin is the charge that its source delivers over a switching edge, divided by the supply, averaged over the pin's edges. Where a cell has two inputs the larger one is compared. The switching energy is the charge drawn from the cell's own supply over the whole sequence, times the supply, divided by the number of output edges. Every edge is given 6 ns before the next one starts.
 
+mab_c2r_2 is also run alone, with R switched from each state in which Q is 1, on the same ramp and load and the same time grid. The slowest fall of Q on R is compared with the mean A and B delay of the mab_c2r_2 pair, and the capacitance of R with the larger input of the fed-back maj3_2. The sequence and the rows are given in Cell sizing, section 5.5.
+
 The deck ``benches/drive100.sp`` is written by ``make decks`` (``python3 -m mabrik.drive100 deck``) from the same table of pairs and edges that the script ``python3 -m mabrik.drive100 post`` uses to read its measures, and a unit test requires the committed deck to equal the generated one. Sign-off runs the deck at both corners on the extracted netlists and judges the printed ratios against the rows of the specification.
 
 2. Results

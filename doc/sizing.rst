@@ -360,10 +360,10 @@ The devices are listed below. The layout source states the widths in ``SIZES``, 
 ==========================  ===============================  =======  =========  =========
 Device                      Type                             Fingers  W (um)     L (um)
 ==========================  ===============================  =======  =========  =========
-R inverter, gate R          ``sky130_fd_pr__nfet_01v8_lvt``  1        0.42       0.15
+R inverter, gate R          ``sky130_fd_pr__nfet_01v8_lvt``  1        0.84       0.15
 R inverter, gate R          ``sky130_fd_pr__pfet_01v8``      1        0.42       0.15
 series nfet, gate rb        ``sky130_fd_pr__nfet_01v8_lvt``  1        1.005      0.15
-reset pfet, gate rb         ``sky130_fd_pr__pfet_01v8``      1        0.42       0.15
+reset pfet, gate rb         ``sky130_fd_pr__pfet_01v8``      1        1.26       0.15
 input stack, A and B        ``sky130_fd_pr__nfet_01v8_lvt``  1 each   0.70       0.15
 input stack, A and B        ``sky130_fd_pr__pfet_01v8``      1 each   1.66       0.15
 keeper, gate Q              ``sky130_fd_pr__nfet_01v8_lvt``  1        0.42       1.0
@@ -372,36 +372,36 @@ output inverter, gate qn    ``sky130_fd_pr__nfet_01v8_lvt``  2        1.005     
 output inverter, gate qn    ``sky130_fd_pr__pfet_01v8``      1        3.365      0.15
 ==========================  ===============================  =======  =========  =========
 
-The reset pfet drains into ``qn`` at the top of the row, and ``qn`` reaches the state column over met1 on track 13, the last free track. The R inverter and the reset pfet are of the least width, because they switch only with R.
+The reset pfet drains into ``qn`` at the top of the row, and ``qn`` reaches the state column over met1 on track 13, the last free track. The reset pfet and the nfet of the R inverter are sized for the fall of Q when R rises (section 5.5). The pfet of the R inverter keeps the least width, because it only releases the cell.
 
 5.2 Sweep
 ---------
 
-The sweep of section 2.2 was run on mab_c2r_2 with R held at 0, against the same fed-back maj3_2 as mab_c2_2. The rows c2r_2_delay_ratio (at most 1.0) and c2r_2_input_ratio (at most 1.25) are the project's own, beside those of mab_c2_2. The points and their results are given below, from ``make sweep`` on commit 2b60276. Every point is 13 sites wide.
+The sweep of section 2.2 was run on mab_c2r_2 with R held at 0, against the same fed-back maj3_2 as mab_c2_2. The rows c2r_2_delay_ratio (at most 1.0) and c2r_2_input_ratio (at most 1.25) are the project's own, beside those of mab_c2_2. The points of the stacks and their results are given below, from ``python3 -m mabrik sweep mab_c2r_2`` on commit ae0eff9. The points of the reset stage are given in section 5.5. Every point is 13 sites wide.
 
 The columns give the widths of the stack nfets, the stack pfets and the series nfet, the delays at tt, and the delay and input ratios to the fed-back maj3_2 at both corners.
 
 ======  ========  ========  =========  ============  ============  ========  ========  ========  ========
 Point   Wn (um)   Wp (um)   Wser (um)  Rise tt (ps)  Fall tt (ps)  Delay tt  Delay ss  Input tt  Input ss
 ======  ========  ========  =========  ============  ============  ========  ========  ========  ========
-chosen  0.70      1.66      1.005      321.6         337.3         0.573     0.520     1.173     1.193
+chosen  0.70      1.66      1.005      325.5         342.8         0.581     0.529     1.173     1.193
 1       1.005     2.0       1.005      298.4         300.5         0.521     0.471     1.426     1.448
-2       0.70      1.66      0.70       334.5         337.3         0.584     0.534     1.173     1.193
-3       0.84      1.66      0.84       313.4         338.8         0.567     0.513     1.234     1.254
-4       0.84      1.5       1.005      306.6         367.0         0.586     0.524     1.178     1.196
+2       0.70      1.66      0.70       338.9         342.8         0.593     0.544     1.173     1.193
+3       0.84      1.66      0.84       317.0         344.3         0.575     0.521     1.234     1.254
+4       0.84      1.5       1.005      310.0         373.2         0.594     0.533     1.178     1.196
 ======  ========  ========  =========  ============  ============  ========  ========  ========  ========
 
-The stacks of mab_c2_2 keep the input ratio at 1.19 at ss, and reset needs no other sizes. The stacks as first drawn (point 1) are about 0.05 faster, but their input ratio of 1.45 is over the limit, as is that of point 3. A series nfet of the stack's width (point 2) slows the rise of Q by 13 ps at tt and 25 ps at ss, so the series nfet takes the full nfet height, for which the reset stage has room. Narrower pfets (point 4) slow the fall of Q by 30 ps.
+The stacks of mab_c2_2 keep the input ratio at 1.19 at ss, and reset needs no other sizes. The stacks as first drawn (point 1) are about 0.06 faster, but their input ratio of 1.45 is over the limit, as is that of point 3. Point 1 keeps the reset stage as first drawn, with a reset pfet of 0.42 um, because the 2.0 um stack pfets leave room for a reset pfet of at most 1.095 um. A series nfet of the stack's width (point 2) slows the rise of Q by 13 ps at tt and 26 ps at ss, so the series nfet takes the full nfet height, for which the reset stage has room. Narrower pfets (point 4) slow the fall of Q by 30 ps at tt.
 
 5.3 Keeper fight
 ----------------
 
-The keeper fight of section 1.3 is run with R held at 0, so the series nfet is on. The results at ss, from ``make sizing`` on commit f8e2a7b, are given below.
+The keeper fight of section 1.3 is run with R held at 0, so the series nfet is on. The results at ss, from ``make sizing`` on commit 1a3c477, are given below.
 
 =========================================  ===========
 Figure                                     Value
 =========================================  ===========
-least margin of 30 samples                 586.2 mV
+least margin of 30 samples                 588.5 mV
 direction of the least margin              ``qn`` pulled up by the pfet stack
 nominal margin, pulled down                768.2 mV
 nominal margin, pulled up                  595.4 mV
@@ -409,12 +409,12 @@ state node low, fight and I times R        31.77 mV and 31.59 mV
 target margin                              300 mV
 =========================================  ===========
 
-The hand estimate of the low level takes every nfet on the path from ``qn`` to VGND, the series nfet included.
+The hand estimate of the low level takes every nfet on the path from ``qn`` to VGND, the series nfet included. With the reset pfet of 0.42 um, the same command on commit f8e2a7b gave a least margin of 586.2 mV and the same nominal margins.
 
 5.4 Reset and holding
 ---------------------
 
-The bench ``c2r_reset`` holds R at 1 in each of the four states of A and B, one cell each, and prints each cell's supply current at its operating point. The project's row c2r_2_reset_current bounds the largest of the four at 10 nA. The cell as first drawn gave 11630 nA at tt and 6384 nA at ss with A = B = 1. The figures below come from ``signoff run signoff/mabrik.toml`` on commit 8c3485b.
+The bench ``c2r_reset`` holds R at 1 in each of the four states of A and B, one cell each, and prints each cell's supply current at its operating point. The project's row c2r_2_reset_current bounds the largest of the four at 10 nA. The cell as first drawn gave 11630 nA at tt and 6384 nA at ss with A = B = 1. The figures below come from ``signoff run signoff/mabrik.toml --only drc,lvs,lef,abutment,pex,spec`` on commit 1a3c477, with the reset pfet of 1.26 um. With the reset pfet of 0.42 um, ``signoff run signoff/mabrik.toml`` on commit 8c3485b gave the same figures to the digits shown.
 
 =========  ===========  ===========  ===========
 A and B    tt (nA)      ss (nA)      Limit (nA)
@@ -425,17 +425,116 @@ A and B    tt (nA)      ss (nA)      Limit (nA)
 1 1        0.463        2.398        10
 =========  ===========  ===========  ===========
 
-The leakage states of mab_c2r_2 in the Liberty files are at most 0.83 nW at tt and 3.84 nW at ss, against 20934 nW at tt before. A unit test holds them under 10 nW and 50 nW.
+The leakage states of mab_c2r_2 in the committed Liberty files, characterised with the reset pfet of 0.42 um, are at most 0.83 nW at tt and 3.84 nW at ss, against 20934 nW at tt for the cell as first drawn. A unit test holds them under 10 nW and 50 nW. With the reset pfet of 1.26 um, ``python3 -m mabrik.characterize mab_c2r_2`` on commit 15000a7 gave at most 1.19 nW at tt and 5.95 nW at ss, both in the state ``!A&B&!R&Q``.
 
 The bench ``celement`` runs mab_c2r_2 in the same deck as mab_c2_2. Reset is asserted at every input state and released at each. It is asserted three times with Q at 1: with the inputs disagreeing both ways, and with both inputs high, one of which falls before the release. The cell then holds each disagreeing state for 100 us. The figures are given below, from the same run, with 30 mismatch samples at each corner.
 
 ===================  ========  ======================  ===========
 Row                  Corner    Largest of 30 samples   Limit
 ===================  ========  ======================  ===========
-c2r_hold_droop       tt        23.44 mV                160 mV
+c2r_hold_droop       tt        4.34 mV                 160 mV
 c2r_state_errors     tt        0                       0
-c2r_hold_droop_ss    ss        18.46 mV                160 mV
+c2r_hold_droop_ss    ss        4.77 mV                 160 mV
 c2r_state_errors_ss  ss        0                       0
 ===================  ========  ======================  ===========
 
-The largest droop of mab_c2r_2 is read at the first instant of the hold that follows a release. Through the reset phase before it, Q alternates by about 20 mV about 0 V from one 20 ns time step to the next, which is the ringing of ngspice's trapezoidal integration. The same deck at tt without mismatch gave 2.13 mV with the default integration and 1.90 mV with Gear integration (``method=gear``), in a run made by hand that is not part of the repository.
+The largest droop of mab_c2r_2 is read at the first instant of the hold that follows a release. Through the reset phase before it, Q alternates about 0 V from one 20 ns time step to the next, which is the ringing of ngspice's trapezoidal integration. With the reset pfet of 0.42 um the rows read 23.44 mV at tt and 18.46 mV at ss (``signoff run signoff/mabrik.toml --only spec`` on commit 900817c), and Q alternated by about 20 mV. The same deck at tt without mismatch gave 2.13 mV with the default integration and 1.90 mV with Gear integration (``method=gear``), in a run made by hand that is not part of the repository. With the reset pfet of 1.26 um, Q stays within 6.6 mV of 0 V at tt after the first microsecond of each reset phase, read by hand from the waveforms of the run on commit 1a3c477.
+
+5.5 Reset delay
+---------------
+
+R rising forces Q to 0 from every state. The inverter of R pulls ``rb`` low, the reset pfet pulls ``qn`` up against the keeper nfet, which Q holds on, and Q falls through the output inverter. With A = B = 1 the reset pfet also fights the nfet stack until the series nfet turns off, so that state is the slowest at every point of the sweep below. R falling releases the cell. The pfet of the R inverter raises ``rb``, the reset pfet turns off, and with A = B = 1 the stack pulls ``qn`` low, so Q rises.
+
+The bench ``drive100`` runs mab_c2r_2 alone beside its pairs, with the same 100 ps ramp and 100 fF load. The function source sets Q to 1 with A = B = 1, and Q holds 1 after B falls and after A falls. R rises from each of these three states. Between them it falls twice, with A = B = 1, where Q rises, and with A = 1 and B = 0, where Q holds 0. The output level is read 0.1 ns before every edge and before the end of the run, and a level more than 10 percent of the supply from the one that the statetable gives stops the bench. The capacitance of R is its charge over the supply, averaged over its rising and its falling edges apart, because R rises three times and falls twice. The project's own rows on these figures are listed below.
+
+=========================  ==================================================================  =======
+Row                        Figure                                                              Limit
+=========================  ==================================================================  =======
+c2r_2_reset_delay_ratio    slowest fall of Q on R over the mean A and B delay of the cell      1.0
+c2r_2_reset_input_ratio    capacitance of R over the larger of maj3_2's inputs A and B         1.25
+=========================  ==================================================================  =======
+
+The sweep runs the same reset instance with every point of section 5.2 and of the reset stage. The points of the reset stage are given below. They keep the stacks and the series nfet of the chosen point, and point 11 of the layout source is the chosen point. A reset pfet of 1.5 um cannot be drawn, because it reaches down to the stack pfets, and a unit test holds the widest reset pfet that keeps its spacing at 1.435 um.
+
+======  ===============  =======================  =======================
+Point   Reset pfet (um)  R inverter nfet (um)     R inverter pfet (um)
+======  ===============  =======================  =======================
+chosen  1.26             0.84                     0.42
+5       0.42             0.42                     0.42
+6       0.84             0.42                     0.42
+7       0.84             0.84                     0.42
+8       1.0              0.42                     0.42
+9       1.0              0.84                     0.42
+10      1.26             0.42                     0.42
+12      1.26             0.84                     0.84
+13      1.435            0.42                     0.42
+14      1.435            0.84                     0.42
+======  ===============  =======================  =======================
+
+The results at tt are given below, from ``python3 -m mabrik sweep mab_c2r_2`` on commit ae0eff9, as are those at ss. The fall is the slowest of the three states, which was A = B = 1 at every point. The mean is that of the A and B delays of the same point, and the input ratio is that of R.
+
+======  =========  =========  =========  ===========  ========  ===========
+Point   Fall (ps)  Rise (ps)  Mean (ps)  Delay ratio  R (fF)    Input ratio
+======  =========  =========  =========  ===========  ========  ===========
+chosen  276.9      432.2      334.1      0.829        2.60      0.807
+5       887.1      405.0      329.5      2.693        2.02      0.628
+6       383.5      415.5      331.6      1.157        2.02      0.626
+7       359.5      421.8      331.6      1.084        2.61      0.809
+8       344.6      419.4      332.4      1.037        2.01      0.625
+9       320.2      425.6      332.4      0.963        2.60      0.808
+10      302.0      426.0      334.1      0.904        2.01      0.624
+12      278.7      390.0      334.1      0.834        3.04      0.945
+13      284.7      430.7      335.5      0.849        2.01      0.623
+14      259.1      436.9      335.5      0.772        2.60      0.806
+======  =========  =========  =========  ===========  ========  ===========
+
+The results at ss are given below.
+
+======  =========  =========  =========  ===========  ========  ===========
+Point   Fall (ps)  Rise (ps)  Mean (ps)  Delay ratio  R (fF)    Input ratio
+======  =========  =========  =========  ===========  ========  ===========
+chosen  383.2      618.7      458.2      0.836        2.55      0.815
+5       1123.8     575.1      450.6      2.494        1.99      0.635
+6       521.7      592.1      454.1      1.149        1.98      0.633
+7       487.9      602.0      454.1      1.075        2.56      0.817
+8       470.4      598.3      455.4      1.033        1.98      0.632
+9       435.8      608.2      455.4      0.957        2.55      0.816
+10      419.2      608.8      458.2      0.915        1.98      0.631
+12      385.4      551.0      458.2      0.841        3.00      0.959
+13      398.2      616.1      460.4      0.865        1.97      0.630
+14      361.3      626.0      460.4      0.785        2.55      0.814
+======  =========  =========  =========  ===========  ========  ===========
+
+The reset stage as first drawn (point 5) takes 2.7 times the mean A and B delay at tt. A reset pfet of 1.0 um needs the 0.84 um inverter nfet to meet the row, and then by about 4 percent only (point 9). The sweep names point 9 as the fastest within every limit, because its mean A and B delay is 1.7 ps below the chosen point's at tt. At each width of the reset pfet the 0.84 um inverter nfet saves 24 to 26 ps at tt and 34 to 37 ps at ss, because it discharges the gates of the reset pfet and the series nfet on ``rb``. The chosen reset pfet of 1.26 um with that nfet meets the row with ratios of 0.829 at tt and 0.836 at ss, and R's input ratio of 0.81 leaves 35 percent of its limit. The widest reset pfet (point 14) is about 0.05 faster, but it slows A and B by another 1.4 ps at tt and 2.2 ps at ss, and no wider device can be drawn. A 0.84 um inverter pfet (point 12) speeds the release by 42 ps at tt and 68 ps at ss and does not speed the fall. It adds 0.45 fF to R, and no row bounds the release, so the pfet keeps 0.42 um.
+
+The wider reset pfet adds its drain to ``qn``. Against the reset stage as first drawn, the mean A and B delay grows by 4.6 ps (1.4 percent) at tt and 7.6 ps (1.7 percent) at ss, c2r_2_delay_ratio reads 0.581 and 0.529, inside its stretch goal of 0.6, and the release of Q is 27 ps slower at tt and 44 ps slower at ss.
+
+The rows before and after the change are given below. Both runs are ``signoff run signoff/mabrik.toml`` with ``--only spec`` on commit 900817c (reset pfet 0.42 um) and with ``--only drc,lvs,lef,abutment,pex,spec`` on commit 1a3c477 (reset pfet 1.26 um). The delay ratio of R is printed by ``python3 -m mabrik.drive100 post`` as ``c2r_2_reset_ratio``, and the input ratio as ``c2r_2_reset_cin_ratio``.
+
+=========================  ======  ==============  ==============  =======
+Row                        Corner  0.42 um pfet    1.26 um pfet    Limit
+=========================  ======  ==============  ==============  =======
+c2r_2_reset_delay_ratio    tt      2.693           0.829           1.0
+c2r_2_reset_delay_ratio    ss      2.494           0.836           1.0
+c2r_2_reset_input_ratio    tt      0.628           0.807           1.25
+c2r_2_reset_input_ratio    ss      0.635           0.815           1.25
+c2r_2_delay_ratio          tt      0.573           0.581           1.0
+c2r_2_delay_ratio          ss      0.520           0.529           1.0
+=========================  ======  ==============  ==============  =======
+
+The raw figures of the same runs are given below.
+
+====================================  ======  ==============  ==============
+Figure                                Corner  0.42 um pfet    1.26 um pfet
+====================================  ======  ==============  ==============
+fall of Q on R, A = B = 1 (ps)        tt      887.1           276.9
+fall of Q on R, A = 1, B = 0 (ps)     tt      797.8           267.7
+fall of Q on R, A = 0, B = 1 (ps)     tt      820.1           263.8
+rise of Q on R, A = B = 1 (ps)        tt      405.0           432.2
+capacitance of R (fF)                 tt      2.02            2.60
+fall of Q on R, A = B = 1 (ps)        ss      1123.7          383.2
+fall of Q on R, A = 1, B = 0 (ps)     ss      1047.4          376.5
+fall of Q on R, A = 0, B = 1 (ps)     ss      1038.1          366.6
+rise of Q on R, A = B = 1 (ps)        ss      575.1           618.7
+capacitance of R (fF)                 ss      1.99            2.55
+====================================  ======  ==============  ==============
