@@ -383,14 +383,6 @@ def missed(rows):
     return sorted(r.item for r in rows if not r.passed)
 
 
-# The committed Liberty of mab_c2r_2 was characterised with the 0.42 um reset
-# pfet, so its R misses the own decks of the redrawn cell until the Liberty is
-# regenerated. The mark is strict, so that it must go with the new Liberty.
-STALE_R = pytest.mark.xfail(strict=True, reason="committed Liberty of mab_c2r_2 predates its "
-                            "1.26 um reset pfet: R 2.02 fF against 2.60 fF at tt")
-
-
-@STALE_R
 def test_the_committed_liberty_agrees_with_the_own_decks(second):
     rows = cc.own_rows(LIBERTY, second)
     assert missed(rows) == []
@@ -398,7 +390,6 @@ def test_the_committed_liberty_agrees_with_the_own_decks(second):
     assert len([r for r in rows if r.check == "arc"]) == 4
 
 
-@STALE_R
 def test_inverter_pin_at_1_6_times_fails(tmp_path, second):
     every = planted(tmp_path, [("mab_inv_4", 'pin ("A")', key, lambda v: v * 1.6)
                                for key in ("capacitance", "rise_capacitance", "fall_capacitance")])
@@ -408,7 +399,6 @@ def test_inverter_pin_at_1_6_times_fails(tmp_path, second):
     assert missed(cc.own_rows(mean, second)) == ["mab_inv_4 A"]
 
 
-@STALE_R
 def test_c_element_pin_at_1_3_times_fails(tmp_path, second):
     path = planted(tmp_path, [("mab_c2_2", 'pin ("B")', "fall_capacitance", lambda v: v * 1.3)])
     assert missed(cc.own_rows(path, second)) == ["mab_c2_2 B fall"]
@@ -416,7 +406,6 @@ def test_c_element_pin_at_1_3_times_fails(tmp_path, second):
     assert missed(cc.own_rows(path, second)) == ["mab_c2_2 A rise"]
 
 
-@STALE_R
 @pytest.mark.parametrize("rise, fall, misses", [
     # the characteriser before its pins started high, and the same swapped
     (0.003755294, 0.002909572, ["mab_c2_2 B fall"]),
@@ -428,7 +417,6 @@ def test_c_element_pin_that_misses_its_switching_fall_fails(tmp_path, second, ri
     assert missed(cc.own_rows(path, second)) == misses
 
 
-@STALE_R
 def test_swapped_or_doubled_internal_energy_fails(tmp_path, second):
     rise = cc.kitlib.power(LIBERTY, "mab_buf_8", "X", "rise_power", "A").values[0][0]
     fall = cc.kitlib.power(LIBERTY, "mab_buf_8", "X", "fall_power", "A").values[0][0]
