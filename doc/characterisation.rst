@@ -54,23 +54,23 @@ The input that arrives last switches a C-element, so the arcs of A and B name th
 
 The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. Every switching output of the library is held to this by ``python3 -m mabrik.maxcap``, which ``make cross-check`` runs. The figure of an output is the larger of its rise and fall slew (20 to 80 percent) at max_capacitance for a 0.1 ns input, and it must lie within 1.35 to 1.65 ns.
 
-Where the ss Liberty has timing arcs to the output, the slews are read from the transition tables of every arc at the last load, interpolated linearly along the input slew, and the largest over the arcs is kept. The last load of each table and the pin's max_capacitance attribute must equal the function source. The C-elements have no arcs yet, so their output Q is simulated at ss in the deck ``benches/maxcap.sp`` on the extracted netlists, with R of mab_c2r_2 held low. A rises first and then B, so that Q rises, and both fall again in the same order. Each input is a straight ramp of 0.1 ns from 20 to 80 percent, and Q drives the max_capacitance of its function source. The check writes the models, temperature, supply, netlists and loads ahead of the deck and runs ngspice with one thread in ``build/maxcap/ss/``. A failed run, a missing or garbled measure or table, and an output that has not settled within 2 percent of its rail before each edge of B and at the end all fail the check. The tap, tie and fill cells have no switching output and are listed as such.
+The slews are read from the transition tables of every arc of the output in the ss Liberty at the last load, interpolated linearly along the input slew, and the largest rise and the largest fall over the arcs are kept. An arc of a C-element gives one edge only. The arcs of each output must be those of its function source, and the last load of each table and the pin's max_capacitance attribute must equal the function source. A missing or garbled table fails the check. The tap, tie and fill cells have no switching output and are listed as such. Until the C-elements had arcs, their Q was simulated in a committed deck, which went with the arcs.
 
-The figures below were printed by ``python3 -m mabrik.maxcap`` on commit dae09b7.
+The figures below were printed by ``python3 -m mabrik.maxcap`` on commit f08a88b.
 
-==========  ======  ====================  =========  =========  =======
-Cell        Output  max_capacitance (pF)  Rise (ns)  Fall (ns)  Source
-==========  ======  ====================  =========  =========  =======
-mab_inv_4   Y       0.85                  1.286      1.430      Liberty
-mab_buf_8   X       1.7                   1.289      1.432      Liberty
-mab_xor2_2  X       0.85                  1.291      1.433      Liberty
-mab_c2_2    Q       0.45                  1.399      0.825      deck
-mab_c2r_2   Q       0.45                  1.404      0.826      deck
-==========  ======  ====================  =========  =========  =======
+==========  ======  ====================  =========  =========
+Cell        Output  max_capacitance (pF)  Rise (ns)  Fall (ns)
+==========  ======  ====================  =========  =========
+mab_inv_4   Y       0.85                  1.286      1.430
+mab_buf_8   X       1.7                   1.289      1.432
+mab_xor2_2  X       0.85                  1.291      1.433
+mab_c2_2    Q       0.45                  1.399      0.825
+mab_c2r_2   Q       0.45                  1.404      0.827
+==========  ======  ====================  =========  =========
 
-All 5 outputs lie within the band. No transition table of the three combinational cells in the ss Liberty holds a slew above 1.46 ns. The C-elements share one output inverter and both take 0.45 pF. Their tables come with their arcs.
+All 5 outputs lie within the band. No transition table of the three combinational cells in the ss Liberty holds a slew above 1.46 ns. The C-elements share one output inverter and both take 0.45 pF.
 
-The output inverter of the C-elements has the two nfets of mab_inv_4 and one of its two pfets, so their slews at 0.45 pF are compared by hand with mab_inv_4's ss tables at the same load and input: the fall slew of mab_inv_4 (0.760 ns) and twice its rise slew (1.368 ns). The deck reads 8.6 and 2.3 percent above these figures for mab_c2_2, because the state node drives the output inverter more slowly than a 0.1 ns ramp. ``tests/test_maxcap.py`` holds the recorded deck run within 12 percent of the hand figures, which a swapped edge, a halved or a doubled slew misses.
+The output inverter of the C-elements has the two nfets of mab_inv_4 and one of its two pfets, so their slews at 0.45 pF are compared by hand with mab_inv_4's ss tables at the same load and input: the fall slew of mab_inv_4 (0.760 ns) and twice its rise slew (1.368 ns). The A and B arcs of mab_c2_2 read 2.2 percent above in rise and 8.6 percent in fall, and those of mab_c2r_2 2.6 and 8.8 percent, because the state node drives the output inverter more slowly than a 0.1 ns ramp. ``tests/test_maxcap.py`` holds the largest rise and fall of the A and B arcs of both C-elements within 12 percent of the hand figures, which a swapped edge, a halved or a doubled slew misses.
 
 2. Decks and workers
 ====================
@@ -107,22 +107,24 @@ The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.veri
 4. Sign-off
 ===========
 
-Sign-off simulates the Liberty again in its own decks. The figures below come from ``signoff run signoff/mabrik.toml`` on commit aed632d, whose Liberty files are the present ones.
+Sign-off simulates the Liberty again in its own decks. The figures below come from ``signoff run signoff/mabrik.toml`` on commit 1e38c89, whose Liberty files are the present ones. The run ended with SIGNOFF PASS.
 
 The checks that judge the characterisation are listed below.
 
 =======  ===============  ==========================================================================
 Check    Items passed     Remarks
 =======  ===============  ==========================================================================
-liberty  99 of 103        OpenSTA and Yosys read both files without complaint; the 4 misses are the missing arcs of mab_c2_2 and mab_c2r_2 at each corner
+liberty  103 of 103       OpenSTA and Yosys read both files without complaint, and every arc of the C-elements is present
 logic    34 of 34         every cell with logic at tt and ss, the C-elements' statetables included
-arcs     130 of 134       largest difference 0.70 percent in delay and 4.4 percent (7 ps at most) in slew; the 4 misses are the C-elements, which have no arc to simulate
+arcs     174 of 174       largest difference 0.70 percent (8 ps) in delay and 4.45 percent (0.72 ps) in slew; the C-elements' arcs are judged from the slowest side state that each ``when`` allows
 rebuilt  47 of 47         the rebuilt Liberty, Verilog and datasheets equal the committed ones
 =======  ===============  ==========================================================================
 
-In the same run the energies lay within 2.6 percent of ngspice, and the leakage states agreed with it in the four digits printed. Sign-off holds pin capacitance within a factor of 1.35 of the range of charge over swing that its own decks give. The capacitances of B of the C-elements lie up to 0.5 percent above that range, and B of mab_xor2_2 (8.72 fF) 7 percent above it (8.10 to 8.15 fF), where the cross-check's own deck gives 8.74 and 8.76 fF for its rise and fall (section 5).
+Before the sequencing step, the run on commit aed632d passed liberty on 99 of 103 items and arcs on 130 of 134, the misses being the C-elements' missing arcs, which stood in the pending list.
 
-The leakage of mab_c2r_2 as first drawn was 20.9 uW at tt in the state ``A&B&R&!Q``, where its keeper pulled the state node up against both nfet stacks (design review, finding S3). In the redrawn cell a series nfet cuts the stack during reset, and its largest leakage state is 0.83 nW at tt and 3.84 nW at ss (Cell sizing, section 5.4).
+In the same run the energies lay within 2.6 percent of ngspice. The leakage states agreed with it in the four digits printed, but for ``A&!B&!R&!Q`` of mab_c2r_2 at ss, whose 3654 pW lie 0.5 percent above ngspice's 3636 pW. Sign-off holds pin capacitance within a factor of 1.35 of the range of charge over swing that its own decks give. The capacitances of B of the C-elements lie up to 0.5 percent above that range, and B of mab_xor2_2 (8.72 fF) 7 percent above it (8.10 to 8.15 fF), where the cross-check's own deck gives 8.74 and 8.76 fF for its rise and fall (section 5).
+
+The leakage of mab_c2r_2 as first drawn was 20.9 uW at tt in the state ``A&B&R&!Q``, where its keeper pulled the state node up against both nfet stacks (design review, finding S3). In the redrawn cell a series nfet cuts the stack during reset. With the 1.26 um reset pfet of the sequencing step its largest leakage state is ``!A&B&!R&Q``, at 1.19 nW at tt and 5.95 nW at ss in the committed Liberty files (Cell sizing, section 5.4).
 
 5. Cross-checks
 ===============
@@ -167,7 +169,7 @@ The checks are listed below. The error is taken over the second source.
      - a factor of 1.053 or 0.95, and the rise tables in place of the fall tables or the reverse
    * - maxcap
      - larger of the rise and fall slew at max_capacitance at ss for a 0.1 ns input (section 1)
-     - the ss Liberty's transition tables, or for the C-elements the deck ``benches/maxcap.sp``
+     - the ss Liberty's transition tables
      - 1.35 to 1.65 ns
      - about 15 % too much load (18 % for the C-elements), or 4 to 6 % too little
 
@@ -244,7 +246,7 @@ The own deck of the arcs simulates two arcs at tt on the extracted netlists: A t
 
 Both arcs are compared at slew index 3 and load index 3 (0.1225 ns and 15 fF). A grid point is taken so that the Liberty value is a simulated figure and no interpolation enters the comparison, and this one lies inside both axes, as the kit check's point does. Delay and slew must agree within 5 percent.
 
-The figures below were printed by ``python3 -m mabrik.crosscheck --liberty views/liberty/mabrik__tt_025C_1v80.lib`` on commit 6a55280, at tt, with a typical Liberty that holds the C-element arcs in place of the committed file, which has none.
+The figures below were printed by ``python3 -m mabrik.crosscheck`` on commit f08a88b, at tt, on the committed Liberty (mab_c2r_2 with its 1.26 um reset pfet).
 
 .. list-table::
    :header-rows: 1
@@ -264,13 +266,20 @@ The figures below were printed by ``python3 -m mabrik.crosscheck --liberty views
      - 68.84
    * - mab_c2r_2 R to Q fall
      - ``A&B&!R&Q``, the slowest
-     - 631.6
-     - 631.5
-     - 126.3
-     - 126.3
+     - 183.1
+     - 183.2
+     - 49.55
+     - 49.70
 
-The largest error is 0.6 percent, in the delay of A to Q. The unit tests hold changed copies of the typical Liberty against one run of the deck: the cell_rise of A to Q ``when "B"`` doubled, the rise tables of A to Q replaced by its fall tables (``when "!B"``), and the cell_fall or the fall_transition of R to Q replaced by the rise table of R to Q (``when "A&B"``). Each copy must miss exactly the rows it changes. The tests read every expected figure from the Liberty, so they hold for a Liberty whose reset path has been resized.
+The largest error is 0.6 percent, in the delay of A to Q. Before the reset pfet was widened, a run on commit 6a55280 with a Liberty of the 0.42 um reset pfet gave 631.6 ps in the Liberty and 631.5 ps in the own deck for R to Q fall, with the same A to Q figures. The unit tests hold changed copies of the typical Liberty against one run of the deck: the cell_rise of A to Q ``when "B"`` doubled, the rise tables of A to Q replaced by its fall tables (``when "!B"``), and the cell_fall or the fall_transition of R to Q replaced by the rise table of R to Q (``when "A&B"``). Each copy must miss exactly the rows it changes. The tests read every expected figure from the Liberty, so they hold for a Liberty whose reset path has been resized.
 
-OpenSTA reads the same arcs in ``tests/test_sta.py``, which times a chain of mab_buf_8, the C-element and mab_buf_8 from a 0.1 ns input ramp into a 15 fF load. The other pins of the C-element are tied by constant nets (``1'b1`` and ``1'b0``), which OpenSTA honours for ``when``, so with B tied high a falling input finds no path through A of mab_c2_2. Each stage delay of the C-elements must equal the bilinear lookup of the table of its arc at the slew and load that OpenSTA reports. The mab_c2_2 chain is also simulated in one ngspice transient of the extracted cells with the same ramp and load and no wiring, and OpenSTA must lie within 5 percent of it on the whole chain and on the C-element stage. A copy of the Liberty with every cell_rise of mab_c2_2 doubled misses both.
+OpenSTA reads the same arcs in ``tests/test_sta.py``, which times a chain of mab_buf_8, the C-element and mab_buf_8 from a 0.1 ns input ramp into a 15 fF load. The other pins of the C-element are tied by constant nets (``1'b1`` and ``1'b0``), which OpenSTA honours for ``when``, so with B tied high a falling input finds no path through A of mab_c2_2. Each stage delay of the C-elements must equal the bilinear lookup of the table of its arc at the slew and load that OpenSTA reports. The mab_c2_2 chain is also simulated in one ngspice transient of the extracted cells with the same ramp and load and no wiring, and OpenSTA must lie within 5 percent of it on the whole chain and on the C-element stage. A copy of the Liberty with every cell_rise of mab_c2_2 doubled misses both. On commit f08a88b the functions of the test gave the figures below.
 
-OpenSTA takes an arc without a ``when`` as the default of the arcs with a ``when`` between the same pins, and disables it wherever one of them is enabled. The R to Q fall of mab_c2r_2 is such a default beside the R to Q rise ``when "A&B"``. With A and B tied high, which is the slowest state of the reset, no path from R rising to Q falling is found, and the test keeps this chain as an expected failure. With A high and B low, or A low and B high, the fall is timed.
+======================  ============  ============  ==========
+Path                    OpenSTA (ps)  ngspice (ps)  Difference
+======================  ============  ============  ==========
+whole mab_c2_2 chain    263.7         269.6         -2.2 %
+mab_c2_2 stage, A to Q  109.1         110.7         -1.5 %
+======================  ============  ============  ==========
+
+OpenSTA takes an arc without a ``when`` as the default of the arcs with a ``when`` between the same pins, and disables it wherever one of them is enabled. The R to Q fall of mab_c2r_2 was first written without a ``when``, beside the R to Q rise ``when "A&B"``, and with A and B tied high, the slowest state of the reset, the test found no path from R rising to Q falling. The fall now carries the three states that switch it in its ``when`` (section 1), and the chain with A and B tied high is timed like those with A and B disagreeing.

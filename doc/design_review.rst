@@ -43,8 +43,8 @@ The findings below are those of the design review of the architecture (section 1
    * - R5
      - mab_c2r_2 had no R to Q arc and its A and B arcs left R free, so an arc was missing and one ``when`` allowed R = 1.
      - medium
-     - R to Q is a falling negative-unate arc, and every A and B arc carries !R.
-     - The Liberty of mab_c2r_2 holds its statetable with R forcing the internal node to 0, and signoff ``logic`` passes on it at tt and ss (in CI). The R to Q arc, the A and B arcs with !R and the judgement of signoff ``liberty`` and ``arcs`` on them come with the sequencing step, and stand in the pending list until then. The cell itself is drawn and passes drc, lvs, lef, abutment, original and pex.
+     - R to Q is a negative-unate arc on both edges: the fall from each of the three states that hold Q at 1, and the rise ``when`` A&B (finding T3). Every A and B arc carries !R. The recovery and removal of R and its least pulse width are stated as not simulated, with the reason, in the header of each Liberty file and in the datasheet (Characterisation, section 3).
+     - Signoff ``liberty`` and ``arcs`` on mab_c2r_2 at tt and ss, in ``signoff run`` (in CI), which passed every item of both (103 of 103 and 174 of 174 for the library) on commit 1e38c89. The arcs are derived from the statetable by ``Function.state_arcs``, which ``tests/test_function.py`` holds to the six arcs of mab_c2r_2.
    * - R6
      - The Magic writer had no type for poly or tap diffusion, so gates lost their poly and tap surround became diff.
      - high
@@ -134,7 +134,7 @@ The plan was changed after characterisation and read again against the project a
      - Released with A = B = 1, mab_c2r_2 raises Q, as its statetable says, so a counter stage that sees both inputs high when reset falls would emit a spurious event.
      - medium
      - R to Q is characterised on both edges with the sequencing step, and the counter's testbench checks that no mab_c2r_2 sees A = B = 1 when reset falls.
-     - The release check of ``block/counter18_tb.v`` on all six mab_c2r_2 of the counter, in ``make counter-sim`` (in CI), which passed on commit c581730. The R to Q arcs come with the sequencing step.
+     - The release check of ``block/counter18_tb.v`` on all six mab_c2r_2 of the counter, in ``make counter-sim`` (in CI), which passed on commit c581730 and again with the C-elements' delays on commit 1e38c89. The R to Q rise ``when`` A&B, and the fall, in signoff ``liberty`` and ``arcs`` at tt and ss (in CI, passed on commit 1e38c89), and OpenSTA times R to Q in ``tests/test_sta.py`` (in CI).
 
 4. Review of the own checks after characterisation
 ==================================================
@@ -180,3 +180,23 @@ The project's own checks were read and run again against the characterised libra
      - low
      - The figures were brought to the drawn cells, each naming its run.
      - ``tests/test_c2.py`` holds the drawn sizes to the tables of Cell sizing, section 1, and ``tests/test_readme.py`` the README's sites to the LEF.
+
+5. Review of the changes after the routed counter
+=================================================
+
+The plan was changed after the routed counter (the rule for internal met1 and via pads, the speed of the reset path, mab_c2p_2 in the counter, the extracted counter's constraints) and reviewed again. Its finding on the reset path is entered below. The others (U1 to U3 on the internal met1 and the pin rule, U5 on the counter's loop breaks) are entered with the steps that build their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U4
+     - The reset path of mab_c2r_2 had a loose target of 1.5 times the A and B delay, and nothing bounded the input of R. The 0.42 um reset pfet fighting the keeper nfet gave an R to Q fall at 100 fF of 2.69 times the mean A and B delay at tt and 2.49 times at ss on the extracted cell.
+     - medium
+     - R to Q fall at 100 fF is no slower than the mean A and B delay, and R's input is held to 1.25 times the larger input of sky130_fd_sc_hd__maj3_2, as A and B are. The reset pfet was widened to 1.26 um and the nfet of the R inverter to 0.84 um (Cell sizing, section 5.5).
+     - Own spec rows c2r_2_reset_delay_ratio and c2r_2_reset_input_ratio at tt and ss in ``signoff run`` (in CI), which read 2.693 and 2.494 on commit 900817c (0.42 um) and 0.829 and 0.836, with input ratios of 0.807 and 0.815, on commit 1a3c477 (1.26 um). Signoff ``arcs`` on the R arcs at tt and ss (in CI).

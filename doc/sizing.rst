@@ -425,7 +425,7 @@ A and B    tt (nA)      ss (nA)      Limit (nA)
 1 1        0.463        2.398        10
 =========  ===========  ===========  ===========
 
-The leakage states of mab_c2r_2 in the committed Liberty files, characterised with the reset pfet of 0.42 um, are at most 0.83 nW at tt and 3.84 nW at ss, against 20934 nW at tt for the cell as first drawn. A unit test holds them under 10 nW and 50 nW. With the reset pfet of 1.26 um, ``python3 -m mabrik.characterize mab_c2r_2`` on commit 15000a7 gave at most 1.19 nW at tt and 5.95 nW at ss, both in the state ``!A&B&!R&Q``.
+The leakage states of mab_c2r_2 with the reset pfet of 0.42 um were at most 0.83 nW at tt and 3.84 nW at ss, against 20934 nW at tt for the cell as first drawn. A unit test holds them under 10 nW and 50 nW. With the reset pfet of 1.26 um, the Liberty files of commit 1e38c89 give at most 1.19 nW at tt and 5.95 nW at ss, both in the state ``!A&B&!R&Q``.
 
 The bench ``celement`` runs mab_c2r_2 in the same deck as mab_c2_2. Reset is asserted at every input state and released at each. It is asserted three times with Q at 1: with the inputs disagreeing both ways, and with both inputs high, one of which falls before the release. The cell then holds each disagreeing state for 100 us. The figures are given below, from the same run, with 30 mismatch samples at each corner.
 
