@@ -228,15 +228,22 @@ def instance(pair: Pair, side: str, ports: tuple[str, ...] | None = None) -> lis
         for pin in pair.tied_low:
             nets[pin] = "0"
     ports = pair.ports(side) if ports is None else ports
+    return cell_lines(name, pair.cell(side), nets, ports, pair.inputs, pair.sequence, output)
+
+
+def cell_lines(name: str, cell: str, nets: dict[str, str], ports: tuple[str, ...],
+               inputs: tuple[str, ...], sequence, output: str) -> list[str]:
+    """Supply, input sources, instance and load of one cell of the deck."""
     missing = [p for p in ports if p not in nets]
     if missing:
-        raise BenchError(f"{pair.cell(side)} has ports {', '.join(missing)} that the bench leaves open")
+        raise BenchError(f"{cell} has ports {', '.join(missing)} that the bench leaves open")
 
+    supply = f"vpwr_{name}"
     lines = [f"V{supply} {supply} 0 {{vdd}}"]
-    for pin in pair.inputs:
-        levels = [step[pin] for step in pair.sequence]
+    for pin in inputs:
+        levels = [step[pin] for step in sequence]
         lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {wave(levels)}")
-    lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {pair.cell(side)}")
+    lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {cell}")
     lines.append(f"C{name} {output} 0 {LOAD_FF}f")
     return lines
 
@@ -273,17 +280,7 @@ def reset_instance(reset: Reset, ports: tuple[str, ...] | None = None) -> list[s
     for pin in reset.inputs:
         nets[pin] = f"{pin.lower()}_{name}"
     ports = pair.own_ports if ports is None else ports
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise BenchError(f"{pair.own} has ports {', '.join(missing)} that the bench leaves open")
-
-    lines = [f"V{supply} {supply} 0 {{vdd}}"]
-    for pin in reset.inputs:
-        levels = [step[pin] for step in reset.sequence]
-        lines.append(f"V{pin.lower()}_{name} {nets[pin]} 0 {wave(levels)}")
-    lines.append(f"X{name} {' '.join(nets[p] for p in ports)} {pair.own}")
-    lines.append(f"C{name} out_{name} 0 {LOAD_FF}f")
-    return lines
+    return cell_lines(name, pair.own, nets, ports, reset.inputs, reset.sequence, f"out_{name}")
 
 
 def reset_measures(reset: Reset) -> list[str]:

@@ -209,21 +209,27 @@ def lookup(text: str, body: str, kind: str, where: str) -> Table:
     return Table(slews, loads, values)
 
 
-def arc_table(path: str | Path, cell: str, pin: str, kind: str, related: str,
-              when: str | None = None) -> Table:
-    """A delay or transition table of the one timing group of an output pin
-    with the related pin and when asked for; no when asks for the group
-    that has none."""
+def conditional(path: str | Path, cell: str, pin: str, kind: str, group_name: str,
+                related: str, when: str | None) -> Table:
+    """Table KIND of the one group GROUP_NAME (timing or internal_power) of an
+    output pin with the related pin and when asked for; no when asks for the
+    group that has none."""
     path = Path(path)
     text = read(path)
     where = f"{path.name}:{cell}/{pin}/{kind}"
     pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
-    chosen = [body for body in groups(pin_body, "timing", None, where)
+    chosen = [body for body in groups(pin_body, group_name, None, where)
               if attribute(body, "related_pin") == related and attribute(body, "when") == when]
     if len(chosen) != 1:
-        raise LibertyError(f"{len(chosen)} timing groups of related_pin {related} and when "
-                           f"{when or 'none'} in {where}")
+        raise LibertyError(f"{len(chosen)} {group_name} groups of related_pin {related} and "
+                           f"when {when or 'none'} in {where}")
     return lookup(text, chosen[0], kind, where)
+
+
+def arc_table(path: str | Path, cell: str, pin: str, kind: str, related: str,
+              when: str | None = None) -> Table:
+    """A delay or transition table of one timing group, picked by related pin and when."""
+    return conditional(path, cell, pin, kind, "timing", related, when)
 
 
 def number(body: str, key: str, where: str) -> float:
@@ -261,16 +267,7 @@ def power(path: str | Path, cell: str, pin: str, kind: str, related: str,
           when: str | None = None) -> Table:
     """A rise_power or fall_power table of an output pin's internal_power
     group for one related pin (and one when, where the pin has several)."""
-    path = Path(path)
-    text = read(path)
-    where = f"{path.name}:{cell}/{pin}/{kind}"
-    pin_body = group(group(text, "cell", cell, path.name), "pin", pin, where)
-    chosen = [body for body in groups(pin_body, "internal_power", None, where)
-              if attribute(body, "related_pin") == related and attribute(body, "when") == when]
-    if len(chosen) != 1:
-        raise LibertyError(f"{len(chosen)} internal_power groups of related_pin {related} "
-                           f"and when {when} in {where}")
-    return lookup(text, chosen[0], kind, where)
+    return conditional(path, cell, pin, kind, "internal_power", related, when)
 
 
 # ---- leakage ---------------------------------------------------------------
