@@ -32,7 +32,7 @@ The deck ``benches/drive100.sp`` is written by ``make decks`` (``python3 -m mabr
 2. Results
 ==========
 
-The results are given below. They come from the runs of the bench in ``signoff run signoff/mabrik.toml`` on commit aed632d, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the table was printed by ``python3 -m mabrik.drive100 table`` from the logs of those runs. Ratios are own over kit, and the area of a kit cell is that of its LEF macro.
+The results are given below. They come from the runs of the bench in ``signoff run signoff/mabrik.toml`` on commit 1e38c89, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the table was printed by ``python3 -m mabrik.drive100 table`` from the logs of those runs. mab_c2r_2 has its 1.26 um reset pfet, which slows its mean A and B delay by 4.6 ps at tt against the run on commit aed632d, and every other row is unchanged from that run. Ratios are own over kit, and the area of a kit cell is that of its LEF macro.
 
 ==================================  ======  =========  =========  =========  =====  =============  ========  =========  ===========  ==========
 Cell                                Corner  Rise (ps)  Fall (ps)  Mean (ps)  Ratio  Slew r/f (ps)  Cin (fF)  Cin ratio  Energy (fJ)  Area (um2)
@@ -53,28 +53,30 @@ mab_c2_2                            tt      291.3      326.6      309.0      0.5
 mab_c2_2                            ss      405.1      427.2      416.2      0.480  344 / 224      3.71      1.184      166.8        22.52
 sky130_fd_sc_hd__maj3_2 (fed back)  tt      579.3      570.3      574.8             559 / 275      3.22                 190.7        11.26
 sky130_fd_sc_hd__maj3_2 (fed back)  ss      867.4      866.1      866.8             770 / 419      3.13                 150.9        11.26
-mab_c2r_2                           tt      321.6      337.3      329.5      0.573  269 / 161      3.78      1.173      214.4        32.53
-mab_c2r_2                           ss      459.2      442.0      450.6      0.520  352 / 227      3.73      1.193      168.0        32.53
+mab_c2r_2                           tt      325.5      342.8      334.1      0.581  269 / 162      3.78      1.173      215.3        32.53
+mab_c2r_2                           ss      466.5      450.0      458.2      0.529  353 / 228      3.73      1.193      168.8        32.53
 sky130_fd_sc_hd__maj3_2 (fed back)  tt      579.3      570.3      574.8             559 / 275      3.22                 190.7        11.26
 sky130_fd_sc_hd__maj3_2 (fed back)  ss      867.4      866.1      866.8             770 / 419      3.13                 150.9        11.26
 ==================================  ======  =========  =========  =========  =====  =============  ========  =========  ===========  ==========
 
-Every own cell is faster than its kit cell at both corners, and each input stays within 1.25 times the kit cell's. The rows of the specification and their values at the slower corner for each ratio are given below.
+Every own cell is faster than its kit cell at both corners, and each input stays within 1.25 times the kit cell's. The rows of the specification and their values at the slower corner for each ratio are given below, with the two rows of the reset of mab_c2r_2 (Cell sizing, section 5.5).
 
-=====================  ==========  =========  ======================
-Row                    Value       Corner     Limit (stretch goal)
-=====================  ==========  =========  ======================
-inv_4_delay_ratio      0.688       tt         1.0 (0.8)
-buf_8_delay_ratio      0.721       tt         1.0 (0.8)
-xor2_2_delay_ratio     0.379       tt         1.0 (0.6)
-c2_2_delay_ratio       0.538       tt         1.0 (0.6)
-c2r_2_delay_ratio      0.573       tt         1.0 (0.6)
-inv_4_input_ratio      1.185       ss         1.25
-buf_8_input_ratio      1.182       ss         1.25
-xor2_2_input_ratio     0.919       ss         1.25
-c2_2_input_ratio       1.184       ss         1.25
-c2r_2_input_ratio      1.193       ss         1.25
-=====================  ==========  =========  ======================
+=======================  =====  ======  ====================
+Row                      Value  Corner  Limit (stretch goal)
+=======================  =====  ======  ====================
+inv_4_delay_ratio        0.688  tt      1.0 (0.8)
+buf_8_delay_ratio        0.721  tt      1.0 (0.8)
+xor2_2_delay_ratio       0.379  tt      1.0 (0.6)
+c2_2_delay_ratio         0.538  tt      1.0 (0.6)
+c2r_2_delay_ratio        0.581  tt      1.0 (0.6)
+c2r_2_reset_delay_ratio  0.836  ss      1.0
+inv_4_input_ratio        1.185  ss      1.25
+buf_8_input_ratio        1.182  ss      1.25
+xor2_2_input_ratio       0.919  ss      1.25
+c2_2_input_ratio         1.184  ss      1.25
+c2r_2_input_ratio        1.193  ss      1.25
+c2r_2_reset_input_ratio  0.815  ss      1.25
+=======================  =====  ======  ====================
 
 The own cells are taller than the kit's, so they take 1.2 to 2.0 times the area, and mab_c2r_2, which carries its reset stage beside the C-element, 2.9 times that of maj3_2. The kit's inv_4 and xor2_2 rise slowly because their pull-ups are ``sky130_fd_pr__pfet_01v8_hvt`` devices of 1 um, and the xor2_2 pulls X up through two of them in series. The C-elements are compared with a maj3_2 whose C input loads X, so the kit side of that pair is slower than maj3_2's own Liberty by the feedback load. The energy per output edge is 1.07 to 1.41 times half of C V squared of the load. The rest is charge of the cell's own nodes and short-circuit current, which is largest in the two-stage cells.
 
