@@ -112,17 +112,22 @@ def test_statetable_becomes_a_primitive(written):
 
 @pytest.mark.parametrize("cell", ["mab_c2_2", "mab_c2r_2"])
 def test_statetable_edges_of_a_pin_become_one_path(written, cell):
-    # each edge of a pin has its own timing group, with the side levels that let it switch
+    assert_edge_paths(written / f"{cell}.v", MODELS, cell)
+
+
+def assert_edge_paths(model, liberty, cell):
+    """Each edge of a C-element pin has its own timing group, with the side
+    levels that let it switch, and the model gives the pin one path."""
     found = {}
-    pin_body = kitlib.group(kitlib.group(MODELS.read_text(), "cell", cell, "case"), "pin", "Q",
-                            "case")
+    text = Path(liberty).read_text()
+    pin_body = kitlib.group(kitlib.group(text, "cell", cell, "case"), "pin", "Q", "case")
     for body in kitlib.groups(pin_body, "timing", None, "case"):
         related = kitlib.attribute(body, "related_pin")
         for edge in ("rise", "fall"):
             if f"cell_{edge}" in body:
-                table = kitlib.lookup(MODELS.read_text(), body, f"cell_{edge}", "case")
+                table = kitlib.lookup(text, body, f"cell_{edge}", "case")
                 found.setdefault(related, {})[edge] = table.at(0.1, 0.01)
-    simulated = paths(preprocessed(written / f"{cell}.v"))
+    simulated = paths(preprocessed(model))
     assert [(p["related"], p["condition"]) for p in simulated] == [(r, None) for r in found]
     for path in simulated:
         assert float(path["rise"]) == pytest.approx(found[path["related"]]["rise"], abs=1e-6)
@@ -302,6 +307,11 @@ def test_committed_models_hold_the_committed_tables(cell, count):
 
 
 LIBRARY = tomllib.loads((CASES.parent.parent / "signoff" / "mabrik.toml").read_text())["library"]
+
+
+@pytest.mark.parametrize("cell", ["mab_c2_2", "mab_c2r_2"])
+def test_committed_c_element_models_hold_the_committed_tables(cell):
+    assert_edge_paths(VIEWS / "verilog" / f"{cell}.v", TYPICAL, cell)
 
 
 def test_every_library_cell_has_one_committed_model():
