@@ -77,17 +77,21 @@ The output inverter of the C-elements has the two nfets of mab_inv_4 and one of 
 
 A deck holds at most 49 instances and runs the KLU solver, with a 2 ps print step and a largest step of 5 ps. The timing tables of one arc and side state fill one deck. The pin capacitance probes of all cells share one deck per corner, as do the leakage states. Decks are sorted by size (instances times devices times simulated time) and submitted longest first to a ``concurrent.futures`` executor, which is a local pool of two worker processes unless a Dask scheduler is named by ``--scheduler ADDRESS``. Each ngspice process runs one thread in its own run folder under ``build/characterize/<corner>/<deck>/``. A unit test (``tests/test_dask.py``) starts a Dask ``LocalCluster`` on 127.0.0.1 and requires the Liberty of mab_inv_4 that it gives to equal the local pool's to the byte.
 
-The run times below were printed by ``make liberty`` on commit 949fa3e, pinned to two cores of an 8-core machine with ``taskset -c 6,7``. The whole phase took 374 s (739 core-seconds of ngspice), against its budget of 12 minutes. The table decks of mab_xor2_2 dominate, because the cell has four arcs of 49 points each.
+The run times below were printed by ``python3 -m mabrik.characterize`` in ``.ci/run`` on a clean clone of commit f08a88b with an empty HOME, pinned to two cores of an 8-core machine with ``taskset -c 6,7``. The whole phase took 958 s (1907 core-seconds of ngspice), against its budget in the CI budget document. The C-elements now take as long as the rest of the library, because mab_c2r_2 has eight table decks at each corner (three of them for the R to Q fall, one for each state that holds Q at 1) and mab_c2_2 four, against four for mab_xor2_2.
 
 ==================  ===============  ===============
 Deck                tt (core-s)      ss (core-s)
 ==================  ===============  ===============
-mab_inv_4 tables    29               25
-mab_buf_8 tables    56               60
-mab_xor2_2 tables   222              255
-pin capacitance     34               40
-leakage             10               9
+mab_inv_4 tables    19               19
+mab_buf_8 tables    31               55
+mab_xor2_2 tables   281              306
+mab_c2_2 tables     150              153
+mab_c2r_2 tables    388              394
+pin capacitance     47               46
+leakage             9                9
 ==================  ===============  ===============
+
+The run on commit 949fa3e, before the C-elements had arcs, took 374 s (739 core-seconds) on the same two cores.
 
 Loading the models takes 6 to 11 s of each deck (total elapsed less analysis time in the ngspice logs of the same run). The pin capacitance probes of all cells therefore share one deck for each corner, which ran 34 s at tt where the five separate decks of the first run of the characteriser (before commit ef0b1e7) had taken 55 s.
 

@@ -64,7 +64,7 @@ The findings below are those of the design review of the architecture (section 1
      - Characterisation of the own cells came to about 15 min on 2 workers, beyond its 12 min.
      - medium
      - KLU, decks of about 49 instances packed by size, and the kit cross-check at one grid point.
-     - Characterisation phase time printed by ``.ci/run``: 330 s on two cores for 11 cells at tt and ss, on a clean clone of commit 9948883, and 196 s on commit 7b5c11b (CI budget, section 1). The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5).
+     - Characterisation phase time printed by ``.ci/run``: 330 s on two cores for 11 cells at tt and ss, on a clean clone of commit 9948883, and 196 s on commit 7b5c11b (CI budget, section 1). The characteriser packs decks of at most 49 instances, longest first, onto two worker processes, with KLU, and the kit cells are characterised at one point of their tables only (Characterisation, sections 2 and 5). With the arcs of the C-elements the phase took 958 s on a clean clone of commit f08a88b, past the plan's 12 minutes again, because mab_c2r_2 alone has eight table decks at each corner. The budget was rebalanced within its total to 21 minutes for characterisation (CI budget, section 2).
    * - R10
      - At L = 0.15 um the weakest keeper needs input stacks about 2.8 um wide, which puts the pin over 1.25 times maj3_2's input.
      - medium
