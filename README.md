@@ -26,6 +26,7 @@ The project needs the tools below on the PATH, with `PDK_ROOT` pointing at the p
 | ngspice | the characteriser, the template study and the project's own benches |
 | Icarus Verilog and Yosys | read and simulate the Verilog models in the unit tests, and run the counter testbench |
 | OpenROAD | places and routes the counter block (`make block`) and reads its database for the block's figures |
+| OpenSTA (`sta`) | times chains through the C-elements on the typical Liberty in the unit tests |
 | Magic | reads each cell's Magic view in the unit tests and writes it back as GDS |
 | sky130A in `$PDK_ROOT` | device models, DRC and LVS rules |
 
