@@ -264,15 +264,16 @@ class Function:
                     result.append((levels, state))
         return result
 
-    def resets(self) -> list[str]:
-        """Inputs of a statetable that set the state alone, whatever the others do."""
-        found = []
+    def resets(self) -> dict[str, int]:
+        """Inputs of a statetable that set the state alone, whatever the others
+        do, with the level that asserts each."""
+        found = {}
         if self.statetable is None:
             return found
         for given, now, after in self.statetable.parsed():
-            fixed = [n for s, n in zip(given, self.statetable.inputs) if s != "-"]
-            if len(fixed) == 1 and now == "-" and after != "N" and fixed[0] not in found:
-                found.append(fixed[0])
+            fixed = [(n, s) for s, n in zip(given, self.statetable.inputs) if s != "-"]
+            if len(fixed) == 1 and now == "-" and after != "N" and fixed[0][0] not in found:
+                found[fixed[0][0]] = int(fixed[0][1] == "H")
         return found
 
     def when(self, levels: dict[str, int], state: int | None = None) -> str:

@@ -144,11 +144,7 @@ def cell(fn: Function, figures: Figures, lef: Path = LEF) -> list[str]:
 
 def reset_note(fn: Function, pin: str) -> list[str]:
     """Why the constraints of a reset pin are not given, sentence by sentence."""
-    index = fn.statetable.inputs.index(pin)
-    asserted = next(given[index] == "H" for given, _, _ in fn.statetable.parsed()
-                    if given[index] != "-" and all(g == "-" for k, g in enumerate(given)
-                                                   if k != index))
-    release = [a for a in fn.arcs() if a.pin == pin and a.start == int(asserted)]
+    release = [a for a in fn.arcs() if a.pin == pin and a.start == fn.resets()[pin]]
     others = " or ".join(n for n in fn.inputs if n != pin)
     because = "".join(f", because a release when {a.when} {'raises' if a.edge == 'rise' else 'lowers'} "
                       f"{a.output} itself" for a in release)
