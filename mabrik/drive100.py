@@ -308,7 +308,7 @@ def deck(pairs=PAIRS, own_ports: dict[str, tuple[str, ...]] | None = None) -> st
     lines = [
         "* drive100: own cells beside sky130_fd_sc_hd cells at 100 fF",
         "* ----------------------------------------------------------------------------",
-        "* drive100.sp   written by python3 -m mabrik.drive100 deck; not edited by hand",
+        "* drive100.sp   written by the drive100 bench of mabrik (make decks); not edited by hand",
         "* ----------------------------------------------------------------------------",
         "",
         "* Every cell has its own supply and input sources, so that the charge of each",
