@@ -28,14 +28,14 @@ extract: layout
 	  echo "phase extraction $$(( $$(date +%s) - start )) s"
 
 liberty: extract
-	@start=$$(date +%s); $(PYTHON) -m mabrik.characterize --out $(BUILD)/liberty && \
+	@start=$$(date +%s); $(PYTHON) -m mabrik.characterisation.characterize --out $(BUILD)/liberty && \
 	  echo "phase characterisation $$(( $$(date +%s) - start )) s"
 
 verilog: liberty
-	$(PYTHON) -m mabrik.verilog --liberty $(TYPICAL) --out $(BUILD)/verilog
+	$(PYTHON) -m mabrik.characterisation.verilog --liberty $(TYPICAL) --out $(BUILD)/verilog
 
 datasheets: liberty
-	$(PYTHON) -m mabrik.datasheet --liberty-dir $(BUILD)/liberty --out $(BUILD)/datasheets
+	$(PYTHON) -m mabrik.characterisation.datasheet --liberty-dir $(BUILD)/liberty --out $(BUILD)/datasheets
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -53,7 +53,7 @@ views: all
 # The drive100 deck is generated, so that its edges and measures follow the
 # same table as the script that reads them.
 decks:
-	$(PYTHON) -m mabrik.drive100 deck > benches/drive100.sp
+	$(PYTHON) -m mabrik.studies.drive100 deck > benches/drive100.sp
 
 # ---- block -----------------------------------------------------------------
 
@@ -61,7 +61,7 @@ decks:
 # rule file into the run folder.
 block: layout liberty
 	@start=$$(date +%s); rm -rf $(BUILD)/block && mkdir -p $(BUILD)/block && \
-	  $(PYTHON) -m mabrik.platform --out $(BUILD)/block/platform && \
+	  $(PYTHON) -m mabrik.layout.platform --out $(BUILD)/block/platform && \
 	  BLOCK_OUT=$(BUILD)/block BLOCK_BUILD=$(BUILD) openroad -exit -no_init block/flow.tcl \
 	    > $(BUILD)/block/flow.log 2>&1 || { tail -20 $(BUILD)/block/flow.log; exit 1; }; \
 	  grep "^counter18: " $(BUILD)/block/flow.log && \
@@ -85,7 +85,7 @@ block-sim: block
 # OpenROAD's pin access runs on rows of every cell in each orientation, and
 # the probe holds each signal pin's on-grid access points to the rule file.
 pin-access: layout
-	@mkdir -p $(BUILD)/$@ && $(PYTHON) -m mabrik.platform --out $(BUILD)/$@/platform && \
+	@mkdir -p $(BUILD)/$@ && $(PYTHON) -m mabrik.layout.platform --out $(BUILD)/$@/platform && \
 	  openroad -python -no_init -no_splash -exit block/pinaccess.py $(BUILD)/$@/platform \
 	    $(BUILD)/lef > $(BUILD)/$@/run.log 2>&1; status=$$?; \
 	  sed -n '/^Cell /,$$p' $(BUILD)/$@/run.log; \
@@ -107,9 +107,9 @@ signoff: all block
 # characteriser's figures against their second sources, and each output's
 # slew at its max_capacitance at ss against the band
 cross-check: $(BUILD)/signoff/mabrik/spec/drive100/tt/run.log
-	@start=$$(date +%s); $(PYTHON) -m mabrik.drive100 cross-check $< && \
-	  $(PYTHON) -m mabrik.crosscheck && \
-	  $(PYTHON) -m mabrik.maxcap && \
+	@start=$$(date +%s); $(PYTHON) -m mabrik.studies.drive100 cross-check $< && \
+	  $(PYTHON) -m mabrik.studies.crosscheck && \
+	  $(PYTHON) -m mabrik.studies.maxcap && \
 	  echo "phase cross-check $$(( $$(date +%s) - start )) s"
 
 study: $(BUILD)/.installed

@@ -14,7 +14,8 @@ from openroad import Design, Tech
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mabrik import cells, platform, template  # noqa: E402
+from mabrik.base import template
+from mabrik.layout import cells, platform  # noqa: E402
 
 ORIENTATIONS = {"N": "R0", "FS": "MX"}
 ROWS = 2                                 # rows of one orientation
@@ -134,7 +135,7 @@ def probe(folder: Path, lef: Path) -> tuple[dict, int]:
 
 def main() -> int:
     parser = argparse.ArgumentParser(prog="openroad -python block/pinaccess.py")
-    parser.add_argument("platform", help="folder written by python3 -m mabrik.platform")
+    parser.add_argument("platform", help="folder written by python3 -m mabrik.layout.platform")
     parser.add_argument("lef", help="folder of the cell LEFs and the site LEF")
     args = parser.parse_args()
     try:

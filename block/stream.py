@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from mabrik import platform, template
+from mabrik.base import template
+from mabrik.layout import platform
 
 MAP = "sky130A/libs.tech/klayout/tech/sky130A.map"
 

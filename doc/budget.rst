@@ -19,7 +19,7 @@ Phase              Time (s)      Contents
 install            10            apt (make, iverilog), pip (the package, pytest, gdstk, klayout, tqdm, dask.distributed)
 views              1             GDS, LEF and Magic views of 11 cells
 extraction         5             ``signoff extract`` of 11 own cells and 4 kit cells
-characterisation   958           ``python3 -m mabrik.characterize``, 11 cells at tt and ss, the C-elements' arcs included
+characterisation   958           ``python3 -m mabrik.characterisation.characterize``, 11 cells at tt and ss, the C-elements' arcs included
 counter-sim        0             Icarus testbench of the counter, 72 events
 block              6             platform, OpenROAD place and route of the counter, GDS merge and figures
 unit tests         230           982 tests and 1 expected failure, with ngspice runs, extractions, the Magic round trips, a Dask cluster, the counter testbench variants, the OpenSTA chains and the cross-check's own decks

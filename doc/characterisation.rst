@@ -9,7 +9,7 @@ Characterisation
 1. Method
 =========
 
-Every cell is characterised by ``python3 -m mabrik.characterize`` with ngspice, on the netlist that ``signoff extract`` writes to ``build/extracted/`` (Magic, coupling capacitance, no wire resistance) and with the kit's combined models (``libs.tech/combined/sky130.lib.spice``). The corners are read from the specification's limits file, and each gives one Liberty file in ``views/liberty/``.
+Every cell is characterised by ``python3 -m mabrik.characterisation.characterize`` with ngspice, on the netlist that ``signoff extract`` writes to ``build/extracted/`` (Magic, coupling capacitance, no wire resistance) and with the kit's combined models (``libs.tech/combined/sky130.lib.spice``). The corners are read from the specification's limits file, and each gives one Liberty file in ``views/liberty/``.
 
 The corners are listed below.
 
@@ -52,11 +52,11 @@ mab_c2r_2  R     fall    negative_unate  !A&B | A&!B | A&B  the three states tha
 
 The input that arrives last switches a C-element, so the arcs of A and B name the other input at the agreeing level. R rising forces Q low from every state that holds Q at 1 (A = B = 1, and A and B disagreeing with Q at 1), so the ``when`` of that arc names all three, and its tables are the slowest of the three states. R falling raises Q only with A = B = 1, which the counter keeps out of use (design review, finding T3), and the arc is characterised so that timing tools can see it.
 
-The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. Every switching output of the library is held to this by ``python3 -m mabrik.maxcap``, which ``make cross-check`` runs. The figure of an output is the larger of its rise and fall slew (20 to 80 percent) at max_capacitance for a 0.1 ns input, and it must lie within 1.35 to 1.65 ns.
+The max_capacitance of each output is the load at which its output slew at ss reaches about 1.5 ns. Every switching output of the library is held to this by ``python3 -m mabrik.studies.maxcap``, which ``make cross-check`` runs. The figure of an output is the larger of its rise and fall slew (20 to 80 percent) at max_capacitance for a 0.1 ns input, and it must lie within 1.35 to 1.65 ns.
 
 The slews are read from the transition tables of every arc of the output in the ss Liberty at the last load, interpolated linearly along the input slew, and the largest rise and the largest fall over the arcs are kept. An arc of a C-element gives one edge only. The arcs of each output must be those of its function source, and the last load of each table and the pin's max_capacitance attribute must equal the function source. A missing or garbled table fails the check. The tap, tie and fill cells have no switching output and are listed as such. Until the C-elements had arcs, their Q was simulated in a committed deck, which went with the arcs.
 
-The figures below were printed by ``python3 -m mabrik.maxcap`` on commit f08a88b.
+The figures below were printed by ``python3 -m mabrik.studies.maxcap`` on commit f08a88b.
 
 ==========  ======  ====================  =========  =========
 Cell        Output  max_capacitance (pF)  Rise (ns)  Fall (ns)
@@ -77,7 +77,7 @@ The output inverter of the C-elements has the two nfets of mab_inv_4 and one of 
 
 A deck holds at most 49 instances and runs the KLU solver, with a 2 ps print step and a largest step of 5 ps. The timing tables of one arc and side state fill one deck. The pin capacitance probes of all cells share one deck per corner, as do the leakage states. Decks are sorted by size (instances times devices times simulated time) and submitted longest first to a ``concurrent.futures`` executor, which is a local pool of two worker processes unless a Dask scheduler is named by ``--scheduler ADDRESS``. Each ngspice process runs one thread in its own run folder under ``build/characterize/<corner>/<deck>/``. A unit test (``tests/test_dask.py``) starts a Dask ``LocalCluster`` on 127.0.0.1 and requires the Liberty of mab_inv_4 that it gives to equal the local pool's to the byte.
 
-The run times below were printed by ``python3 -m mabrik.characterize`` in ``.ci/run`` on a clean clone of commit f08a88b with an empty HOME, pinned to two cores of an 8-core machine with ``taskset -c 6,7``. The whole phase took 958 s (1907 core-seconds of ngspice), against its budget in the CI budget document. The C-elements now take as long as the rest of the library, because mab_c2r_2 has eight table decks at each corner (three of them for the R to Q fall, one for each state that holds Q at 1) and mab_c2_2 four, against four for mab_xor2_2.
+The run times below were printed by ``python3 -m mabrik.characterisation.characterize`` in ``.ci/run`` on a clean clone of commit f08a88b with an empty HOME, pinned to two cores of an 8-core machine with ``taskset -c 6,7``. The whole phase took 958 s (1907 core-seconds of ngspice), against its budget in the CI budget document. The C-elements now take as long as the rest of the library, because mab_c2r_2 has eight table decks at each corner (three of them for the R to Q fall, one for each state that holds Q at 1) and mab_c2_2 four, against four for mab_xor2_2.
 
 ==================  ===============  ===============
 Deck                tt (core-s)      ss (core-s)
@@ -106,7 +106,7 @@ The recovery and removal of R on mab_c2r_2 are not simulated. An edge of A or B 
 
 The output Q of each C-element is given as ``state_function : "IQ"`` with ``internal_node : "IQ"``, the form of the kit's statetable cells, because ABC stops on a plain ``function`` that names an internal node. The project's Liberty readers refuse that plain form too.
 
-The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.verilog`` from the typical Liberty. Each output is a continuous assignment, or for a C-element a sequential user-defined primitive built from the statetable rows (with a latch in its place under ``SYNTHESIS``, because Yosys reads no user-defined primitive). A ``specify`` block gives each timing arc the Liberty's cell_rise and cell_fall at 0.1 ns and 10 fF, with the timing sense as the path's polarity (``+=>`` or ``-=>``). The two one-edge arcs of a C-element pin become one path without a condition, with the rise of one and the fall of the other, because the direction of the pin's edge alone decides which of them can switch Q. Yosys parses polarity only with ``-specify``, so under ``SYNTHESIS``, which every Yosys read defines, the same paths and delays are given without polarity. Icarus defines no such macro and takes the polar paths, with their delays in force under ``-gspecify``. The writer stops when a Liberty function, statetable or pin differs from the function source. The datasheets in ``doc/datasheets/`` are written by ``python3 -m mabrik.datasheet`` from the function source, the CDL, the layout and both Liberty files.
+The Verilog models in ``views/verilog/`` are written by ``python3 -m mabrik.characterisation.verilog`` from the typical Liberty. Each output is a continuous assignment, or for a C-element a sequential user-defined primitive built from the statetable rows (with a latch in its place under ``SYNTHESIS``, because Yosys reads no user-defined primitive). A ``specify`` block gives each timing arc the Liberty's cell_rise and cell_fall at 0.1 ns and 10 fF, with the timing sense as the path's polarity (``+=>`` or ``-=>``). The two one-edge arcs of a C-element pin become one path without a condition, with the rise of one and the fall of the other, because the direction of the pin's edge alone decides which of them can switch Q. Yosys parses polarity only with ``-specify``, so under ``SYNTHESIS``, which every Yosys read defines, the same paths and delays are given without polarity. Icarus defines no such macro and takes the polar paths, with their delays in force under ``-gspecify``. The writer stops when a Liberty function, statetable or pin differs from the function source. The datasheets in ``doc/datasheets/`` are written by ``python3 -m mabrik.characterisation.datasheet`` from the function source, the CDL, the layout and both Liberty files.
 
 4. Sign-off
 ===========
@@ -133,7 +133,7 @@ The leakage of mab_c2r_2 as first drawn was 20.9 uW at tt in the state ``A&B&R&!
 5. Cross-checks
 ===============
 
-The figures that sign-off does not simulate again, or judges only loosely, are compared once with a second source by ``python3 -m mabrik.crosscheck``, which ``make check`` runs after sign-off. Sign-off holds pin capacitance and the sum of rise and fall energy only within a factor of 1.35, so each own bound below is set to catch a factor of 1.3 and a swapped edge. Every second source is an own deck at tt on the extracted netlist, written apart from the characteriser's decks, and runs with Gear integration, because the trapezoidal rule leaves a ringing supply current after an edge that a leakage sample would pick up.
+The figures that sign-off does not simulate again, or judges only loosely, are compared once with a second source by ``python3 -m mabrik.studies.crosscheck``, which ``make check`` runs after sign-off. Sign-off holds pin capacitance and the sum of rise and fall energy only within a factor of 1.35, so each own bound below is set to catch a factor of 1.3 and a swapped edge. Every second source is an own deck at tt on the extracted netlist, written apart from the characteriser's decks, and runs with Gear integration, because the trapezoidal rule leaves a ringing supply current after an edge that a leakage sample would pick up.
 
 The checks are listed below. The error is taken over the second source.
 
@@ -179,7 +179,7 @@ The checks are listed below. The error is taken over the second source.
 
 The two bounds of the maxcap row are scaled from the table figures, because the slew grows nearly in proportion to the load, and were not simulated.
 
-The figures below were printed by ``python3 -m mabrik.crosscheck`` on commit aed632d, at tt.
+The figures below were printed by ``python3 -m mabrik.studies.crosscheck`` on commit aed632d, at tt.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ The unit tests in ``tests/test_crosscheck.py`` run the own decks once and hold c
 
 Each must miss exactly the rows it changes, and the committed Liberty must pass every row.
 
-The hand calculation of pin capacitance (``python3 -m mabrik.handcalc``) stays as a figure of the design documents. For mab_inv_4 pin A it gives 14.24 fF (10.75 fF of channel, 2.50 fF of overlap, 0.24 fF of fringe and 0.75 fF of wiring), 26 percent above the characterised 11.27 fF, because the channel charge of a device that turns on swings by 60 to 75 percent of W L Cox rather than all of it. The channel term alone lies nearer the measured figure than the whole, so the hand figure does not confirm the overlap, fringe and wiring terms.
+The hand calculation of pin capacitance (``python3 -m mabrik.studies.handcalc``) stays as a figure of the design documents. For mab_inv_4 pin A it gives 14.24 fF (10.75 fF of channel, 2.50 fF of overlap, 0.24 fF of fringe and 0.75 fF of wiring), 26 percent above the characterised 11.27 fF, because the channel charge of a device that turns on swings by 60 to 75 percent of W L Cox rather than all of it. The channel term alone lies nearer the measured figure than the whole, so the hand figure does not confirm the overlap, fringe and wiring terms.
 
 5.1 Timing arcs of the C-elements
 ---------------------------------
@@ -250,7 +250,7 @@ The own deck of the arcs simulates two arcs at tt on the extracted netlists: A t
 
 Both arcs are compared at slew index 3 and load index 3 (0.1225 ns and 15 fF). A grid point is taken so that the Liberty value is a simulated figure and no interpolation enters the comparison, and this one lies inside both axes, as the kit check's point does. Delay and slew must agree within 5 percent.
 
-The figures below were printed by ``python3 -m mabrik.crosscheck`` on commit f08a88b, at tt, on the committed Liberty (mab_c2r_2 with its 1.26 um reset pfet).
+The figures below were printed by ``python3 -m mabrik.studies.crosscheck`` on commit f08a88b, at tt, on the committed Liberty (mab_c2r_2 with its 1.26 um reset pfet).
 
 .. list-table::
    :header-rows: 1

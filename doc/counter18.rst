@@ -86,7 +86,7 @@ Two weaknesses of the testbench were found, and the race margin in simulation is
 3. Place and route
 ==================
 
-``make block`` writes the platform from the rule file into ``build/block/platform`` with ``python3 -m mabrik.platform``, fills the templates of ``block/platform``, and runs ``block/flow.tcl`` in OpenROAD. The platform takes every number from the rule file: the site and row height, the li1 and met1 tracks on the vertical tracks and the row tracks, the kit's grid for met2 to met5, 0.96 um met1 follow-pins, met4 straps that carry the block's supply pins, the flow tap distance of 14 um with mab_tap_1, and the fill cells. The kit's technology LEF is read where it lies under ``$PDK_ROOT``.
+``make block`` writes the platform from the rule file into ``build/block/platform`` with ``python3 -m mabrik.layout.platform``, fills the templates of ``block/platform``, and runs ``block/flow.tcl`` in OpenROAD. The platform takes every number from the rule file: the site and row height, the li1 and met1 tracks on the vertical tracks and the row tracks, the kit's grid for met2 to met5, 0.96 um met1 follow-pins, met4 straps that carry the block's supply pins, the flow tap distance of 14 um with mab_tap_1, and the fill cells. The kit's technology LEF is read where it lies under ``$PDK_ROOT``.
 
 The flow places and routes the netlist as written. It reads the built LEF, the typical Liberty and ``block/counter18.v``, makes a floorplan at 40 percent utilisation with one row and ten sites of margin, places taps, power grid and pins, and runs global placement, detailed placement, fill, global routing and detailed routing with seed 7 on as many threads as ``nproc`` gives. It calls no synthesis, resizing, buffering or clock tree step. Because sign-off leaves antennas out of its routed check, the flow runs OpenROAD's ``check_antennas`` against the technology LEF's ratios and, like a detailed routing violation, an antenna violation stops it. It writes ``6_final.odb``, ``6_final.def`` and ``6_final.v``, and ``block/stream.py`` merges the DEF with the cells' own GDS through the klayout module's LEF/DEF reader and the kit's layer map into ``counter18.gds``. Two runs on commit 8e290a7 gave the same DEF.
 

@@ -154,7 +154,7 @@ The project's own checks were read and run again against the characterised libra
      - The cross-check of pin capacitance held the hand figure within 30 percent, so a Liberty with pin A of mab_inv_4 at 1.6 times its value passed, and a swapped rise and fall capacitance could not be seen on a pin whose two are equal.
      - medium
      - Each edge of every input pin is held within 5 percent of an own deck that carries the pin from rail to rail with a constant current, from every still state of the function source. The hand figure stays a document figure with its own agreement.
-     - ``python3 -m mabrik.crosscheck`` in ``make check`` (in CI), and planted Liberty copies in ``tests/test_crosscheck.py`` (Characterisation, section 5).
+     - ``python3 -m mabrik.studies.crosscheck`` in ``make check`` (in CI), and planted Liberty copies in ``tests/test_crosscheck.py`` (Characterisation, section 5).
    * - V2
      - The characteriser started every pin low, so the falling edge of B that switches Q of a C-element (A low, Q high) was never simulated. The Liberty of commit 14f47b6 gave B of mab_c2_2 a fall capacitance of 2.91 fF where that edge takes 3.78 fF, and a timing run would load the driver of B 0.85 fF short.
      - medium
@@ -164,17 +164,17 @@ The project's own checks were read and run again against the characterised libra
      - The energy cross-check judged the whole supply energy into 0.85 pF, of which C V squared of the load is 98.8 percent, and never read rise_power or fall_power, which sign-off judges only as their sum. An internal energy of zero or double passed.
      - medium
      - rise_power and fall_power of mab_buf_8 at the first point of the table (0.01 ns, 0.5 fF) are each held within 5 percent of an own deck's supply charge less the load's charge.
-     - ``python3 -m mabrik.crosscheck`` (in CI), with a swapped and a doubled copy planted in the tests.
+     - ``python3 -m mabrik.studies.crosscheck`` (in CI), with a swapped and a doubled copy planted in the tests.
    * - V4
      - No own check held max_capacitance to its definition, and the C-elements' 0.45 pF came from a probe run outside the repository.
      - medium
-     - ``python3 -m mabrik.maxcap`` holds the larger output slew at max_capacitance at ss within 1.35 to 1.65 ns, from the transition tables of the ss Liberty. Until the C-elements had arcs, their slews came from a committed deck, which went with the sequencing step.
+     - ``python3 -m mabrik.studies.maxcap`` holds the larger output slew at max_capacitance at ss within 1.35 to 1.65 ns, from the transition tables of the ss Liberty. Until the C-elements had arcs, their slews came from a committed deck, which went with the sequencing step.
      - ``make cross-check`` (in CI) and ``tests/test_maxcap.py`` with a value 20 percent past the band.
    * - V5
      - The leakage cross-check took the states of both of its sources from the characteriser, so a state applied under the wrong ``when`` agreed with itself.
      - low
      - The transient takes its states from the function source, and the Liberty's leakage of each ``when`` is held against it.
-     - ``python3 -m mabrik.crosscheck`` (in CI), with swapped states planted in the tests.
+     - ``python3 -m mabrik.studies.crosscheck`` (in CI), with swapped states planted in the tests.
    * - V6
      - R10 and S2 quoted stacks of 0.75 and 1.5 um, the test of mab_c2_2 named an old size point as the drawn one, and Delay at 100 fF left out mab_c2r_2.
      - low

@@ -27,12 +27,12 @@ The input capacitance of a pin is the charge that its source delivers over a swi
 
 mab_c2r_2 is also run alone, with R switched from each state in which Q is 1, on the same ramp and load and the same time grid. The slowest fall of Q on R is compared with the mean A and B delay of the mab_c2r_2 pair, and the capacitance of R with the larger input of the fed-back maj3_2. The sequence and the rows are given in Cell sizing, section 5.5.
 
-The deck ``benches/drive100.sp`` is written by ``make decks`` (``python3 -m mabrik.drive100 deck``) from the same table of pairs and edges that the script ``python3 -m mabrik.drive100 post`` uses to read its measures, and a unit test requires the committed deck to equal the generated one. Sign-off runs the deck at both corners on the extracted netlists and judges the printed ratios against the rows of the specification.
+The deck ``benches/drive100.sp`` is written by ``make decks`` (``python3 -m mabrik.studies.drive100 deck``) from the same table of pairs and edges that the script ``python3 -m mabrik.studies.drive100 post`` uses to read its measures, and a unit test requires the committed deck to equal the generated one. Sign-off runs the deck at both corners on the extracted netlists and judges the printed ratios against the rows of the specification.
 
 2. Results
 ==========
 
-The results are given below. They come from the runs of the bench in ``signoff run signoff/mabrik.toml`` on commit 1e38c89, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the table was printed by ``python3 -m mabrik.drive100 table`` from the logs of those runs. mab_c2r_2 has its 1.26 um reset pfet, which slows its mean A and B delay by 4.6 ps at tt against the run on commit aed632d, and every other row is unchanged from that run. Ratios are own over kit, and the area of a kit cell is that of its LEF macro.
+The results are given below. They come from the runs of the bench in ``signoff run signoff/mabrik.toml`` on commit 1e38c89, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the table was printed by ``python3 -m mabrik.studies.drive100 table`` from the logs of those runs. mab_c2r_2 has its 1.26 um reset pfet, which slows its mean A and B delay by 4.6 ps at tt against the run on commit aed632d, and every other row is unchanged from that run. Ratios are own over kit, and the area of a kit cell is that of its LEF macro.
 
 ==================================  ======  =========  =========  =========  =====  =============  ========  =========  ===========  ==========
 Cell                                Corner  Rise (ps)  Fall (ps)  Mean (ps)  Ratio  Slew r/f (ps)  Cin (fF)  Cin ratio  Energy (fJ)  Area (um2)

@@ -509,7 +509,7 @@ The reset stage as first drawn (point 5) takes 2.7 times the mean A and B delay 
 
 The wider reset pfet adds its drain to ``qn``. Against the reset stage as first drawn, the mean A and B delay grows by 4.6 ps (1.4 percent) at tt and 7.6 ps (1.7 percent) at ss, c2r_2_delay_ratio reads 0.581 and 0.529, inside its stretch goal of 0.6, and the release of Q is 27 ps slower at tt and 44 ps slower at ss.
 
-The rows before and after the change are given below. Both runs are ``signoff run signoff/mabrik.toml`` with ``--only spec`` on commit 900817c (reset pfet 0.42 um) and with ``--only drc,lvs,lef,abutment,pex,spec`` on commit 1a3c477 (reset pfet 1.26 um). The delay ratio of R is printed by ``python3 -m mabrik.drive100 post`` as ``c2r_2_reset_ratio``, and the input ratio as ``c2r_2_reset_cin_ratio``.
+The rows before and after the change are given below. Both runs are ``signoff run signoff/mabrik.toml`` with ``--only spec`` on commit 900817c (reset pfet 0.42 um) and with ``--only drc,lvs,lef,abutment,pex,spec`` on commit 1a3c477 (reset pfet 1.26 um). The delay ratio of R is printed by ``python3 -m mabrik.studies.drive100 post`` as ``c2r_2_reset_ratio``, and the input ratio as ``c2r_2_reset_cin_ratio``.
 
 =========================  ======  ==============  ==============  =======
 Row                        Corner  0.42 um pfet    1.26 um pfet    Limit

@@ -9,7 +9,7 @@ The unitmab template
 1. Row and site
 ===============
 
-Every cell of the library sits in a row 5.44 um tall, which holds 16 horizontal tracks of 0.34 um. The site ``unitmab`` is 0.46 um wide, so every cell width is a whole number of vertical tracks. All numbers below are read from ``tech/template.toml`` by ``mabrik.template``, and every program of the project takes them from there.
+Every cell of the library sits in a row 5.44 um tall, which holds 16 horizontal tracks of 0.34 um. The site ``unitmab`` is 0.46 um wide, so every cell width is a whole number of vertical tracks. All numbers below are read from ``tech/template.toml`` by ``mabrik.base.template``, and every program of the project takes them from there.
 
 The tracks and rails are given in the following table.
 

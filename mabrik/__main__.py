@@ -8,7 +8,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from mabrik import cells, drive100, gds, lef, magic, sizing, study, sweep, template
+from mabrik.base import template
+from mabrik.base.corners import CornerError, corners
+from mabrik.layout import cells, gds, lef, magic
+from mabrik.studies import boundary, drive100, sizing, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -42,12 +45,12 @@ def build(args) -> int:
 def boundary(args) -> int:
     try:
         rules = template.load(args.template)
-        rows, edge = study.run(rules, Path(args.out), *(round(v * 1000) for v in
+        rows, edge = boundary.run(rules, Path(args.out), *(round(v * 1000) for v in
                                                        (args.first, args.last, args.step)))
-    except (template.TemplateError, study.StudyError) as error:
+    except (template.TemplateError, boundary.StudyError) as error:
         print(f"mabrik: {error}", file=sys.stderr)
         return 2
-    print(study.report(rows, edge))
+    print(boundary.report(rows, edge))
     return 0
 
 
@@ -56,15 +59,14 @@ def keeper(args) -> int:
     own = extracted / f"{args.cell}.spice"
     out = Path(args.out)
     try:
-        corners = sizing.corners()
-        slow = corners[args.slow]
+        slow = corners()[args.slow]
         rows = sizing.fight(own, args.cell, slow, args.samples, out, seed=args.seed)
         nominal, = sizing.fight(own, args.cell, slow, 1, out / "nominal", mismatch=False)
         estimate = sizing.estimate(own, slow, out) * 1000
     except KeyError as error:
         print(f"mabrik: no corner {error} in the limits file", file=sys.stderr)
         return 2
-    except sizing.SizingError as error:
+    except (CornerError, sizing.SizingError) as error:
         print(f"mabrik: {error}", file=sys.stderr)
         return 2
     text, met = sizing.report(args.cell, slow, args.samples, args.seed, rows, nominal, estimate)
@@ -77,8 +79,8 @@ def sizes(args) -> int:
     met = True
     try:
         rules = template.load(args.template)
-        corners = sizing.corners()
-        chosen = [corners[name] for name in args.corners]
+        known = corners()
+        chosen = [known[name] for name in args.corners]
         names = args.cells or [pair.own for pair in drive100.PAIRS]
         for name in names:
             pair = sweep.pair_of(name)
@@ -90,7 +92,7 @@ def sizes(args) -> int:
     except KeyError as error:
         print(f"mabrik: no corner {error} in the limits file", file=sys.stderr)
         return 2
-    except (template.TemplateError, sizing.SizingError, sweep.SweepError) as error:
+    except (template.TemplateError, CornerError, sizing.SizingError, sweep.SweepError) as error:
         print(f"mabrik: {error}", file=sys.stderr)
         return 2
     return 0 if met else 1

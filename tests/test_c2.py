@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import cells, template
-from mabrik import layers as L
-from mabrik.geometry import intersect
+from mabrik.base import template
+from mabrik.layout import cells
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import intersect
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "doc" / "sizing.rst"

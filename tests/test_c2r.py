@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import cells, kitlib, template
+from mabrik.base import template
+from mabrik.layout import cells
+from mabrik.characterisation import kitlib
 
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cells" / "mab_c2r_2" / "mab_c2r_2.cdl"

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import celement, study
+from mabrik.base.ngspice import MODELS
+from mabrik.studies import celement
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "celement"
@@ -253,7 +254,7 @@ def test_deck_follows_the_netlist_port_order(tmp_path):
 @pytest.mark.parametrize("subckt, message", [
     (".subckt mab_c2_2 A B VGND VNB VPB VPWR Q R", "port R that the bench does not drive"),
     (".subckt mab_c2_2 A B VGND VNB VPB VPWR", "no port Q"),
-    (".subckt mab_c2r_2 A B R VGND VNB VPB VPWR Q", "no subcircuit mab_c2_2"),
+    (".subckt mab_c2r_2 A B R VGND VNB VPB VPWR Q", "holds 0 subcircuits mab_c2_2"),
 ])
 def test_deck_refuses_other_ports(tmp_path, subckt, message):
     netlist = tmp_path / "cells.spice"
@@ -339,9 +340,9 @@ def test_ngspice_error_fails(tmp_path):
 def typical_models() -> str:
     """The kit's tt section with its includes made absolute, which ngspice reads
     several times faster than the same section through .lib."""
-    text = study.MODELS.read_text()
+    text = MODELS.read_text()
     section = text[text.index("\n.lib tt\n") + 9:text.index("\n.endl tt")]
-    return re.sub(r"^\.include (\S+)", lambda m: f".include {study.MODELS.parent / m[1]}",
+    return re.sub(r"^\.include (\S+)", lambda m: f".include {MODELS.parent / m[1]}",
                   section, flags=re.M)
 
 

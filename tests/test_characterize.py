@@ -2,16 +2,18 @@
 # test_characterize.py   characteriser's grid, decks and measurements
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
 
-from mabrik import characterize as ch
-from mabrik import function, kitlib, liberty, verilog
-from mabrik.characterize import CharacterizeError, Corner, Deck, Probe
-from mabrik.function import Function
+from mabrik.characterisation import characterize as ch
+from mabrik.characterisation import function, kitlib, liberty, verilog
+from mabrik.characterisation.characterize import CharacterizeError, Corner, Deck, Probe
+from mabrik.characterisation.function import Function
 
 TT = Corner("tt", "tt", 1.8, 25, "views/liberty/mabrik__tt_025C_1v80.lib")
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "characterize"
 
 
@@ -313,7 +315,7 @@ def test_missing_netlist_stops_and_writes_no_liberty(tmp_path):
 
 def test_netlist_without_the_subcircuit_fails(tmp_path):
     (tmp_path / "mab_inv_4.spice").write_text(".subckt other A Y\n.ends\n")
-    with pytest.raises(CharacterizeError, match="no subcircuit mab_inv_4"):
+    with pytest.raises(CharacterizeError, match="holds 0 subcircuits mab_inv_4"):
         ch.ports(tmp_path / "mab_inv_4.spice", "mab_inv_4")
 
 
@@ -364,10 +366,10 @@ def test_celement_output_follows_its_internal_node():
     assert verilog.read_cell(verilog.Library("c2", text), "mab_c2_2").functions == {"Q": "IQ"}
 
 
-def test_area_comes_from_the_lef_and_a_missing_size_stops(tmp_path):
+def test_area_comes_from_the_boundary_and_a_missing_layout_stops():
     assert liberty.area("mab_inv_4") == pytest.approx(1.38 * 5.44)
-    (tmp_path / "mab_inv_4.lef").write_text("MACRO mab_inv_4\nEND mab_inv_4\n")
-    with pytest.raises(CharacterizeError, match="no SIZE of mab_inv_4"):
-        liberty.area("mab_inv_4", tmp_path)
-    with pytest.raises(CharacterizeError, match="no LEF for mab_buf_8"):
-        liberty.area("mab_buf_8", tmp_path)
+    lef = (ROOT / "views" / "lef" / "mab_buf_8.lef").read_text()
+    width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups()
+    assert liberty.area("mab_buf_8") == pytest.approx(float(width) * float(height))
+    with pytest.raises(CharacterizeError, match="no layout of mab_none_1"):
+        liberty.area("mab_none_1")

@@ -6,9 +6,9 @@ import re
 
 import pytest
 
-from mabrik import crosscheck as cc
-from mabrik import function
-from mabrik.characterize import CharacterizeError, Corner
+from mabrik.studies import crosscheck as cc
+from mabrik.characterisation import function
+from mabrik.characterisation.characterize import CharacterizeError, Corner
 
 TT = Corner("tt", "tt", 1.8, 25, "views/liberty/mabrik__tt_025C_1v80.lib")
 INV = "sky130_fd_sc_hd__inv_4"

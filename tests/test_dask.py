@@ -6,8 +6,8 @@ from pathlib import Path
 
 from distributed import Client, LocalCluster
 
-from mabrik import characterize as ch
-from mabrik import function, liberty
+from mabrik.characterisation import characterize as ch
+from mabrik.characterisation import function, liberty
 
 CELL = "mab_inv_4"
 NETLIST = ch.EXTRACTED / f"{CELL}.spice"

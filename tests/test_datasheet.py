@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import cells, datasheet, kitlib
+from mabrik.layout import cells
+from mabrik.characterisation import datasheet, kitlib
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 TYPICAL, SLOW = "mabrik__tt_025C_1v80.lib", "mabrik__ss_100C_1v60.lib"

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import drive100, kitlib
+from mabrik.characterisation import kitlib
+from mabrik.studies import drive100
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -160,7 +161,7 @@ def test_largest_input_picks_the_larger_pin_of_the_log():
 
 def test_missing_measure_fails():
     log = re.sub(r"(?m)^buf_8_kit_s2\s*=.*\n", "", LOG)
-    with pytest.raises(drive100.BenchError, match="lacks 1 measures, the first buf_8_kit_s2"):
+    with pytest.raises(drive100.BenchError, match="missing measures: buf_8_kit_s2$"):
         drive100.figures(log, 1.8, BUILT)
 
 
@@ -182,7 +183,7 @@ def test_measure_printed_twice_fails():
 
 
 def test_empty_log_fails():
-    with pytest.raises(drive100.BenchError, match="lacks"):
+    with pytest.raises(drive100.BenchError, match="missing measures: inv_4_own_d1, .* and 50 more"):
         drive100.figures("", 1.8, BUILT)
 
 
@@ -457,7 +458,7 @@ def test_reset_delay_just_past_the_period_fails():
 
 def test_missing_reset_measure_fails():
     log = re.sub(r"(?m)^c2r_2_reset_q5\s*=.*\n", "", RESET_LOG)
-    with pytest.raises(drive100.BenchError, match="lacks 1 measures, the first c2r_2_reset_q5"):
+    with pytest.raises(drive100.BenchError, match="missing measures: c2r_2_reset_q5$"):
         drive100.reset_figures(log, 1.8)
 
 
@@ -487,7 +488,7 @@ def test_reset_that_never_releases_q_fails():
 
 def test_reset_figures_need_the_pair_in_the_same_log():
     log = re.sub(r"(?m)^c2r_2_own_d6\s*=.*\n", "", RESET_LOG)
-    with pytest.raises(drive100.BenchError, match="the first c2r_2_own_d6"):
+    with pytest.raises(drive100.BenchError, match="missing measures: c2r_2_own_d6"):
         drive100.reset_figures(log, 1.8)
 
 

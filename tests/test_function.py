@@ -4,8 +4,8 @@
 
 import pytest
 
-from mabrik import function
-from mabrik.function import Expression, FunctionError, Statetable
+from mabrik.characterisation import function
+from mabrik.characterisation.function import Expression, FunctionError, Statetable
 
 # ---- expressions -----------------------------------------------------------
 

@@ -8,9 +8,10 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from mabrik import cells, gds, template
-from mabrik import layers as L
-from mabrik.geometry import Cell
+from mabrik.base import template
+from mabrik.layout import cells, gds
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import Cell
 
 RULES = template.load()
 

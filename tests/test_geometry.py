@@ -4,8 +4,8 @@
 
 import pytest
 
-from mabrik import layers as L
-from mabrik.geometry import (Cell, Instance, Label, Rect, difference, intersect, region_area,
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import (Cell, Instance, Label, Rect, difference, intersect, region_area,
                              transform_point, union)
 
 CORNERS = {

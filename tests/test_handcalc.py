@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from mabrik import handcalc, kitlib
-from mabrik.handcalc import HandError
+from mabrik.base import ngspice
+from mabrik.characterisation import kitlib
+from mabrik.studies import handcalc
+from mabrik.studies.handcalc import HandError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "handcalc"
@@ -191,11 +192,8 @@ def showmod(folder, corner):
         "showmod m.x1.x0.msky130_fd_pr__nfet_01v8_lvt : toxe epsrox cgso cgdo cf",
         "showmod m.x1.x1.msky130_fd_pr__pfet_01v8 : toxe epsrox cgso cgdo cf",
         ".endc", ".end"]) + "\n"
-    (folder / "showmod.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(handcalc.study.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "showmod.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    blocks = re.split(r"^\s*model\s+x1\.(x\d):(\S+)\s*$", result.stdout, flags=re.M)
+    output = ngspice.run(folder, "showmod", deck)
+    blocks = re.split(r"^\s*model\s+x1\.(x\d):(\S+)\s*$", output, flags=re.M)
     found = {}
     for device, card, body in zip(blocks[1::3], blocks[2::3], blocks[3::3]):
         values = dict(re.findall(r"^\s*(toxe|epsrox|cgso|cgdo|cf)\s+(\S+)\s*$", body, re.M))

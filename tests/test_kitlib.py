@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import kitlib
+from mabrik.characterisation import kitlib
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 SMALL = CASES / "small.lib"

@@ -4,10 +4,11 @@
 
 import pytest
 
-from mabrik import cells, lef, template
-from mabrik.geometry import Cell
-from mabrik import layers as L
-from mabrik.geometry import Cell
+from mabrik.base import template
+from mabrik.layout import cells, lef
+from mabrik.layout.geometry import Cell
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import Cell
 
 RULES = template.load()
 

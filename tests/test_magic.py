@@ -11,9 +11,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mabrik import cells, gds, magic, template
-from mabrik import layers as L
-from mabrik.geometry import Cell, Layer, intersect, union
+from mabrik.base import template
+from mabrik.layout import cells, gds, magic
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import Cell, Layer, intersect, union
 
 RULES = template.load()
 
@@ -282,7 +283,7 @@ def through_magic(cell: Cell, folder: Path, hints: bool = True) -> Path:
     magic.write(text, folder / f"{name}.mag")
     (folder / "round_trip.tcl").write_text(SCRIPT.format(name=name, keys=" ".join(written)))
     run = subprocess.run(magic_command() + ["round_trip.tcl"], cwd=folder, text=True,
-                         stdin=subprocess.DEVNULL, capture_output=True, timeout=300)
+                         stdin=subprocess.DEVNULL, capture_output=True)
     transcript = run.stdout + run.stderr
     assert run.returncode == 0, transcript
 

@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import function, kitlib
-from mabrik import maxcap as mc
-from mabrik.characterize import Corner
-from mabrik.function import Function
-from mabrik.kitlib import LibertyError
+from mabrik.characterisation import function, kitlib
+from mabrik.studies import maxcap as mc
+from mabrik.characterisation.characterize import Corner
+from mabrik.characterisation.function import Function
+from mabrik.characterisation.kitlib import LibertyError
 
 SS = Corner("ss", "ss", 1.6, 100, "views/liberty/mabrik__ss_100C_1v60.lib")
 LIBERTY = mc.ROOT / SS.lib

@@ -4,10 +4,11 @@
 
 import pytest
 
-from mabrik import cells, gds, template
-from mabrik import layers as L
-from mabrik.devices import first_contact_x
-from mabrik.muller import Core
+from mabrik.base import template
+from mabrik.layout import cells, gds
+from mabrik.layout import layers as L
+from mabrik.layout.devices import first_contact_x
+from mabrik.layout.muller import Core
 
 RULES = template.load()
 NAMES = ("mab_c2_2", "mab_c2r_2")

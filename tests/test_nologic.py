@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from mabrik.base import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "nologic"
@@ -19,11 +20,8 @@ def printed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nologic")
     title, body = (ROOT / "benches" / "nologic.sp").read_text().split("\n", 1)
     deck = [title, ".param vdd=1.8", f".include {CASES / 'leaky_cells.spice'}", body]
-    (folder / "run.sp").write_text("\n".join(deck))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, check=True)
-    pairs = re.findall(r"^(\w+_leak_na) = (\S+)$", result.stdout, re.M)
+    output = ngspice.run(folder, "run", "\n".join(deck))
+    pairs = re.findall(r"^(\w+_leak_na) = (\S+)$", output, re.M)
     return {name: float(value) for name, value in pairs}
 
 

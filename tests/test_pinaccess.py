@@ -7,7 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from mabrik import cells, lef, platform, template
+from mabrik.base import template
+from mabrik.layout import cells, lef, platform
 from test_template import variant
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import cells, lef, template
+from mabrik.base import template
+from mabrik.layout import cells, lef
 from test_template import variant
 
 RULES = template.load()

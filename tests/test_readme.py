@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import template
+from mabrik.base import template
 
 ROOT = Path(__file__).resolve().parent.parent
 README = ROOT / "README.md"

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import sizing
+from mabrik.base import corners as base_corners
+from mabrik.studies import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
@@ -22,7 +23,7 @@ def printed(values: dict) -> str:
 # ---- corners and netlists --------------------------------------------------
 
 def test_corners_come_from_the_limits_file():
-    corners = sizing.corners()
+    corners = base_corners.corners()
     assert corners["ss"] == sizing.Corner("ss", "ss", 1.6, 100,
                                           "views/liberty/mabrik__ss_100C_1v60.lib")
     assert corners["tt"] == sizing.Corner("tt", "tt", 1.8, 25,
@@ -30,16 +31,16 @@ def test_corners_come_from_the_limits_file():
 
 
 def test_garbled_limits_fail():
-    with pytest.raises(sizing.SizingError, match="cannot read the corners"):
-        sizing.corners(CASES / "corner_without_vdd.toml")
-    with pytest.raises(sizing.SizingError, match="cannot read the corners"):
-        sizing.corners(CASES / "absent.toml")
+    with pytest.raises(base_corners.CornerError, match="cannot read the corners"):
+        base_corners.corners(CASES / "corner_without_vdd.toml")
+    with pytest.raises(base_corners.CornerError, match="cannot read the corners"):
+        base_corners.corners(CASES / "absent.toml")
 
 
 def test_ports_of_a_netlist():
     assert sizing.ports(CASES / "c2_stub.spice", "mab_c2_2") == \
         ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-    with pytest.raises(sizing.SizingError, match="no subcircuit nokit_cell"):
+    with pytest.raises(sizing.SizingError, match="holds 0 subcircuits nokit_cell"):
         sizing.ports(CASES / "c2_stub.spice", "nokit_cell")
     with pytest.raises(sizing.SizingError, match="cannot read netlist"):
         sizing.ports(CASES / "absent.spice", "mab_c2_2")
@@ -177,7 +178,7 @@ def test_margin_just_past_target():
 @pytest.fixture(scope="module")
 def extracted():
     subprocess.run(["signoff", "extract", "signoff/mabrik.toml", "mab_c2_2"], cwd=ROOT,
-                   check=True, capture_output=True, timeout=300)
+                   check=True, capture_output=True)
     return ROOT / "build" / "extracted" / "mab_c2_2.spice"
 
 

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import characterize as ch
-from mabrik import function, kitlib, study
+from mabrik.base import ngspice
+from mabrik.characterisation import characterize as ch
+from mabrik.characterisation import function, kitlib
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "views" / "liberty" / "mabrik__tt_025C_1v80.lib"
@@ -150,8 +151,8 @@ def deck() -> str:
 
 def spice_figures(output: str) -> dict[str, float]:
     try:
-        measured = study.measures(output, ["held", "total", "stage"])
-    except study.StudyError as error:
+        measured = ngspice.measures(output, ["held", "total", "stage"])
+    except ngspice.SpiceError as error:
         pytest.fail(f"chain deck: {error}")
     if abs(measured["held"]) > 0.1 * VDD:
         pytest.fail(f"chain deck: Q is at {measured['held']:.3f} V before the edge, not 0 V")
@@ -168,8 +169,8 @@ def spice(tmp_path_factory):
     assert (ch.EXTRACTED / "mab_c2_2.spice").exists(), "run make extract first"
     folder = tmp_path_factory.mktemp("chain")
     try:
-        output = study.simulate(folder, "chain", deck())
-    except study.StudyError as error:
+        output = ngspice.run(folder, "chain", deck())
+    except ngspice.SpiceError as error:
         pytest.fail(f"chain deck: {error}")
     return spice_figures(output)
 

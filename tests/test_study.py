@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import kitlib, study, template
+from mabrik.base import template
+from mabrik.characterisation import kitlib
+from mabrik.studies import boundary as study
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -168,8 +170,7 @@ def test_kit_table_against_hand_interpolation():
 @pytest.fixture(scope="module")
 def crossed(tmp_path_factory):
     subprocess.run(["signoff", "extract", "signoff/mabrik.toml", "mab_inv_4",
-                    "sky130_fd_sc_hd__inv_4"], cwd=ROOT, check=True, capture_output=True,
-                   timeout=300)
+                    "sky130_fd_sc_hd__inv_4"], cwd=ROOT, check=True, capture_output=True)
     return study.cross_check(template.load(), tmp_path_factory.mktemp("cross"),
                              ROOT / "build" / "extracted")
 

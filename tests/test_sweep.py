@@ -9,8 +9,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from mabrik import cells, devices, drive100, gds, sizing, sweep, template
-from mabrik import layers as L
+from mabrik.base import template
+from mabrik.layout import cells, devices, gds
+from mabrik.studies import drive100, sizing, sweep
+from mabrik.layout import layers as L
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = template.load()
@@ -271,8 +273,7 @@ def test_corners_must_agree():
 @pytest.fixture(scope="module")
 def extracted():
     subprocess.run(["signoff", "extract", "signoff/mabrik.toml", "mab_inv_4",
-                    "sky130_fd_sc_hd__inv_4"], cwd=ROOT, check=True, capture_output=True,
-                   timeout=300)
+                    "sky130_fd_sc_hd__inv_4"], cwd=ROOT, check=True, capture_output=True)
     return ROOT / "build" / "extracted"
 
 

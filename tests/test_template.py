@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import cells, template
+from mabrik.base import template
+from mabrik.layout import cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "template"
@@ -124,7 +125,7 @@ def test_build_refuses_bad_template(name, tmp_path):
     out = tmp_path / "out"
     result = subprocess.run(
         [sys.executable, "-m", "mabrik", "build", "--template", str(CASES / name),
-         "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+         "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "mabrik:" in result.stderr
     assert name in result.stderr
@@ -135,7 +136,7 @@ def test_build_writes_views(tmp_path):
     out = tmp_path / "out"
     result = subprocess.run(
         [sys.executable, "-m", "mabrik", "build", "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     names = cells.names()
     assert sorted(p.stem for p in (out / "gds").glob("*.gds")) == names

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from mabrik import function, kitlib, verilog
+from mabrik.characterisation import function, kitlib, verilog
 
 CASES = Path(__file__).resolve().parent / "cases"
 MODELS = CASES / "liberty" / "models.lib"

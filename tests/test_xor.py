@@ -6,9 +6,10 @@ import re
 
 import pytest
 
-from mabrik import cells, lef, template
-from mabrik import layers as L
-from mabrik.geometry import intersect
+from mabrik.base import template
+from mabrik.layout import cells, lef
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import intersect
 
 RULES = template.load()
 NAME = "mab_xor2_2"

@@ -2,8 +2,8 @@
 # layout.py   mab_buf_8, two-stage buffer
 # ----------------------------------------------------------------------------
 
-from mabrik import layers as L
-from mabrik.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
+from mabrik.layout import layers as L
+from mabrik.layout.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
                             gate_contact, gate_pin, half, label_y, licon_column, nfet_rows,
                             npc_band, pfet_rows, sized)
 

@@ -2,8 +2,8 @@
 # layout.py   mab_c2_2, weak-feedback Muller C-element
 # ----------------------------------------------------------------------------
 
-from mabrik.devices import sized
-from mabrik.muller import Core, inverter_output
+from mabrik.layout.devices import sized
+from mabrik.layout.muller import Core, inverter_output
 
 NAME = "mab_c2_2"
 

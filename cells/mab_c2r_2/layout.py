@@ -2,10 +2,10 @@
 # layout.py   mab_c2r_2, resettable weak-feedback Muller C-element
 # ----------------------------------------------------------------------------
 
-from mabrik import layers as L
-from mabrik.devices import (first_contact_x, gate_contact, gate_pin, half, licon_column, sized,
+from mabrik.layout import layers as L
+from mabrik.layout.devices import (first_contact_x, gate_contact, gate_pin, half, licon_column, sized,
                             trimmed)
-from mabrik.muller import Core, inverter_output
+from mabrik.layout.muller import Core, inverter_output
 
 NAME = "mab_c2r_2"
 

@@ -2,7 +2,7 @@
 # layout.py   mab_fill_1, filler of 1 site
 # ----------------------------------------------------------------------------
 
-from mabrik.devices import body_labels, frame
+from mabrik.layout.devices import body_labels, frame
 
 
 def build(t):

@@ -2,7 +2,7 @@
 # layout.py   mab_fill_2, filler of 2 sites
 # ----------------------------------------------------------------------------
 
-from mabrik.devices import body_labels, frame
+from mabrik.layout.devices import body_labels, frame
 
 
 def build(t):

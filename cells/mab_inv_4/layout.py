@@ -2,8 +2,8 @@
 # layout.py   mab_inv_4, two-finger inverter
 # ----------------------------------------------------------------------------
 
-from mabrik import layers as L
-from mabrik.devices import (body_labels, fingers, frame, gate_contact, gate_pin, half, label_y,
+from mabrik.layout import layers as L
+from mabrik.layout.devices import (body_labels, fingers, frame, gate_contact, gate_pin, half, label_y,
                             licon_column, nfet_rows, npc_band, pfet_rows, sites_for, sized)
 
 # widths in nm

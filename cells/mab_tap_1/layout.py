@@ -2,8 +2,8 @@
 # layout.py   mab_tap_1, well and substrate tap
 # ----------------------------------------------------------------------------
 
-from mabrik import layers as L
-from mabrik.devices import frame, half, tap_diffusion, tap_height
+from mabrik.layout import layers as L
+from mabrik.layout.devices import frame, half, tap_diffusion, tap_height
 
 
 def build(t):

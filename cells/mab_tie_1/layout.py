@@ -2,8 +2,8 @@
 # layout.py   mab_tie_1, cross-coupled tie-high and tie-low
 # ----------------------------------------------------------------------------
 
-from mabrik import layers as L
-from mabrik.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
+from mabrik.layout import layers as L
+from mabrik.layout.devices import (body_labels, contacted_pitch, fingers, first_contact_x, frame,
                             gate_contact, gate_pin, half, label_y, licon_column, npc_band,
                             sites_for, track_span)
 

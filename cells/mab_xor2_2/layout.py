@@ -2,8 +2,8 @@
 # layout.py   mab_xor2_2, NAND2 and OAI21 into an output inverter
 # ----------------------------------------------------------------------------
 
-from mabrik import layers as L
-from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
+from mabrik.layout import layers as L
+from mabrik.layout.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
                             half, held_tracks, label_y, licon_column, npc_band, pin_span, sized,
                             track_span)
 

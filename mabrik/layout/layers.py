@@ -2,7 +2,7 @@
 # layers.py   sky130 layer numbers used by the library
 # ----------------------------------------------------------------------------
 
-from mabrik.geometry import Layer
+from mabrik.layout.geometry import Layer
 
 NWELL       = Layer("nwell",       64, 20)
 NWELL_LABEL = Layer("nwell.label", 64,  5, "label")

@@ -4,9 +4,9 @@
 
 from __future__ import annotations
 
-from mabrik import layers as L
-from mabrik.geometry import Cell
-from mabrik.template import Template
+from mabrik.layout import layers as L
+from mabrik.layout.geometry import Cell
+from mabrik.base.template import Template
 
 
 def half(value: int) -> int:

@@ -6,10 +6,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from mabrik import layers as L
-from mabrik import lef
-from mabrik.geometry import Box, Cell, difference, intersect, union
-from mabrik.template import Template
+from mabrik.layout import layers as L
+from mabrik.layout import lef
+from mabrik.layout.geometry import Box, Cell, difference, intersect, union
+from mabrik.base.template import Template
 
 # One Magic unit is 5 nm under "magscale 1 2" in the sky130A technology.
 # Magic warns about a zero timestamp, so the fixed stamp is one second.

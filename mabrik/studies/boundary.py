@@ -1,22 +1,19 @@
 # ----------------------------------------------------------------------------
-# study.py   nwell edge that balances mab_inv_4 at 100 fF
+# boundary.py   nwell edge that balances mab_inv_4 at 100 fF
 # ----------------------------------------------------------------------------
 
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from pathlib import Path
 
-from mabrik.template import Template
+from mabrik.base import ngspice
+from mabrik.base.ngspice import MODELS, SpiceError
+from mabrik.base.template import Template
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 LOAD_FF = 100
 RAMP_PS = 100 / 0.6          # full swing of a 100 ps 20 to 80 percent ramp
 PERIOD_NS = 4
 FINGERS = 2
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class StudyError(Exception):
@@ -85,37 +82,13 @@ def deck(t: Template, points) -> str:
 
 # ---- results ---------------------------------------------------------------
 
-MEASURE = re.compile(r"^\s*([\w().#]+)\s*=\s*(\S+)", re.M)
-FAILURE = re.compile(r"failed!|^\s*error|\berror:|aborted|timestep too small|singular matrix",
-                     re.M | re.I)
-
-
-def measures(output: str, names: list[str]) -> dict[str, float]:
-    """The named measures or printed values (such as i(vp0)) that ngspice
-    printed, every one of them a number. Names match in case, so that the
-    memory report's "Stack = 0 bytes" is never read as a measure stack."""
-    failure = FAILURE.search(output)
-    if failure:
-        line = output[output.rfind("\n", 0, failure.start()) + 1:output.find("\n", failure.end())]
-        raise StudyError(f"ngspice reported an error or a failed measure: {line.strip()}")
-    found = {}
-    for name, text in MEASURE.findall(output):
-        if name in names:
-            try:
-                found[name] = float(text)
-            except ValueError:
-                raise StudyError(f"measure {name} is not a number: {text!r}") from None
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise StudyError(f"missing measures: {', '.join(missing[:4])}"
-                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
-    return found
-
-
 def delays(output: str, count: int) -> list[tuple[float, float]]:
     """Rise and fall delay in ps of each point, from ngspice's printed measures."""
     names = [f"{edge}{i}" for i in range(count) for edge in ("rise", "fall")]
-    found = measures(output, names)
+    try:
+        found = ngspice.measures(output, names)
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
     for name, value in found.items():
         if not 0 < value < PERIOD_NS * 1e-9:
             raise StudyError(f"measure {name} = {value} s lies outside the run")
@@ -139,19 +112,10 @@ def balance(edges: list[int], results: list[tuple[float, float]], grid: int) -> 
 # ---- run -------------------------------------------------------------------
 
 def simulate(out: Path, name: str, text: str) -> str:
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{name}.sp").write_text(text)
-    (out / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out, capture_output=True,
-                                text=True, env=environment)
-    except OSError as error:
-        raise StudyError(f"ngspice did not run: {error}") from None
-    (out / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode}; see {out / name}.log")
-    return result.stdout + result.stderr
+        return ngspice.run(out, name, text)
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def run(t: Template, out: Path, first: int, last: int, step: int) -> tuple[list, int]:

@@ -11,9 +11,9 @@ from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
-from mabrik import function, kitlib
+from mabrik.characterisation import function, kitlib
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIBERTY = ROOT / "views" / "liberty" / "mabrik__tt_025C_1v80.lib"
 OUT = ROOT / "views" / "verilog"
 
@@ -320,7 +320,7 @@ def model(cell: str, liberty: str | Path | Library, source: function.Function) -
 # ---- command line ----------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m mabrik.verilog",
+    parser = argparse.ArgumentParser(prog="python3 -m mabrik.characterisation.verilog",
                                      description="Verilog models of the cells from their Liberty")
     parser.add_argument("--liberty", default=str(LIBERTY), help="Liberty of the delays")
     parser.add_argument("--out", default=str(OUT), help="folder of the models")
@@ -333,13 +333,13 @@ def main(argv: list[str] | None = None) -> int:
         names = args.cells or list(library.cells)
         texts = {name: model(name, library, function.load(name)) for name in names}
     except (VerilogError, kitlib.LibertyError, function.FunctionError) as error:
-        print(f"mabrik.verilog: {error}", file=sys.stderr)
+        print(f"mabrik.characterisation.verilog: {error}", file=sys.stderr)
         return 2
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (out / f"{name}.v").write_text(text)
-    print(f"mabrik.verilog: wrote {len(texts)} models from {library.name} in {out}")
+    print(f"mabrik.characterisation.verilog: wrote {len(texts)} models from {library.name} in {out}")
     return 0
 
 

@@ -12,10 +12,10 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from mabrik import sizing, study
+from mabrik.base.corners import Corner, CornerError, corners
+from mabrik.base.ngspice import MODELS
 
-ROOT = Path(__file__).resolve().parent.parent
-MODELS = study.MODELS
+ROOT = Path(__file__).resolve().parents[2]
 EPSILON_0 = 8.8541878128e-12     # F/m
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 GROUNDED = ("VGND", "VNB")
@@ -727,10 +727,10 @@ class PinCapacitance:
         return "\n".join(lines)
 
 
-def corner_of(name: str) -> sizing.Corner:
+def corner_of(name: str) -> Corner:
     try:
-        known = sizing.corners()
-    except sizing.SizingError as error:
+        known = corners()
+    except CornerError as error:
         raise HandError(str(error)) from None
     if name not in known:
         raise HandError(f"no corner {name}; the limits name {', '.join(sorted(known))}")
@@ -793,7 +793,7 @@ def pin_capacitance(netlist_path: str | Path, cell: str, pin: str, corner: str,
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
-        print("usage: python3 -m mabrik.handcalc NETLIST CELL PIN CORNER", file=sys.stderr)
+        print("usage: python3 -m mabrik.studies.handcalc NETLIST CELL PIN CORNER", file=sys.stderr)
         return 2
     try:
         print(pin_capacitance(*argv).table())

@@ -7,7 +7,7 @@ from __future__ import annotations
 import struct
 from pathlib import Path
 
-from mabrik.geometry import Cell
+from mabrik.layout.geometry import Cell
 
 # record types, with their data type in the low byte
 HEADER, BGNLIB, LIBNAME, UNITS, ENDLIB = 0x0002, 0x0102, 0x0206, 0x0305, 0x0400

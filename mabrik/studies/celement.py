@@ -6,13 +6,13 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from mabrik.study import SPICEINIT
+from mabrik.base import ngspice
+from mabrik.base.ngspice import SpiceError
 
 HOLD_S = 100e-6
 AGREE_S = 2e-6
@@ -156,11 +156,10 @@ def prefix(cell: str) -> str:
 
 
 def ports(netlist: str, cell: str) -> list[str]:
-    joined = re.sub(r"\n\s*\+", " ", netlist)
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.M | re.I)
-    if not match:
-        raise BenchError(f"the netlist has no subcircuit {cell}")
-    return [p for p in match.group(1).split() if "=" not in p]
+    try:
+        return ngspice.subcircuit(netlist, cell)[0]
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def source(name: str, net: str, levels: list[tuple[float, int]], vdd: float) -> str:
@@ -218,40 +217,10 @@ def deck(cells: list[str], header: Path, netlist: Path, vdd: float) -> str:
 # ---- waveforms -------------------------------------------------------------
 
 def waveforms(path: Path, nodes: list[str], end: float) -> tuple[list[float], dict[str, list[float]]]:
-    """Time and node columns of an ngspice wrdata file that must reach the end."""
     try:
-        rows = path.read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"no simulator output: {error}") from None
-    names = rows[0].split() if rows else []
-    if not names or names[0] != "time":
-        raise BenchError(f"{path.name} does not begin with a header of vector names")
-    columns = {}
-    for node in nodes:
-        if f"v({node})" not in names:
-            raise BenchError(f"{path.name} has no node {node}")
-        columns[node] = names.index(f"v({node})")
-
-    times, values = [], {node: [] for node in nodes}
-    for number, row in enumerate(rows[1:], start=2):
-        if not row.strip():
-            continue
-        fields = row.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            numbers = [float(f) for f in fields]
-        except ValueError:
-            raise BenchError(f"{path.name} line {number} holds other than numbers") from None
-        if times and numbers[0] < times[-1]:
-            raise BenchError(f"{path.name} line {number} goes back in time")
-        times.append(numbers[0])
-        for node in nodes:
-            values[node].append(numbers[columns[node]])
-    if not times or times[-1] < end * (1 - 1e-9):
-        reached = times[-1] if times else 0
-        raise BenchError(f"{path.name} stops at {reached * 1e6:g} us, before {end * 1e6:g} us")
-    return times, values
+        return ngspice.vectors(path, nodes, end)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def value_at(times: list[float], values: list[float], time: float) -> float:
@@ -312,29 +281,12 @@ def errors(times: list[float], values: list[float], steps: list[Phase], vdd: flo
 
 # ---- run -------------------------------------------------------------------
 
-NGSPICE_ERROR = re.compile(r"^\s*error|\berror:|aborted|timestep too small|singular matrix",
-                           re.I | re.M)
-
-
 def simulate(folder: Path, text: str) -> None:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "celement.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / WAVES).unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "celement.sp"], cwd=folder,
-                                capture_output=True, text=True, env=environment)
-    except OSError as error:
-        raise BenchError(f"ngspice did not run: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "celement.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {folder}/celement.log")
-    found = NGSPICE_ERROR.search(log)
-    if found:
-        line = log[log.rfind("\n", 0, found.start()) + 1:log.find("\n", found.end())]
-        raise BenchError(f"ngspice reported: {line.strip()}")
+        ngspice.check(ngspice.run(folder, "celement", text))
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def figures(folder: Path, cells: list[str], vdd: float) -> dict[str, float]:

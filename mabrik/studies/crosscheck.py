@@ -11,14 +11,15 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from mabrik import characterize as ch
-from mabrik import function, kitlib, study
-from mabrik.characterize import CharacterizeError, Corner, Deck, Probe
-from mabrik.function import Function
-from mabrik.study import StudyError
+from mabrik.base import ngspice
+from mabrik.base.ngspice import MODELS, SpiceError
+from mabrik.characterisation import characterize as ch
+from mabrik.characterisation import function, kitlib
+from mabrik.characterisation.characterize import CharacterizeError, Corner, Deck, Probe
+from mabrik.characterisation.function import Function
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_LIBERTY = ch.MODELS.parents[2] / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+ROOT = Path(__file__).resolve().parents[2]
+KIT_LIBERTY = MODELS.parents[2] / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_CELLS = ("sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__xor2_2")
 KIT_POINT = (3, 3)            # index of the kit's own slew and load
 KIT_TOLERANCE = 0.10
@@ -125,7 +126,7 @@ def kit_rows(fn: Function, figures: dict[tuple, dict[str, float]],
 def header(title: str, corner: Corner, netlists: dict[str, str], cells) -> list[str]:
     # Gear integration, because the trapezoidal rule leaves a ringing supply
     # current after an edge that the leakage samples would pick up.
-    lines = [f"* {title}", f".lib {ch.MODELS} {corner.process}", f".temp {corner.temp:g}",
+    lines = [f"* {title}", f".lib {MODELS} {corner.process}", f".temp {corner.temp:g}",
              ".option klu method=gear"]
     lines += [f".include {netlists[c]}" for c in sorted(set(cells))]
     return lines + [f"Vdd vdd 0 {corner.vdd:g}"]
@@ -143,16 +144,16 @@ def connect(cell: str, ports: list[str], nets: dict[str, str]) -> str:
 
 def transcript(folder: Path, name: str, text: str) -> str:
     try:
-        return study.simulate(folder / name, name, text)
-    except StudyError as error:
+        return ngspice.run(folder / name, name, text)
+    except SpiceError as error:
         raise CharacterizeError(f"{folder / name}: {error}") from None
 
 
 def simulate(folder: Path, name: str, text: str, names: list[str]) -> dict[str, float]:
     output = transcript(folder, name, text)
     try:
-        return study.measures(output, names)
-    except StudyError as error:
+        return ngspice.measures(output, names)
+    except SpiceError as error:
         raise CharacterizeError(f"{folder / name}: {error}") from None
 
 
@@ -433,15 +434,9 @@ def arc_measures(corner: Corner, chosen: list[Switch], output: str) -> dict[str,
     did not hold its state is named first, because the missed crossing
     follows from it."""
     try:
-        return study.measures(output, arc_names(len(chosen)))
-    except StudyError as error:
-        printed = {}
-        for name, text in study.MEASURE.findall(output):
-            try:
-                printed[name] = float(text)
-            except ValueError:
-                pass
-        held_before(corner, chosen, printed)
+        return ngspice.measures(output, arc_names(len(chosen)))
+    except SpiceError as error:
+        held_before(corner, chosen, ngspice.printed(output))
         raise CharacterizeError(f"C-element arcs: {error}") from None
 
 
@@ -690,7 +685,7 @@ def report(rows: list[Row]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m mabrik.crosscheck")
+    parser = argparse.ArgumentParser(prog="python3 -m mabrik.studies.crosscheck")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "crosscheck")
     parser.add_argument("--extracted", type=Path, default=ch.EXTRACTED)
     parser.add_argument("--liberty", type=Path,

@@ -10,13 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mabrik import characterize as ch
-from mabrik import function, kitlib
-from mabrik.characterize import CharacterizeError, Corner
-from mabrik.function import Function, FunctionError
-from mabrik.kitlib import LibertyError
+from mabrik.characterisation import characterize as ch
+from mabrik.characterisation import function, kitlib
+from mabrik.characterisation.characterize import CharacterizeError, Corner
+from mabrik.characterisation.function import Function, FunctionError
+from mabrik.characterisation.kitlib import LibertyError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 INPUT_SLEW_NS = 0.1
 TRANSITIONS = ("rise_transition", "fall_transition")
 
@@ -186,7 +186,7 @@ def report(rows: list[Row], plain: list[str]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m mabrik.maxcap")
+    parser = argparse.ArgumentParser(prog="python3 -m mabrik.studies.maxcap")
     parser.add_argument("--liberty", type=Path, help="default: the ss Liberty of the limits file")
     arguments = parser.parse_args(argv)
     try:

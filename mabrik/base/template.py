@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-DEFAULT = Path(__file__).resolve().parent.parent / "tech" / "template.toml"
+DEFAULT = Path(__file__).resolve().parents[2] / "tech" / "template.toml"
 
 
 class TemplateError(Exception):

@@ -5,17 +5,19 @@
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from mabrik import cells, characterize, function, kitlib, liberty, template
-from mabrik import layers as L
+from mabrik.base import ngspice, template
+from mabrik.base.ngspice import SpiceError
+from mabrik.characterisation import function, kitlib, liberty, method
+from mabrik.layout import cells
+from mabrik.layout import layers as L
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 SLEW  = 0.1              # ns
 LOADS = (0.01, 0.1)      # pF, then the output's max_capacitance
@@ -56,7 +58,7 @@ def number(body: str, key: str, where: str, required: bool = True) -> float | No
         raise DatasheetError(str(error)) from None
 
 
-def corner(path: Path, limits: characterize.Corner) -> Corner:
+def corner(path: Path, limits: method.Corner) -> Corner:
     """One Liberty file, with the conditions of its corner in the limits file."""
     name, volts, celsius = limits.name, limits.vdd, limits.temp
     try:
@@ -293,25 +295,13 @@ def schematic(cell: str) -> tuple[str, list[str], list[Device]]:
     if banner is None:
         raise DatasheetError(f"{path.name} has no banner describing the cell")
 
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    starts = [i for i, line in enumerate(lines)
-              if line.lower().split()[:2] == [".subckt", cell.lower()]]
-    if len(starts) != 1:
-        raise DatasheetError(f"{path.name} holds {len(starts)} subcircuits {cell}")
-    ports = lines[starts[0]].split()[2:]
+    try:
+        ports, body = ngspice.subcircuit(text, cell)
+    except SpiceError as error:
+        raise DatasheetError(f"{path.name}: {error}") from None
 
     devices = []
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            break
+    for line in body:
         words = line.split()
         if words[0][0].upper() not in "XM":
             raise DatasheetError(f"{path.name}: cannot read {line!r}")
@@ -330,8 +320,6 @@ def schematic(cell: str) -> tuple[str, list[str], list[Device]]:
             raise DatasheetError(f"{path.name}: {words[0]} has a size that is not a number") \
                 from None
         devices.append(Device(model[len(KIT_DEVICE):], width, length, count))
-    else:
-        raise DatasheetError(f"{path.name}: subcircuit {cell} has no .ENDS")
     return banner.group(1).strip(), ports, devices
 
 
@@ -699,8 +687,8 @@ def datasheet(cell: str, corners: list[Corner], rules) -> tuple[str, str]:
 def write(names: list[str], liberty: Path, out: Path, rules) -> list[Path]:
     """Every datasheet is made before the first file is written."""
     try:
-        limits = characterize.corners()
-    except characterize.CharacterizeError as error:
+        limits = method.corners()
+    except method.CharacterizeError as error:
         raise DatasheetError(str(error)) from None
     corners = [corner(Path(liberty) / Path(c.lib).name, c) for c in limits]
     pages = {name: datasheet(name, corners, rules) for name in names}
@@ -715,7 +703,7 @@ def write(names: list[str], liberty: Path, out: Path, rules) -> list[Path]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m mabrik.datasheet")
+    parser = argparse.ArgumentParser(prog="python3 -m mabrik.characterisation.datasheet")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--liberty-dir", default=str(ROOT / "views" / "liberty"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheets"))
@@ -726,9 +714,9 @@ def main(argv=None) -> int:
         names = args.cells or cells.names()
         written = write(names, Path(args.liberty_dir), Path(args.out), rules)
     except (DatasheetError, template.TemplateError) as error:
-        print(f"mabrik.datasheet: {error}", file=sys.stderr)
+        print(f"mabrik.characterisation.datasheet: {error}", file=sys.stderr)
         return 2
-    print(f"mabrik.datasheet: wrote {len(written) // 2} datasheets in {args.out}")
+    print(f"mabrik.characterisation.datasheet: wrote {len(written) // 2} datasheets in {args.out}")
     return 0
 
 

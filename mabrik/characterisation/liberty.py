@@ -6,13 +6,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from mabrik import characterize as method
-from mabrik import drive100
-from mabrik.characterize import CharacterizeError, Corner, Figures
-from mabrik.function import Function
+from mabrik.base import template
+from mabrik.characterisation import method
+from mabrik.characterisation.function import Function
+from mabrik.characterisation.method import CharacterizeError, Corner, Figures
+from mabrik.layout import cells
 
-ROOT = Path(__file__).resolve().parent.parent
-LEF = ROOT / "views" / "lef"
 MAX_TRANSITION_NS = 1.5
 POWER_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
               ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
@@ -22,14 +21,16 @@ def number(value: float) -> str:
     return f"{value:.7g}"
 
 
-def area(cell: str, folder: Path = LEF) -> float:
-    path = folder / f"{cell}.lef"
+def area(cell: str, rules: template.Template | None = None) -> float:
+    """Area in um2 inside the boundary that the cell's layout source draws."""
     try:
-        return drive100.area_um2(path.read_text(), cell)
-    except OSError as error:
-        raise CharacterizeError(f"no LEF for {cell} ({path}): {error.strerror}") from None
-    except drive100.BenchError as error:
-        raise CharacterizeError(f"{path}: {error}") from None
+        boundary = cells.build(cell, rules or template.load()).boundary
+    except (FileNotFoundError, ValueError, template.TemplateError) as error:
+        raise CharacterizeError(f"no layout of {cell}: {error}") from None
+    if boundary is None:
+        raise CharacterizeError(f"the layout of {cell} draws no boundary")
+    left, bottom, right, top = boundary
+    return (right - left) * (top - bottom) / 1e6
 
 
 def name(corner: Corner) -> str:
@@ -75,13 +76,13 @@ def arc_order(key: tuple) -> tuple:
     return (pin, output, sense, {None: 0, "rise": 1, "fall": 2}[edge])
 
 
-def cell(fn: Function, figures: Figures, lef: Path = LEF) -> list[str]:
+def cell(fn: Function, figures: Figures, rules: template.Template | None = None) -> list[str]:
     if figures.cell != fn.cell:
         raise CharacterizeError(f"figures of {figures.cell} given for {fn.cell}")
     leakage = [power for _, power in figures.leakage]
     if not leakage:
         raise CharacterizeError(f"{fn.cell} has no leakage figures")
-    lines = [f'    cell ("{fn.cell}") {{', f"        area : {number(area(fn.cell, lef))};",
+    lines = [f'    cell ("{fn.cell}") {{', f"        area : {number(area(fn.cell, rules))};",
              f"        cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
     if fn.inputs or fn.sequential:
         for when, power in figures.leakage:
@@ -173,8 +174,7 @@ def header(title: str, fns: dict[str, Function]) -> list[str]:
 
 # ---- library ---------------------------------------------------------------
 
-def library(corner: Corner, figures: list[Figures], fns: dict[str, Function],
-            lef: Path = LEF) -> str:
+def library(corner: Corner, figures: list[Figures], fns: dict[str, Function]) -> str:
     title = name(corner)
     lines = header(title, fns) + [
         f'library ("{title}") {{',
@@ -228,9 +228,10 @@ def library(corner: Corner, figures: list[Figures], fns: dict[str, Function],
         "    }",
     ]
     by_cell = {f.cell: f for f in figures}
+    rules = template.load()
     for cell_name, fn in fns.items():
         if cell_name not in by_cell:
             raise CharacterizeError(f"no figures of {cell_name} at {corner.name}")
-        lines += cell(fn, by_cell[cell_name], lef)
+        lines += cell(fn, by_cell[cell_name], rules)
     lines += ["}", ""]
     return "\n".join(lines)

@@ -13,12 +13,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mabrik import cells, drive100, gds, sizing, study
-from mabrik.drive100 import BenchError, Pair, ResetSide, Side
-from mabrik.sizing import Corner, SizingError
-from mabrik.study import StudyError
+from mabrik.base import ngspice
+from mabrik.base.corners import Corner
+from mabrik.base.ngspice import SpiceError
+from mabrik.layout import cells, gds
+from mabrik.studies import drive100, sizing
+from mabrik.studies.drive100 import BenchError, Pair, ResetSide, Side
+from mabrik.studies.sizing import SizingError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
 CONFIG = ROOT / "signoff" / "mabrik.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -139,8 +142,8 @@ def extract(folder: Path, cell: str) -> Path:
     try:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
                                  "extract.tcl"], cwd=folder, capture_output=True, text=True,
-                                timeout=300, stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                stdin=subprocess.DEVNULL)
+    except OSError as error:
         raise SweepError(f"Magic did not run: {error}") from None
     output = result.stdout + result.stderr
     (folder / "extract.log").write_text(output)
@@ -176,14 +179,14 @@ def simulate(netlist: Path, pair: Pair, kit: Path, corner: Corner,
         header = sizing.header(f"size sweep of {pair.own} at {corner.name}", netlist, corner,
                                False)[:-1]
         text = "\n".join(header + [f".include {kit.resolve()}", f".param vdd={corner.vdd:g}", body])
-        log = study.simulate(out, "drive100", text)
+        log = ngspice.run(out, "drive100", text)
         own, kit_side = drive100.sides(log, corner.vdd, pair)
         reset = None
         for found in drive100.resets_of([pair]):
             values = drive100.printed(log, drive100.reset_names(found))
             reset = drive100.reset_side(found, values, corner.vdd)
         return own, kit_side, reset
-    except (SizingError, StudyError, BenchError) as error:
+    except (SizingError, SpiceError, BenchError) as error:
         raise SweepError(f"{pair.own} at {corner.name}: {error}") from None
 
 

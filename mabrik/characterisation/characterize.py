@@ -6,40 +6,27 @@ from __future__ import annotations
 
 import argparse
 import itertools
-import os
-import re
 import shutil
-import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from mabrik import function as functions
-from mabrik import sizing, study
-from mabrik.function import Function
-from mabrik.sizing import Corner
-from mabrik.study import StudyError
+from mabrik.base import ngspice
+from mabrik.base.ngspice import MODELS, SpiceError
+from mabrik.characterisation import function as functions
+from mabrik.characterisation import liberty
+from mabrik.characterisation.function import Function
+from mabrik.characterisation.method import (DELAY_PCT, GRID, SLEW_DERATE, SLEW_HIGH_PCT,
+                                            SLEW_LOW_PCT, Arcs, CharacterizeError, Corner, Figures,
+                                            checked_load, corners, library_cells, loads, slews)
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
-CONFIG = ROOT / "signoff" / "mabrik.toml"
+ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# ---- method ----------------------------------------------------------------
+# ---- decks -----------------------------------------------------------------
 
-SLEW_FIRST_NS = 0.01
-SLEW_LAST_NS = 1.5
-LOAD_FIRST_PF = 0.0005
-GRID = 7
-DELAY_PCT = 50
-SLEW_LOW_PCT = 20
-SLEW_HIGH_PCT = 80
-SLEW_DERATE = 1.0
 PIN_SLEW_NS = 0.1             # input edge of the pin capacitance decks
 PIN_LOAD_PF = 0.01
 START_NS = 1.0
@@ -54,53 +41,12 @@ SECONDS = "_seconds"          # run time of a deck, beside its measures
 SUPPLY_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
 
 
-class CharacterizeError(Exception):
-    pass
-
-
-def corners(path: Path = LIMITS) -> list[Corner]:
-    try:
-        found = list(sizing.corners(path).values())
-    except sizing.SizingError as error:
-        raise CharacterizeError(str(error)) from None
-    for corner in found:
-        if not corner.lib:
-            raise CharacterizeError(f"corner {corner.name} of {path} names no Liberty file")
-    return found
-
-
-def library_cells(path: Path = CONFIG) -> list[str]:
-    try:
-        return list(tomllib.loads(Path(path).read_text())["library"]["cells"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise CharacterizeError(f"cannot read the cells of {path}: {error!r}") from None
-
-
-def slews() -> list[float]:
-    ratio = SLEW_LAST_NS / SLEW_FIRST_NS
-    return [float(f"{SLEW_FIRST_NS * ratio ** (k / (GRID - 1)):.7g}") for k in range(GRID)]
-
-
-def loads(max_capacitance: float) -> list[float]:
-    if max_capacitance <= LOAD_FIRST_PF:
-        raise CharacterizeError(f"max_capacitance {max_capacitance} pF is not above "
-                                f"the first load {LOAD_FIRST_PF} pF")
-    ratio = max_capacitance / LOAD_FIRST_PF
-    return [float(f"{LOAD_FIRST_PF * ratio ** (k / (GRID - 1)):.7g}") for k in range(GRID)]
-
-
-def checked_load(load: float, max_capacitance: float) -> float:
-    if load > max_capacitance * (1 + 1e-9):
-        raise CharacterizeError(f"load {load} pF is past max_capacitance {max_capacitance} pF")
-    return load
-
-
 # ---- netlists --------------------------------------------------------------
 
 def ports(netlist: Path, cell: str) -> list[str]:
     try:
-        return sizing.ports(netlist, cell)
-    except sizing.SizingError as error:
+        return ngspice.ports(netlist, cell)
+    except SpiceError as error:
         raise CharacterizeError(f"{error}; run signoff extract first") from None
 
 
@@ -347,35 +293,26 @@ def leakage_deck(deck: Deck, outputs_of: dict[str, list[str]],
 
 def parsed(output: str, names: list[str], where: str) -> dict[str, float]:
     try:
-        return study.measures(output, names)
-    except StudyError as error:
+        return ngspice.measures(output, names)
+    except SpiceError as error:
         raise CharacterizeError(f"{where}: {error}") from None
 
 
 def run(deck: Deck, folder: str, outputs_of: dict[str, list[str]],
         ports_of: dict[str, list[str]]) -> dict[str, float]:
     path = Path(folder) / deck.corner.name / deck.name
-    path.mkdir(parents=True, exist_ok=True)
     if deck.kind == "leakage":
         text, names = leakage_deck(deck, outputs_of, ports_of)
     elif deck.kind == "still":
         text, names = leakage_deck(deck, outputs_of, ports_of, STILL_NS)
     else:
         text, names = transient_deck(deck, outputs_of, ports_of)
-    (path / "deck.sp").write_text(text)
-    (path / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     begun = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True,
-                                text=True, env=environment)
-    except OSError as error:
-        raise CharacterizeError(f"ngspice did not run: {error}") from None
-    output = result.stdout + result.stderr
-    (path / "deck.out").write_text(output)
-    if result.returncode != 0:
-        raise CharacterizeError(f"{path}: ngspice exited with {result.returncode}")
-    return parsed(output, names, str(path / "deck.out")) | {SECONDS: time.monotonic() - begun}
+        output = ngspice.run(path, "deck", text)
+    except SpiceError as error:
+        raise CharacterizeError(f"{path}: {error}") from None
+    return parsed(output, names, str(path / "deck.log")) | {SECONDS: time.monotonic() - begun}
 
 
 # ---- decks of a cell ---------------------------------------------------------
@@ -478,26 +415,6 @@ def leakage_decks(fns: list[Function], corner: Corner, netlists: dict[str, str])
     return [Deck(f"leakage.{n}", corner, "leakage", (),
                  tuple((c, netlists[c]) for c in sorted({s[0] for s in chunk})), tuple(chunk))
             for n, chunk in enumerate(chunks)]
-
-
-# ---- figures ---------------------------------------------------------------
-
-@dataclass
-class Arcs:
-    delay: dict[str, list[list[float]]]        # cell_rise cell_fall rise_transition fall_transition
-    power: dict[str, list[list[float]]]        # rise_power fall_power
-    slews: list[float]
-    loads: list[float]
-    when: str | None = None
-
-
-@dataclass
-class Figures:
-    cell: str
-    corner: Corner
-    arcs: dict[tuple, Arcs] = field(default_factory=dict)     # (pin, output, sense, edge) -> tables
-    capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> rise, fall
-    leakage: list[tuple[str, float]] = field(default_factory=list)              # when, nW
 
 
 def worst(values: dict, largest: bool = True):
@@ -721,9 +638,7 @@ def characterize(cells: list[str], corner_list: list[Corner], folder: Path,
 # ---- command ---------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
-    from mabrik import liberty
-
-    parser = argparse.ArgumentParser(prog="python3 -m mabrik.characterize")
+    parser = argparse.ArgumentParser(prog="python3 -m mabrik.characterisation.characterize")
     parser.add_argument("cells", nargs="*", help="default: every cell of the library")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "liberty")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterize")

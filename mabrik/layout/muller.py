@@ -6,12 +6,12 @@ from __future__ import annotations
 
 from typing import Callable
 
-from mabrik import layers as L
-from mabrik.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
+from mabrik.layout import layers as L
+from mabrik.layout.devices import (body_labels, contacted_pitch, first_contact_x, frame, gate_contact,
                             gate_pin, half, label_y, licon_column, npc_band, track_from,
                             trimmed)
-from mabrik.geometry import Cell
-from mabrik.template import Template
+from mabrik.layout.geometry import Cell
+from mabrik.base.template import Template
 
 
 class Core:

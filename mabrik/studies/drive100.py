@@ -11,10 +11,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mabrik import function as functions
-from mabrik import kitlib
+from mabrik.base import ngspice
+from mabrik.base.corners import CornerError, corners
+from mabrik.base.ngspice import SpiceError
+from mabrik.characterisation import function as functions
+from mabrik.characterisation import kitlib
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "drive100.sp"
 RAMP_S = 100e-12 / 0.6       # full swing of a 100 ps 20 to 80 percent ramp
 START_S = 1e-9
@@ -337,7 +340,6 @@ def deck(pairs=PAIRS, own_ports: dict[str, tuple[str, ...]] | None = None) -> st
 # ---- figures ---------------------------------------------------------------
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
 def names(pair: Pair, side: str) -> list[str]:
@@ -351,22 +353,10 @@ def names(pair: Pair, side: str) -> list[str]:
 
 def printed(log: str, wanted: list[str]) -> dict[str, float]:
     """The wanted measures of an ngspice log, each printed once as a number."""
-    if re.search(r"failed!?\s*$|^\s*error\b", log, re.M | re.I):
-        raise BenchError("ngspice reported an error or a failed measure")
-    found: dict[str, float] = {}
-    for name, text in PRINTED.findall(log):
-        key = name.lower()
-        if key not in wanted:
-            continue
-        if not re.fullmatch(NUMBER, text):
-            raise BenchError(f"measure {key} is not a number: {text!r}")
-        if key in found:
-            raise BenchError(f"measure {key} is printed twice")
-        found[key] = float(text)
-    missing = [n for n in wanted if n not in found]
-    if missing:
-        raise BenchError(f"the log lacks {len(missing)} measures, the first {missing[0]}")
-    return found
+    try:
+        return ngspice.measures(log, wanted)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def mean(values: list[float]) -> float:
@@ -654,8 +644,6 @@ def table(results: dict[str, dict[str, float]], areas: dict[str, float], pairs=P
 
 
 def document_table(folder: Path, pairs=PAIRS) -> str:
-    from mabrik.sizing import corners
-
     results = {}
     for name, corner in corners().items():
         log = folder / name / "run.log"
@@ -719,11 +707,11 @@ def main(argv: list[str] | None = None) -> int:
             if wrong:
                 return 1
         else:
-            print("usage: python3 -m mabrik.drive100 deck | post | cross-check RUN_LOG | "
+            print("usage: python3 -m mabrik.studies.drive100 deck | post | cross-check RUN_LOG | "
                   "table RUN_FOLDER",
                   file=sys.stderr)
             return 2
-    except (BenchError, kitlib.LibertyError, OSError) as error:
+    except (BenchError, CornerError, kitlib.LibertyError, OSError) as error:
         print(f"drive100: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,15 +5,12 @@
 from __future__ import annotations
 
 import re
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-from mabrik import celement, study
-from mabrik.study import MODELS, StudyError, simulate
+from mabrik.base import ngspice
+from mabrik.base.corners import Corner
+from mabrik.base.ngspice import MODELS, SpiceError
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
 TARGET_MARGIN_MV = 300       # stack over keeper at ss with mismatch, design review R10
 SEED = 1
 SETTLE_NS = 20
@@ -26,35 +23,20 @@ class SizingError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    lib: str = ""
-
-
 # ---- inputs ----------------------------------------------------------------
-
-def corners(path: Path = LIMITS) -> dict[str, Corner]:
-    try:
-        entries = tomllib.loads(Path(path).read_text())["corner"]
-        return {c["name"]: Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]),
-                                  c.get("lib", [""])[0]) for c in entries}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"cannot read the corners of {path}: {error!r}") from None
-
 
 def ports(netlist: Path, cell: str) -> list[str]:
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read netlist {netlist}: {error.strerror}") from None
+        return ngspice.ports(netlist, cell)
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
+
+
+def simulate(out: Path, name: str, text: str) -> str:
     try:
-        return celement.ports(text, cell)
-    except celement.BenchError as error:
-        raise SizingError(f"{netlist}: {error}") from None
+        return ngspice.run(out, name, text)
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def connect(names: list[str], nets: dict[str, str]) -> str:
@@ -74,8 +56,8 @@ def header(title: str, netlist: Path, corner: Corner, mismatch: bool,
 
 def measures(output: str, names: list[str]) -> dict[str, float]:
     try:
-        return study.measures(output, names)
-    except StudyError as error:
+        return ngspice.measures(output, names)
+    except SpiceError as error:
         raise SizingError(str(error)) from None
 
 
@@ -130,10 +112,7 @@ def fight(netlist: Path, cell: str, corner: Corner, samples: int, out: Path,
           mismatch: bool = True, seed: int = SEED) -> list[tuple[float, float]]:
     text = fight_deck(netlist, cell, corner, samples, mismatch, seed)
     names = [f"{kind}{i}" for i in range(samples) for kind in ("low", "high")]
-    try:
-        output = simulate(out, f"fight_{corner.name}", text)
-    except StudyError as error:
-        raise SizingError(str(error)) from None
+    output = simulate(out, f"fight_{corner.name}", text)
     return margins(measures(output, names), samples, corner.vdd)
 
 
@@ -186,10 +165,7 @@ def estimate_deck(netlist: Path, corner: Corner) -> str:
 
 def estimate(netlist: Path, corner: Corner, out: Path) -> float:
     """State node level in V when the stack pulls down: keeper current times stack resistance."""
-    try:
-        output = simulate(out, f"estimate_{corner.name}", estimate_deck(netlist, corner))
-    except StudyError as error:
-        raise SizingError(str(error)) from None
+    output = simulate(out, f"estimate_{corner.name}", estimate_deck(netlist, corner))
     values = measures(output, ["keeper", "stack"])
     current, stack_current = abs(values["keeper"]), abs(values["stack"])
     if stack_current == 0:

@@ -38,19 +38,30 @@ The table below gives the role of each folder.
 
 | Folder | Contents |
 |---|---|
-| `mabrik/` | geometry core, template loader, device generators, GDS, LEF and Magic writers, command line |
+| `mabrik/` | the Python package, split by role into the subpackages of the next table, and the command line (`__main__.py`) |
 | `tech/` | `template.toml`, the rule file of the template |
 | `cells/<cell>/` | `<cell>.cdl`, `layout.py` and `cell.toml` (pins, functions, statetable and max_capacitance) |
 | `views/` | committed LEF, Liberty (`views/liberty/`, one file per corner) and Verilog models, compared with rebuilt ones by sign-off |
 | `signoff/` | `mabrik.toml`, the locked `mabrik.limits.toml`, `pending` |
-| `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/`) |
+| `benches/` | plain ngspice decks of the specification's benches (a bench with its own code is a module in `mabrik/studies/`) |
 | `block/` | the mod-18 counter netlist and its Icarus testbench, the platform templates (`block/platform/`), the OpenROAD flow script, the GDS merge, the figures script and the pin-access probe; `block/reference/` holds a synchronous sky130_fd_sc_hd counter for comparison |
 | `tests/` | unit tests, `cases/` (inputs the project writes) and `faults/` (deliberate test bugs). Files taken from elsewhere go in `fixtures/`, which does not exist yet because no test uses such a file |
 | `doc/` | template, sizing, delay at 100 fF, characterisation, counter block, design review and budget documents, and a datasheet of each cell in `doc/datasheets/` |
 
-After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/drive100.py`.
+The package is split by role. Each subpackage imports only those above it in the table below, and `tests/test_layers.py` holds every import of the package to that order.
 
-The counter block is built by `make block`. It writes the platform from the rule file into `build/block/platform` (`python3 -m mabrik.platform`), places and routes `block/counter18.v` as written with `block/flow.tcl` in OpenROAD, merges the routed DEF with the cells' GDS (`block/stream.py`), and prints the block's size, utilisation, cells and wire length. Sign-off's `routed` check judges the result. `make counter-sim` runs the counter's Icarus testbench on the committed Verilog models, and `make block-sim` runs it on the routed netlist. The reference run of a synchronous sky130_fd_sc_hd counter through the OpenROAD flow scripts, `block/reference/run.sh`, runs outside CI (Mod-18 event counter, section 4).
+| Subpackage | Contents |
+|---|---|
+| `mabrik/base/` | the rule-file loader (`template`), the corners of the limits file (`corners`) and the one ngspice runner with the readers of its measures, vectors and subcircuit ports (`ngspice`) |
+| `mabrik/layout/` | geometry core, layers, device generators, the C-element core (`muller`), the cell loader and the GDS, LEF and Magic writers, and the block platform writer |
+| `mabrik/characterisation/` | function sources, the characteriser and the method it shares with the Liberty writer (`method`), the kit Liberty reader (`kitlib`) and the Liberty, Verilog and datasheet writers |
+| `mabrik/studies/` | the C-element bench, drive100, keeper sizing, the size sweep, the boundary study of the template, the hand calculations and the cross-checks |
+
+Every ngspice run goes through `mabrik.base.ngspice.run`. It runs one thread in a folder of its own and stops a transient after a count of time points (2,000,000 unless the caller gives another), never after a time in seconds. The modules took these paths at the package split. Figures in the documents from earlier commits were printed by the same programs under their earlier paths (`mabrik.characterize`, `mabrik.crosscheck` and so on).
+
+After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterisation.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/studies/drive100.py`.
+
+The counter block is built by `make block`. It writes the platform from the rule file into `build/block/platform` (`python3 -m mabrik.layout.platform`), places and routes `block/counter18.v` as written with `block/flow.tcl` in OpenROAD, merges the routed DEF with the cells' GDS (`block/stream.py`), and prints the block's size, utilisation, cells and wire length. Sign-off's `routed` check judges the result. `make counter-sim` runs the counter's Icarus testbench on the committed Verilog models, and `make block-sim` runs it on the routed netlist. The reference run of a synchronous sky130_fd_sc_hd counter through the OpenROAD flow scripts, `block/reference/run.sh`, runs outside CI (Mod-18 event counter, section 4).
 
 The studies behind the cell sizes are run apart from `make check`:
 
@@ -61,7 +72,7 @@ The studies behind the cell sizes are run apart from `make check`:
 | `make sweep` | every size point of mab_inv_4, mab_buf_8, mab_xor2_2, mab_c2_2 and mab_c2r_2, extracted, at 100 fF beside the kit cell | Cell sizing, sections 1 to 5 |
 | `make pin-access` | OpenROAD's access points of every signal pin on two rows of every cell, in both orientations | The unitmab template, section 1 |
 
-`make check` ends with the cross-checks. The bench drive100 holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3), `python3 -m mabrik.crosscheck` holds the characteriser's delay, slew, energy, leakage and pin capacitance against second sources, and `python3 -m mabrik.maxcap` holds each output's slew at max_capacitance at ss within its band (Characterisation, sections 1 and 5).
+`make check` ends with the cross-checks. The bench drive100 holds the kit cells of its typical run against the kit's Liberty (Delay at 100 fF, section 3), `python3 -m mabrik.studies.crosscheck` holds the characteriser's delay, slew, energy, leakage and pin capacitance against second sources, and `python3 -m mabrik.studies.maxcap` holds each output's slew at max_capacitance at ss within its band (Characterisation, sections 1 and 5).
 
 ## 4. Cells
 
