@@ -109,7 +109,7 @@ Later readings of the plan, the specification and the project's own figures rais
 3. Review of the changes after characterisation
 ===============================================
 
-The plan was changed after characterisation and read again against the project as it stood. The findings on the reset of mab_c2r_2 and on the counter block are given below. The others (T4 and T5 on the QA kit, T6 on the package) are entered with the steps that build their fixes.
+The plan was changed after characterisation and read again against the project as it stood. The findings on the reset of mab_c2r_2 and on the counter block are given below. T6 on the package is entered with the package split. T4 and T5 on the QA kit are entered with the steps that build their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,11 @@ The plan was changed after characterisation and read again against the project a
      - medium
      - R to Q is characterised on both edges with the sequencing step, and the counter's testbench checks that no mab_c2r_2 sees A = B = 1 when reset falls.
      - The release check of ``block/counter18_tb.v`` on all six mab_c2r_2 of the counter, in ``make counter-sim`` (in CI), which passed on commit c581730 and again with the C-elements' delays on commit 1e38c89. The R to Q rise ``when`` A&B, and the fall, in signoff ``liberty`` and ``arcs`` at tt and ss (in CI, passed on commit 1e38c89), and OpenSTA times R to Q in ``tests/test_sta.py`` (in CI).
+   * - T6
+     - The layer order as first written put the benches below layout and characterisation, but the sweep builds layout variants, the cross-check runs the characteriser and the datasheet writer builds cells. The QA kit needs the rule-file loader.
+     - low
+     - The benches and studies sit on top (``mabrik.studies``), then ``mabrik.characterisation``, then ``mabrik.layout``, then ``mabrik.base`` with the rule-file loader, the corners and the ngspice layer. The QA kit will sit on the base.
+     - ``tests/test_layers.py`` (in CI) reads every import of the package and of the layout sources and fails on one that reaches a subpackage above its own, with upward imports planted in files of its own. The characteriser's Liberty writer no longer imports the characteriser or a bench.
 
 4. Review of the own checks after characterisation
 ==================================================

@@ -305,13 +305,30 @@ def test_one_pair_alone():
     assert kit.largest_input == ("A", result["xor2_2_kit_cin_a_ff"])
 
 
-def test_area_from_a_lef_macro():
-    lef = "MACRO other\n  SIZE 9 BY 9 ;\nEND other\nMACRO mab_x\n  SIZE 1.380 BY 5.440 ;\nEND mab_x\n"
+def test_area_from_a_lef_macro(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("VERSION 5.8 ;\nMACRO other\n  SIZE 9 BY 9 ;\nEND other\n"
+                   "MACRO mab_x\n  SIZE 1.380 BY 5.440 ;\nEND mab_x\nEND LIBRARY\n")
     assert drive100.area_um2(lef, "mab_x") == pytest.approx(1.38 * 5.44)
+    assert drive100.macro_size(lef, "other") == pytest.approx((9, 9))
     with pytest.raises(drive100.BenchError, match="no SIZE of mab_y"):
         drive100.area_um2(lef, "mab_y")
-    with pytest.raises(drive100.BenchError, match="no SIZE of mab_x"):
-        drive100.area_um2(lef.replace("SIZE 1.380", "SIZE 1.3.80"), "mab_x")
+    with pytest.raises(drive100.BenchError, match="cannot read .*absent.lef"):
+        drive100.area_um2(tmp_path / "absent.lef", "mab_x")
+
+
+def test_area_of_a_garbled_lef_stops(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("VERSION 5.8 ;\nMACRO mab_x\n  SIZE 1.3.80 BY 5.440 ;\nEND mab_x\nEND LIBRARY\n")
+    with pytest.raises(drive100.BenchError, match="cannot read|no SIZE of mab_x"):
+        drive100.area_um2(lef, "mab_x")
+
+
+def test_area_of_a_committed_macro_and_a_kit_macro():
+    own = drive100.macro_size(ROOT / "views" / "lef" / "mab_inv_4.lef", "mab_inv_4")
+    assert own == pytest.approx((1.38, 5.44))
+    kit = Path(os.environ["PDK_ROOT"]) / drive100.KIT_LEF
+    assert drive100.macro_size(kit, "sky130_fd_sc_hd__inv_4") == pytest.approx((2.3, 2.72))
 
 
 def test_table_has_a_row_for_every_cell_and_corner():

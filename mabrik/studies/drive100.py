@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from mabrik.base import ngspice
 from mabrik.base.corners import CornerError, corners
 from mabrik.base.ngspice import SpiceError
@@ -599,18 +601,25 @@ def cross_check(log: str, liberty: Path, vdd: float, pairs=PAIRS) -> list[Check]
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
-def macro_size(lef_text: str, cell: str) -> tuple[float, float]:
-    """Width and height in um of a LEF macro."""
-    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
-                      lef_text)
-    size = macro and re.search(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;", macro.group(1))
-    if not size:
-        raise BenchError(f"no SIZE of {cell} in its LEF")
-    return float(size.group(1)), float(size.group(2))
+def macro_size(path: Path, cell: str) -> tuple[float, float]:
+    """Width and height in um of a LEF macro, from the outline that the
+    klayout module's LEF reader draws for its SIZE."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    outline = next((i for i in layout.layer_indexes()
+                    if layout.get_info(i).name == "OUTLINE"), None)
+    box = layout.cell(cell).dbbox_per_layer(outline) \
+        if outline is not None and layout.has_cell(cell) else db.DBox()
+    if box.empty():
+        raise BenchError(f"no SIZE of {cell} in {path}")
+    return box.width(), box.height()
 
 
-def area_um2(lef_text: str, cell: str) -> float:
-    width, height = macro_size(lef_text, cell)
+def area_um2(path: Path, cell: str) -> float:
+    width, height = macro_size(path, cell)
     return width * height
 
 
@@ -651,14 +660,10 @@ def document_table(folder: Path, pairs=PAIRS) -> str:
             results[name] = figures(log.read_text(), corner.vdd, pairs)
         except OSError as error:
             raise BenchError(f"no run at {name}: {error}") from None
-    try:
-        kit = (Path(setting("PDK_ROOT")) / KIT_LEF).read_text()
-        areas = {p.kit: area_um2(kit, p.kit) for p in pairs}
-        for pair in pairs:
-            areas[pair.own] = area_um2((ROOT / "views" / "lef" / f"{pair.own}.lef").read_text(),
-                                       pair.own)
-    except OSError as error:
-        raise BenchError(f"cannot read a LEF: {error}") from None
+    kit = Path(setting("PDK_ROOT")) / KIT_LEF
+    areas = {p.kit: area_um2(kit, p.kit) for p in pairs}
+    for pair in pairs:
+        areas[pair.own] = area_um2(ROOT / "views" / "lef" / f"{pair.own}.lef", pair.own)
     return table(results, areas, pairs)
 
 

@@ -159,9 +159,7 @@ def extract(folder: Path, cell: str) -> Path:
 def kit_sites(cell: str, path: Path = KIT_LEF) -> float:
     """Width of a kit cell in its own sites, from the SIZE of its LEF macro."""
     try:
-        width, _ = drive100.macro_size(Path(path).read_text(), cell)
-    except OSError as error:
-        raise SweepError(f"cannot read {path}: {error.strerror}") from None
+        width, _ = drive100.macro_size(Path(path), cell)
     except BenchError as error:
         raise SweepError(str(error)) from None
     return width / KIT_SITE_UM
