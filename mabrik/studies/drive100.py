@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -340,9 +339,6 @@ def deck(pairs=PAIRS, own_ports: dict[str, tuple[str, ...]] | None = None) -> st
 
 
 # ---- figures ---------------------------------------------------------------
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 def names(pair: Pair, side: str) -> list[str]:
     name = tag(pair, side)
