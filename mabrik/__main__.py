@@ -42,7 +42,7 @@ def build(args) -> int:
     return 0
 
 
-def boundary(args) -> int:
+def study(args) -> int:
     try:
         rules = template.load(args.template)
         rows, edge = boundary.run(rules, Path(args.out), *(round(v * 1000) for v in
@@ -112,7 +112,7 @@ def main(argv=None) -> int:
     command.add_argument("--first", type=float, default=1.50, help="lowest nwell edge, um")
     command.add_argument("--last", type=float, default=1.80, help="highest nwell edge, um")
     command.add_argument("--step", type=float, default=0.025, help="um")
-    command.set_defaults(run=boundary)
+    command.set_defaults(run=study)
 
     command = commands.add_parser("keeper", help="keeper fight of a C-element at the slow corner")
     command.add_argument("--cell", default="mab_c2_2")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -188,3 +189,18 @@ def test_fight_matches_keeper_current_times_stack_resistance(extracted, tmp_path
     (down, _), = sizing.fight(extracted, "mab_c2_2", SS, 1, tmp_path, mismatch=False)
     simulated = SS.vdd / 2 * 1000 - down
     assert simulated == pytest.approx(sizing.estimate(extracted, SS, tmp_path) * 1000, rel=0.10)
+
+
+def test_the_keeper_command_reports_a_margin(extracted, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "mabrik", "keeper", "--cell", "mab_c2_2",
+                             "--samples", "1", "--extracted", str(extracted.parent),
+                             "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "least margin" in result.stdout and "target 300 mV" in result.stdout
+
+
+def test_the_keeper_command_refuses_a_corner_the_limits_lack(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "mabrik", "keeper", "--cell", "mab_c2_2",
+                             "--slow", "nokit", "--out", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and "no corner 'nokit'" in result.stderr

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -185,3 +186,13 @@ def test_study_measures_kit_cell_as_its_liberty(crossed):
 def test_study_inverter_matches_extracted_cell(crossed):
     for own, extracted in zip(crossed["study"], crossed["mab_inv_4"]):
         assert own == pytest.approx(extracted, rel=0.10)
+
+
+# ---- command ---------------------------------------------------------------
+
+def test_the_study_command_prints_the_balance(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "mabrik", "study", "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1].startswith("balanced at nwell edge ")
+    assert (tmp_path / "study.log").exists()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-POINTS = 2_000_000            # time points of one transient, the limit of every run
+POINTS = 500_000              # time points of a transient, over ten times the C-element bench
 
 
 class SpiceError(Exception):

@@ -57,7 +57,7 @@ The package is split by role. Each subpackage imports only those above it in the
 | `mabrik/characterisation/` | function sources, the characteriser and the method it shares with the Liberty writer (`method`), the kit Liberty reader (`kitlib`) and the Liberty, Verilog and datasheet writers |
 | `mabrik/studies/` | the C-element bench, drive100, keeper sizing, the size sweep, the boundary study of the template, the hand calculations and the cross-checks |
 
-Every ngspice run goes through `mabrik.base.ngspice.run`. It runs one thread in a folder of its own and stops a transient after a count of time points (2,000,000 unless the caller gives another), never after a time in seconds. The modules took these paths at the package split. Figures in the documents from earlier commits were printed by the same programs under their earlier paths (`mabrik.characterize`, `mabrik.crosscheck` and so on).
+Every ngspice run goes through `mabrik.base.ngspice.run`. It runs one thread in a folder of its own and stops a transient after a count of time points (500,000 unless the caller gives another, more than ten times the 36,959 points of the C-element bench in the sign-off run of commit 480f59c, the longest run in CI that goes through it), never after a time in seconds. The modules took these paths at the package split. Figures in the documents from earlier commits were printed by the same programs under their earlier paths (`mabrik.characterize`, `mabrik.crosscheck` and so on).
 
 After a change to a source or to the rule file, `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets into `views/` and `doc/datasheets/`, where they are committed. The characteriser (`python3 -m mabrik.characterisation.characterize`) runs its decks on a local process pool of two workers, or on a Dask scheduler named by `--scheduler ADDRESS`. The deck `benches/drive100.sp` is generated, and `make decks` writes it again after a change to `mabrik/studies/drive100.py`.
 
