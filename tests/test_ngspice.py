@@ -87,6 +87,7 @@ def test_a_missing_simulator_stops(tmp_path, monkeypatch):
     (RC.replace(".end\n", ".control\nrun\n.end\n"), "no .endc"),
     (RC.replace(".end\n", ".control\nrun\n.endc\n.control\n.endc\n.end\n"), "more than one"),
     (RC.replace(".end\n", ".control\nstop after 5\nrun\n.endc\n.end\n"), "breakpoint of its own"),
+    (RC.replace(".end\n", ".control\nprint v(b)\n.endc\n.end\n"), "runs no analysis"),
 ])
 def test_a_deck_the_runner_cannot_limit_is_refused(tmp_path, deck, why):
     with pytest.raises(SpiceError, match=why):

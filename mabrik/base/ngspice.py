@@ -44,6 +44,9 @@ def limited(text: str, points: int) -> str:
         if close is None:
             raise SpiceError("the deck's control block has no .endc")
         body = lines[starts[0] + 1:close]
+        if not any(line.lower().split()[:1] in (["run"], ["tran"], ["op"], ["dc"], ["ac"])
+                   for line in body):
+            raise SpiceError("the deck's control block runs no analysis, which quit would skip")
         lines[starts[0]:close + 1] = [".control", f"stop after {points}", *body, "quit", ".endc"]
     else:
         lines[-1:] = [".control", f"stop after {points}", "run", "quit", ".endc", ".end"]
