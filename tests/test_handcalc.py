@@ -159,7 +159,7 @@ def test_missing_files_fail(tmp_path):
 
 
 @pytest.mark.parametrize("cell, pin, why", [
-    ("nokit_cell", "A", "no subcircuit nokit_cell"),
+    ("nokit_cell", "A", "holds 0 subcircuits nokit_cell"),
     ("hand_inv", "B", "has no port B"),
     ("hand_inv", "VGND", "is a supply"),
     ("hand_wired", "A", "no device of hand_wired has its gate on A"),

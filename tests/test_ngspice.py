@@ -166,8 +166,9 @@ def test_a_missing_vector_file_stops(tmp_path):
 NETLIST = """* two cells
 .subckt mab_inv_4 A VGND VNB
 + VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 $ inline
 * a comment inside
+; another
 .ends
 .SUBCKT mab_buf_8 A X VPWR VGND params: w=1
 .ENDS

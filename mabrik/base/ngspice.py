@@ -182,10 +182,10 @@ def vectors(path: Path, nodes: list[str], end: float) -> tuple[list[float], dict
 
 def subcircuit(text: str, cell: str) -> tuple[list[str], list[str]]:
     """Ports and body lines of the one subcircuit of that name, with
-    continuation lines joined and comments dropped."""
+    continuation lines joined and comments, inline ones too, dropped."""
     lines: list[str] = []
     for line in text.splitlines():
-        line = line.strip()
+        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:

@@ -13,7 +13,8 @@ from functools import lru_cache
 from pathlib import Path
 
 from mabrik.base.corners import Corner, CornerError, corners
-from mabrik.base.ngspice import MODELS
+from mabrik.base import ngspice
+from mabrik.base.ngspice import MODELS, SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
 EPSILON_0 = 8.8541878128e-12     # F/m
@@ -478,18 +479,13 @@ class Wire:
 
 
 def cell_body(path: Path, cell: str) -> tuple[list[str], list[Statement]]:
-    body, ports, inside = [], None, False
-    for statement in statements(path):
-        words = statement.words
-        if statement.directive == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = [w for w in words[2:] if "=" not in w], True
-        elif inside and statement.directive == ".ends":
-            return ports, body
-        elif inside:
-            body.append(statement)
-    if ports is None:
-        raise HandError(f"{path} has no subcircuit {cell}")
-    raise HandError(f"{path}: subcircuit {cell} is not closed")
+    try:
+        ports, body = ngspice.subcircuit(Path(path).read_text(errors="replace"), cell)
+    except OSError as error:
+        raise HandError(f"cannot read {path}: {error.strerror}") from None
+    except SpiceError as error:
+        raise HandError(f"{path}: {error}") from None
+    return ports, [Statement(line, f"{Path(path).name}, subcircuit {cell}") for line in body]
 
 
 def split(statement: Statement) -> tuple[list[str], dict[str, tuple[str, str]]]:
