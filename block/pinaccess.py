@@ -14,7 +14,7 @@ from openroad import Design, Tech
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mabrik.base import template
+from mabrik.base import template  # noqa: E402
 from mabrik.layout import cells, platform  # noqa: E402
 
 ORIENTATIONS = {"N": "R0", "FS": "MX"}
