@@ -25,8 +25,9 @@ def limited(text: str, points: int) -> str:
 
     ngspice has no limit on a transient's total points (ITL5 is read but
     ignored), so the deck runs from a control block that sets one with
-    `stop after`. The block ends in quit, because batch mode would otherwise
-    run the netlist's analyses a second time once the block is done.
+    `stop after`. The block ends in quit, because in batch mode a deck with
+    .meas lines would otherwise run its analyses a second time once the block
+    is done.
     """
     if points < 1:
         raise SpiceError(f"a run needs a limit of at least one time point, not {points}")
