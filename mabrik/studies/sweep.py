@@ -14,16 +14,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mabrik.base import ngspice
-from mabrik.base.corners import Corner
+from mabrik.base.corners import LIMITS, Corner
 from mabrik.base.ngspice import SpiceError
 from mabrik.layout import cells, gds
 from mabrik.studies import drive100, sizing
 from mabrik.studies.drive100 import BenchError, Pair, ResetSide, Side
+from mabrik.characterisation.method import CONFIG
 from mabrik.studies.sizing import SizingError
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "mabrik.limits.toml"
-CONFIG = ROOT / "signoff" / "mabrik.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
 KIT_LEF = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
