@@ -16,10 +16,10 @@ from pathlib import Path
 from mabrik.base import ngspice
 from mabrik.base.corners import LIMITS, Corner
 from mabrik.base.ngspice import SpiceError
+from mabrik.characterisation.method import CONFIG
 from mabrik.layout import cells, gds
 from mabrik.studies import drive100, sizing
 from mabrik.studies.drive100 import BenchError, Pair, ResetSide, Side
-from mabrik.characterisation.method import CONFIG
 from mabrik.studies.sizing import SizingError
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
