@@ -15,17 +15,17 @@ Each modulo-3 counter is the thesis's first implementation (figure 2.3) with thr
 
 The block's ports are listed below.
 
-=========  =========  ================================================================
+=========  =========  ===========================================================================================================
 Port       Direction  Function
-=========  =========  ================================================================
+=========  =========  ===========================================================================================================
 event_in   input      event input, two-phase
-reset      input      asserted high, forces every resettable stage to 0
+reset      input      asserted high, forces every resettable stage to 0; event_in must be 0 while reset is high and when it falls
 o1 to o3   output     counter A, o3 makes a transition on every third event
 o4 to o6   output     counter B, o6 makes a transition on every ninth event
 o7, o8     output     counter C, o8 makes a transition on every eighteenth event
-=========  =========  ================================================================
+=========  =========  ===========================================================================================================
 
-Reset holds event_in at 0. A stage whose inputs disagree in that state would keep its power-up state, so every such stage is a mab_c2r_2 (design review, finding R1). These are the first and second stage of each counter. The third stage sees 0 on both inputs during reset and is a mab_c2_2. When reset falls, no mab_c2r_2 sees 1 on both inputs, so none raises Q on release (design review, finding T3).
+event_in must be held at 0 while reset is high and when it falls. Released with event_in at 1, the counter miscounts. A stage whose inputs disagree while reset is high would keep its power-up state, so every such stage is a mab_c2r_2 (design review, finding R1). These are the first and second stage of each counter. The third stage sees 0 on both inputs during reset and is a mab_c2_2. When reset falls, no mab_c2r_2 sees 1 on both inputs, so none raises Q on release (design review, finding T3).
 
 The thesis requires the path from the event input through C-element i to the second input of element i + 1 to be slower than the direct path from the event input to the first input of element i + 1. The inverted event reaches the second element through one mab_inv_4, and the first output reaches it through a mab_buf_8 that also drives the output wire. The margin is therefore the delay of the C-element and the buffer, less that of the inverter, and the buffer alone would meet the constraint (section 2 gives the figures).
 
